@@ -1,0 +1,284 @@
+"""Two-row placer and channel router for transistor leaves.
+
+NMOS devices sit in a bottom row above the ground rail, PMOS devices in a top row
+under their supply rails; every other net runs on a met2 track in the channel
+between the rows.  Each device is strapped the same way:
+
+* gate: a met1 bar over the gate contacts that face the channel (plus a side
+  connector when the generator staggers contacts), then a met1 stub to the track;
+* source/drain: met1 strips widened into via1 pads, a met2 bar per terminal, then
+  met3 stubs (via2) down to a rail or into the channel;
+* guard ring (li from the generator): via stacks on the rail-side segment and met3
+  stubs into the rail, so every body is tied.
+
+Stubs are allocated on free x positions so no two same-layer stubs of different
+nets come closer than the layer's spacing.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from tedac.compiler.records import Instance, Label, Rect, Records, ViaRec, centred, snap
+from tedac.errors import TedacError
+from tedac.leaves.devices import Fet, FetGeom
+from tedac.tech import sky130 as T
+
+P = T.PLACE
+R = T.RULES
+
+
+@dataclass
+class Stub:
+    layer: str
+    x: int
+    y1: int
+    y2: int
+    net: str
+    width: int
+
+
+class StubPlan:
+    """Free-x search for vertical stubs on one layer."""
+
+    def __init__(self, layer: str, width: int):
+        self.layer = layer
+        self.width = width
+        self.space = R[f"{layer}.space"] + 160  # margin covers the via pads at stub ends
+        self.used: list[Stub] = []
+
+    def take(self, net: str, lo: int, hi: int, y1: int, y2: int, want: int | None = None) -> Stub:
+        ya, yb = min(y1, y2), max(y1, y2)
+        half = self.width // 2
+        cands = list(range(snap(lo + half + 100), snap(hi - half - 100) + 1, 50))
+        if want is not None:
+            cands.sort(key=lambda x: abs(x - want))
+        # a stub of the same net at the same x merges with it: try those first
+        cands = [u.x for u in self.used if u.net == net and lo <= u.x <= hi] + cands
+        for x in cands:
+            if all(self._ok(u, net, x, ya, yb) for u in self.used):
+                s = Stub(self.layer, x, ya, yb, net, self.width)
+                self.used.append(s)
+                return s
+        raise TedacError(f"router: no free {self.layer} stub position for net {net} in x {lo}..{hi} nm; "
+                         "widen the device or add a gap in the leaf's column list")
+
+    def _ok(self, u: Stub, net: str, x: int, ya: int, yb: int) -> bool:
+        if u.net == net and u.x == x:
+            return True
+        if u.y2 + self.space <= ya or yb + self.space <= u.y1:
+            return True
+        return abs(u.x - x) >= self.width + self.space
+
+
+def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict[str, FetGeom],
+               columns: list[tuple[str | None, str | None]], ground: str,
+               wide: dict[str, int] | None = None) -> Records:
+    wide = wide or {}
+    by_name = {f.name: f for f in fets}
+    rec = Records(cell, list(pins))
+    rail_h = P["rail_height"]
+
+    # ---- x placement, column by column
+    x_n = x_p = 1000
+    prev = {"n": None, "p": None}
+    xs: dict[str, int] = {}
+    for n_name, p_name in columns:
+        # rows are packed independently: abutted PMOS of one domain share one well
+        for nm in [v for v in (n_name, p_name) if v]:
+            f = by_name[nm]
+            row = f.kind
+            x = x_n if row == "n" else x_p
+            pv = prev[row]
+            if pv is not None:
+                same = (pv.hv == f.hv) and (pv.b == f.b)
+                x += (P["dev_gap"] if row == "n" else 0) if same else P["domain_gap"]
+            g = geoms[f.cell]
+            xs[nm] = x - g.bbox[0]
+            w = g.bbox[2] - g.bbox[0]
+            if f.kind == "n":
+                x_n = x + w
+            else:
+                x_p = x + w
+            prev[f.kind] = f
+    missing = set(by_name) - set(xs)
+    if missing:
+        raise TedacError(f"{cell}: devices not in the column list: {', '.join(sorted(missing))}")
+
+    nmos = [f for f in fets if f.kind == "n"]
+    pmos = [f for f in fets if f.kind == "p"]
+    y_nrow = rail_h + 1500
+    n_top = max((geoms[f.cell].bbox[3] - geoms[f.cell].bbox[1] for f in nmos), default=0) + y_nrow
+    ys: dict[str, int] = {}
+    for f in nmos:
+        ys[f.name] = y_nrow - geoms[f.cell].bbox[1]
+
+    # ---- terminals: build straps now (independent of the channel height), stubs later
+    m1 = StubPlan("met1", 320)
+    m3 = StubPlan("met3", P["stub_width"])
+    pending = []  # (fet, terminal kind, net, bar rect, dest)
+
+    def straps(f: Fet, ox: int, oy: int):
+        g = geoms[f.cell]
+        mv = lambda b: (b[0] + ox, b[1] + oy, b[2] + ox, b[3] + oy)
+        bbox = mv(g.bbox)
+        diff = mv(g.diff)
+        strips = [mv(s) for s in g.strips]
+        face_top = f.kind == "n"
+        rail_net_row = ground if f.kind == "n" else f.b
+        # gate bar
+        pads_f = [mv(p) for p in (g.gate_top if face_top else g.gate_bot)]
+        pads_o = [mv(p) for p in (g.gate_bot if face_top else g.gate_top)]
+        if len(pads_f) == f.nf:
+            gy1, gy2 = pads_f[0][1], pads_f[0][3]
+            gbar = Rect("met1", pads_f[0][0], gy1, pads_f[-1][2], gy2, f.g)
+            rec.rects.append(gbar)
+        else:
+            cx1 = (strips[-1][0] + strips[-1][2]) // 2 + 160 + R["met1.space"]
+            cx2 = cx1 + 230
+            if cx2 > bbox[2] - 100:
+                raise TedacError(f"{cell}/{f.name}: no room for the gate side connector")
+            if pads_f:
+                gy1, gy2 = pads_f[0][1], pads_f[0][3]
+            else:  # mirror the far-side pads about the diff centre
+                cy = (diff[1] + diff[3])
+                gy1, gy2 = cy - pads_o[0][3], cy - pads_o[0][1]
+            oy1, oy2 = pads_o[0][1], pads_o[0][3]
+            xs_f = [p[0] for p in pads_f] or [cx1]
+            gbar = Rect("met1", min(xs_f), gy1, cx2, gy2, f.g)
+            rec.rects.append(gbar)
+            rec.rects.append(Rect("met1", pads_o[0][0], oy1, cx2, oy2, f.g))
+            rec.rects.append(Rect("met1", cx1, min(gy1, oy1), cx2, max(gy2, oy2), f.g))
+        pending.append((f, "g", f.g, gbar, "ch", bbox))
+        # source / drain bars
+        w_nm = diff[3] - diff[1]
+        h = max(320, min(1000, snap((w_nm - 300) / 2)))
+        dest = {t: ("rail" if net == rail_net_row else "ch") for t, net in (("s", f.s), ("d", f.d))}
+        rail_side_bottom = f.kind == "n"
+        first = "s" if (dest["s"] == "rail" or dest["d"] != "rail") else "d"
+        for t in ("s", "d"):
+            at_rail = (t == first)
+            bottom = at_rail == rail_side_bottom
+            y1, y2 = (diff[1], diff[1] + h) if bottom else (diff[3] - h, diff[3])
+            idx = range(0 if t == "s" else 1, len(strips), 2)
+            cxs = []
+            for i in idx:
+                s = strips[i]
+                cx = (s[0] + s[2]) // 2
+                cxs.append(cx)
+                rec.rects.append(Rect("met1", cx - 160, y1, cx + 160, y2, f.s if t == "s" else f.d))
+                rec.vias.append(ViaRec("met1", "met2", cx - 130, y1 + 30, cx + 130, y2 - 30))
+            net = f.s if t == "s" else f.d
+            xa = bbox[0] + 250 if t == "s" else min(cxs) - 160
+            xb = bbox[2] - 250 if t == "d" else max(cxs) + 160
+            bar = Rect("met2", min(xa, min(cxs) - 160), y1, max(xb, max(cxs) + 160), y2, net)
+            rec.rects.append(bar)
+            pending.append((f, t, net, bar, dest[t], bbox))
+        # guard-ring tie on the rail side
+        ring = mv(g.ring_bot if f.kind == "n" else g.ring_top)
+        pending.append((f, "b", f.b, Rect("li", ring[0], ring[1], ring[2], ring[3]), "rail", bbox))
+
+    for f in nmos:
+        straps(f, xs[f.name], ys[f.name])
+
+    # channel height depends on the track count, which depends on nets only
+    ch_nets = sorted({net for (_, t, net, _, dest, _) in pending if dest == "ch"} |
+                     {net for f in pmos for t, net in (("g", f.g), ("s", f.s), ("d", f.d))
+                      if t == "g" or net != f.b})
+    # assign tracks after stubs are known; reserve worst case height now
+    track_w = {n: max(P["track_width"], wide.get(n, 0)) for n in ch_nets}
+    ch_y0 = n_top + 1200
+    ch_h = sum(track_w[n] + P["track_pitch"] - P["track_width"] for n in ch_nets) + 1200
+    y_prow = ch_y0 + ch_h
+    for f in pmos:
+        ys[f.name] = y_prow - geoms[f.cell].bbox[1]
+        straps(f, xs[f.name], ys[f.name])
+
+    # ---- tracks: one per channel net (simple and always legal)
+    track_y = {}
+    y = ch_y0 + 600
+    for n in ch_nets:
+        track_y[n] = y + track_w[n] // 2
+        y += track_w[n] + P["track_pitch"] - P["track_width"]
+
+    p_top = max((ys[f.name] + geoms[f.cell].bbox[3] for f in pmos), default=y_prow)
+    top_rail_y = p_top + 1500
+
+    # ---- stubs
+    spans: dict[str, list[int]] = {}
+    for f, t, net, bar, dest, bbox in pending:
+        is_n = f.kind == "n"
+        ybar = (bar.y1 + bar.y2) // 2
+        if dest == "ch":
+            yt = track_y[net]
+            if t == "g":
+                want = (bar.x1 + bar.x2) // 2
+                s = m1.take(net, bar.x1 - 100, bar.x2 + 100, ybar, yt, want)
+                rec.rects.append(Rect("met1", s.x - 160, min(ybar, yt), s.x + 160, max(ybar, yt), net))
+                rec.via_stack("met1", "met2", s.x, yt, net=net)
+                spans.setdefault(net, []).append(s.x)
+                continue
+            ystub_end = yt
+        else:
+            ystub_end = rail_h // 2 if is_n else top_rail_y + rail_h // 2
+        n_stubs = max(1, round(bar.w / 5000)) if t != "g" else 1
+        seg = bar.w / n_stubs
+        for k in range(n_stubs):
+            lo = bar.x1 + int(k * seg)
+            hi = bar.x1 + int((k + 1) * seg)
+            if n_stubs == 1:   # a lone stub may leave the bar; the bar then follows it
+                lo, hi = bbox[0], bbox[2]
+            s = m3.take(net, lo, hi, ybar, ystub_end, (bar.x1 + bar.x2) // 2 if n_stubs == 1 else (lo + hi) // 2)
+            w = P["stub_width"]
+            if t != "b" and not (bar.x1 + 190 <= s.x <= bar.x2 - 190):
+                rec.rects.append(Rect("met2", min(bar.x1, s.x - 190), bar.y1, max(bar.x2, s.x + 190), bar.y2, net))
+            rec.rects.append(Rect("met3", s.x - w // 2, min(ybar, ystub_end), s.x + w // 2,
+                                  max(ybar, ystub_end), net))
+            if t == "b":
+                rec.via_stack("li", "met3", s.x, ybar, net=net)
+            else:
+                rec.via_stack("met2", "met3", s.x, ybar, net=net)
+            if dest == "ch":
+                rec.via_stack("met2", "met3", s.x, ystub_end, net=net)
+                spans.setdefault(net, []).append(s.x)
+
+    for net, xs_ in spans.items():
+        yt, tw = track_y[net], track_w[net]
+        rec.rects.append(Rect("met2", min(xs_) - 400, yt - tw // 2, max(xs_) + 400, yt + tw // 2, net))
+
+    # ---- rails
+    x_max = max(r.x2 for r in rec.rects) + 1000
+    x_min = 0
+    rec.rects.append(Rect("met3", x_min, 0, x_max, rail_h, ground))
+    segs: list[list] = []
+    for f in sorted(pmos, key=lambda f: xs[f.name]):
+        g = geoms[f.cell]
+        x1, x2 = xs[f.name] + g.bbox[0], xs[f.name] + g.bbox[2]
+        if segs and segs[-1][0] == f.b:
+            segs[-1][2] = x2
+        else:
+            segs.append([f.b, x1, x2])
+    rails = {ground: Rect("met3", x_min, 0, x_max, rail_h, ground)}
+    for net, x1, x2 in segs:
+        r = Rect("met3", x1 - 500, top_rail_y, x2 + 500, top_rail_y + rail_h, net)
+        if net in rails:
+            raise TedacError(f"{cell}: supply {net} appears in two separate top-rail segments; "
+                             "order the columns so its PMOS devices are adjacent")
+        rails[net] = r
+        rec.rects.append(r)
+
+    # ---- instances
+    for f in fets:
+        rec.instances.append(Instance(f.name, f.cell, xs[f.name], ys[f.name]))
+
+    # ---- pins
+    for i, pin in enumerate(pins, 1):
+        if pin in rails:
+            r = rails[pin]
+            rec.labels.append(Label(pin, Rect("met3", r.x1 + 200, r.y1 + 200, r.x1 + 1200, r.y2 - 200, pin), i))
+        elif pin in spans:
+            yt, tw = track_y[pin], track_w[pin]
+            x0 = min(spans[pin]) - 400
+            rec.labels.append(Label(pin, Rect("met2", x0, yt - tw // 2, x0 + 400, yt + tw // 2, pin), i))
+        else:
+            raise TedacError(f"{cell}: pin {pin} is not connected to any device")
+    return rec

@@ -1,0 +1,212 @@
+"""Build and sign off one leaf: draw -> GDS -> DRC (Magic, KLayout) -> LVS -> RC
+extraction -> benches on the schematic and on the extracted netlist -> report."""
+from __future__ import annotations
+
+import math
+import shutil
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from tedac.bench import ngspice
+from tedac.errors import TedacError
+from tedac.leaves.base import BenchSpec, Leaf
+from tedac.leaves.devices import draw_tcl as device_tcl, probe
+from tedac.tech import sky130 as T
+from tedac.verify import klayout_drc, magic, netgen
+
+
+@dataclass
+class Figure:
+    bench: str
+    name: str
+    unit: str
+    lo: float | None
+    hi: float | None
+    pre: float = math.nan       # worst case, in display units
+    post: float = math.nan
+    pre_at: str = ""
+    post_at: str = ""
+
+    def passes(self, v: float) -> bool:
+        if v is None or math.isnan(v):
+            return False
+        return (self.lo is None or v >= self.lo) and (self.hi is None or v <= self.hi)
+
+    @property
+    def ok(self) -> bool:
+        return self.passes(self.pre) and self.passes(self.post)
+
+    def limit(self) -> str:
+        if self.lo is not None and self.hi is not None:
+            return f"{self.lo:g}..{self.hi:g} {self.unit}"
+        return (f"<= {self.hi:g} {self.unit}" if self.hi is not None else f">= {self.lo:g} {self.unit}")
+
+
+@dataclass
+class LeafResult:
+    cell: str
+    size_um: tuple[float, float] = (0.0, 0.0)
+    devices: int = 0
+    magic_drc: int = -1
+    magic_why: list[str] = field(default_factory=list)
+    klayout_drc: int = -1
+    klayout_why: dict = field(default_factory=dict)
+    lvs: netgen.LvsResult | None = None
+    figures: list[Figure] = field(default_factory=list)
+
+    @property
+    def ok(self) -> bool:
+        return (self.magic_drc == 0 and self.klayout_drc == 0 and self.lvs is not None and self.lvs.ok
+                and all(f.ok for f in self.figures))
+
+
+def _cond_tag(c: dict) -> str:
+    return " ".join(f"{k}={v}" for k, v in c.items())
+
+
+def run_benches(leaf: Leaf, dut: Path, work: Path, tag: str, short: bool, jobs: int | None,
+                progress=None) -> dict[str, list[tuple[dict, dict]]]:
+    """Run every bench of the leaf on `dut`; return {bench: [(condition, results)]}."""
+    out = {}
+    decks = []
+    index = []
+    for b in leaf.benches():
+        conds = b.short if (short and b.short) else b.conditions
+        template = (ngspice.BENCHES / b.deck).read_text()
+        for i, c in enumerate(conds):
+            params = {"pdklib": T.spice_lib(), "dut": dut, **c}
+            decks.append((ngspice.fill(template, params), work / f"{tag}_{b.name}_{i:03d}"))
+            index.append((b.name, c))
+    results = ngspice.run_many(decks, jobs, progress)
+    for (bname, c), r in zip(index, results):
+        out.setdefault(bname, []).append((c, r))
+    return out
+
+
+def reduce_figures(leaf: Leaf, runs: dict, which: str, figures: dict[tuple, Figure]) -> None:
+    for b in leaf.benches():
+        for name, (lo, hi, scale, unit) in b.figures.items():
+            key = (b.name, name)
+            fig = figures.setdefault(key, Figure(b.name, name, unit, lo, hi))
+            worst, at = None, ""
+            for c, r in runs.get(b.name, []):
+                v = r.get(name, math.nan)
+                v = v * scale if not math.isnan(v) else v
+                if math.isnan(v):
+                    worst, at = math.nan, _cond_tag(c)
+                    break
+                # the worst case is the one with the least margin to either limit
+                m = min((v - lo) if lo is not None else math.inf, (hi - v) if hi is not None else math.inf)
+                if worst is None or m < worst[0]:
+                    worst, at = (m, v), _cond_tag(c)
+            val = math.nan if worst is None or (isinstance(worst, float) and math.isnan(worst)) else worst[1]
+            setattr(fig, which, val)
+            setattr(fig, f"{which}_at", at)
+
+
+def count_bench_runs(leaf: Leaf, short: bool) -> int:
+    return sum(len(b.short if (short and b.short) else b.conditions) for b in leaf.benches())
+
+
+def build(leaf: Leaf, out: Path, short: bool = False, jobs: int | None = None, progress=None,
+          keep_on_fail: bool = True) -> LeafResult:
+    """Build `leaf` into out/<cell>/ through a temporary folder moved into place at the end."""
+    out = out.resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    final = out / leaf.name
+    tmp = Path(tempfile.mkdtemp(prefix=f".{leaf.name}.", dir=out))
+    try:
+        res = _build(leaf, tmp, short, jobs, progress)
+        (tmp / "report.md").write_text(report_md(res))
+        if final.exists():
+            shutil.rmtree(final)
+        tmp.rename(final)
+        return res
+    except BaseException:
+        shutil.rmtree(tmp, ignore_errors=True)
+        raise
+
+
+def _build(leaf: Leaf, work: Path, short: bool, jobs: int | None, progress) -> LeafResult:
+    res = LeafResult(leaf.name)
+    devs = leaf.devices()
+    for d in devs:
+        if hasattr(d, "check"):
+            d.check()
+    res.devices = len(devs)
+    uniq = {}
+    for d in devs:
+        uniq.setdefault(d.cell, d)
+    dev_tcl = "".join(device_tcl(d) for d in uniq.values())
+
+    # 1. probe the generators' geometry
+    probe_dir = work / "probe"
+    probe_dir.mkdir()
+    script = dev_tcl + "".join(f"load {c}\ngds write {c}.gds\n" for c in uniq) + "quit -noprompt\n"
+    magic.run(script, probe_dir, "probe")
+    geoms = {}
+    for c, d in uniq.items():
+        g = probe_dir / f"{c}.gds"
+        if not g.exists():
+            raise TedacError(f"{leaf.name}: Magic did not draw device {c}; see {probe_dir}/probe.log")
+        geoms[c] = probe(g, d)
+
+    # 2. place, route, draw
+    rec = leaf.layout(geoms)
+    x1, y1, x2, y2 = rec.bbox()
+    res.size_um = ((x2 - x1) / 1000, (y2 - y1) / 1000)
+    magic.run(magic.draw_tcl(rec, dev_tcl), work, leaf.name)
+    gds = work / f"{leaf.name}.gds"
+    if not gds.exists():
+        raise TedacError(f"{leaf.name}: Magic wrote no GDS; see {work / leaf.name}.log")
+    ref = work / f"{leaf.name}.spice"
+    ref.write_text(leaf.spice())
+
+    # 3. checks in parallel (separate Magic processes, per NOTES)
+    with ThreadPoolExecutor(max_workers=4) as ex:
+        f_drc = ex.submit(magic.run, magic.drc_tcl(leaf.name), work, "drc")
+        f_lvs = ex.submit(magic.run, magic.lvs_extract_tcl(leaf.name), work, "extract_lvs")
+        f_pex = ex.submit(magic.run, magic.pex_tcl(leaf.name), work, "extract_pex")
+        f_kl = ex.submit(klayout_drc.run, gds, leaf.name, work / "klayout_drc.lyrdb")
+        res.magic_drc, res.magic_why = magic.parse_drc(f_drc.result())
+        res.klayout_drc, res.klayout_why = f_kl.result()
+        f_lvs.result()
+        f_pex.result()
+    lvs_net = work / f"{leaf.name}_lvs.spice"
+    if not lvs_net.exists():
+        raise TedacError(f"{leaf.name}: extraction wrote no netlist; see {work}/extract_lvs.log")
+    res.lvs = netgen.run(lvs_net, f"{leaf.name}_flat", ref, leaf.name, work / "lvs.log")
+
+    # 4. benches before and after extraction
+    if leaf.benches():
+        pex = work / f"{leaf.name}_pex.spice"
+        if not pex.exists():
+            raise TedacError(f"{leaf.name}: RC extraction wrote no netlist; see {work}/extract_pex.log")
+        dut_post = ngspice.canonical_dut(pex, leaf.name, leaf.pins, work / "dut_post.spice")
+        figs: dict = {}
+        bench_dir = work / "bench"
+        reduce_figures(leaf, run_benches(leaf, ref, bench_dir, "pre", short, jobs, progress), "pre", figs)
+        reduce_figures(leaf, run_benches(leaf, dut_post, bench_dir, "post", short, jobs, progress), "post", figs)
+        res.figures = list(figs.values())
+    return res
+
+
+def report_md(r: LeafResult) -> str:
+    lines = [f"# {r.cell}", "", f"- size: {r.size_um[0]:.2f} x {r.size_um[1]:.2f} um",
+             f"- devices: {r.devices}", f"- Magic DRC (drc(full)): {r.magic_drc} errors",
+             f"- KLayout kit deck (feol, beol, offgrid): {r.klayout_drc} errors",
+             f"- LVS (netgen, sky130A_setup.tcl): {r.lvs}", ""]
+    for w in r.magic_why:
+        lines.append(f"  - Magic: {w}")
+    for k, v in r.klayout_why.items():
+        lines.append(f"  - KLayout {k}: {v}")
+    if r.figures:
+        lines += ["", "| bench | figure | limit | schematic (worst) | at | extracted (worst) | at | pass |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for f in r.figures:
+            lines.append(f"| {f.bench} | {f.name} | {f.limit()} | {f.pre:.4g} | {f.pre_at} | {f.post:.4g} | "
+                         f"{f.post_at} | {'PASS' if f.ok else 'FAIL'} |")
+    lines += ["", f"Result: {'PASS' if r.ok else 'FAIL'}", ""]
+    return "\n".join(lines)

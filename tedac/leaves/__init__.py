@@ -1,0 +1,17 @@
+"""The leaf-cell library: one module per leaf.  Add a new leaf here."""
+from __future__ import annotations
+
+from tedac.errors import TedacError
+
+
+def registry() -> dict:
+    from tedac.leaves.capunit_mim_m3 import CapUnit
+    from tedac.leaves.ls_1v8_3v3 import LevelShifter
+    return {c.name: c for c in (CapUnit, LevelShifter)}
+
+
+def get(name: str):
+    reg = registry()
+    if name not in reg:
+        raise TedacError(f"unknown cell '{name}' (known: {', '.join(sorted(reg))})")
+    return reg[name]()

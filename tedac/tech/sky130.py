@@ -1,0 +1,170 @@
+"""SKY130 facts in one place: kit paths, layers, GDS numbers, the rules we draw to,
+supplies, corners and temperatures.  No other module hard-codes a rule number or a kit path."""
+from __future__ import annotations
+
+import os
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+from tedac.errors import TedacError
+
+# ---------------------------------------------------------------- kit location
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise TedacError("PDK_ROOT is not set: export PDK_ROOT=/opt/pdk (the folder that holds sky130A)")
+    path = Path(root) / pdk_name()
+    if not path.is_dir():
+        raise TedacError(f"kit not found: {path} does not exist (check PDK_ROOT and PDK)")
+    return Path(root)
+
+
+def pdk_name() -> str:
+    return os.environ.get("PDK", "sky130A")
+
+
+def kit() -> Path:
+    return pdk_root() / pdk_name()
+
+
+def magicrc() -> Path:
+    return _need(kit() / "libs.tech/magic" / f"{pdk_name()}.magicrc")
+
+
+def netgen_setup() -> Path:
+    return _need(kit() / "libs.tech/netgen" / f"{pdk_name()}_setup.tcl")
+
+
+def klayout_drc_deck() -> Path:
+    return _need(kit() / "libs.tech/klayout/drc" / f"{pdk_name()}_mr.drc")
+
+
+def spice_lib() -> Path:
+    return _need(kit() / "libs.tech/combined/sky130.lib.spice")
+
+
+def spinit() -> Path:
+    return _need(kit() / "libs.tech/ngspice/spinit")
+
+
+def _need(p: Path) -> Path:
+    if not p.exists():
+        raise TedacError(f"kit file missing: {p} (is {pdk_name()} fully installed under PDK_ROOT?)")
+    return p
+
+
+TOOLS = ("magic", "netgen", "klayout", "ngspice")
+
+
+def need_tools(*names: str) -> None:
+    for n in names or TOOLS:
+        if shutil.which(n) is None:
+            raise TedacError(f"'{n}' is not on PATH: install it or add its folder to PATH")
+
+
+# ---------------------------------------------------------------- layers
+@dataclass(frozen=True)
+class Layer:
+    magic: str          # Magic paint type
+    gds: tuple[int, int]
+    label: tuple[int, int] | None = None
+    pin: tuple[int, int] | None = None
+
+
+LAYERS = {
+    "li":   Layer("locali", (67, 20), (67, 5), (67, 16)),
+    "met1": Layer("metal1", (68, 20), (68, 5), (68, 16)),
+    "met2": Layer("metal2", (69, 20), (69, 5), (69, 16)),
+    "met3": Layer("metal3", (70, 20), (70, 5), (70, 16)),
+    "met4": Layer("metal4", (71, 20), (71, 5), (71, 16)),
+    "met5": Layer("metal5", (72, 20), (72, 5), (72, 16)),
+    "poly": Layer("poly", (66, 20)),
+    "diff": Layer("diff", (65, 20)),
+    "tap":  Layer("tap", (65, 44)),
+    "nwell": Layer("nwell", (64, 20)),
+    "capm": Layer("mimcap", (89, 44)),
+    "psdm": Layer("psdm", (94, 20)),
+    "nsdm": Layer("nsdm", (93, 44)),
+    "hvi":  Layer("hvi", (75, 20)),
+}
+METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
+
+# Magic contact types between consecutive metals, their drawn (Magic) size and the
+# *extra* metal we add around the Magic contact area so both enclosure rules hold
+# (Magic's contact area already carries the minimum enclosure; see NOTES).
+@dataclass(frozen=True)
+class Via:
+    magic: str
+    lower: str
+    upper: str
+    size: int            # nm, Magic contact area edge (min)
+    cut_gds: tuple[int, int]
+    pad_lower: int       # nm, metal pad edge on the lower layer around one contact
+    pad_upper: int
+
+
+VIAS = {
+    ("li", "met1"):   Via("mcon", "li", "met1", 170, (67, 44), 170, 290),
+    ("met1", "met2"): Via("via1", "met1", "met2", 260, (68, 44), 320, 320),
+    ("met2", "met3"): Via("via2", "met2", "met3", 280, (69, 44), 380, 380),
+    ("met3", "met4"): Via("via3", "met3", "met4", 320, (70, 44), 440, 440),
+    ("met4", "met5"): Via("via4", "met4", "met5", 1180, (71, 44), 1180, 1180),
+}
+
+# Design rules we draw to (nm): width and spacing per routing layer, plus the few
+# device-level spacings the placer needs.  Values from the SKY130 rule manual.
+RULES = {
+    "li.width": 170, "li.space": 170,
+    "met1.width": 140, "met1.space": 140,
+    "met2.width": 140, "met2.space": 140,
+    "met3.width": 300, "met3.space": 300,
+    "met4.width": 300, "met4.space": 300,
+    "met5.width": 1600, "met5.space": 1600,
+    "capm.space": 840,          # capm.2a
+    "capm.enc_by_met3": 140,    # capm.3
+    "nwell.space": 1270,        # nwell.2a
+    "hvnwell.space_lv": 2000,   # margin between 1.8 V and 5 V well domains (nwell.2a + hvi)
+    "diff.space": 270,          # difftap.3
+    "grid": 5,                  # manufacturing grid
+}
+
+# Extra clearance the placer keeps between generated devices, and between
+# devices of different well/voltage domains (covers nwell.2a, hvi.2a, diff/hvi).
+PLACE = {
+    "dev_gap": 600,
+    "domain_gap": 3000,
+    "rail_height": 2000,
+    "track_width": 400,
+    "track_pitch": 800,
+    "stub_width": 400,
+    "stub_pitch": 800,
+}
+
+# ---------------------------------------------------------------- devices
+FET_MODELS = {
+    "nfet_01v8": dict(kind="n", hv=False, lmin=0.15),
+    "pfet_01v8": dict(kind="p", hv=False, lmin=0.15),
+    "nfet_g5v0d10v5": dict(kind="n", hv=True, lmin=0.5),
+    "pfet_g5v0d10v5": dict(kind="p", hv=True, lmin=0.5),
+}
+MIM = "cap_mim_m3_1"
+MIM_CAP_PER_UM2 = 2.0e-15     # F/um2, area term (NOTES: 2 fF/um2 x (w+0.15)(l+0.15))
+MIM_EDGE_GROW = 0.15           # um added to w and l in the capacitance formula
+MIM_WL_RANGE = (2.0, 30.0)
+
+
+def mim_cap(w: float, l: float) -> float:
+    return MIM_CAP_PER_UM2 * (w + MIM_EDGE_GROW) * (l + MIM_EDGE_GROW)
+
+
+def prim(model: str) -> str:
+    return f"sky130_fd_pr__{model}"
+
+
+# ---------------------------------------------------------------- supplies, corners
+VDD = {"min": 1.62, "nom": 1.8, "max": 1.98}
+VDDIO = {"min": 3.0, "nom": 3.3, "max": 3.6}
+TEMPS = [-40, 27, 85]
+CORNERS = ["tt", "ss", "ff", "sf", "fs"]
+MC_CORNER = "tt_mm"     # mismatch only; "mc" = process + mismatch

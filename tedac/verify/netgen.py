@@ -1,0 +1,48 @@
+"""netgen LVS with the kit's setup file."""
+from __future__ import annotations
+
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from tedac.tech import sky130 as T
+
+
+@dataclass
+class LvsResult:
+    match: bool
+    property_errors: bool
+    pins_ok: bool
+    log: Path
+
+    @property
+    def ok(self) -> bool:
+        return self.match and not self.property_errors and self.pins_ok
+
+    def __str__(self) -> str:
+        if self.ok:
+            return "match"
+        bits = [] if self.match else ["mismatch"]
+        if self.property_errors:
+            bits.append("property errors")
+        if not self.pins_ok:
+            bits.append("pin mismatch")
+        return ", ".join(bits)
+
+
+def run(layout: Path, layout_cell: str, ref: Path, ref_cell: str, log: Path, timeout: int = 900) -> LvsResult:
+    cmd = ["netgen", "-batch", "lvs", f"{layout} {layout_cell}", f"{ref} {ref_cell}",
+           str(T.netgen_setup()), str(log)]
+    p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, cwd=log.parent)
+    log.with_suffix(".out").write_text(p.stdout + p.stderr)
+    return parse(log.read_text() if log.exists() else "", log)
+
+
+def parse(text: str, log: Path) -> LvsResult:
+    final = text.split("Final result:")[-1] if "Final result:" in text else ""
+    match = "Circuits match uniquely" in final
+    prop = "Property errors were found" in text or "property error" in final.lower()
+    pins_ok = "Cell pin lists are equivalent" in text or "Cell pin lists for" not in text
+    if "Cell pin lists" in text and "altered to match" in text:
+        pins_ok = True
+    return LvsResult(match, prop, pins_ok and match, log)
