@@ -149,6 +149,12 @@ def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict[str, Fet
             rec.rects.append(Rect("met1", pads_o[0][0], oy1, cx2, oy2, f.g))
             rec.rects.append(Rect("met1", cx1, min(gy1, oy1), cx2, max(gy2, oy2), f.g))
         pending.append((f, "g", f.g, gbar, "ch", bbox))
+        # a lone gate pad of a short-channel device is below met1 minimum area: widen it
+        for p in pads_o if len(pads_f) == f.nf else []:
+            w, h = p[2] - p[0], p[3] - p[1]
+            if w * h < R["met1.area"]:
+                grow = snap((R["met1.area"] / h - w) / 2 + 10)
+                rec.rects.append(Rect("met1", p[0] - grow, p[1], p[2] + grow, p[3], f.g))
         # source / drain bars
         w_nm = diff[3] - diff[1]
         h = max(320, min(1000, snap((w_nm - 300) / 2)))
@@ -207,12 +213,15 @@ def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict[str, Fet
     spans: dict[str, list[int]] = {}
     for f, t, net, bar, dest, bbox in pending:
         is_n = f.kind == "n"
-        ybar = (bar.y1 + bar.y2) // 2
+        ybar = snap((bar.y1 + bar.y2) / 2)
         if dest == "ch":
             yt = track_y[net]
             if t == "g":
                 want = (bar.x1 + bar.x2) // 2
-                s = m1.take(net, bar.x1 - 100, bar.x2 + 100, ybar, yt, want)
+                s = m1.take(net, bbox[0] + 100, bbox[2] - 100, ybar, yt, want)
+                if not (bar.x1 + 160 <= s.x <= bar.x2 - 160):   # the gate bar follows the stub
+                    rec.rects.append(Rect("met1", min(bar.x1, s.x - 160), bar.y1, max(bar.x2, s.x + 160),
+                                          bar.y2, net))
                 rec.rects.append(Rect("met1", s.x - 160, min(ybar, yt), s.x + 160, max(ybar, yt), net))
                 rec.via_stack("met1", "met2", s.x, yt, net=net)
                 spans.setdefault(net, []).append(s.x)

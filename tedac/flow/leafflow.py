@@ -2,7 +2,9 @@
 extraction -> benches on the schematic and on the extracted netlist -> report."""
 from __future__ import annotations
 
+import json
 import math
+import os
 import shutil
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -56,6 +58,14 @@ class LeafResult:
     lvs: netgen.LvsResult | None = None
     figures: list[Figure] = field(default_factory=list)
 
+    def to_json(self) -> dict:
+        return {"cell": self.cell, "size_um": self.size_um, "devices": self.devices, "ok": self.ok,
+                "magic_drc": self.magic_drc, "klayout_drc": self.klayout_drc,
+                "lvs": str(self.lvs), "lvs_ok": bool(self.lvs and self.lvs.ok),
+                "figures": [{"bench": f.bench, "name": f.name, "unit": f.unit, "min": f.lo, "max": f.hi,
+                             "schematic": f.pre, "schematic_at": f.pre_at, "extracted": f.post,
+                             "extracted_at": f.post_at, "ok": f.ok} for f in self.figures]}
+
     @property
     def ok(self) -> bool:
         return (self.magic_drc == 0 and self.klayout_drc == 0 and self.lvs is not None and self.lvs.ok
@@ -87,7 +97,8 @@ def run_benches(leaf: Leaf, dut: Path, work: Path, tag: str, short: bool, jobs: 
 
 def reduce_figures(leaf: Leaf, runs: dict, which: str, figures: dict[tuple, Figure]) -> None:
     for b in leaf.benches():
-        for name, (lo, hi, scale, unit) in b.figures.items():
+        for name, spec in b.figures.items():
+            lo, hi, scale, unit = spec[:4]
             key = (b.name, name)
             fig = figures.setdefault(key, Figure(b.name, name, unit, lo, hi))
             worst, at = None, ""
@@ -120,18 +131,23 @@ def build(leaf: Leaf, out: Path, short: bool = False, jobs: int | None = None, p
     try:
         res = _build(leaf, tmp, short, jobs, progress)
         (tmp / "report.md").write_text(report_md(res))
+        (tmp / "results.json").write_text(json.dumps(res.to_json(), indent=1))
         if final.exists():
             shutil.rmtree(final)
         tmp.rename(final)
         return res
     except BaseException:
-        shutil.rmtree(tmp, ignore_errors=True)
+        if os.environ.get("TEDAC_KEEP_FAILED"):   # debugging aid: keep the logs
+            shutil.rmtree(out / f".failed-{leaf.name}", ignore_errors=True)
+            tmp.rename(out / f".failed-{leaf.name}")
+        else:
+            shutil.rmtree(tmp, ignore_errors=True)
         raise
 
 
 def _build(leaf: Leaf, work: Path, short: bool, jobs: int | None, progress) -> LeafResult:
     res = LeafResult(leaf.name)
-    devs = leaf.devices()
+    devs = leaf.layout_devices()
     for d in devs:
         if hasattr(d, "check"):
             d.check()

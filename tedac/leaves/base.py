@@ -34,6 +34,10 @@ class Leaf:
     def layout(self, geoms: dict) -> Records:
         raise NotImplementedError
 
+    def layout_devices(self) -> list[Fet | Mim]:
+        """What the layout draws; the same as devices() except in a planted fault."""
+        return self.devices()
+
     def benches(self) -> list[BenchSpec]:
         return []
 

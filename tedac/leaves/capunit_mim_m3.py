@@ -15,8 +15,8 @@ from tedac.leaves.base import BenchSpec, Leaf
 from tedac.leaves.devices import Mim
 from tedac.tech import sky130 as T
 
-UNIT_W = 6.0    # um, cap_mim_m3_1 w (docs/spec-analysis.md)
-UNIT_L = 6.0    # um
+UNIT_W = 3.44   # um, cap_mim_m3_1 w (docs/spec-analysis.md, Decisions: 25.8 fF)
+UNIT_L = 3.44   # um
 
 
 class CapUnit(Leaf):
@@ -32,7 +32,7 @@ class CapUnit(Leaf):
         return T.mim_cap(UNIT_W, UNIT_L)
 
     def layout(self, geoms):
-        d = self.devices()[0]
+        d = self.layout_devices()[0]
         g = geoms[d.cell]
         # place the generator cell with its bbox at the origin plus half the met3 spacing,
         # so cells abutted on `pitch` keep capm.2a and met3 spacing between units

@@ -116,7 +116,7 @@ VIAS = {
 # device-level spacings the placer needs.  Values from the SKY130 rule manual.
 RULES = {
     "li.width": 170, "li.space": 170,
-    "met1.width": 140, "met1.space": 140,
+    "met1.width": 140, "met1.space": 140, "met1.area": 83000,   # nm2 (met1.6, 0.083 um2)
     "met2.width": 140, "met2.space": 140,
     "met3.width": 300, "met3.space": 300,
     "met4.width": 300, "met4.space": 300,

@@ -1,0 +1,32 @@
+# Two entry points: `make` builds the main job, `make test` runs the tests.
+PY      ?= python3.11
+VENV    := .venv
+BIN     := $(VENV)/bin
+TEDAC   := $(BIN)/tedac
+CELLS   := capunit_mim_m3 ls_1v8_3v3
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+
+.PHONY: all leaves test test-full clean
+
+all: leaves
+
+$(BIN)/activate: pyproject.toml
+	test -x $(BIN)/python || $(PY) -m venv $(VENV) || python3 -m venv $(VENV)
+	$(BIN)/pip install -q --upgrade pip
+	$(BIN)/pip install -q -e '.[test]'
+	touch $(BIN)/activate
+
+leaves: $(BIN)/activate
+	$(TEDAC) leaf $(addprefix --cell ,$(CELLS)) -o build/leaf
+
+# CI form: unit tests, the short form of every bench, DRC, LVS and the planted faults
+test: $(BIN)/activate
+	$(BIN)/pytest -q -m "not slow"
+
+# sign-off form: every corner of every bench (also run by `make`)
+test-full: $(BIN)/activate
+	$(BIN)/pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,144 @@
+"""tedac: one subcommand per user command."""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from tedac.errors import TedacError
+
+NOT_YET = {
+    "array": "the array compiler (issue: placement records, netlister and tiler)",
+    "channel": "channel assembly (issue: analog signal path of one channel)",
+    "tile": "the four-channel tile",
+    "plan": "the measurement plan",
+    "faults": "the planted-fault campaign",
+}
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):  # one line, exit 2
+        print(f"tedac: error: {message}", file=sys.stderr)
+        raise SystemExit(2)
+
+
+def _writable_dir(p: str) -> Path:
+    path = Path(p)
+    if path.exists() and not path.is_dir():
+        raise TedacError(f"-o {p}: exists and is not a folder")
+    try:
+        path.mkdir(parents=True, exist_ok=True)
+        probe = path / ".tedac_write_test"
+        probe.write_text("")
+        probe.unlink()
+    except OSError as e:
+        raise TedacError(f"-o {p}: not writable ({e.strerror})")
+    return path
+
+
+def cmd_leaf(args) -> int:
+    from rich.console import Console
+    from rich.progress import BarColumn, MofNCompleteColumn, Progress, TextColumn, TimeElapsedColumn
+    from rich.table import Table
+
+    from tedac import leaves
+    from tedac.flow import leafflow
+    from tedac.tech import sky130 as T
+
+    cells = [leaves.get(c) for c in args.cell]      # unknown cell -> clear error before any work
+    T.kit(), T.magicrc(), T.netgen_setup(), T.klayout_drc_deck(), T.spice_lib()
+    T.need_tools()
+    out = _writable_dir(args.o)
+    console = Console(stderr=True)
+    results = {}
+    with Progress(TextColumn("{task.description}"), BarColumn(), MofNCompleteColumn(), TimeElapsedColumn(),
+                  console=console, transient=False) as prog:
+        def one(leaf):
+            n = 2 * leafflow.count_bench_runs(leaf, args.short)
+            task = prog.add_task(f"{leaf.name}: layout, DRC, LVS, PEX, benches", total=n + 1)
+            r = leafflow.build(leaf, out, short=args.short, jobs=args.jobs,
+                               progress=lambda: prog.advance(task))
+            prog.advance(task)
+            return r
+        with ThreadPoolExecutor(max_workers=len(cells)) as ex:
+            for r in ex.map(one, cells):
+                results[r.cell] = r
+    table = Table(title="tedac leaf")
+    for col in ("cell", "size um", "devices", "Magic DRC", "KLayout DRC", "LVS", "figure", "limit",
+                "schematic", "extracted", "result"):
+        table.add_column(col)
+    ok = True
+    for name, r in results.items():
+        ok &= r.ok
+        base = [name, f"{r.size_um[0]:.1f} x {r.size_um[1]:.1f}", str(r.devices), str(r.magic_drc),
+                str(r.klayout_drc), str(r.lvs)]
+        if not r.figures:
+            table.add_row(*base, "-", "-", "-", "-", "PASS" if r.ok else "FAIL")
+        for i, f in enumerate(r.figures):
+            row = base if i == 0 else [""] * 6
+            table.add_row(*row, f"{f.bench}.{f.name}", f.limit(), _fmt(f.pre, f.pre_at),
+                          _fmt(f.post, f.post_at), "PASS" if f.ok else "FAIL")
+    Console().print(table)
+    for name, r in results.items():
+        print(f"{name}: {'PASS' if r.ok else 'FAIL'} ({out / name / 'report.md'})")
+    return 0 if ok else 1
+
+
+def _fmt(v: float, at: str) -> str:
+    return "nan" if v is None or math.isnan(v) else f"{v:.4g}"
+
+
+def cmd_spec(args) -> int:
+    from tedac.spec import print_spec
+    return print_spec(Path(args.build))
+
+
+def cmd_not_yet(args) -> int:
+    raise TedacError(f"'tedac {args.cmd}' is not built yet: {NOT_YET[args.cmd]} is an open issue")
+
+
+def cmd_bench(args) -> int:
+    raise TedacError("'tedac bench' is not built yet: the bench engine (issue 4) is open; "
+                     "leaf benches run inside 'tedac leaf'")
+
+
+def parser() -> argparse.ArgumentParser:
+    p = _Parser(prog="tedac", description="Compile a four-channel sMDT readout tile on SKY130.")
+    sub = p.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
+    lf = sub.add_parser("leaf", help="build and sign off leaf cells")
+    lf.add_argument("--cell", action="append", required=True, help="leaf cell name (repeatable)")
+    lf.add_argument("-o", default="build/leaf", help="output folder (default build/leaf)")
+    lf.add_argument("--short", action="store_true", help="CI form of the benches (fewer conditions)")
+    lf.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes")
+    lf.set_defaults(func=cmd_leaf)
+    b = sub.add_parser("bench", help="run a channel bench")
+    b.add_argument("name")
+    b.add_argument("rest", nargs=argparse.REMAINDER)
+    b.set_defaults(func=cmd_bench)
+    s = sub.add_parser("spec", help="the specification table with measured figures")
+    s.add_argument("--build", default="build", help="build folder to read results from")
+    s.set_defaults(func=cmd_spec)
+    for name in NOT_YET:
+        q = sub.add_parser(name, help=f"{NOT_YET[name]} (not built yet)")
+        q.add_argument("rest", nargs=argparse.REMAINDER)
+        q.set_defaults(func=cmd_not_yet)
+    return p
+
+
+def main(argv=None) -> int:
+    args = parser().parse_args(argv)
+    try:
+        return args.func(args)
+    except TedacError as e:
+        print(f"tedac: error: {e}", file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        print("tedac: interrupted", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

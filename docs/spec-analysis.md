@@ -1,0 +1,478 @@
+# TEDAC channel — hand analysis against the brief's table (milestone 1)
+
+Scope: one channel of the 4-channel sMDT tile on sky130A. The blocks are
+CSP → R-C delay (5-bit MIM array) → buffers → differential shaper → comparator (6-bit
+threshold + trim) → asynchronous FSM → 1.8→3.3 V level shifter and driver into 10 pF, plus a pnp bias core
+with enable/standby. The source is C_det = 10 pF. Supplies: VDD 1.8 V (1.62–1.98), VDDIO 3.3 V (3.0–3.6).
+The limits are in `specs/channel.yaml`. **Every row is confirmed; none is revised** (§14).
+
+Where the numbers come from:
+(a) closed-form estimates, shown below;
+(b) single-device ngspice operating-point and `.noise` runs on `combined/sky130.lib.spice` (tt/ss/ff, –40/27/85 °C);
+(c) numerical integration of the channel transfer function described in §2. The integration is time-domain
+for the pulse and frequency-domain for the noise. It is a throw-away check and is not committed.
+
+Anchors cited, not retyped:
+- The time-delay front-end paper `shared/seeds/000_c5268c0c79576cbe.txt` (the 65 nm architecture):
+  its CSP input gm, its 8 mV/fC and 13 ns peaking figures, its BLR of 165 ns under delta input, and its FSM armed by the ToT falling edge.
+- The VMM1 slides `shared/seeds/001_f10dc630fbe27a11.txt`: untrimmed threshold dispersion and trim range, the shaper
+  ENC-coefficient table, and the sub-hysteresis comparator.
+- `shared/NOTES.md`: a series-noise floor of 400 e- at 25 mA/V, 10 pF and 15 ns, and the device facts.
+
+## Decisions (frozen inputs for the leaves)
+
+| Item | Value |
+|---|---|
+| MIM unit `capunit_mim_m3` (cap_mim_m3_1) | **w = 3.44 µm, l = 3.44 µm → C_u = 2·(3.59)² = 25.8 fF** |
+| Cf (CSP feedback) | 20 C_u = 0.516 pF (MIM, same unit) → CSP gain 1.94 mV/fC |
+| Cinj (test injection) | 4 C_u = 0.103 pF → 5–100 fC for a 49 mV–0.97 V step |
+| Discharge Rf | res_xhigh_po_0p35, 1.0 MΩ (4 × 250 kΩ, L ≈ 34 µm each); τf = Rf·Cf = 516 ns |
+| CSP input device | pfet_01v8, W = 800 µm (nf = 100 × 8 µm), L = 0.35 µm; I_D = 0.25 mA; gm ≈ 4.1 mA/V tt (≈ 3.6 at ss/85 °C); C_gg ≈ 1.25 pF |
+| CSP topology | PMOS-input telescopic cascode; open-loop gain ≥ 2000; output drives only a high-Z buffer (B_b) |
+| Delay R | Rd = 25 kΩ (0p35, L ≈ 3.4 µm; tune L in sim) and pole-zero return Rz = 500 kΩ (2 × the 250 kΩ Rf segment) to V_BL |
+| Delay C | C(code) = C_fixed + code·C_u; C_fixed = 24 C_u = 0.619 pF; code 0..31 → 0.619–1.418 pF; code 16 = 40 C_u = 1.031 pF |
+| Delay range | τd = (Rd‖Rz)·C = 23.8 kΩ·C → 14.7–33.8 ns, LSB 0.614 ns; nominal (code 16) 24.5 ns |
+| Pole-zero condition | Rz·C(16) = (Rf/2)·(2 Cf) = Rf·Cf, exact by construction (same resistor segment, same MIM unit) |
+| Buffers | three identical 5T-OTA unity followers with PMOS-input pairs 80/1 µm: B_b (CSP→node v, 80 µA), B_a (v→shaper+, 160 µA), B_c (delay node→shaper−, 160 µA) |
+| Shaper | differential, 2 real poles τs = 2.5 ns, gain Gs = 5.2 (stage 1 ≈ 5 with nfet pair 80/1 µm at 2 × 110 µA, stage 2 ≈ 1); gm·R_L fixed by a PTAT bias (ratio of resistors) |
+| Channel sensitivity | 6.3 mV/fC tt (model), 5.85–6.7 across corners |
+| Comparator | continuous-time, nfet pair 16/1 µm, 2 × 20 µA preamp + hysteresis stage (≈ 3 mV), ≈ 80 µA |
+| Threshold DAC | 6 bit, 2 mV/LSB, 0–126 mV, per channel |
+| Trim DAC | 5 bit two's complement, 2 mV/LSB, –32…+30 mV, per channel |
+| FSM | sky130_fd_sc_hd; block window T_block = 230 ns nominal (R·C timer, ≥ 170 ns at ll) |
+| LS core | g5v0d10v5 cross-coupled PMOS W = 2 µm, NMOS pull-downs W = 4.8 µm (L = 0.5); pull-down/pull-up strength ratio r ≈ 1.9 at ss/1.62 V/–40 °C |
+| LS driver | 3.3 V taper: INV1 n6/p18 → INV2 n30/p90 → OUT nfet 150 µm / pfet 450 µm (L = 0.5); I_peak ≈ 45 mA |
+| Block currents (1.8 V) | CSP 0.26 mA, B_b 0.08, B_a + B_c 0.32, shaper 0.24, comparator + DACs 0.10, V_BL replica + bias share 0.03 → **1.03 mA ≈ 1.85 mW at 1.8 V, 2.04 mW at 1.98 V** |
+
+## 1. Signal and CSP
+
+**Polarity.** Electrons are collected on the anode wire, so the input charge is negative. With a PMOS common-source input
+the CSP output steps up. The output DC equals the input DC through Rf: V_in = VDD − V_SG ≈ 0.84 V at tt
+and ≈ 0.62 V at ss/1.62 V. The telescopic output stays linear up to VDD − 2·V_SD,sat ≈ 1.3 V at 1.62 V.
+
+**Choice of Cf = 0.516 pF** (20 unit caps, 1.94 mV/fC):
+- A 100 fC hit gives a 194 mV step, which leaves room for pile-up (below).
+- Charge collection with A0 ≥ 2000: Cf·A0/(C_T + Cf·A0) = 1032/(12.8 + 1032) = 98.8 %.
+- Cf is made of the delay array's unit cap, so the pole-zero condition (§3) holds by construction.
+- A larger Cf (1 pF, as in the seed CSP at 1 mV/fC) would double Gs. That would double the shaper and delay-node
+  noise referred to the input, by about +300 e- in quadrature.
+
+**Discharge τf = Rf·Cf = 516 ns, with a resistor rather than a transistor.**
+- Pile-up at the stated worst case of 1 MHz × 100 fC: the mean shift is ⟨I⟩·Rf = 100 nA · 1 MΩ = 100 mV.
+  Add a 194 mV hit and a second overlapping hit, and the excursion is ≤ 0.5 V. That fits
+  0.62 → 1.12 V < 1.3 V at ss/1.62 V.
+- τf of a few µs would rail at this rate (1 V shift at 5 µs).
+- Much shorter τf (< 200 ns) doubles τd/τf. That halves the pole-zero tolerance window (§3) and raises the
+  parallel noise (4kT/Rf).
+- Using res_xhigh_po for Rf is deliberate. Rf·Cf and the delay network's Rz·C are then products of the same two
+  device types, so they track over the ll/hh corners (R ±15 %, MIM ±12 %). A MOS pseudo-resistor would not track.
+- Parallel noise of Rf: 4kT/Rf = 1.66e-26 A²/Hz, which gives ENC_p ≈ 90 e- (§4).
+
+**Rise.** τr ≈ (C_T·Cf + C_T·C_L + Cf·C_L)/(gm·Cf). With C_T = 12.8 pF, C_L ≈ 0.3 pF and gm = 4.1 mA/V,
+τr ≈ 5 ns (6 ns at ss/85 °C). The model uses these values.
+
+**Total input capacitance.** C_T = C_det 10 pF + C_gg 1.25 pF + Cf 0.52 pF + Cinj 0.10 pF + pad/ESD/route ≈ 0.9 pF
+= **12.8 pF**. Post-layout allowance: +0.5 pF.
+
+## 2. Delay stage, cancellation and shaper (peaking, sensitivity, BLR)
+
+**Topology.** CSP → B_b → node v. From v, Rd runs to the delay node d. At d there is C(code) to ground and
+Rz to V_BL. V_BL is a replica of the quiescent DC at v (diode replica of the CSP input at scaled
+current density plus a B replica, about 5 µA), so the delay network carries no DC current. Then B_a(v) drives shaper+
+and B_c(d) drives shaper−. B_a and B_c are identical and common-centroid, so their gains cancel in the difference.
+
+Transfer function from v to the shaper input difference:
+
+    v − v_d = v · Rd/(Rd + Z),  Z = Rz/(1 + s·Rz·C)
+            = v · (1−g) · (1 + s·Rz·C)/(1 + s·τd),   1−g = Rd/(Rd+Rz) = 0.0476,  τd = (Rd‖Rz)·C
+
+The CSP output for a delta charge Q is v(s) = (Q/Cf)·τf/(1 + sτf)·1/(1 + sτr). With Rz·C = τf the CSP pole cancels:
+
+    v − v_d = (Q/Cf) · τd/(1 + sτd) · 1/(1 + sτr)    i.e. a step decaying as e^(−t/τd)
+
+The shaper adds Gs/(1 + sτs)².
+
+**The brief's "unipolar-to-bipolar" wording, checked numerically.** With the plain difference (g = 1, no Rz), the
+output has a −5.7 % undershoot. That lobe decays with τf, and BLR at the 1 % criterion is ≈ 1.07 µs.
+The 1 % criterion therefore forces the pole-zero weighting g = 1 − τd/τf. The Rz return is how we make it
+corner-independent.
+
+The price is that the output has net area, so a high rate shifts the baseline. The DC transimpedance is
+Rf·(1−g)·Gs = 248 kΩ:
+- 100 nA (1 MHz × 100 fC) shifts the baseline by 25 mV;
+- 15 nA (0.5 MHz × 30 fC) shifts it by 3.7 mV.
+
+This is not a table row, but it is a real risk at the extreme rate. A later fix would be a slow baseline holder
+that drives V_BL.
+
+**Numbers from the model** (δ charge; peaking measured from the injection instant; BLR criterion of §13):
+
+| Case | t_peak (ns) | S (mV/fC) | BLR 5 / 20 / 100 fC (ns) | ENC (e-) |
+|---|---|---|---|---|
+| tt 27 °C, code 16 | 16.3 | 6.29 | 91 / 119 / 119 | 1178 |
+| ss 85 °C (gm 3.6 mA/V, τr 6 ns) | 17.4 | 6.06 | 91 / 120 / 120 | 1328 |
+| ss 85 °C + 0.5 pF extracted input C | 17.6 | 6.01 | 91 / 121 / 121 | 1368 |
+| hh R/C (+15/+12 %) with ss 85 °C | 18.6 | 5.85 | 114 / 153 / 153 | 1286 |
+| ll R/C (−15/−12 %) with ff –40 °C | 14.6 | 6.67 | 70 / 91 / 91 | 1049 |
+| g = 1 (no Rz; for comparison) | 16.1 | 6.18 | 470 / 1076 / 1076 | 1203 |
+
+**Peaking.** t_p ≈ 14.6–18.6 ns, against ≤ 20 ns. At hh, τd grows by 29 %. The 1.4 ns margin is mostly
+the slow CSP (τr). If extraction eats it, the knob is τs: 2.5 → 2.0 ns gives −1.3 ns and costs +5 % ENC.
+
+**Sensitivity.** S ≈ (1/Cf)·Gs·k_shape = 1.94 mV/fC · 5.2 · 0.62 = 6.3 mV/fC. Corner spread in the model is 5.85–6.67.
+The shaper gain must not add more than ±5 %, so Gs = gm·R_L uses PTAT-biased weak-inversion pairs:
+gm = I_PTAT/(n·U_T) = ln 8/(n·R_bias), hence Gs ∝ R_L/R_bias, a resistor ratio. Worst case is
+5.85·0.95 = 5.6 and 6.67·1.05 = 7.0 mV/fC, inside 4.8–7.2 mV/fC. Linearity: 100 fC gives ≈ 0.63 V at the shaper
+output (differential, ±0.31 V per side), inside the 1.8 V swing with ≥ 0.2 V headroom.
+
+**BLR.** 70–153 ns against ≤ 180 ns. The returning edge is e^(−t/τd): from peak to 1 % takes about
+t_p + 4.6·τd ≈ 119 ns at tt.
+
+**Tolerance of the cancellation.** If the zero is off by δ = ΔC/C, the tail amplitude is ≈ (1−g)·δ of the step, and it
+decays with τf. The model (code sweep at fixed g) gives BLR ≤ 180 ns for **codes 10…24**, i.e.
+C/C(16) = 0.85…1.20.
+
+Because Rz·C and Rf·Cf use the same devices, process corners do not move the zero. Only the following do:
+- Rz/Rf and C/Cf mismatch: ≈ 1 % (σ);
+- B_a/B_c gain mismatch: ≈ 0.3 %, equal to 6 % of (1−g);
+- parasitic C at node d: the B_c input (Cgd + Cgb of an 80/1 device with bootstrapped Cgs) is about 60–80 fF
+  ≈ 3 LSB, so set C_fixed to 21 C_u if extraction confirms it. Rf's own parasitic is a few fF.
+
+The delay code is therefore a **pole-zero/delay trim**. Its nominal value is 16 at every corner. The plan (§13) finds it
+per channel with the injection capacitor by minimising the tail at 100 fC. The BLR bench uses the trimmed code.
+
+## 3. Delay code — unit capacitor choice and DNL
+
+**Range.**
+- ±40 % around C(16) covers the cancellation window (−15/+20 %), the parasitic offset at node d (≈ −8 %)
+  and mismatch.
+- It also gives a programmable pulse width of τd = 14.7–33.8 ns.
+- 31 LSB span 0.8 pF, so C_u = 25.8 fF and C_fixed = 24 C_u.
+- Bigger units make kT/C at node d smaller: √(kT/C) = 63 µV at 1.03 pF, which is ≈ 290 e- after shaping (§4).
+  A 1 pF nominal node is the compromise against area.
+
+**Unit size.** C = 2 fF/µm²·(w+0.15)(l+0.15) = 25.8 fF gives w = l = 3.44 µm, within 2..30 µm.
+
+**Random matching.** Assumed A_C = 1 %·µm, so σ(C_u)/C_u = 1 %/√(3.44·3.44) = 0.29 %. This is an assumption: the kit
+has no MIM mismatch model, so it is an order-of-magnitude figure for MIM.
+- Worst DNL is at the MSB transition 01111→10000: σ_DNL = √31·0.29 % = 1.6 % LSB, and 6σ = 0.10 LSB.
+- Monotonicity is guaranteed by a wide margin.
+
+**Systematic terms,** which extraction sees:
+1. Off-switch series capacitance. Each bit's bottom plate goes to ground through an nfet_01v8 switch.
+   Off, bit k leaves C_k·C_bp,k/(C_k + C_bp,k). The switch is made of 2^k unit switches, one per unit cap, so C_bp,k ∝ C_k.
+   The error is then a common gain error with zero DNL.
+   Unit switch: nfet_01v8 W = 0.5 µm, L = 0.15 µm; R_on ≈ 2 kΩ, R_on·C_u = 0.05 ns ≪ τd.
+2. Un-scaled routing, p ≈ 1 fF per bit: DNL_MSB ≈ (p_4 − Σ p_0..3)/C_u ≈ −3 fF/25.8 fF = −0.12 LSB.
+3. Top-plate (node d) wiring is common to all codes, so it adds to C_fixed and gives no DNL.
+
+Expected |DNL| ≤ 0.15 LSB, against ≤ 0.5 LSB. Confirmed.
+
+**Placement.** The array is 55 active units (24 fixed + 31 switched) in common-centroid order, with a dummy ring.
+A met5/met4 shield over node d is grounded, and a guard ring surrounds the array.
+
+**Planted fault** (the MSB's 16 units left unconnected): code 16 then behaves as code 0, and
+the DNL at 15→16 is −16 LSB. The DNL row fails. The model also gives BLR = 674 ns at the nominal code, so the BLR row fails too.
+
+## 4. Noise and ENC
+
+**Input device.** ngspice `.noise` runs at the device level (tt, 27 °C):
+
+| Device | I_D | gm (gm/I_D) | C_gg | white e_n | 1/f at 1 kHz | Result |
+|---|---|---|---|---|---|---|
+| nfet_01v8 192/0.18 | 0.41 mA | 7.8 mA/V (19) | 0.16 pF | 1.7 nV/√Hz (γ ≈ 1.4) | 123 nV/√Hz, slope f^−0.85, corner ≈ 5 MHz | ENC_1/f ≈ 1080 e-: rejected |
+| nfet_01v8 800/0.5 | 0.94 mA | 17.6 mA/V | 2.0 pF | 1.2 nV/√Hz | 42 nV/√Hz | still 1/f-limited |
+| **pfet_01v8 800/0.35** | 0.27 / 0.37 / 0.65 mA | 4.4 / 5.8 / 9.6 mA/V (≈ 16) | 1.23–1.34 pF | 1.24 nV/√Hz at 9.6 mA/V (γ ≈ 0.9) | 18 nV/√Hz, slope ≈ f^−1 | **chosen** |
+| same pfet, ss, 85 °C | 0.39 mA | 5.3 mA/V (13.7) | 1.22 pF | — | — | gm −13 % |
+
+**ENC contributions.** Voltage noise e_n at the CSP input appears at v as e_n·C_T/Cf. For a shaping transfer T(s) normalised to the
+CSP output step:
+
+    ENC_s² = C_T² ∫ e_n²(f) |T(j2πf)|² df / (q·A_pk)²                 (white 4kTγ/gm, and K/f)
+    ENC_p² = ∫ i_n² |T|²/(2πf)² df / (q·A_pk)²,  i_n² = 4kT/Rf + 2qI_leak   (I_leak = 1 nA)
+    delay node: 4kT(Rd‖Rz) through 1/(1+sτd) and the shaper   (≈ kT/C_d after shaping)
+    post: ≈ 6 nV/√Hz per path (B_a or B_c, and half of the shaper pair), at the shaper input
+
+**Check against the anchor.** CR-RC, τ = 15 ns: ENC² = (e²/8)·(4kT/gm)·C²/τ. At gm = 25 mA/V and 10 pF this gives **399 e-**, which
+reproduces the 400 e- in NOTES. For our device, (e²/8)·4kT·0.9/4.1 mA·(12.8 pF)²/15 ns gives ≈ 1200 e-, and the exact
+numerical integral gives 1092 e-. The ratio 1/2.7 vs 400 e- comes from the 6× lower gm and 1.28× higher C_T:
+1.28·√6.1 = 3.2, softened by the slightly longer effective τ.
+
+ENC budget (e- rms):
+
+| Contribution | tt 27 °C | ss 85 °C + 0.5 pF |
+|---|---|---|
+| Series white, gm = 4.1 (3.6) mA/V | 1092 | 1278 |
+| Series 1/f (pfet) | 84 | 105 |
+| Parallel: Rf 1 MΩ + 1 nA | 91 | 102 |
+| Delay node Rd‖Rz / C_d | 291 | 333 |
+| Buffers + shaper | 311 | 326 |
+| **Total** | **1178** | **1368** |
+
+Margin against 1500 e- is 21 % at tt and 9 % at the worst corner including the extraction allowance.
+
+**Why gm is not higher.** The series white term is ENC ∝ C_T·√(γ/gm). gm ≈ 4 mA/V is the lowest point that
+keeps ≥ 9 % worst-corner margin. Three reasons support it:
+1. Power: CSP 0.26 mA of a ≈ 1.0 mA channel.
+2. The **planted fault** ("preamp input device halved must fail ENC"). The model gives:
+   - W/2 at **constant bias current**: gm −11 % but C_gg −0.6 pF. ENC changes by +1 % (1345 e- at ss/85 °C).
+     **No ENC limit with honest margin can catch that form of the fault.** LVS (W property) catches it instead.
+   - The input **stage** halved (device and its current source, so gm/2): ENC = 1432 e- at tt and **1610 e- at
+     ss/85 °C, which fails**. Peaking also fails (21.9 ns).
+   - Recommendation to the lead: plant the fault as the halved input stage, and run the ENC bench at ss/85 °C/1.62 V in the fault job.
+3. If extraction eats more margin, raising I_D to 0.30 mA restores about 5 % at +0.09 mW. However, the halved-stage fault then lands
+   at ≈ 1520 e-, only just failing.
+
+**Input-device sizing.** W/L = 800/0.35 puts 1/f below 10 % of the total. C_gg = 1.25 pF ≈ 0.1·C_det, which is far
+from the capacitive-matching optimum of C_det/3. That is the right choice in a power-limited, moderate-inversion design:
+a wider device buys little gm at fixed current.
+
+**Output noise.** σ_out = 1178 e- · 6.29 mV/fC / 6242 e-/fC = 1.19 mV rms. A 15 mV test threshold (≈ 2.4 fC) is 12.6σ,
+so noise crossings are negligible.
+
+## 5. ToT vs charge (5–100 fC)
+
+For a delta input the shaped pulse is a fixed shape scaled by Q, and the comparator fires above V_th. So
+ToT(Q) ≈ τd·ln(Q·S/V_th) + c, which is strictly increasing with dToT/dQ = τd/Q:
+- about 1.2 ns per 5 fC at 100 fC;
+- at V_th = 15 mV, ToT runs from ≈ 30 ns (5 fC, near FWHM 33 ns) to ≈ 100 ns (100 fC).
+
+Shaper clipping above ≈ 120 fC only widens the pulse, so the curve stays monotonic.
+
+With the sMDT-like train the ion tail i(t) ∝ 1/(t + t0) lengthens ToT. Secondaries inside an open ToT extend it
+(that is the FSM design, see §6). Monotonicity is checked over a log grid, on the train scaled by Q.
+
+## 6. Secondaries — FSM
+
+Armed by the ToT falling edge, as in the seed architecture: IDLE → TOT (comparator high) → BLOCK on the ToT fall.
+In BLOCK, new comparator edges are masked. The channel returns to IDLE when the timer expires.
+
+**Required block time.** Secondaries arrive up to 180 ns after the main pulse. The shortest ToT ends ≈ 16 + 30 ns after it,
+and a late secondary needs ≈ 16 ns to peak. So T_block ≥ 180 + 16 − 46 ≈ 150 ns, plus margin. Choose **T_block ≥ 170 ns at every corner**.
+
+**Timer.** A PTAT-referenced current charges a MIM cap, so T ∝ R·C. That tracks ±27 % (ll/hh), so nominal is 230 ns and the
+range is 170–300 ns. The resulting dead time, ToT + T_block ≤ 0.4 µs, is recorded as a design note, not a table row.
+
+**Noise.** Comparator hysteresis of ≈ 3 mV (about 2.5σ_out) plus the 12σ threshold stop noise chatter on the falling edge.
+
+## 7. Threshold trim range — comparator offset (Pelgrom)
+
+A_VT = 5 mV·µm (brief's value for nfet_01v8; assumed for pfet_01v8 too, which may be ≈ 1.3× worse).
+Each σ below is per pair, A_VT/√(WL), referred to the comparator input (shaper output):
+
+| Source | σ (mV) |
+|---|---|
+| B_a vs B_c offset, 80/1 pairs + mirrors: √2·0.60, × Gs 5.2 | 4.4 |
+| Shaper stage 1 pair 80/1: 0.56 × 5 | 2.8 |
+| Shaper stage 2 | 0.8 |
+| Comparator pair 16/1 + load | 1.5 |
+| V_BL replica error × (1−g) × Gs, and threshold DAC | 0.6 |
+| **Total σ_off** | **≈ 5.5** |
+
+Then 6σ = 33 mV and 5.5σ = 30 mV.
+
+**±30 mV confirmed.** The 5-bit trim covers −32…+30 mV, i.e. ≥ 5.4σ: a per-channel trim failure of < 1e-7, ≈ 0 per tile.
+
+This is why the offset-critical pairs are sized 80/1 µm. Smaller buffers (20/1) would give σ ≈ 14 mV, and the
+VMM1 experience (8.8 mV rms untrimmed against 15 mV of trim, seed 001) shows what happens then. The big B_c gate is bootstrapped,
+so it adds only ≈ 3 LSB of delay-node capacitance (§2).
+
+## 8. Residual threshold spread after trim
+
+After ideal code selection, the residual is:
+- quantisation: uniform ±1 mV, σ = 2/√12 = 0.58 mV;
+- trim DAC step mismatch: ≈ 0.3 mV;
+- threshold-DAC gain mismatch between channels (1 % of 60 mV): 0.6 mV;
+- drift between trim at 27 °C and operation at −40/85 °C: ≈ 1 mV.
+
+RSS ≈ **1.3 mV rms** against ≤ 3 mV. Confirmed.
+
+## 9. Level shifter and pad driver into 10 pF
+
+**Delay budget** at ss, 85 °C, VDD 1.62 V, VDDIO 3.0 V. Device data from ngspice, per µm at L = 0.5:
+
+| Device / corner | I_Dsat | R_on (linear) |
+|---|---|---|
+| nfet_g5v0d10v5, V_GS 3.3 V, tt / ss85 | 338 / 293 µA | 2.4 / 3.0 kΩ·µm |
+| pfet_g5v0d10v5, V_SG 3.3 V, tt / ss85 | 100 / 86 µA | 7.5 / 9.0 kΩ·µm |
+| nfet_g5v0d10v5, V_GS 1.62 V (LS pull-down), tt / ss85 / ss−40 | 88 / 73 / 83 µA | — |
+
+The output slew needs I_peak ≥ C·(V/2)/t_50. For t_50 = 0.4 ns, 10 pF·1.65 V/0.4 ns ≈ 41 mA, so
+OUT n = 150 µm (44 mA) and p = 450 µm (39 mA). Then OUT gate ≈ 1.3 pF with taper ≈ 5.
+
+| Stage | Estimate (ns) |
+|---|---|
+| 1.8 V input inverter | 0.05 |
+| LS core | 0.55 |
+| INV1 | 0.23 |
+| INV2 | 0.23 |
+| OUT | 0.40 |
+| **Total** | **≈ 1.5**, against ≤ 2 ns |
+
+LS core detail: the falling side needs net current (r−1)·I_p; r = In·Wn/(Ip·Wp) = 1.9 at ss/−40 °C.
+That gives 30 fF·1.65 V/0.19 mA ≈ 0.26 ns, plus 0.3 ns for the rising side.
+
+**Duty-cycle distortion.** Each output edge passes through one falling and one rising LS node (symmetric core), so core asymmetry is ≤ 0.3 ns.
+Wp/Wn = 3 balances the output at tt. The sf/fs skew of ±20 % moves 0.4 ns edges by ≤ 0.1 ns.
+DCD ≈ 0.4 ns against ≤ 1 ns. Confirmed.
+
+**Planted fault.** The pull-down is deliberately contention-ratioed, with r ≈ 1.9 at ss/1.62 V. Halved, r ≈ 0.95, so the core
+no longer flips (at −40 °C) or becomes very slow (r ≈ 1.0 at 85 °C). The fault fails at ss/1.62 V, as the brief requires. At
+tt/1.8 V it is merely slow. A stronger (current-limited) LS would hide this fault. Nominal robustness is checked at VDDIO 3.6 V:
+r ≈ 1.65 > 1.
+
+**Power and supply.**
+- Static: zero apart from leakage.
+- Dynamic on VDDIO per ToT pulse: (10 + 1.6 pF internal)·3.3² = 126 pJ. At 1 MHz that is 0.126 mW, ≈ 0.15 mW with crowbar current.
+  This is reported **separately** from the 1.8 V power row.
+- Peak edge current is ≈ 45 mA, so VDDIO/VSSIO need their own pads and a driver far from the CSP input.
+  Across 1 nH, the bounce is ≈ 0.1 V.
+
+## 10. Enable to baseline (≤ 2 µs, within 1 mV)
+
+Sequence on EN↑: bias core start, mirrors settle, CSP reset window, release.
+
+**CSP input node.** In standby the CSP input floats. If it had to be recharged through Rf, the time constant would be
+Rf·C_T = 12.8 µs, which is not acceptable. So for 200 ns after EN the reset switch across Cf/Rf makes the CSP a unity follower.
+The input node then settles with C_T/gm ≈ 3 ns (slew limited ≈ 12.8 pF·1 V/0.25 mA = 51 ns).
+
+Dominant time constants (worst at ss, −40 °C, 1.62 V):
+
+| Item | Time |
+|---|---|
+| pnp bias core start-up and bias-line slewing (C_dec ≈ 5 pF at ≈ 10 µA) | ≈ 0.35–0.5 µs |
+| Channel mirror gates (≈ 1 pF each) | 0.1–0.2 µs |
+| Reset window | 0.2 µs |
+| Release: ≈ 5 fC of charge injection → ≈ 30 mV shaper pulse, decays as e^(−t/τd); ln(30)·τd ≈ 85 ns + t_p | 0.1 µs |
+| Delay node (Rd‖Rz)·C and V_BL replica (≈ 40 kΩ·2 pF) | < 0.1 µs |
+| Shaper CMFB and comparator/DAC references | < 0.1 µs |
+
+Total ≈ 0.9–1.3 µs against ≤ 2 µs. Confirmed.
+
+The CSP tail with τf = 516 ns does not appear at the shaper, because it is pole-zero cancelled. Fallback if the bench misses:
+keep the pnp core alive in standby at ≈ 0.5 µA per channel, which still fits the 1 µA standby row.
+
+## 11. Power and standby
+
+**Active power, 1.8 V** (currents are bias-defined and roughly supply-independent):
+
+| Block | I (mA) | Notes |
+|---|---|---|
+| CSP (input 0.25, cascode/bias 0.01) | 0.26 | |
+| B_b | 0.08 | |
+| B_a + B_c | 0.32 | noise-limited (§4) |
+| Shaper (2 stages + CMFB) | 0.24 | |
+| Comparator + threshold/trim DACs | 0.10 | |
+| V_BL replica + bias-core share (tile core ≈ 25 µA / 4) + timer | 0.03 | |
+| FSM + LS 1.8 V side (dynamic, 1 MHz) | < 0.005 | |
+| **Total** | **1.03** | 1.85 mW at 1.8 V, **2.04 mW at 1.98 V** |
+
+Against ≤ 3 mW that is a 32 % margin. The pad driver adds ≈ 0.15 mW at 3.3 V and 1 MHz (§9), stated separately.
+For comparison: seed 000 12.7 mW/ch, the 28 nm sMDT front-end 1.9 mW/ch (NOTES).
+
+**Standby, per channel, worst leakage** (ff/tt, 85 °C, 1.98 V). Device leakage from ngspice:
+nfet_01v8 ≈ 3.4 pA/µm, pfet_01v8 ≈ 0.06 pA/µm, nfet_g5v0d10v5 ≈ 44 pA/µm, dfxtp_1 ≈ 0.22 nA.
+
+| Item | Leakage |
+|---|---|
+| Analog nfets ≈ 1000 µm | 3.4 nA |
+| LS/driver g5 nfets 190 µm (VDDIO) | 8.4 nA |
+| 18 configuration flops + ≈ 30 FSM gates | 5.5 nA |
+| Bias core off, start-up idle, sleep switches | ≈ 3 nA |
+| **Total** | **≈ 20 nA** against ≤ 1 µA |
+
+Requirement: every bias and mirror is gated and the reference is off. Trim and code latches keep state, which is why they are
+standard-cell flops on the always-on VDD. Confirmed. The rest of the budget (≈ 0.5 µA) is what the fallback in §10 spends.
+
+## 12. Area (4-channel tile core ≤ 0.6 mm²)
+
+MIM layouts use a unit pitch of ≈ 5.4 µm (3.44 µm plate + capm spacing/enclosure).
+
+| Block | Per channel (µm²) | Basis |
+|---|---|---|
+| CSP: input pfet 800/0.35 (≈ 100 × 9 µm + ring) | 1500 | |
+| CSP: cascodes, bias, reset switch | 1000 | |
+| CSP: Cf + Cinj (24 C_u + dummies) | 1200 | |
+| CSP: Rf 136 µm of 0p35 | 500 | |
+| Delay array (55 C_u + dummy ring, 10 × 9 sites, guard and shield) | 3500 | |
+| Delay switches | 200 | |
+| Rd, Rz | 300 | |
+| Buffers B_a, B_b, B_c (80/1 pairs) | 1500 | |
+| Shaper (pairs + ≈ 3.8 pF MIM load + R_L) | 3000 | |
+| Comparator + 2 DACs | 3000 | |
+| FSM + 18 flops (hd, ×2 for taps and routing) | 1000 | |
+| Timer | 500 | |
+| LS + driver (g5 devices 600 µm + HV/LV guard spacing) | 6000 | |
+| Supply decoupling (≈ 20 pF MOS) | 2500 | |
+| **Subtotal** | **≈ 25 000 = 0.025 mm²** | |
+| **With 2× routing/spacing overhead** | **0.05 mm²** | |
+
+Tile core: 4 × 0.05 = 0.20 mm², plus bias core (pnp 1 + 8 array), 4:1 monitor mux, configuration
+register, shared references and power routing ≈ 0.05 mm². Total **≈ 0.25 mm² against ≤ 0.6 mm²**. Confirmed.
+
+Definition: the bounding box of the core, inside the sky130_fd_io ring.
+
+**Note for the lead.** A ring of about 14 sky130_fd_io pads (75–80 × 200–211 µm each) around this core needs about 0.8–0.9 mm² in total.
+If "tile area" were meant to include the pads, no 4-channel tile could meet 0.6 mm². The measured figure is the core; pad
+ring area is reported beside it.
+
+## 13. How each row is measured
+
+**Common conditions.**
+- Corners: tt / ss / ff / sf / fs for MOS, ll / hh for R and C where relevant.
+- Supplies: VDD 1.62 / 1.8 / 1.98 V; VDDIO 3.0 / 3.3 / 3.6 V.
+- Temperature: −40 / 27 / 85 °C.
+- Source: C_det = 10 pF from the input to ground. Injection is a step through Cinj with a 1 ns edge; t0 is the 50 % point of the step.
+- CI short form: tt/1.8 V/27 °C plus at least the two extremes ss/1.62 V/85 °C and ff/1.98 V/−40 °C.
+- Monte Carlo where matching matters: `mc` library, fixed seeds, ≥ 40 runs in CI.
+- Delay code: 16, or the PZ-trimmed code found by `tedac plan` (inject 100 fC; pick the code in 8..26 that minimises
+  ∫|v_sh| over t_p + 60..t_p + 400 ns).
+- Threshold: 15 mV unless stated. Post-layout figures use extracted netlists.
+
+| Row (id) | Bench | Definition |
+|---|---|---|
+| peaking | `peaking` | t(peak of differential shaper output) − t0, for Q = 5, 20, 100 fC; worst case reported |
+| sensitivity | `sensitivity` | V_peak/Q at Q = 5, 20, 100 fC; every value within [4.8, 7.2] mV/fC; typ 6 |
+| blr | `blr` | from the shaper peak to the last time \|v − v_baseline\| > max(1 % of peak, 1 mV), v_baseline = pre-pulse value; Q = 5, 20, 100 fC δ-like injection (as the seed measures BLR). The `smdt_train.pwl` runs in this bench are reported for information (the ion tail is signal, not baseline) |
+| enc | `noise` | `.noise` at the shaper differential output, ENC = √(∫₁ₖHz^10GHz S_out df) / (gain in V/e-), gain from a 5 fC transient at the same corner and code |
+| tot_monotonic | `tot` | ToT at the LS output for Q ∈ {5, 7, 10, 14, 20, 28, 40, 56, 80, 100} fC, δ and `smdt_train.pwl` scaled; every step must increase by ≥ 0.1 ns |
+| secondaries | `secondaries` | `tests/cases/smdt_train.pwl` (main + secondaries ≤ 180 ns), 5–100 fC; count LS-output rising edges after the first inside t0..t0 + 250 ns; must be 0 |
+| delaycode_dnl | `delaycode` | extracted delay-node capacitance per code, C(k) = Im(Y)/ω at 1 MHz with B_c attached; LSB = (C31 − C0)/31; DNL_k = (C_k − C_{k−1})/LSB − 1; max\|DNL\| ≤ 0.5 and all steps > 0 (monotonic); tt/ll/hh, plus MC |
+| trim_range | `trim` | offset shift between trim codes −16 and +15, referred to the comparator input; min(\|neg\|, pos) ≥ 30 mV at every corner |
+| thr_residual | `trim_mc` | MC (mismatch), per sample: pick the trim code minimising \|V_th,eff − V_th,target\| at 27 °C, then measure at the corner; rms over samples ≤ 3 mV (max also reported) |
+| ls_delay | `ls_1v8_3v3` | 50 % of the 1.8 V input to 50 % of the 3.3 V output into 10 pF; max(t_pLH, t_pHL) |
+| ls_dcd | `ls_1v8_3v3` | \|t_pLH − t_pHL\| for a 50 ns input pulse (= output width − input width) |
+| enable_settle | `enable` | standby ≥ 10 µs then EN↑ at t = 0; time after which \|v_sh − v_sh(10 µs)\| ≤ 1 mV forever |
+| power | `power` | mean I(VDD)·VDD over 10 µs, with 1 MHz × 100 fC injections, VDD = 1.98 V worst; VDDIO power printed separately |
+| standby | `standby` | I(VDD) + I(VDDIO) with EN low, after 10 µs, 1.98 V / 3.6 V, up to 85 °C |
+| tile_area | `area` | core bounding box of the compiled 4-channel tile GDS, excluding the pad ring |
+
+## 14. Confirm / revise
+
+Every row is **confirmed** at the brief's limit. The analysis shows each one can be met with margin by a design that is
+still sensitive to the planted faults:
+
+| Row | Margin |
+|---|---|
+| Peaking | 18.6 / 20 ns |
+| Sensitivity | 5.6–7.0 in 4.8–7.2 mV/fC |
+| BLR | 153 / 180 ns |
+| ENC | 1368 / 1500 e- |
+| ToT | monotonic |
+| Secondaries | 0 |
+| DNL | 0.15 / 0.5 LSB |
+| Trim range | 5.4σ |
+| Residual | 1.3 / 3 mV |
+| LS delay / DCD | 1.5 / 2 ns, 0.4 / 1 ns |
+| Enable | 1.3 / 2 µs |
+| Power | 2.04 / 3 mW |
+| Standby | 0.02 / 1 µA |
+| Area | 0.25 / 0.6 mm² |
+
+No row was loosened. Tightening any limit would have no physical motivation.
+
+Risks recorded, not rows:
+1. Rate-dependent baseline shift, 25 mV at 1 MHz × 100 fC (§2).
+2. BLR holds only inside the delay-code window 10..24, so the code is a pole-zero trim.
+3. The halved-input-device fault is visible to ENC only if it halves gm (§4).
+4. The area definition (§12).
