@@ -24,28 +24,34 @@ class Fault:
 
 
 def _moved_track() -> Leaf:
-    """Move one met2 channel track 300 nm towards its neighbour: met2 spacing breaks."""
+    """Move one met2 channel track to 100 nm from its neighbour: met2 spacing (0.14 um) breaks."""
     leaf = leaves.get("ls_1v8_3v3")
     base = leaf.layout
 
     def layout(geoms) -> Records:
         rec = base(geoms)
-        tracks = sorted((r for r in rec.rects if r.layer == "met2" and r.w > 4000 and r.h <= 1000),
-                        key=lambda r: r.y1)
-        victim = tracks[0]
-        rec.rects[rec.rects.index(victim)] = victim.moved(0, 300)
-        return rec
+        tracks = sorted((r for k, r in rec.named.items() if k.startswith("track:")), key=lambda r: r.y1)
+        # the first track with a neighbour above it that shares some x, moved to 100 nm from it
+        for a in tracks:
+            above = [b for b in tracks if b.y1 >= a.y2 and b.x1 < a.x2 and a.x1 < b.x2]
+            if above:
+                b = min(above, key=lambda b: b.y1)
+                rec.rects[rec.rects.index(a)] = a.moved(0, b.y1 - a.y2 - 100)
+                return rec
+        raise AssertionError("no pair of facing tracks to move")
     leaf.layout = layout
     return leaf
 
 
 def _missized_device() -> Leaf:
-    """The layout draws MN1 at half width; the schematic keeps it: LVS must object."""
+    """The layout draws MLN1 with half its fingers; the schematic keeps it: LVS must object."""
     leaf = leaves.get("ls_1v8_3v3")
     full = leaf.devices
 
     def layout_devices():
-        return [dataclasses.replace(d, w=d.w / 2) if d.name == "MN1" else d for d in full()]
+        devs = full()
+        assert any(d.name == "MLN1" for d in devs), "fault target MLN1 is gone from ls_1v8_3v3"
+        return [dataclasses.replace(d, nf=d.nf // 2) if d.name == "MLN1" else d for d in devs]
     leaf.layout_devices = layout_devices
     return leaf
 
@@ -58,7 +64,7 @@ def _halved_pulldown() -> Leaf:
 
 
 FAULTS = {f.name: f for f in [
-    Fault("ls_moved_track", "ls_1v8_3v3", "drc", "a met2 track moved 300 nm: spacing", _moved_track),
-    Fault("ls_missized_mn1", "ls_1v8_3v3", "lvs", "MN1 drawn at half width", _missized_device),
+    Fault("ls_moved_track", "ls_1v8_3v3", "drc", "a met2 track moved to 100 nm from its neighbour", _moved_track),
+    Fault("ls_missized_mln1", "ls_1v8_3v3", "lvs", "MLN1 drawn at half width", _missized_device),
     Fault("ls_halved_pulldown", "ls_1v8_3v3", "bench:ls.tpd", "shifter pull-downs halved", _halved_pulldown),
 ]}

@@ -91,6 +91,7 @@ class Records:
     rects: list[Rect] = field(default_factory=list)
     vias: list[ViaRec] = field(default_factory=list)
     labels: list[Label] = field(default_factory=list)
+    named: dict[str, Rect] = field(default_factory=dict)   # shapes others refer to, e.g. "track:A"
 
     def bbox(self) -> tuple[int, int, int, int]:
         xs, ys = [], []

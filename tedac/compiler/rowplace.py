@@ -252,7 +252,9 @@ def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict[str, Fet
 
     for net, xs_ in spans.items():
         yt, tw = track_y[net], track_w[net]
-        rec.rects.append(Rect("met2", min(xs_) - 400, yt - tw // 2, max(xs_) + 400, yt + tw // 2, net))
+        r = Rect("met2", min(xs_) - 400, yt - tw // 2, max(xs_) + 400, yt + tw // 2, net)
+        rec.rects.append(r)
+        rec.named[f"track:{net}"] = r
 
     # ---- rails
     x_max = max(r.x2 for r in rec.rects) + 1000

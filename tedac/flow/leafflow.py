@@ -122,14 +122,14 @@ def count_bench_runs(leaf: Leaf, short: bool) -> int:
 
 
 def build(leaf: Leaf, out: Path, short: bool = False, jobs: int | None = None, progress=None,
-          keep_on_fail: bool = True) -> LeafResult:
+          benches: bool = True) -> LeafResult:
     """Build `leaf` into out/<cell>/ through a temporary folder moved into place at the end."""
     out = out.resolve()
     out.mkdir(parents=True, exist_ok=True)
     final = out / leaf.name
     tmp = Path(tempfile.mkdtemp(prefix=f".{leaf.name}.", dir=out))
     try:
-        res = _build(leaf, tmp, short, jobs, progress)
+        res = _build(leaf, tmp, short, jobs, progress, benches)
         (tmp / "report.md").write_text(report_md(res))
         (tmp / "results.json").write_text(json.dumps(res.to_json(), indent=1))
         if final.exists():
@@ -145,7 +145,7 @@ def build(leaf: Leaf, out: Path, short: bool = False, jobs: int | None = None, p
         raise
 
 
-def _build(leaf: Leaf, work: Path, short: bool, jobs: int | None, progress) -> LeafResult:
+def _build(leaf: Leaf, work: Path, short: bool, jobs: int | None, progress, benches: bool) -> LeafResult:
     res = LeafResult(leaf.name)
     devs = leaf.layout_devices()
     for d in devs:
@@ -196,7 +196,7 @@ def _build(leaf: Leaf, work: Path, short: bool, jobs: int | None, progress) -> L
     res.lvs = netgen.run(lvs_net, f"{leaf.name}_flat", ref, leaf.name, work / "lvs.log")
 
     # 4. benches before and after extraction
-    if leaf.benches():
+    if benches and leaf.benches():
         pex = work / f"{leaf.name}_pex.spice"
         if not pex.exists():
             raise TedacError(f"{leaf.name}: RC extraction wrote no netlist; see {work}/extract_pex.log")

@@ -55,8 +55,21 @@ class CapUnit(Leaf):
 
     def benches(self):
         c = self.c_nominal * 1e15
-        conds = [{"corner": k, "temp": t} for k in ("tt", "ll", "hh") for t in (-40, 27, 85)]
-        return [BenchSpec("cap", "capunit.spice", conds,
-                          # limits: the kit's MIM corners are +/-12 %; we allow +/-15 % around nominal
-                          {"c_unit": (0.85 * c, 1.15 * c, 1e15, "fF")},
-                          short=[{"corner": "tt", "temp": 27}])]
+        tt = [{"corner": "tt", "temp": t} for t in (-40, 27, 85)]
+        corners = [{"corner": k, "temp": t} for k in ("ll", "hh") for t in (-40, 27, 85)]
+        return [
+            # the drawn and extracted unit equals the analysis' value within 10 %: extraction adds
+            # about +5 % of fringe and via3 landing, common to every unit, so it cancels in the
+            # bit ratios and the delay code absorbs it in the absolute delay
+            BenchSpec("cap", "capunit.spice", tt,
+                      {"c_unit": (0.90 * c, 1.10 * c, 1e15, "fF"),
+                       # top plate (delay node) to substrate: <= 10 % of the unit keeps the
+                       # code-independent load small against C_fixed (24 units)
+                       "c_top_par": (None, 0.10 * c, 1e15, "fF")},
+                      short=tt[1:2]),
+            # kit MIM corners move this unit -15.6 % (ll) / +17.5 % (hh), plus the fringe above:
+            # -20..+25 % stays inside the delay-code range (+/-38 % about code 16)
+            BenchSpec("cap_corners", "capunit.spice", corners,
+                      {"c_unit": (0.80 * c, 1.25 * c, 1e15, "fF")},
+                      short=[{"corner": "hh", "temp": -40}, {"corner": "ll", "temp": 85}]),
+        ]

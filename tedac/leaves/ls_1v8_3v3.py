@@ -64,7 +64,7 @@ class LevelShifter(Leaf):
         ns = (None, 2.0, 1e9, "ns", "ls_delay")
         dcd = (-1.0, 1.0, 1e9, "ns", "ls_dcd")
         # idle current: 0.3 uA of the channel's 1 uA standby budget (docs/spec-analysis.md, sec. 11)
-        idle = (None, 0.3, 1e6, "uA", "standby_ls")
+        idle = (None, 0.3, 1e6, "uA", None)   # a block budget, not the channel standby row
         return [BenchSpec("ls", "ls_1v8_3v3.spice", full,
                           {"tpd": ns, "tpd_rise": ns, "tpd_fall": ns, "dcd10": dcd, "dcd100": dcd,
                            "idle_lo": idle, "idle_hi": idle}, short=short)]

@@ -1,0 +1,45 @@
+# TEDAC
+
+A Python compiler that turns leaf cells into a signed-off four-channel sMDT drift-tube
+readout tile on SkyWater SKY130 (`$PDK_ROOT/sky130A`). The brief, tool notes and seed
+papers are in `shared/` (index: `shared/INDEX.md`); the specification and its hand
+analysis are `specs/channel.yaml` and `docs/spec-analysis.md`.
+
+## Setup (fresh machine)
+
+```sh
+make          # creates .venv from pyproject.toml, builds and signs off every leaf cell (full corners)
+make test     # the test suite (CI form: short benches, DRC, LVS, planted faults)
+```
+
+Needs on PATH: magic, netgen, klayout, ngspice; `PDK_ROOT` (default `/opt/pdk`) and `PDK`
+(default `sky130A`). Python >= 3.11; dependencies come from `pyproject.toml` only.
+
+## Commands
+
+| command | state |
+|---|---|
+| `tedac leaf --cell NAME [--cell NAME ...] [-o build/leaf] [--short] [--jobs N]` | built: draw, DRC (Magic + KLayout kit deck), LVS (netgen), RC extraction, benches before and after extraction |
+| `tedac spec` | built: the brief's table beside our limits and the measured worst cases; writes `docs/datasheet.md` |
+| `tedac array`, `channel`, `tile`, `bench`, `plan`, `faults` | not built yet (exit 2, says so) |
+
+Leaves today: `capunit_mim_m3` (unit MIM of the delay array), `ls_1v8_3v3` (level shifter and
+pad driver). Each leaf builds into `build/leaf/NAME/`: `NAME.tcl` (Magic script using the kit's
+`sky130::*_draw` generators), `NAME.mag`, `NAME.gds`, `NAME.spice` (schematic, LVS reference),
+`NAME_lvs.spice`, `NAME_pex.spice`, `drc.log`, `klayout_drc.lyrdb`, `lvs.log`, `report.md`,
+`results.json`. Failed builds leave nothing behind (set `TEDAC_KEEP_FAILED=1` to keep logs in
+`build/leaf/.failed-NAME`).
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `tedac/tech/sky130.py` | the only place with kit paths, layers, GDS numbers, rules, corners |
+| `tedac/leaves/` | one module per leaf (declare devices once: SPICE and layout follow); add new leaves to `__init__.py` |
+| `tedac/compiler/` | placement records, two-row placer and channel router, PNG renderer |
+| `tedac/verify/` | Magic (draw, DRC, extraction), KLayout kit deck, netgen LVS |
+| `tedac/bench/` + `benches/*.spice` | ngspice runner and deck templates (`TEDAC name value` lines) |
+| `tedac/flow/leafflow.py` | the leaf sign-off flow |
+| `tedac/faults.py` | planted faults and the check that must catch each |
+| `specs/`, `docs/` | specification as data, hand analysis, datasheet |
+| `tests/cases/` | inputs the project wrote; `tests/fixtures/` files taken from elsewhere |
