@@ -11,7 +11,6 @@ from pathlib import Path
 from tedac.errors import TedacError
 
 NOT_YET = {
-    "array": "the array compiler (issue: placement records, netlister and tiler)",
     "channel": "channel assembly (issue: analog signal path of one channel)",
     "tile": "the four-channel tile",
     "plan": "the measurement plan",
@@ -91,6 +90,14 @@ def _fmt(v: float, at: str) -> str:
     return "nan" if v is None or math.isnan(v) else f"{v:.4g}"
 
 
+def cmd_array(args) -> int:
+    try:
+        from tedac.flow import arrayflow
+    except ImportError:
+        raise TedacError("'tedac array' is not built yet: the array compiler is an open issue")
+    return arrayflow.run_cli(args)
+
+
 def cmd_spec(args) -> int:
     from tedac.spec import print_spec
     return print_spec(Path(args.build))
@@ -114,6 +121,15 @@ def parser() -> argparse.ArgumentParser:
     lf.add_argument("--short", action="store_true", help="CI form of the benches (fewer conditions)")
     lf.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes")
     lf.set_defaults(func=cmd_leaf)
+    a = sub.add_parser("array", help="compile a capacitor array (delaycap)")
+    a.add_argument("kind", help="array kind (delaycap)")
+    a.add_argument("--bits", type=int, default=5)
+    a.add_argument("--unit", default="capunit_mim_m3")
+    a.add_argument("--placement", default="common-centroid")
+    a.add_argument("--dummies", default="ring")
+    a.add_argument("-o", default="build/dly5")
+    a.add_argument("--jobs", type=int, default=None)
+    a.set_defaults(func=cmd_array)
     b = sub.add_parser("bench", help="run a channel bench")
     b.add_argument("name")
     b.add_argument("rest", nargs=argparse.REMAINDER)

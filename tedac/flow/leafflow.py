@@ -180,20 +180,8 @@ def _build(leaf: Leaf, work: Path, short: bool, jobs: int | None, progress, benc
     ref = work / f"{leaf.name}.spice"
     ref.write_text(leaf.spice())
 
-    # 3. checks in parallel (separate Magic processes, per NOTES)
-    with ThreadPoolExecutor(max_workers=4) as ex:
-        f_drc = ex.submit(magic.run, magic.drc_tcl(leaf.name), work, "drc")
-        f_lvs = ex.submit(magic.run, magic.lvs_extract_tcl(leaf.name), work, "extract_lvs")
-        f_pex = ex.submit(magic.run, magic.pex_tcl(leaf.name), work, "extract_pex")
-        f_kl = ex.submit(klayout_drc.run, gds, leaf.name, work / "klayout_drc.lyrdb")
-        res.magic_drc, res.magic_why = magic.parse_drc(f_drc.result())
-        res.klayout_drc, res.klayout_why = f_kl.result()
-        f_lvs.result()
-        f_pex.result()
-    lvs_net = work / f"{leaf.name}_lvs.spice"
-    if not lvs_net.exists():
-        raise TedacError(f"{leaf.name}: extraction wrote no netlist; see {work}/extract_lvs.log")
-    res.lvs = netgen.run(lvs_net, f"{leaf.name}_flat", ref, leaf.name, work / "lvs.log")
+    # 3. checks
+    check_block(res, work, leaf.name, gds, ref)
 
     # 4. benches before and after extraction
     if benches and leaf.benches():
@@ -207,6 +195,25 @@ def _build(leaf: Leaf, work: Path, short: bool, jobs: int | None, progress, benc
         reduce_figures(leaf, run_benches(leaf, dut_post, bench_dir, "post", short, jobs, progress), "post", figs)
         res.figures = list(figs.values())
     return res
+
+
+def check_block(res: LeafResult, work: Path, cell: str, gds: Path, ref: Path, pex: bool = True) -> None:
+    """The sign-off checks every block shares: Magic DRC, the KLayout kit deck, LVS and RC
+    extraction.  `work` must hold {cell}.mag (Magic reads it; separate processes, per NOTES)."""
+    with ThreadPoolExecutor(max_workers=4) as ex:
+        f_drc = ex.submit(magic.run, magic.drc_tcl(cell), work, "drc")
+        f_lvs = ex.submit(magic.run, magic.lvs_extract_tcl(cell), work, "extract_lvs")
+        f_pex = ex.submit(magic.run, magic.pex_tcl(cell), work, "extract_pex") if pex else None
+        f_kl = ex.submit(klayout_drc.run, gds, cell, work / "klayout_drc.lyrdb")
+        res.magic_drc, res.magic_why = magic.parse_drc(f_drc.result())
+        res.klayout_drc, res.klayout_why = f_kl.result()
+        f_lvs.result()
+        if f_pex:
+            f_pex.result()
+    lvs_net = work / f"{cell}_lvs.spice"
+    if not lvs_net.exists():
+        raise TedacError(f"{cell}: extraction wrote no netlist; see {work}/extract_lvs.log")
+    res.lvs = netgen.run(lvs_net, f"{cell}_flat", ref, cell, work / "lvs.log")
 
 
 def report_md(r: LeafResult) -> str:
