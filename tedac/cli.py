@@ -107,9 +107,12 @@ def cmd_not_yet(args) -> int:
     raise TedacError(f"'tedac {args.cmd}' is not built yet: {NOT_YET[args.cmd]} is an open issue")
 
 
+
 def cmd_bench(args) -> int:
-    raise TedacError("'tedac bench' is not built yet: the bench engine (issue 4) is open; "
-                     "leaf benches run inside 'tedac leaf'")
+    from tedac.bench import engine
+    if args.mc < 0 or (args.mc and args.seed < 1):
+        raise TedacError("--mc N needs N >= 0 and --seed S >= 1 (ngspice rejects seed 0)")
+    return engine.run(args.name, args)
 
 
 def parser() -> argparse.ArgumentParser:
@@ -131,8 +134,18 @@ def parser() -> argparse.ArgumentParser:
     a.add_argument("--jobs", type=int, default=None)
     a.set_defaults(func=cmd_array)
     b = sub.add_parser("bench", help="run a channel bench")
-    b.add_argument("name")
-    b.add_argument("rest", nargs=argparse.REMAINDER)
+    b.add_argument("name", help="bench name (specs/benches.yaml)")
+    b.add_argument("--corners", help="comma-separated process corners, e.g. tt,ss,ff")
+    b.add_argument("--charge", help="comma-separated charges in fC, e.g. 5,20,100")
+    b.add_argument("--input", help="PWL input current file (default: the bench's own)")
+    b.add_argument("--temps", help="comma-separated temperatures in C")
+    b.add_argument("--vdd", help="comma-separated core supplies in V")
+    b.add_argument("--mc", type=int, default=0, help="Monte Carlo runs (process + mismatch)")
+    b.add_argument("--seed", type=int, default=1, help="first Monte Carlo seed")
+    b.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes")
+    b.add_argument("--netlist", default="schematic", help="schematic or extracted")
+    b.add_argument("--short", action="store_true", help="the CI form (fewer cases)")
+    b.add_argument("--build", default="build", help="build folder")
     b.set_defaults(func=cmd_bench)
     s = sub.add_parser("spec", help="the specification table with measured figures")
     s.add_argument("--build", default="build", help="build folder to read results from")

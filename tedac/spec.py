@@ -69,9 +69,21 @@ def collect(build: Path, rows: list[dict]) -> dict[str, list[Measured]]:
                 continue
             for net in ("schematic", "extracted"):
                 v = f.get(net)
-                if v is not None and not (isinstance(v, float) and math.isnan(v)):
-                    out.setdefault(rid, []).append(Measured(v, f.get(f"{net}_at", ""), net,
-                                                            f"{data['cell']}:{f['name']}"))
+                v = math.nan if v is None else float(v)    # a failed figure must fail its row
+                out.setdefault(rid, []).append(Measured(v, f.get(f"{net}_at", ""), net,
+                                                        f"{data['cell']}:{f['name']}"))
+    for res in sorted(build.glob("bench/*/results.json")):
+        try:
+            data = json.loads(res.read_text())
+        except (OSError, json.JSONDecodeError):
+            continue
+        for rid, ms in data.get("rows", {}).items():
+            for m in ms:
+                v = m.get("value")
+                v = math.nan if v is None else float(v)
+                # a failed case (nan) is kept: it must make the row fail, never vanish
+                out.setdefault(rid, []).append(Measured(v, m.get("at", ""), m.get("netlist", ""),
+                                                        f"bench {data.get('bench')}"))
     return out
 
 
@@ -87,8 +99,8 @@ def table(build: Path) -> tuple[list[list[str]], bool]:
         if not ms:
             lines.append([r["figure"], str(r["brief"]), ours, "not measured", "", "", "", "NOT MEASURED"])
             continue
-        worst = min(ms, key=lambda m: margin(r, m.value))
-        ok = margin(r, worst.value) >= 0
+        worst = min(ms, key=lambda m: -math.inf if math.isnan(m.value) else margin(r, m.value))
+        ok = not math.isnan(worst.value) and margin(r, worst.value) >= 0
         nets = sorted({m.netlist for m in ms})
         all_ok &= ok
         lines.append([r["figure"], str(r["brief"]), ours, f"{worst.value:.4g} {r['unit']}", worst.at,

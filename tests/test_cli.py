@@ -57,7 +57,7 @@ def test_bad_option():
     one_line_error(run("leaf", "--frobnicate"))
 
 
-@pytest.mark.parametrize("cmd", ["channel", "tile", "plan", "faults", "bench"])
+@pytest.mark.parametrize("cmd", ["channel", "tile", "plan", "faults"])
 def test_unbuilt_commands_say_so(cmd):
     msg = one_line_error(run(cmd, "x"))
     assert "not built yet" in msg
@@ -67,3 +67,12 @@ def test_no_half_written_output_on_failure(tmp_path):
     out = tmp_path / "o"
     run("leaf", "--cell", "capunit_mim_m3", "-o", str(out), env={"PATH": os.path.dirname(sys.executable)})
     assert not any(out.glob("capunit_mim_m3*")) if out.exists() else True
+
+
+def test_bench_bad_inputs(tmp_path):
+    assert "unknown bench" in one_line_error(run("bench", "nosuch"))
+    assert "--charge" in one_line_error(run("bench", "blr", "--charge", "5,x"))
+    assert "unknown corner" in one_line_error(run("bench", "blr", "--corners", "tt,qq"))
+    bad = tmp_path / "bad.pwl"
+    bad.write_text("0 0\n1e-9 abc\n")
+    assert "bad.pwl:2" in one_line_error(run("bench", "blr", "--input", str(bad)))

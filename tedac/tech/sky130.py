@@ -168,3 +168,71 @@ VDDIO = {"min": 3.0, "nom": 3.3, "max": 3.6}
 TEMPS = [-40, 27, 85]
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 MC_CORNER = "tt_mm"     # mismatch only; "mc" = process + mismatch
+
+
+# ---------------------------------------------------------------- compiled blocks (array compiler)
+# Appended for the array compiler (tedac/compiler/array.py, tiler.py, verify/layout_rules.py).
+LAYERS["licon"] = Layer("licon", (66, 44))
+
+
+@dataclass(frozen=True)
+class Cut:
+    """How the tiler fills a via area (a ViaRec, in Magic's contact-area convention)
+    with GDS cuts: the area shrinks by `border` (Magic's contact area carries the
+    cut's own minimum enclosure), then square cuts of `size` at `space`."""
+    gds: tuple[int, int]
+    size: int     # nm
+    space: int    # nm
+    border: int   # nm
+
+
+CUTS = {
+    ("tap", "li"):    Cut((66, 44), 170, 170, 0),     # licon.1, licon.2
+    ("li", "met1"):   Cut((67, 44), 170, 190, 0),     # ct.1, ct.2
+    ("met1", "met2"): Cut((68, 44), 150, 170, 55),    # via.1a, via.2
+    ("met2", "met3"): Cut((69, 44), 200, 200, 40),    # via2.1a, via2.2
+    ("met3", "met4"): Cut((70, 44), 200, 200, 60),    # via3.1, via3.2
+    ("met4", "met5"): Cut((71, 44), 800, 800, 190),   # via4.1, via4.2
+}
+
+RULES.update({
+    "capm.width": 1000,           # capm.1
+    "capm.botplate_grow": 140,    # the kit deck's met3 bottom plate = capm & met3 sized 0.14
+    "capm.botplate_space": 1200,  # capm.2b (bottom plates) and capm.2b_a (bottom plate to other met3)
+    "capm.space_met3": 500,       # capm.11
+    "met2.area": 67600,           # met2.6
+    "met3.area": 240000,          # met3.6
+    "met4.area": 240000,          # met4.4a
+    "met5.area": 4000000,         # met5.4
+    "via4.enc_met5": 310,         # met5.3
+    "tap.enc_psdm": 125,          # psd.5a
+    "licon.enc_tap": 120,         # licon.5a/7
+})
+
+# Substrate guard ring (p-tap ring tied to VSS) drawn around compiled arrays: every
+# layer is a ring of width `w` on the same centre line; licon and mcon cuts run along it.
+GUARD = {
+    "w": 600,            # tap, li and met1 ring width (nm)
+    "psdm_enc": 130,     # >= tap.enc_psdm
+    "margin": 1500,      # inner clearance from the guarded content (nm)
+    "outside": 1200,     # pins sit this far outside the ring's outer edge
+}
+
+# Shields of a delay node: a grounded met5 sheet over the route, grounded met4 lines beside it
+# outside the array; `probe` is how far from the route edge the layout check looks for them.
+SHIELD = {
+    "side_w": 1200,      # >= via4 area (1.18 um) so each side line takes via4 up to the sheet
+    "side_gap": 300,     # met4.space
+    "probe": 400,        # side_gap + 100 nm
+    "sheet_margin": 600,
+}
+
+# Array routing grid: bottom-plate tracks (met2, under the units), trunks (met3 collectors
+# beside the array), top-plate straps and bus (met4).
+ARRAY = {
+    "track_w": 300, "track_pitch": 450,       # met2: width >= via2 + 2 x 0.04, space 0.15 >= met2.space
+    "trunk_w": 400, "trunk_pitch": 800,       # met3
+    "strap_w": 600,                           # met4 top-plate straps, one per column
+    "bus_min_w": 500,                         # met4 top-plate bus in a row gap
+    "via2_capm_gap": 300,                     # via2 pad kept this far from capm (nm)
+}

@@ -1,0 +1,20 @@
+* TEDAC channel transient bench: detector current (PWL) into IN beside Cdet; the output
+* waveform is written for the Python measurements (tedac/bench/measure.py).
+.lib @PDKLIB@ @CORNER@
+.include @NETLIST@
+.temp @TEMP@
+.param pvdd=@VDD@
+.options method=gear reltol=1e-4
+Vvdd VDD 0 {pvdd}
+Vvss VSS 0 0
+@SUPPORT@
+Cdet IN VSS @CDET@
+* current into the preamp input (negative = electrons), from the project's PWL case
+Iin VSS IN @PWL@
+@INSTANCE@
+.control
+setseed @SEED@
+tran 0.1n @TSTOP@ 0 0.5n
+wrdata @WAVE@ v(@OUTPUT@)
+.endc
+.end
