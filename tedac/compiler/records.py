@@ -112,5 +112,10 @@ class Records:
             cw, ch = max(v.size, w), max(v.size, h)
             c = centred(a, cx, cy, cw, ch)
             self.vias.append(ViaRec(a, b, c.x1, c.y1, c.x2, c.y2, net))
-            self.rects.append(centred(a, cx, cy, cw + v.pad_lower - v.size, ch + v.pad_lower - v.size, net))
-            self.rects.append(centred(b, cx, cy, cw + v.pad_upper - v.size, ch + v.pad_upper - v.size, net))
+            for layer, pad in ((a, v.pad_lower), (b, v.pad_upper)):
+                pw, ph = cw + pad - v.size, ch + pad - v.size
+                if layer not in (lo, hi):   # a pad that only joins two vias must meet minimum area
+                    area = T.RULES.get(f"{layer}.area", 0)
+                    while pw * ph < area:
+                        pw, ph = pw + 10, ph + 10
+                self.rects.append(centred(layer, cx, cy, pw, ph, net))

@@ -25,6 +25,7 @@ from tedac.tech import sky130 as T
 
 P = T.PLACE
 R = T.RULES
+X0 = 3000        # devices start here; x < 1500 holds the ground strap joining the rails
 
 
 @dataclass
@@ -45,8 +46,28 @@ class StubPlan:
         self.width = width
         self.space = R[f"{layer}.space"] + 160  # margin covers the via pads at stub ends
         self.used: list[Stub] = []
+        self.boxes: list[tuple[str, int, int, int, int]] = []   # other shapes on this layer (jogs)
 
-    def take(self, net: str, lo: int, hi: int, y1: int, y2: int, want: int | None = None) -> Stub:
+    def block(self, net: str, x1: int, y1: int, x2: int, y2: int) -> None:
+        self.boxes.append((net, x1, y1, x2, y2))
+
+    def box_free(self, net: str, x1: int, y1: int, x2: int, y2: int) -> bool:
+        sp = self.space
+        for u in self.used:
+            if u.net != net and not (u.x + self.width // 2 + sp <= x1 or x2 + sp <= u.x - self.width // 2
+                                     or u.y2 + sp <= y1 or y2 + sp <= u.y1):
+                return False
+        for n, a, b, c, d in self.boxes:
+            if n != net and not (c + sp <= x1 or x2 + sp <= a or d + sp <= y1 or y2 + sp <= b):
+                return False
+        return True
+
+    def free(self, net: str, x: int, y1: int, y2: int) -> bool:
+        ya, yb = min(y1, y2), max(y1, y2)
+        return all(self._ok(u, net, x, ya, yb) for u in self.used)
+
+    def take(self, net: str, lo: int, hi: int, y1: int, y2: int, want: int | None = None,
+             also=None) -> Stub:
         ya, yb = min(y1, y2), max(y1, y2)
         half = self.width // 2
         cands = list(range(snap(lo + half + 100), snap(hi - half - 100) + 1, 50))
@@ -55,7 +76,11 @@ class StubPlan:
         # a stub of the same net at the same x merges with it: try those first
         cands = [u.x for u in self.used if u.net == net and lo <= u.x <= hi] + cands
         for x in cands:
-            if all(self._ok(u, net, x, ya, yb) for u in self.used):
+            half_w = self.width // 2
+            if (all(self._ok(u, net, x, ya, yb) for u in self.used)
+                    and all(n == net or c + self.space <= x - half_w or x + half_w + self.space <= a
+                            or d + self.space <= ya or yb + self.space <= b for n, a, b, c, d in self.boxes)
+                    and (also is None or also(x))):
                 s = Stub(self.layer, x, ya, yb, net, self.width)
                 self.used.append(s)
                 return s
@@ -70,16 +95,23 @@ class StubPlan:
         return abs(u.x - x) >= self.width + self.space
 
 
-def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict[str, FetGeom],
+def _pterms(d) -> tuple[str, ...]:
+    return (d.a, d.b) if hasattr(d, "a") else (d.top, d.bot)
+
+
+def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict,
                columns: list[tuple[str | None, str | None]], ground: str,
-               wide: dict[str, int] | None = None) -> Records:
+               wide: dict[str, int] | None = None, passives: list | None = None) -> Records:
+    """`passives` (res_xhigh_po and MIM devices, in placement order) go in a third row above
+    the PMOS rails, under a ground rail; their terminals reach the channel on met4 stubs."""
     wide = wide or {}
+    passives = passives or []
     by_name = {f.name: f for f in fets}
     rec = Records(cell, list(pins))
     rail_h = P["rail_height"]
 
     # ---- x placement, column by column
-    x_n = x_p = 1000
+    x_n = x_p = X0
     prev = {"n": None, "p": None}
     xs: dict[str, int] = {}
     for n_name, p_name in columns:
@@ -189,7 +221,8 @@ def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict[str, Fet
     # channel height depends on the track count, which depends on nets only
     ch_nets = sorted({net for (_, t, net, _, dest, _) in pending if dest == "ch"} |
                      {net for f in pmos for t, net in (("g", f.g), ("s", f.s), ("d", f.d))
-                      if t == "g" or net != f.b})
+                      if t == "g" or net != f.b} |
+                     {net for d in passives for net in _pterms(d) if net != ground})
     # assign tracks after stubs are known; reserve worst case height now
     track_w = {n: max(P["track_width"], wide.get(n, 0)) for n in ch_nets}
     ch_y0 = n_top + 1200
@@ -208,6 +241,18 @@ def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict[str, Fet
 
     p_top = max((ys[f.name] + geoms[f.cell].bbox[3] for f in pmos), default=y_prow)
     top_rail_y = p_top + 1500
+
+    # ---- passive row and its ground rail
+    y_pass = top_rail_y + rail_h + 1500
+    xp = X0
+    pos = {}
+    for d in passives:
+        g = geoms[d.cell]
+        pos[d.name] = (xp - g.bbox[0], y_pass - g.bbox[1])
+        xp += g.bbox[2] - g.bbox[0] + P["passive_gap"]
+    pass_top = max((pos[d.name][1] + geoms[d.cell].bbox[3] for d in passives), default=y_pass)
+    gnd_top_y = pass_top + 1500
+    m4 = StubPlan("met4", P["stub_width"])
 
     # ---- stubs
     spans: dict[str, list[int]] = {}
@@ -250,6 +295,61 @@ def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict[str, Fet
                 rec.via_stack("met2", "met3", s.x, ystub_end, net=net)
                 spans.setdefault(net, []).append(s.x)
 
+    # ---- passive terminals: met4 stubs down into the channel, or up to the ground rail
+    def m4_stub(net, x_from, y_from, lo, hi, want):
+        up = net == ground
+        y_to = gnd_top_y + rail_h // 2 if up else track_y[net]
+        w = P["stub_width"]
+
+        def fits(x):
+            jog = m4.box_free(net, min(x, x_from) - w // 2, y_from - w // 2, max(x, x_from) + w // 2,
+                              y_from + w // 2)
+            return jog and (up or m3.free(net, x, y_to - 300, y_to + 300))
+        s = m4.take(net, lo, hi, y_from, y_to, want, also=fits)
+        if not up:
+            m3.take(net, s.x - 300, s.x + 300, y_to - 300, y_to + 300, s.x)
+            rec.via_stack("met2", "met4", s.x, y_to, net=net)
+            spans.setdefault(net, []).append(s.x)
+        else:
+            rec.via_stack("met3", "met4", s.x, y_to, net=net)
+        rec.rects.append(Rect("met4", s.x - w // 2, min(y_from, y_to), s.x + w // 2, max(y_from, y_to), net))
+        if s.x != x_from:   # jog at the terminal
+            j = (min(s.x, x_from) - w // 2, y_from - w // 2, max(s.x, x_from) + w // 2, y_from + w // 2)
+            rec.rects.append(Rect("met4", *j, net))
+            m4.block(net, *j)
+
+    from tedac.leaves.devices import Mim, Res
+    for d in passives:
+        g = geoms[d.cell]
+        ox, oy = pos[d.name]
+        bx1, bx2 = g.bbox[0] + ox, g.bbox[2] + ox
+        gap = P["passive_gap"]
+        if isinstance(d, Res):
+            if d.sub != ground:
+                raise TedacError(f"{cell}/{d.name}: resistor body must be {ground}")
+            for net, term, is_top in ((d.a, g.term_top, True), (d.b, g.term_bot, False)):
+                cx, cy = snap((term[0] + term[2]) / 2) + ox, snap((term[1] + term[3]) / 2) + oy
+                rec.via_stack("met1", "met4", cx, cy, net=net)
+                up = net == ground
+                straight = (up and is_top) or (not up and not is_top)
+                # straight out of the head if free, else a jog into a gap beside the resistor
+                lo = cx - 300 if not straight else bx1 - gap + 100
+                hi = bx2 + gap - 100
+                m4_stub(net, cx, cy, lo if straight else bx2 + 100, hi, cx if straight else bx2 + gap // 2)
+            ring = (g.ring_top[0] + ox, g.ring_top[1] + oy, g.ring_top[2] + ox, g.ring_top[3] + oy)
+            rcy = snap((ring[1] + ring[3]) / 2)
+            s = m3.take(ground, ring[0], ring[2], rcy, gnd_top_y + rail_h // 2, snap((ring[0] + ring[2]) / 2))
+            rec.via_stack("li", "met3", s.x, rcy, net=ground)
+            rec.rects.append(Rect("met3", s.x - 200, rcy, s.x + 200, gnd_top_y + rail_h // 2, ground))
+        elif isinstance(d, Mim):
+            for net, col in ((d.top, g.top), (d.bot, g.bot)):
+                cx = snap((col[0] + col[2]) / 2) + ox
+                up = net == ground
+                y_from = (col[3] - 300 if up else col[1] + 300) + oy
+                m4_stub(net, cx, y_from, cx - 300, cx + 300, cx)
+        else:
+            raise TedacError(f"{cell}/{d.name}: not a passive device")
+
     for net, xs_ in spans.items():
         yt, tw = track_y[net], track_w[net]
         r = Rect("met2", min(xs_) - 400, yt - tw // 2, max(xs_) + 400, yt + tw // 2, net)
@@ -269,6 +369,9 @@ def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict[str, Fet
         else:
             segs.append([f.b, x1, x2])
     rails = {ground: Rect("met3", x_min, 0, x_max, rail_h, ground)}
+    if passives:   # the ground rail over the passive row, joined to the bottom one at the left edge
+        rec.rects.append(Rect("met3", x_min, gnd_top_y, x_max, gnd_top_y + rail_h, ground))
+        rec.rects.append(Rect("met3", x_min, 0, x_min + 1500, gnd_top_y + rail_h, ground))
     for net, x1, x2 in segs:
         r = Rect("met3", x1 - 500, top_rail_y, x2 + 500, top_rail_y + rail_h, net)
         if net in rails:
@@ -280,6 +383,8 @@ def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict[str, Fet
     # ---- instances
     for f in fets:
         rec.instances.append(Instance(f.name, f.cell, xs[f.name], ys[f.name]))
+    for d in passives:
+        rec.instances.append(Instance(d.name, d.cell, *pos[d.name]))
 
     # ---- pins
     for i, pin in enumerate(pins, 1):

@@ -66,18 +66,53 @@ class Mim:
     bot: str
     w: float
     l: float
+    m: int = 1          # units, drawn as one generator column (ny = m), plates joined by the generator
     model: str = T.MIM
 
     @property
     def cell(self) -> str:
-        return f"{self.model}_w{_num(self.w)}_l{_num(self.l)}"
+        return f"{self.model}_w{_num(self.w)}_l{_num(self.l)}" + (f"_m{self.m}" if self.m > 1 else "")
 
     def params(self) -> str:
-        # bconnect 0: the bottom plate stays on met3 only, the top plate comes up on met4
-        return f"w {self.w} l {self.l} bconnect 0"
+        # the top plate comes up on met4; the generator also brings the bottom plate to a met4 strip
+        return f"w {self.w} l {self.l} nx 1 ny {self.m}"
 
     def spice(self) -> str:
-        return f"X{self.name} {self.top} {self.bot} {T.prim(self.model)} w={self.w:g} l={self.l:g}"
+        return (f"X{self.name} {self.top} {self.bot} {T.prim(self.model)} w={self.w:g} l={self.l:g}"
+                + (f" m={self.m}" if self.m > 1 else ""))
+
+
+@dataclass(frozen=True)
+class Res:
+    """A res_xhigh_po resistor (one generator instance; series/parallel are separate devices)."""
+    name: str
+    a: str
+    b: str
+    sub: str
+    l: float
+    variant: str = "0p35"
+
+    @property
+    def model(self) -> str:
+        return f"res_xhigh_po_{self.variant}"
+
+    @property
+    def cell(self) -> str:
+        return f"{self.model}_l{_num(self.l)}"
+
+    def params(self) -> str:
+        return f"l {self.l}"
+
+    def spice(self) -> str:
+        return f"X{self.name} {self.a} {self.b} {self.sub} {T.prim(self.model)} l={self.l:g}"
+
+    def check(self) -> None:
+        from tedac.errors import TedacError
+        if self.variant not in T.RES_VARIANTS:
+            raise TedacError(f"device {self.name}: unknown res_xhigh_po variant {self.variant} "
+                             f"(known: {', '.join(T.RES_VARIANTS)})")
+        if self.l < 0.5:
+            raise TedacError(f"device {self.name}: l={self.l} um below 0.5")
 
     @property
     def cap(self) -> float:
@@ -115,6 +150,17 @@ class MimGeom:
     capm: Box
     met3: Box
     met4: Box
+    top: Box | None = None          # met4 top-plate column
+    bot: Box | None = None          # met4 bottom-plate strip
+
+
+@dataclass
+class ResGeom:
+    bbox: Box
+    term_top: Box                   # met1 contact heads
+    term_bot: Box
+    ring_top: Box                   # li guard-ring segments
+    ring_bot: Box
 
 
 def probe(gds: Path, dev) -> FetGeom | MimGeom:
@@ -139,8 +185,16 @@ def probe(gds: Path, dev) -> FetGeom | MimGeom:
     bb = cell.bbox()
     bbox = (bb.left, bb.bottom, bb.right, bb.top)
     if isinstance(dev, Mim):
+        m4 = _merged(cell, ly.find_layer(*T.LAYERS["met4"].gds))
+        top = max(m4, key=lambda b: b[2] - b[0])
+        bot = min(m4, key=lambda b: b[2] - b[0])
         return MimGeom(bbox, _union(boxes(T.LAYERS["capm"].gds)), _union(boxes(T.LAYERS["met3"].gds)),
-                       _union(boxes(T.LAYERS["met4"].gds)))
+                       _union(boxes(T.LAYERS["met4"].gds)), top, bot)
+    if isinstance(dev, Res):
+        m1 = sorted(boxes(T.LAYERS["met1"].gds), key=lambda b: b[1])
+        li = boxes(T.LAYERS["li"].gds)
+        wide = [b for b in li if b[2] - b[0] > 1000]
+        return ResGeom(bbox, m1[-1], m1[0], max(wide, key=lambda b: b[3]), min(wide, key=lambda b: b[1]))
     diff = _union(boxes(T.LAYERS["diff"].gds))
     m1 = boxes(T.LAYERS["met1"].gds)
     strips = sorted([b for b in m1 if b[1] >= diff[1] - 50 and b[3] <= diff[3] + 50], key=lambda b: b[0])
@@ -162,3 +216,9 @@ def probe(gds: Path, dev) -> FetGeom | MimGeom:
 
 def _union(bs: list[Box]) -> Box:
     return (min(b[0] for b in bs), min(b[1] for b in bs), max(b[2] for b in bs), max(b[3] for b in bs))
+
+
+def _merged(cell, layer) -> list[Box]:
+    import klayout.db as db
+    r = db.Region(cell.begin_shapes_rec(layer)).merged()
+    return [(p.bbox().left, p.bbox().bottom, p.bbox().right, p.bbox().top) for p in r.each()]

@@ -117,7 +117,8 @@ VIAS = {
 RULES = {
     "li.width": 170, "li.space": 170,
     "met1.width": 140, "met1.space": 140, "met1.area": 83000,   # nm2 (met1.6, 0.083 um2)
-    "met2.width": 140, "met2.space": 140,
+    "met2.width": 140, "met2.space": 140, "met2.area": 67600,   # met2.6
+    "met3.area": 240000, "met4.area": 240000,                   # met3.6, met4.4a
     "met3.width": 300, "met3.space": 300,
     "met4.width": 300, "met4.space": 300,
     "met5.width": 1600, "met5.space": 1600,
@@ -139,6 +140,7 @@ PLACE = {
     "track_pitch": 800,
     "stub_width": 400,
     "stub_pitch": 800,
+    "passive_gap": 1600,
 }
 
 # ---------------------------------------------------------------- devices
@@ -149,6 +151,7 @@ FET_MODELS = {
     "pfet_g5v0d10v5": dict(kind="p", hv=True, lmin=0.5),
 }
 MIM = "cap_mim_m3_1"
+RES_VARIANTS = ("0p35", "0p69", "1p41", "2p85", "5p73")
 MIM_CAP_PER_UM2 = 2.0e-15     # F/um2, area term (NOTES: 2 fF/um2 x (w+0.15)(l+0.15))
 MIM_EDGE_GROW = 0.15           # um added to w and l in the capacitance formula
 MIM_WL_RANGE = (2.0, 30.0)
@@ -199,7 +202,8 @@ RULES.update({
     "capm.width": 1000,           # capm.1
     "capm.botplate_grow": 140,    # the kit deck's met3 bottom plate = capm & met3 sized 0.14
     "capm.botplate_space": 1200,  # capm.2b (bottom plates) and capm.2b_a (bottom plate to other met3)
-    "capm.space_met3": 500,       # capm.11
+    "capm.space_met3": 500,       # capm.11 (KLayout kit deck)
+    "capm.space_met3_magic": 1340,  # Magic's form of capm.11/2b: capm to any met3 that does not surround it
     "met2.area": 67600,           # met2.6
     "met3.area": 240000,          # met3.6
     "met4.area": 240000,          # met4.4a
@@ -234,5 +238,6 @@ ARRAY = {
     "trunk_w": 400, "trunk_pitch": 800,       # met3
     "strap_w": 600,                           # met4 top-plate straps, one per column
     "bus_min_w": 500,                         # met4 top-plate bus in a row gap
-    "via2_capm_gap": 300,                     # via2 pad kept this far from capm (nm)
+    "via2_capm_gap": 520,                     # via2's met3 pad to capm: Magic's capm.11 (0.5 um) sees
+                                              # a parent's met3 pad as unrelated to a child's capm
 }
