@@ -80,7 +80,7 @@ def cmd_leaf(args) -> int:
             row = base if i == 0 else [""] * 6
             table.add_row(*row, f"{f.bench}.{f.name}", f.limit(), _fmt(f.pre, f.pre_at),
                           _fmt(f.post, f.post_at), "PASS" if f.ok else "FAIL")
-    Console().print(table)
+    Console(width=200).print(table)
     for name, r in results.items():
         print(f"{name}: {'PASS' if r.ok else 'FAIL'} ({out / name / 'report.md'})")
     return 0 if ok else 1

@@ -195,7 +195,7 @@ def run(name: str, args) -> int:
             cells.append(f"{v:.4g}")
         ok &= good
         t.add_row(c.at, *cells, "PASS" if good else "FAIL")
-    Console().print(t)
+    Console(width=200).print(t)
     print(f"{name}: {'PASS' if ok else 'FAIL'} ({out / 'results.csv'})")
     return 0 if ok else 1
 
