@@ -54,3 +54,20 @@ def test_canonical_dut_refuses_port_mismatch(tmp_path: Path):
     src.write_text(".subckt foo_rc Y A\n.ends\n")
     with pytest.raises(TedacError, match="differ"):
         ngspice.canonical_dut(src, "foo", ["A", "Y", "VSS"], tmp_path / "dut.spice")
+
+
+def test_spiceparse_reads_kit_devices_and_refuses_ideal_ones(tmp_path: Path):
+    from tedac.leaves import spiceparse
+    ok = tmp_path / "ok.spice"
+    ok.write_text(".subckt blk A B VSS\nXM1 A B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=3\n"
+                  "XR1 A B VSS sky130_fd_pr__res_xhigh_po_0p35 l=10\n"
+                  "XC1 A B sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44 m=2\n.ends\n")
+    pins, devs = spiceparse.read(ok, "blk")
+    assert pins == ["A", "B", "VSS"]
+    assert [d.spice() for d in devs] == ["XM1 A B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=3",
+                                         "XR1 A B VSS sky130_fd_pr__res_xhigh_po_0p35 l=10",
+                                         "XC1 A B sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44 m=2"]
+    bad = tmp_path / "bad.spice"
+    bad.write_text(".subckt blk A B\nR1 A B 1k\n.ends\n")
+    with pytest.raises(TedacError, match="bad.spice:2"):
+        spiceparse.read(bad, "blk")
