@@ -21,9 +21,11 @@ Routing (all on a grid set by the unit geometry and T.ARRAY):
     track per net present in the row); the tracks are branches of vertical met3 *trunks*
     left of the array (one per net B0..B{n-1}, VSS), which run down across the guard ring to
     the pins.
-  * top plates: a vertical met4 *strap* per column through the row gaps joins the plates;
-    ONE horizontal met4 *bus* in a row gap (between the met4 BOT strips of two rows) joins the
-    straps and leaves the array between two ring dummies to the TOP pin.
+  * top plates: a vertical met4 *strap* per column joins the plates through the row gaps;
+    a horizontal met4 *bus* in every row gap of the core (between the met4 BOT strips of two
+    rows, and below/above the outer core rows) crosses the straps, so every unit sees the same
+    TOP metal around its bottom plate (uniform coupling, no row-dependent ratio error); the bus
+    in the middle gap leaves the array between two ring dummies to the TOP pin.
   * shield: a grounded met5 sheet over the array and over the whole TOP route to its pin,
     tied to the VSS trunk by a via3/via4 stack; grounded met4 lines beside the TOP route from
     the array edge to the pin.
@@ -71,7 +73,10 @@ class ArraySpec:
         if self.dummies not in DUMMIES:
             raise TedacError(f"unknown dummies style '{self.dummies}' (known: {', '.join(DUMMIES)})")
         from tedac import leaves
-        leaf = leaves.get(self.unit)          # unknown cell -> TedacError naming the known ones
+        try:
+            leaf = leaves.get(self.unit)
+        except TedacError as e:
+            raise TedacError(f"--unit {self.unit}: {e}") from None
         from tedac.leaves.devices import Mim
         devs = leaf.devices()
         if list(leaf.pins) != ["TOP", "BOT"] or not devs or not all(isinstance(d, Mim) for d in devs):
@@ -386,19 +391,45 @@ def compile_array(spec: ArraySpec, u: UnitGeom) -> ArrayDesign:
             name = _name(d, i, j)
             rt.via("met2", "met3", X(i) + vx, ys[row[i]], row[i], group=f"unitvia:{name}", pad_lo=False)
 
-    # ---- top plates: straps per core column, one bus in a row gap, exit to the right
+    # ---- top plates: straps per core column, a met4 bus in every row gap of the core (below,
+    # between and above the core rows), so every unit has the same TOP metal beside its bottom
+    # plate wherever it sits; the bus in the middle gap leaves the array to the TOP pin
+    def window(g):      # the gap under core row g (between full rows off+g-1 and off+g)
+        ya = snap(Y(off + g - 1) + u.strip[3] + R["met4.space"])
+        yb = snap(Y(off + g) + u.strip[1] - R["met4.space"])
+        if (yb - ya < A["bus_min_w"] or Y(off + g - 1) + u.plate[3] + R["met4.space"] > ya
+                or Y(off + g) + u.plate[1] - R["met4.space"] < yb):
+            raise TedacError(f"{spec.unit}: the row gap leaves no room for the met4 TOP bus")
+        return ya, yb
     gb = Rw // 2 if Rw >= 2 else 1
-    jl, ju = off + gb - 1, off + gb
-    ya = Y(jl) + u.strip[3] + R["met4.space"]
-    yb = Y(ju) + u.strip[1] - R["met4.space"]
-    ya, yb = snap(ya), snap(yb)
-    if yb - ya < A["bus_min_w"] or Y(jl) + u.plate[3] + R["met4.space"] > ya or Y(ju) + u.plate[1] - R["met4.space"] < yb:
-        raise TedacError(f"{spec.unit}: the row gap leaves no room for the met4 TOP bus")
+    ya, yb = window(gb)
     pcx, pcy = cx_box(u.plate), cy_box(u.plate)
     strap_x = [X(c + off) + pcx for c in range(C)]
+    w0, w1 = window(0), window(Rw)
     for x in strap_x:
-        r = rt.vwire("met4", x, Y(off) + pcy, max(Y(off + Rw - 1) + pcy, yb), A["strap_w"], "TOP", group="top")
-        d.top_route.append(r)
+        d.top_route.append(rt.vwire("met4", x, w0[0], w1[1], A["strap_w"], "TOP", group="top"))
+    core_x1, core_x2 = X(off) + u.met3[0], X(off + C - 1) + u.met3[2]
+    for g in range(Rw + 1):
+        if g != gb:
+            a, b = window(g)
+            d.top_route.append(rt.wire("met4", core_x1, a, core_x2, b, "TOP", group="top"))
+
+    # ---- without dummies the outer buses run along the array's edge: a grounded met4 line beside
+    # each (outside), via4 up to the sheet, shields them as the ring dummies would
+    xs0 = X(NC - 1) + (u.strip[0] if off else u.strip[2] + R["met4.space"])   # exit side shields start
+    sw, sg = S["side_w"], S["side_gap"]
+    outer = []
+    if not off:
+        a0, _ = window(0)
+        outer.append(rt.wire("met4", core_x1, a0 - sg - sw, core_x2, a0 - sg, "VSS", group="shield_outer"))
+        _, b1 = window(Rw)
+        outer.append(rt.wire("met4", core_x1, b1 + sg, xs0 if gb == Rw else core_x2, b1 + sg + sw, "VSS",
+                             group="shield_outer"))
+        for s in outer:
+            n = max(2, (s.x2 - s.x1) // 5000 + 1)
+            for t in range(n):
+                x = snap(s.x1 + 1000 + t * (s.x2 - s.x1 - 2000) / (n - 1))
+                rt.via("met4", "met5", x, (s.y1 + s.y2) // 2, "VSS", group="shield_outer")
 
     # ---- dummy top plates: a met4 jumper across to the unit's own BOT strip (its bottom plate is
     # on VSS); the jumper has the straps' width and centre line, so it covers whole rows of the
@@ -448,11 +479,8 @@ def compile_array(spec: ArraySpec, u: UnitGeom) -> ArrayDesign:
 
     # ---- TOP exit: bus to the pin outside the ring; side shields; met5 sheet
     x_end = snap(ox2 + G["outside"] + 600)
-    bus = rt.wire("met4", min(strap_x) - A["strap_w"] // 2, ya, x_end, yb, "TOP", group="top")
+    bus = rt.wire("met4", core_x1, ya, x_end, yb, "TOP", group="top")
     d.top_route.append(bus)
-    last = X(NC - 1)
-    xs0 = last + (u.strip[0] if off else u.strip[2] + R["met4.space"])
-    sw, sg = S["side_w"], S["side_gap"]
     sides = [rt.wire("met4", xs0, ya - sg - sw, x_end, ya - sg, "VSS", group="shield_side"),
              rt.wire("met4", xs0, yb + sg, x_end, yb + sg + sw, "VSS", group="shield_side")]
     for s in sides:
@@ -461,8 +489,8 @@ def compile_array(spec: ArraySpec, u: UnitGeom) -> ArrayDesign:
             x = snap(s.x1 + 1000 + t * (s.x2 - s.x1 - 2000) / (n - 1))
             rt.via("met4", "met5", x, (s.y1 + s.y2) // 2, "VSS", group=f"shield_via:{sides.index(s)}")
     sm = S["sheet_margin"]
-    sheet_y1 = min(Y(0) + u.met3[1], sides[0].y1) - sm
-    sheet_y2 = max(top_y, y_tie + 590, sides[1].y2) + sm
+    sheet_y1 = min([Y(0) + u.met3[1], sides[0].y1] + [o.y1 for o in outer]) - sm
+    sheet_y2 = max([top_y, y_tie + 590, sides[1].y2] + [o.y2 for o in outer]) + sm
     sheet_x1 = min(trunk_x["VSS"] - 590, X(0) + u.met3[0]) - sm
     rt.wire("met5", sheet_x1, sheet_y1, x_end, sheet_y2, "VSS", group="shield_sheet")
 

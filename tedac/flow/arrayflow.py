@@ -208,7 +208,7 @@ def write_block(d: A.ArrayDesign, unit_gds: Path, work: Path) -> tuple[Path, Pat
     cells = [c.name for c in ly.each_cell()]
     script = "\n".join([f"gds read {gds.name}", f"load {cell}", f"writeall force {' '.join(cells)}",
                         "quit -noprompt", ""])
-    log = magic.run(script, work, "gds_read")
+    magic.run(script, work, "gds_read")
     if not (work / f"{cell}.mag").exists():
         raise TedacError(f"Magic did not read {gds}; see {work}/gds_read.log")
     return gds, ref
@@ -242,16 +242,20 @@ def _run(spec: A.ArraySpec, work: Path, leaf_dir: Path | None, fault: str | None
 
     _step(progress, "bit capacitances (extracted netlist, ngspice AC)")
     pex = work / f"{spec.cell}_pex.spice"
-    if not pex.exists():
-        raise TedacError(f"{spec.cell}: RC extraction wrote no netlist; see {work}/extract_pex.log")
-    caps = bit_caps(spec, pex, work / "caps")
-    res.bit_caps = [caps[f"c_b{k}"] for k in range(spec.bits)]
-    res.c_top_total = caps["c_top"]
-    res.c_top_par = res.c_top_total - sum(res.bit_caps)
-    if any(math.isnan(c) for c in res.bit_caps):
-        res.tf = {}
+    caps = None
+    if not pex.exists():    # a failed check, not a crash: the table shows DNL/INL as failing
+        res.notes.append(f"RC extraction wrote no netlist (see extract_pex.log): no bit capacitances")
     else:
-        res.tf = A.transfer(res.bit_caps)
+        try:
+            caps = bit_caps(spec, pex, work / "caps")
+        except TedacError as e:
+            res.notes.append(f"bit capacitances not measured: {e}")
+    if caps:
+        res.bit_caps = [caps[f"c_b{k}"] for k in range(spec.bits)]
+        res.c_top_total = caps["c_top"]
+        res.c_top_par = res.c_top_total - sum(res.bit_caps)
+        if not any(math.isnan(c) for c in res.bit_caps):
+            res.tf = A.transfer(res.bit_caps)
 
     _step(progress, "gradient analysis")
     for p in A.PLACEMENTS:
@@ -421,7 +425,7 @@ def run_cli(args) -> int:
         bt.add_column(col)
     for r in bit_table(res):
         bt.add_row(f"B{r[0]}", str(r[1]), f"{r[2]:.3f}", f"{r[3]:.4f}", f"{r[4]:+.3f}")
-    Console().print(bt)
-    Console().print(table)
+    Console(width=200).print(bt)
+    Console(width=200).print(table)
     print(f"{spec.cell}: {'PASS' if res.ok else 'FAIL'} ({out / 'report.md'}, {res.runtime_s:.0f} s)")
     return 0 if res.ok else 1

@@ -6,7 +6,8 @@
 * shield: the route of a sensitive node (the delay node TOP) is shielded along its length:
   every part of its met4 route (top plates excluded) lies under met5 of the shield net, and
   every part outside the array also has met4 of the shield net beside it on both sides
-  within `T.SHIELD["probe"]`.  The shielded fraction is length-weighted; 100 % is required.
+  within `T.SHIELD["probe"]` (a side that faces the array itself counts as shielded: the
+  array region is the bounding box of the MIM bottom plates grown by one met4 space).  The shielded fraction is length-weighted; 100 % is required.
 
 Nets come from the GDS itself: a flood fill from the net's label through the cut layers
 (via3 over capm joins the top plate to met4, via3 elsewhere joins met3 to met4).
@@ -234,7 +235,8 @@ def shield(gds: Path, cell: str, node: str = "TOP", gnd: str = "VSS", g: Gds | N
                     strip = db.Box(b.left, b.top, b.right, b.top + probe) if side else db.Box(b.left, b.bottom - probe, b.right, b.bottom)
                 else:
                     strip = db.Box(b.right, b.bottom, b.right + probe, b.top) if side else db.Box(b.left - probe, b.bottom, b.left, b.top)
-                have = proj(db.Region(strip) & beside)
+                # a side facing the array itself is covered by it (an edge bus of an array without dummies)
+                have = proj(db.Region(strip) & beside) + proj(db.Region(strip) & inside)
                 out_iv = proj(outside)
                 need = restrict(out_iv, [[lo, hi]])
                 missing = _subtract(need, have)
