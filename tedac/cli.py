@@ -14,7 +14,6 @@ NOT_YET = {
     "channel": "channel assembly (issue: analog signal path of one channel)",
     "tile": "the four-channel tile",
     "plan": "the measurement plan",
-    "faults": "the planted-fault campaign",
 }
 
 
@@ -98,6 +97,14 @@ def cmd_array(args) -> int:
     return arrayflow.run_cli(args)
 
 
+def cmd_faults(args) -> int:
+    from tedac import faults
+    from tedac.tech import sky130 as T
+    T.kit()
+    T.need_tools()
+    return faults.run_campaign(_writable_dir(args.o), args.jobs)
+
+
 def cmd_spec(args) -> int:
     from tedac.spec import print_spec
     return print_spec(Path(args.build))
@@ -147,6 +154,10 @@ def parser() -> argparse.ArgumentParser:
     b.add_argument("--short", action="store_true", help="the CI form (fewer cases)")
     b.add_argument("--build", default="build", help="build folder")
     b.set_defaults(func=cmd_bench)
+    fl = sub.add_parser("faults", help="plant every fault and check that the flow catches it")
+    fl.add_argument("-o", default="build/faults", help="output folder")
+    fl.add_argument("--jobs", type=int, default=3, help="faults run in parallel")
+    fl.set_defaults(func=cmd_faults)
     s = sub.add_parser("spec", help="the specification table with measured figures")
     s.add_argument("--build", default="build", help="build folder to read results from")
     s.set_defaults(func=cmd_spec)

@@ -68,3 +68,102 @@ FAULTS = {f.name: f for f in [
     Fault("ls_missized_mln1", "ls_1v8_3v3", "lvs", "MLN1 drawn at half width", _missized_device),
     Fault("ls_halved_pulldown", "ls_1v8_3v3", "bench:ls.tpd", "shifter pull-downs halved", _halved_pulldown),
 ]}
+
+
+# ---------------------------------------------------------------- the campaign (`tedac faults`)
+ROOT = __import__("pathlib").Path(__file__).resolve().parents[1]
+
+
+def _leaf_check(name: str, out, check: str):
+    from tedac.flow import leafflow
+    r = leafflow.build(FAULTS[name].make(), out / name, benches=False)
+    if check == "drc":
+        return r.magic_drc > 0 and r.klayout_drc > 0, f"Magic {r.magic_drc}, KLayout {r.klayout_drc} errors"
+    return not r.lvs.ok, f"LVS: {r.lvs}"
+
+
+def _halved_pulldown(out):
+    import math
+    from tedac.flow import leafflow
+    leaf = FAULTS["ls_halved_pulldown"].make()
+    (out / "ls_halved").mkdir(parents=True, exist_ok=True)
+    ref = out / "ls_halved" / "ls.spice"
+    ref.write_text(leaf.spice())
+    runs = leafflow.run_benches(leaf, ref, out / "ls_halved", "fault", short=True, jobs=2)["ls"]
+    bad = [c for c, r in runs if c["corner"] == "ss" and c["vdd"] == 1.62
+           and (math.isnan(r.get("tpd", math.nan)) or r["tpd"] > 2e-9)]
+    return bool(bad), f"tpd > 2 ns or no switching at {len(bad)} ss/1.62 V case(s)"
+
+
+def _array_fault(name: str, out):
+    from tedac.compiler import array as A
+    from tedac.compiler.array_faults import FAULTS as AF
+    from tedac.flow import arrayflow
+    r = arrayflow.run(A.ArraySpec(bits=3), out / name, fault=name)
+    got = {"lvs": not r.lvs_ok, "dnl": not r.dnl_ok, "drc": not r.drc_ok,
+           "guard_ring": not r.ring.ok, "shield": not r.shield.ok}
+    want = AF[name].catches
+    return all(got[k] for k in want), ", ".join(f"{k} {'fails' if got[k] else 'passes'}" for k in want)
+
+
+def _never_block(out):
+    import subprocess
+    d = out / "never_block"
+    d.mkdir(parents=True, exist_ok=True)
+    exe = d / "tb"
+    p = subprocess.run(["iverilog", "-DNEVER_BLOCK", "-o", str(exe), str(ROOT / "rtl/tb_tot_fsm.v"),
+                        str(ROOT / "rtl/tot_fsm.v")], capture_output=True, text=True)
+    if p.returncode:
+        return False, f"iverilog failed: {p.stderr.strip()[:120]}"
+    p = subprocess.run(["vvp", str(exe)], capture_output=True, text=True, cwd=d)
+    caught = "FAIL" in p.stdout or p.returncode != 0
+    return caught, "secondaries pass the blocker: bench FAIL" if caught else "bench still passes"
+
+
+# (fault, block, the check that must catch it, runner or None when the block is not built yet)
+CAMPAIGN = [
+    ("ls_halved_pulldown", "ls_1v8_3v3", "bench ls.tpd at ss/1.62 V", _halved_pulldown),
+    ("ls_missized_mln1", "ls_1v8_3v3", "LVS", lambda o: _leaf_check("ls_missized_mln1", o, "lvs")),
+    ("ls_moved_track", "ls_1v8_3v3", "DRC", lambda o: _leaf_check("ls_moved_track", o, "drc")),
+    ("msb_open", "delaycap (3 bit)", "LVS and DNL", lambda o: _array_fault("msb_open", o)),
+    ("mim_spacing_cut", "delaycap (3 bit)", "DRC", lambda o: _array_fault("mim_spacing_cut", o)),
+    ("ring_deleted", "delaycap (3 bit)", "guard-ring check", lambda o: _array_fault("ring_deleted", o)),
+    ("shield_cut", "delaycap (3 bit)", "shield check", lambda o: _array_fault("shield_cut", o)),
+    ("never_block", "tot_fsm (RTL)", "secondaries bench", _never_block),
+    ("csp_input_halved", "csp", "ENC", None),
+    ("tot_route_open", "channel layout", "LVS", None),
+]
+
+
+def run_campaign(out, jobs: int = 3) -> int:
+    from concurrent.futures import ThreadPoolExecutor
+    from pathlib import Path
+    from rich.console import Console
+    from rich.progress import Progress
+    from rich.table import Table
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    todo = [c for c in CAMPAIGN if c[3]]
+    with Progress(console=Console(stderr=True)) as prog:
+        task = prog.add_task("planted faults", total=len(todo))
+
+        def one(c):
+            try:
+                return c[3](out)
+            finally:
+                prog.advance(task)
+        with ThreadPoolExecutor(max_workers=jobs) as ex:
+            results = dict(zip([c[0] for c in todo], ex.map(one, todo)))
+    t = Table(title="tedac faults: each planted fault must be caught")
+    for col in ("fault", "block", "caught by", "detail", "result"):
+        t.add_column(col)
+    ok = True
+    for name, block, check, fn in CAMPAIGN:
+        if fn is None:
+            t.add_row(name, block, check, "block not built yet", "NOT PLANTED")
+            continue
+        caught, detail = results[name]
+        ok &= caught
+        t.add_row(name, block, check, detail, "CAUGHT" if caught else "MISSED")
+    Console(width=200).print(t)
+    return 0 if ok else 1

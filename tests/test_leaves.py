@@ -86,3 +86,19 @@ def test_schematic_matches_the_designers_reference():
 def test_leaf_signs_off_full(tmp_path, cell):
     r = leafflow.build(leaves.get(cell), tmp_path, short=False)
     assert r.ok, leafflow.report_md(r)
+
+
+def test_campaign_covers_the_briefs_faults():
+    from tedac.faults import CAMPAIGN
+    names = {c[0] for c in CAMPAIGN}
+    # the brief: MSB unconnected, LS pull-down halved, preamp input halved, MiM spacing cut,
+    # opened ToT route, deleted guard ring
+    for n in ("msb_open", "ls_halved_pulldown", "csp_input_halved", "mim_spacing_cut", "tot_route_open",
+              "ring_deleted"):
+        assert n in names
+
+
+def test_never_block_fault_is_caught(tmp_path):
+    from tedac.faults import _never_block
+    caught, detail = _never_block(tmp_path)
+    assert caught, detail

@@ -23,7 +23,8 @@ Needs on PATH: magic, netgen, klayout, ngspice; `PDK_ROOT` (default `/opt/pdk`) 
 | `tedac array delaycap --bits 5 --unit capunit_mim_m3 --placement common-centroid --dummies ring -o build/dly5` | built: compiled binary-weighted MIM array (records -> SPICE and klayout.db GDS), DRC, LVS, guard-ring and shield checks, extracted bit capacitances, DNL/INL, gradient analysis (docs/delaycap-array.md) |
 | `tedac bench NAME --corners tt,ss,ff --charge 5,20,100 [--input F] [--mc N --seed S] [--temps ..] [--vdd ..] [--netlist schematic/extracted] [--short]` | built: channel benches from specs/benches.yaml, parallel ngspice, CSV/JSON/PNG in build/bench/NAME (the channel netlist grows as blocks land) |
 | `tedac spec` | built: the brief's table beside our limits and the measured worst cases; writes `docs/datasheet.md` |
-| `tedac channel`, `tile`, `plan`, `faults` | not built yet (exit 2, says so) |
+| `tedac faults [-o build/faults]` | built: plants every fault of the brief whose block exists (LS pull-down halved, mis-sized device, moved track, MSB open, MIM spacing cut, ring deleted, shield cut, FSM never blocks) and fails unless each is caught; lists the ones not yet plantable |
+| `tedac channel`, `tile`, `plan` | not built yet (exit 2, says so) |
 
 Leaves today: `capunit_mim_m3` (unit MIM of the delay array), `ls_1v8_3v3` (level shifter and
 pad driver). Each leaf builds into `build/leaf/NAME/`: `NAME.tcl` (Magic script using the kit's
