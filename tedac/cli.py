@@ -46,7 +46,9 @@ def cmd_leaf(args) -> int:
     from tedac.flow import leafflow
     from tedac.tech import sky130 as T
 
-    cells = [leaves.get(c) for c in args.cell]      # unknown cell -> clear error before any work
+    from tedac.flow import digitalflow
+    digital = [c for c in args.cell if c in digitalflow.MODULES]
+    cells = [leaves.get(c) for c in args.cell if c not in digital]   # unknown cell -> error before any work
     T.kit(), T.magicrc(), T.netgen_setup(), T.klayout_drc_deck(), T.spice_lib()
     T.need_tools()
     out = _writable_dir(args.o)
@@ -61,9 +63,16 @@ def cmd_leaf(args) -> int:
                                progress=lambda: prog.advance(task))
             prog.advance(task)
             return r
-        with ThreadPoolExecutor(max_workers=len(cells)) as ex:
-            for r in ex.map(one, cells):
-                results[r.cell] = r
+        def one_digital(module):   # standard-cell blocks: synthesis, our placer and router, checks
+            task = prog.add_task(f"{module}: synthesis, place, route, DRC, LVS, extracted bench", total=1)
+            r = digitalflow.build(module, out / module)
+            prog.advance(task)
+            return r
+        with ThreadPoolExecutor(max_workers=max(1, len(cells) + len(digital))) as ex:
+            futs = [ex.submit(one, c) for c in cells] + [ex.submit(one_digital, m) for m in digital]
+            for f in futs:
+                r = f.result()
+                results[getattr(r, "cell", None) or r.module] = r
     table = Table(title="tedac leaf")
     for col in ("cell", "size um", "devices", "Magic DRC", "KLayout DRC", "LVS", "figure", "limit",
                 "schematic", "extracted", "result"):
@@ -71,6 +80,13 @@ def cmd_leaf(args) -> int:
     ok = True
     for name, r in results.items():
         ok &= r.ok
+        if name in digital:
+            base = [name, f"{r.size_um[0]:.1f} x {r.size_um[1]:.1f}", f"{r.cells} cells", str(r.magic_drc),
+                    str(r.klayout_drc), str(r.lvs)]
+            extra = [c for c in r.checks() if c[0].startswith("extracted")]
+            for c in extra or [("-", "-", "-", r.ok)]:
+                table.add_row(*base, c[0], c[2], "-", c[1], "PASS" if c[3] else "FAIL")
+            continue
         base = [name, f"{r.size_um[0]:.1f} x {r.size_um[1]:.1f}", str(r.devices), str(r.magic_drc),
                 str(r.klayout_drc), str(r.lvs)]
         if not r.figures:

@@ -120,6 +120,12 @@ def _never_block(out):
     return caught, "secondaries pass the blocker: bench FAIL" if caught else "bench still passes"
 
 
+def _tot_open(out):
+    from tedac.flow import digitalflow
+    r = digitalflow.build("tot_fsm", out / "tot_route_open", fault="open-route:tot_in", sim=False)
+    return not (r.lvs and r.lvs.ok), f"LVS: {r.lvs}; DRC {r.magic_drc}/{r.klayout_drc}"
+
+
 # (fault, block, the check that must catch it, runner or None when the block is not built yet)
 CAMPAIGN = [
     ("ls_halved_pulldown", "ls_1v8_3v3", "bench ls.tpd at ss/1.62 V", _halved_pulldown),
@@ -131,7 +137,7 @@ CAMPAIGN = [
     ("shield_cut", "delaycap (3 bit)", "shield check", lambda o: _array_fault("shield_cut", o)),
     ("never_block", "tot_fsm (RTL)", "secondaries bench", _never_block),
     ("csp_input_halved", "csp", "ENC", None),
-    ("tot_route_open", "channel layout", "LVS", None),
+    ("tot_route_open", "tot_fsm layout", "LVS", lambda o: _tot_open(o)),
 ]
 
 

@@ -102,3 +102,9 @@ def test_never_block_fault_is_caught(tmp_path):
     from tedac.faults import _never_block
     caught, detail = _never_block(tmp_path)
     assert caught, detail
+
+
+def test_tot_route_open_is_caught(tmp_path):
+    from tedac.faults import _tot_open
+    caught, detail = _tot_open(tmp_path)
+    assert caught, detail

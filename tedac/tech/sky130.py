@@ -241,3 +241,67 @@ ARRAY = {
     "via2_capm_gap": 520,                     # via2's met3 pad to capm: Magic's capm.11 (0.5 um) sees
                                               # a parent's met3 pad as unrelated to a child's capm
 }
+
+
+# ---------------------------------------------------------------- standard-cell rows (digital blocks)
+# Appended for the standard-cell row flow (tedac/compiler/stdcells.py, rowcells.py, flow/digitalflow.py).
+# Kit cells are referenced from $PDK_ROOT at build time, never copied.
+STDLIB = "sky130_fd_sc_hd"
+
+
+def stdcell_dir() -> Path:
+    return _need(kit() / "libs.ref" / STDLIB)
+
+
+def stdcell_lef() -> Path:
+    return _need(stdcell_dir() / "lef" / f"{STDLIB}.lef")
+
+
+def stdcell_gds() -> Path:
+    return _need(stdcell_dir() / "gds" / f"{STDLIB}.gds")
+
+
+def stdcell_spice() -> Path:
+    return _need(stdcell_dir() / "spice" / f"{STDLIB}.spice")
+
+
+def stdcell_mag(cell: str) -> Path:
+    return _need(stdcell_dir() / "mag" / f"{cell}.mag")
+
+
+def stdcell_liberty(corner: str = "tt_025C_1v80") -> Path:
+    return _need(stdcell_dir() / "lib" / f"{STDLIB}__{corner}.lib")
+
+
+ROWS = {
+    "site_w": 460, "row_h": 2720,     # unithd site
+    # well tap: sky130_fd_sc_hd cells carry no substrate/well taps.  A tap column at every row
+    # end and at most `tap_pitch` apart (OpenLane's FP_TAPCELL_DIST for sky130_fd_sc_hd is 13 um;
+    # the latch-up rule LU.2 wants every diffusion within 15 um of a tap).
+    "tap_cell": f"{STDLIB}__tapvpwrvgnd_1",
+    "tap_pitch": 13000,
+    # row gaps are closed with fill cells (nwell and rails continuous; netgen's setup ignores them)
+    "fill_cells": {8: f"{STDLIB}__fill_8", 4: f"{STDLIB}__fill_4", 2: f"{STDLIB}__fill_2", 1: f"{STDLIB}__fill_1"},
+    "rail_half": 240,                 # met1 rails are 0.48 um, centred on the row boundaries
+}
+
+# Over-the-cell routing grid of the row router: met2 vertical on columns at the li1/met2 track
+# positions (x = 0.23 + 0.46 i), levels at y = 0.17 + 0.34 j (the li1/met1 y tracks; the same grid
+# in flipped rows); met3 horizontal on every second level (pitch 0.68 um).  Rule sources: ct.4
+# (met1 around mcon 0.03 / 0.06), via.4a/via.5a (met1 around via1 0.055 / 0.085), met2.4/met2.5,
+# via2.4/via2.4a (met2 around via2 0.04 / 0.085), met3.4 (met3 around via2 0.065), met1.6 area.
+ROUTE = {
+    "col_pitch": 460, "col_off": 230,
+    "lvl_pitch": 340, "lvl_off": 170,
+    "met3_every": 2,
+    "pin_met1_pad": (320, 260),       # x, y: mcon + via1 landing on a pin (0.0832 um2 >= met1.6)
+    "via1_met2_pad": (260, 320),
+    "via2_met2_pad": (280, 370),
+    "via2_met3_pad": (330, 330),
+    "met2_w": 140,
+    "met3_w": 330,                    # wire as wide as the via2 pad: every met3 piece meets met3.6
+    "margin_levels": 3,               # routing levels above the top row and below the bottom row
+    "strap_w": 1000,                  # met2 VPWR / VGND straps outside the row ends
+    "strap_gap": 400,                 # strap to the first column's pads
+}
+ROUTE["max_pin_jog"] = 230    # a li1 pin off the column gets its mcon up to half a column away, joined by met1
