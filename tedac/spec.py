@@ -72,6 +72,18 @@ def collect(build: Path, rows: list[dict]) -> dict[str, list[Measured]]:
                 v = math.nan if v is None else float(v)    # a failed figure must fail its row
                 out.setdefault(rid, []).append(Measured(v, f.get(f"{net}_at", ""), net,
                                                         f"{data['cell']}:{f['name']}"))
+    # compiled delay arrays: DNL of the delay code from extracted bit capacitances
+    for res in sorted(build.glob("*/results.json")):
+        try:
+            data = json.loads(res.read_text())
+        except (OSError, json.JSONDecodeError):
+            continue
+        if "dnl" in data and "bits" in data and data.get("placement") == "common-centroid":
+            dnl = [abs(x) for x in data["dnl"]] or [math.nan]
+            v = max(dnl) if all(x == x for x in dnl) else math.nan
+            out.setdefault("delaycode_dnl", []).append(Measured(
+                v, f"{data.get('bits')}-bit {data.get('placement')} array, extracted caps", "extracted",
+                f"array {data.get('cell')}"))
     for res in sorted(build.glob("bench/*/results.json")):
         try:
             data = json.loads(res.read_text())
