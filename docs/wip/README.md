@@ -1,0 +1,13 @@
+# Work in progress (not signed off)
+
+Snapshots of circuit design that was still being iterated when session 1 ended. They are
+**not** leaves, have **not** passed the benches over corners, and nothing in the flow reads
+them. The next session validates each against its issue (csp: issue 3, bias: issue 7,
+signal path: issue 5), then moves it into a leaf (`tedac/leaves/`, read with
+`leaves/spiceparse.py`) with its benches.
+
+| file | block | state when the session ended |
+|---|---|---|
+| csp_draft.spice | charge-sensitive preamp (`csp IN OUT TP EN IBIAS VDD VSS`) | PMOS-input telescopic cascode, Cf 20 units, Rf 4 x 250 kOhm, Cinj 4 units, enable with delayed input reset; ENC/corner sweeps were running |
+| bias_draft.spice | bias core (`bias EN IB1 IB2 VDD VSS`) | pnp 1:8 PTAT core, OTA-forced, start-up and EN gating; corner and ramp checks were running |
+| signal_path_draft.spice | delay, buffer, shaper, comparator, thrdac, channel | first full chain after the csp; figures not yet confirmed |
