@@ -17,9 +17,6 @@ from __future__ import annotations
 
 import json
 import math
-import os
-import shutil
-import tempfile
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -29,6 +26,7 @@ from tedac.bench import ngspice
 from tedac.compiler import array as A
 from tedac.compiler import netlister, tiler
 from tedac.errors import TedacError
+from tedac.flow.staging import staged
 from tedac.flow import leafflow
 from tedac.tech import sky130 as T
 from tedac.verify import layout_rules, magic
@@ -143,26 +141,13 @@ def run(spec: A.ArraySpec, out: Path, leaf_dir: Path | None = None, fault: str |
     t0 = time.time()
     spec.check()
     out = check_out(Path(out)).resolve()
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = Path(tempfile.mkdtemp(prefix=f".{out.name}.", dir=out.parent))
-    try:
+    with staged(out) as tmp:
         res = _run(spec, tmp, leaf_dir, fault, progress)
         res.runtime_s = time.time() - t0
         (tmp / "report.md").write_text(report_md(res))
         (tmp / "results.json").write_text(json.dumps(res.to_json(), indent=1))
         (tmp / MARKER).write_text("tedac array build folder\n")
-        if out.exists():
-            shutil.rmtree(out)
-        tmp.rename(out)
-        return res
-    except BaseException:
-        if os.environ.get("TEDAC_KEEP_FAILED"):
-            keep = out.parent / f".failed-{out.name}"
-            shutil.rmtree(keep, ignore_errors=True)
-            tmp.rename(keep)
-        else:
-            shutil.rmtree(tmp, ignore_errors=True)
-        raise
+    return res
 
 
 def _step(progress, what):

@@ -14,12 +14,10 @@ Everything is written into a temporary folder next to `out` and moved into place
 from __future__ import annotations
 
 import json
-import os
 import re
 import shutil
 import subprocess
 import sys
-import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -29,6 +27,7 @@ from tedac.bench import ngspice
 from tedac.compiler import rowcells, tiler
 from tedac.compiler.records import Records
 from tedac.errors import TedacError
+from tedac.flow.staging import staged
 from tedac.tech import sky130 as T
 from tedac.verify import klayout_drc, magic, netgen
 
@@ -274,26 +273,13 @@ def build(module: str, out: Path, nrows: int | None = None, fault: str | None = 
         raise TedacError(f"unknown digital block {module} (known: {', '.join(MODULES)})")
     t0 = time.time()
     out = check_out(Path(out)).resolve()
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = Path(tempfile.mkdtemp(prefix=f".{out.name}.", dir=out.parent))
-    try:
+    with staged(out) as tmp:
         res = _build(module, tmp, nrows, fault, module == "tot_fsm" if sim is None else sim, progress)
         res.runtime_s = time.time() - t0
         (tmp / "report.md").write_text(report_md(res))
         (tmp / "results.json").write_text(json.dumps(res.to_json(), indent=1))
         (tmp / MARKER).write_text("tedac digital block build folder\n")
-        if out.exists():
-            shutil.rmtree(out)
-        tmp.rename(out)
-        return res
-    except BaseException:
-        if os.environ.get("TEDAC_KEEP_FAILED"):
-            keep = out.parent / f".failed-{out.name}"
-            shutil.rmtree(keep, ignore_errors=True)
-            tmp.rename(keep)
-        else:
-            shutil.rmtree(tmp, ignore_errors=True)
-        raise
+    return res
 
 
 def _step(progress, what):

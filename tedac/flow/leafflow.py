@@ -4,15 +4,13 @@ from __future__ import annotations
 
 import json
 import math
-import os
-import shutil
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from tedac.bench import ngspice
 from tedac.errors import TedacError
+from tedac.flow.staging import staged
 from tedac.leaves.base import BenchSpec, Leaf
 from tedac.leaves.devices import draw_tcl as device_tcl, probe
 from tedac.tech import sky130 as T
@@ -124,25 +122,11 @@ def count_bench_runs(leaf: Leaf, short: bool) -> int:
 def build(leaf: Leaf, out: Path, short: bool = False, jobs: int | None = None, progress=None,
           benches: bool = True) -> LeafResult:
     """Build `leaf` into out/<cell>/ through a temporary folder moved into place at the end."""
-    out = out.resolve()
-    out.mkdir(parents=True, exist_ok=True)
-    final = out / leaf.name
-    tmp = Path(tempfile.mkdtemp(prefix=f".{leaf.name}.", dir=out))
-    try:
+    with staged(Path(out) / leaf.name) as tmp:
         res = _build(leaf, tmp, short, jobs, progress, benches)
         (tmp / "report.md").write_text(report_md(res))
         (tmp / "results.json").write_text(json.dumps(res.to_json(), indent=1))
-        if final.exists():
-            shutil.rmtree(final)
-        tmp.rename(final)
-        return res
-    except BaseException:
-        if os.environ.get("TEDAC_KEEP_FAILED"):   # debugging aid: keep the logs
-            shutil.rmtree(out / f".failed-{leaf.name}", ignore_errors=True)
-            tmp.rename(out / f".failed-{leaf.name}")
-        else:
-            shutil.rmtree(tmp, ignore_errors=True)
-        raise
+    return res
 
 
 def _build(leaf: Leaf, work: Path, short: bool, jobs: int | None, progress, benches: bool) -> LeafResult:
