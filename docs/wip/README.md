@@ -8,6 +8,6 @@ signal path: issue 5), then moves it into a leaf (`tedac/leaves/`, read with
 
 | file | block | state when the session ended |
 |---|---|---|
-| csp_draft.spice | charge-sensitive preamp (`csp IN OUT TP EN IBIAS VDD VSS`) | PMOS-input telescopic cascode, Cf 20 units, Rf 4 x 250 kOhm, Cinj 4 units, enable with delayed input reset; ENC/corner sweeps were running |
+| (csp) | moved out: the csp schematic is now tests/cases/csp_schematic.spice with benches/csp_*.spice; all 45 corners pass at schematic level (not yet a leaf) |
 | bias_draft.spice | bias core (`bias EN IB1 IB2 VDD VSS`) | pnp 1:8 PTAT core, OTA-forced, start-up and EN gating; corner and ramp checks were running |
 | signal_path_draft.spice | delay, buffer, shaper, comparator, thrdac, channel | first full chain after the csp; figures not yet confirmed |
