@@ -13,7 +13,6 @@ from tedac.errors import TedacError
 NOT_YET = {
     "channel": "channel assembly (issue: analog signal path of one channel)",
     "tile": "the four-channel tile",
-    "plan": "the measurement plan",
 }
 
 
@@ -126,6 +125,11 @@ def cmd_spec(args) -> int:
     return print_spec(Path(args.build))
 
 
+def cmd_plan(args) -> int:
+    from tedac import plan
+    return plan.run(Path(args.o))
+
+
 def cmd_not_yet(args) -> int:
     raise TedacError(f"'tedac {args.cmd}' is not built yet: {NOT_YET[args.cmd]} is an open issue")
 
@@ -177,6 +181,9 @@ def parser() -> argparse.ArgumentParser:
     s = sub.add_parser("spec", help="the specification table with measured figures")
     s.add_argument("--build", default="build", help="build folder to read results from")
     s.set_defaults(func=cmd_spec)
+    pl = sub.add_parser("plan", help="the measurement plan: pads, mux codes, injection steps per spec row")
+    pl.add_argument("-o", default="build/plan", help="output folder (plan.md)")
+    pl.set_defaults(func=cmd_plan)
     for name in NOT_YET:
         q = sub.add_parser(name, help=f"{NOT_YET[name]} (not built yet)")
         q.add_argument("rest", nargs=argparse.REMAINDER)

@@ -57,7 +57,7 @@ def test_bad_option():
     one_line_error(run("leaf", "--frobnicate"))
 
 
-@pytest.mark.parametrize("cmd", ["channel", "tile", "plan"])
+@pytest.mark.parametrize("cmd", ["channel", "tile"])
 def test_unbuilt_commands_say_so(cmd):
     msg = one_line_error(run(cmd, "x"))
     assert "not built yet" in msg

@@ -25,7 +25,8 @@ Needs on PATH: magic, netgen, klayout, ngspice; `PDK_ROOT` (default `/opt/pdk`) 
 | `tedac spec` | built: the brief's table beside our limits and the measured worst cases; writes `docs/datasheet.md` |
 | `tedac faults [-o build/faults]` | built: plants every fault of the brief whose block exists (LS pull-down halved, mis-sized device, moved track, MSB open, MIM spacing cut, ring deleted, shield cut, FSM never blocks) and fails unless each is caught; lists the ones not yet plantable |
 | `tedac leaf --cell tot_fsm --cell trim_sr` | built: Yosys to sky130_fd_sc_hd, our row placer and router (kit cells by reference), DRC, hierarchical LVS, extracted transistor-level blocker bench (docs/fsm-layout.md) |
-| `tedac channel`, `tile`, `plan` | not built yet (exit 2, says so) |
+| `tedac plan [-o build/plan]` | built: per spec row the pads, monitor-mux code, configuration word (daisy-chain bits), sweeps and TP steps (Q = Cinj x dV, Cinj read from the csp schematic); writes plan.md (data: specs/plan.yaml) |
+| `tedac channel`, `tile` | not built yet (exit 2, says so) |
 
 Leaves today: `capunit_mim_m3` (unit MIM of the delay array), `ls_1v8_3v3` (level shifter and
 pad driver). Each leaf builds into `build/leaf/NAME/`: `NAME.tcl` (Magic script using the kit's
