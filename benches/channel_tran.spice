@@ -1,5 +1,6 @@
 * TEDAC channel transient bench: detector current (PWL) into IN beside Cdet; the output
-* waveform is written for the Python measurements (tedac/bench/measure.py).
+* waveform (shaper differential output) and the ToT are written for the Python measurements
+* (tedac/bench/measure.py, tedac/bench/engine.py).  Channel netlist and hook-up: specs/benches.yaml.
 .lib @PDKLIB@ @CORNER@
 .include @NETLIST@
 .temp @TEMP@
@@ -8,6 +9,7 @@
 Vvdd VDD 0 {pvdd}
 Vvss VSS 0 0
 @SUPPORT@
+@CODES@
 Cdet IN VSS @CDET@
 * current into the preamp input (negative = electrons), from the project's PWL case
 Iin VSS IN @PWL@
@@ -15,6 +17,7 @@ Iin VSS IN @PWL@
 .control
 setseed @SEED@
 tran 0.1n @TSTOP@ 0 0.5n
-wrdata @WAVE@ v(@OUTPUT@)
+let out = @OUTPUT@
+wrdata @WAVE@ out v(@TOT@)
 .endc
 .end

@@ -42,7 +42,22 @@ class Measured:
     source: str
 
 
+# A 'monotonic' row (ToT vs charge) has no numeric limit in the table; its measured value is the
+# smallest ToT step between neighbouring charges and its conditions ask "strictly increasing
+# (step >= 0.1 ns)": that step is the pass mark.
+MONOTONIC_STEP = 0.1
+
+
+def passes(row: dict, v: float | None) -> bool:
+    """The one pass/fail rule (used by `tedac spec`, `tedac bench` and the tests)."""
+    if v is None or math.isnan(v):
+        return False
+    return margin(row, v) >= 0
+
+
 def margin(row: dict, v: float) -> float:
+    if row.get("kind") == "monotonic":
+        return v - MONOTONIC_STEP
     lo, hi = row.get("min"), row.get("max")
     return min((v - lo) if lo is not None else math.inf, (hi - v) if hi is not None else math.inf)
 
@@ -112,7 +127,7 @@ def table(build: Path) -> tuple[list[list[str]], bool]:
             lines.append([r["figure"], str(r["brief"]), ours, "not measured", "", "", "", "NOT MEASURED"])
             continue
         worst = min(ms, key=lambda m: -math.inf if math.isnan(m.value) else margin(r, m.value))
-        ok = not math.isnan(worst.value) and margin(r, worst.value) >= 0
+        ok = passes(r, worst.value)
         nets = sorted({m.netlist for m in ms})
         all_ok &= ok
         lines.append([r["figure"], str(r["brief"]), ours, f"{worst.value:.4g} {r['unit']}", worst.at,
@@ -128,6 +143,8 @@ def _limit(r: dict) -> str:
         return f"<= {hi:g} {u}"
     if lo is not None:
         return f">= {lo:g} {u}"
+    if r.get("kind") == "monotonic":
+        return f"monotonic (steps >= {MONOTONIC_STEP:g} ns)"
     return str(r.get("kind", ""))
 
 

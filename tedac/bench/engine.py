@@ -77,12 +77,15 @@ def cases(bdef: dict, args) -> list[Case]:
     return [Case(c, q, t, v, s) for c, q, t, v, s in itertools.product(corners, charges, temps, vdds, seeds)]
 
 
-def channel_netlist(spec: dict, which: str, build: Path, dest: Path) -> Path:
-    """Write the channel netlist the benches include: schematic subcircuits from the leaves,
-    or their RC-extracted netlists from a previous `tedac leaf` build."""
+def channel_netlist(spec: dict, which: str, build: Path, dest: Path, fault: str | None = None) -> Path:
+    """Write the channel netlist the benches include: the leaves' schematic subcircuits (or their
+    RC-extracted netlists from a previous `tedac leaf` build) followed by the block schematics named in
+    `files` (blocks that are not leaves yet, and the hierarchical channel top).  `fault` plants one of
+    tedac/faults.py's netlist faults (e.g. the delay-array MSB unit left unconnected)."""
     from tedac import leaves
+    ch = spec["channel"]
     parts = []
-    for name in spec["channel"]["leaves"]:
+    for name in ch["leaves"]:
         leaf = leaves.get(name)
         if which == "schematic":
             parts.append(leaf.spice())
@@ -92,42 +95,119 @@ def channel_netlist(spec: dict, which: str, build: Path, dest: Path) -> Path:
                 raise TedacError(f"--netlist extracted: {pex} is missing; run 'tedac leaf --cell {name}' first")
             tmp = dest.with_suffix(f".{name}.spice")
             parts.append(ngspice.canonical_dut(pex, name, leaf.pins, tmp).read_text())
-    dest.write_text("\n".join(parts))
+    files = ch.get("files", [])
+    if which == "extracted" and files:
+        raise TedacError("--netlist extracted: the signal-path blocks (" + ", ".join(Path(f).stem for f in files)
+                         + ") have no extracted views yet; only --netlist schematic runs the whole channel")
+    for f in files:
+        path = ROOT / f
+        if not path.exists():
+            raise TedacError(f"specs/benches.yaml: channel file {f} is missing")
+        parts.append(path.read_text())
+    text = "\n".join(parts)
+    if fault:
+        from tedac.faults import plant_netlist
+        text = plant_netlist(text, fault)
+    dest.write_text(text)
     return dest
 
 
-def read_wave(path: Path) -> tuple[list[float], list[float]]:
-    t, v = [], []
+def read_wave(path: Path) -> tuple[list[float], list[float], list[float]]:
+    """wrdata columns: t v [t tot] -> (t, v, tot) (tot empty when the deck writes one vector)."""
+    t, v, x = [], [], []
     for line in path.read_text().splitlines():
         f = line.split()
         if len(f) >= 2:
             try:
-                t.append(float(f[0]))
-                v.append(float(f[1]))
+                row = [float(a) for a in f]
             except ValueError:
                 continue
-    return t, v
+            t.append(row[0])
+            v.append(row[1])
+            if len(row) >= 4:
+                x.append(row[3])
+    return t, v, x
 
 
-def measure_case(name: str, t: list[float], v: list[float], t0: float, q_fc: float, pol: int) -> dict:
-    """The figures of one case; every bench gets all of them, its rows pick what they need."""
+def track_starts(points, gap: float = 1e-6) -> list[float]:
+    """Start of every track of a PWL input: where |i| first exceeds 5 % of the file's maximum after
+    at least `gap` of quiet (the main-pulse rule of pwl.main_pulse_start, applied per track)."""
+    imax = max(abs(i) for _, i in points) or 1.0
+    lev = 0.05 * imax
+    out, last = [], -math.inf
+    for k, (t, i) in enumerate(points):
+        if abs(i) >= lev:
+            if t - last > gap:
+                if k:
+                    t0, i0 = points[k - 1]
+                    t = t0 + (t - t0) * (lev - abs(i0)) / (abs(i) - abs(i0)) if abs(i) != abs(i0) else t
+                out.append(t)
+            last = points[k][0]
+    return out
+
+
+def measure_case(name: str, t: list[float], v: list[float], starts: list[float], q_fc: float, pol: int,
+                 tot: list[float] | None = None, vdd: float = 1.8) -> dict:
+    """The figures of one case; every bench gets all of them, its rows pick what they need.
+    Per track (window from its start to the next track's start): peak, BLR, ToT pulses.  The
+    amplitude figures come from the first (main) track; BLR and secondaries are the worst track."""
     if len(t) < 10:
         return {}
     vv = [pol * x for x in v]
+    t0 = starts[0]
     base = measure.baseline(t, vv, t0)
-    t_pk, v_pk = measure.peak(t, vv, +1, t_from=t0)
+    ends = starts[1:] + [t[-1]]
+    blrs, secs, tots = [], [], []
+    first = None
+    for ta, tb in zip(starts, ends):
+        idx = [k for k in range(len(t)) if ta - 2e-9 <= t[k] <= tb]
+        if len(idx) < 5:
+            continue
+        tw = [t[k] for k in idx]
+        vw = [vv[k] for k in idx]
+        t_pk, v_pk = measure.peak(tw, vw, +1, t_from=ta)
+        if first is None:
+            first = (t_pk, v_pk)
+        blrs.append(measure.blr(tw, vw, base, t_pk) * 1e9)
+        if tot:
+            xw = [tot[k] for k in idx]
+            ev = [(kind, x) for kind, x in measure._edges(tw, xw, vdd / 2)]
+            rises = [x for kind, x in ev if kind > 0 and x <= ta + 250e-9]
+            secs.append(max(0, len(rises) - 1))
+            if ev and ev[0][0] > 0:
+                falls = [x for kind, x in ev if kind < 0]
+                tots.append((falls[0] - ev[0][1]) * 1e9 if falls else math.nan)
+            else:
+                tots.append(0.0)
+    t_pk, v_pk = first
     amp = v_pk - base
     out = {
         "baseline": base,
         "amplitude": amp,
         "peaking": (t_pk - t0) * 1e9,                         # ns
         "sensitivity": amp * 1e3 / q_fc,                      # mV/fC
-        "blr": measure.blr(t, vv, base, t_pk) * 1e9,          # ns
+        "blr": max(blrs) if blrs and not any(math.isnan(b) for b in blrs) else math.nan,   # ns
     }
+    if tot:
+        out["secondaries"] = max(secs) if secs else math.nan
+        out["tot"] = tots[0] if tots else math.nan            # ns, main pulse
+        out["tot_pulses"] = measure.count_pulses(t, tot, vdd / 2)
     return out
 
 
-def run(name: str, args) -> int:
+def _codes(ch: dict, bdef: dict, vdd: float) -> str:
+    """Bench-only DC sources for the channel's digital code pins (delay, threshold, trim)."""
+    codes = dict(ch.get("codes", {}))
+    codes.update(bdef.get("codes", {}))
+    lines = []
+    for key, (prefix, bits) in {"delay": ("D", 5), "thr": ("T", 6), "trim": ("R", 5)}.items():
+        val = int(codes.get(key, 0)) % (1 << bits)         # trim: two's complement
+        for b in range(bits):
+            lines.append(f"V{prefix}{b} {prefix}{b} VSS {vdd if (val >> b) & 1 else 0}")
+    return "\n".join(lines)
+
+
+def run(name: str, args, fault: str | None = None) -> int:
     from rich.console import Console
     from rich.progress import BarColumn, MofNCompleteColumn, Progress, TextColumn, TimeElapsedColumn
     from rich.table import Table
@@ -143,16 +223,20 @@ def run(name: str, args) -> int:
     T.need_tools("ngspice")
     src = Path(args.input) if args.input else ROOT / bdef["input"]
     points = pwl.read(src)
-    t0 = pwl.main_pulse_start(points)
+    starts = track_starts(points)
     todo = cases(bdef, args)
+    form = bdef["short"] if args.short else bdef["full"]
     build = Path(args.build)
-    out = build / "bench" / name
+    out = build / "bench" / (name if not fault else f"{name}.{fault}")
     out.parent.mkdir(parents=True, exist_ok=True)
     work = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=out.parent))
     try:
-        netlist = channel_netlist(spec, args.netlist, build, work / "channel.spice")
+        netlist = channel_netlist(spec, args.netlist, build, work / "channel.spice", fault)
         template = (ngspice.BENCHES / bdef["deck"]).read_text()
         ch = spec["channel"]
+        tstop = bdef["tstop"]
+        if starts and len(starts) > 1:     # a train: run to the last track plus the single-track window
+            tstop = max(float(tstop), starts[-1] + float(bdef.get("track_window", 2e-6)))
         decks = []
         for c in todo:
             scaled = pwl.scale_to_charge(points, c.charge)
@@ -160,29 +244,34 @@ def run(name: str, args) -> int:
             params = {"pdklib": T.spice_lib(), "corner": c.corner, "netlist": netlist, "temp": c.temp,
                       "vdd": c.vdd, "support": ch["support"], "cdet": ch["cdet"],
                       "pwl": pwl.to_spice_pwl(scaled), "instance": ch["instance"], "seed": c.seed,
-                      "tstop": bdef["tstop"], "wave": "wave.txt", "output": ch["output"]}
+                      "tstop": tstop, "wave": "wave.txt", "output": ch["output"], "tot": ch.get("tot", "TOT"),
+                      "codes": _codes(ch, bdef, c.vdd), "charge": c.charge * 1e-15,
+                      "nmc": form.get("nmc", 1) if c.corner == "mc" else 1}
+            params.update(bdef.get("params", {}))
             decks.append((ngspice.fill(template, params), d))
         with Progress(TextColumn(f"bench {name}"), BarColumn(), MofNCompleteColumn(), TimeElapsedColumn(),
                       console=Console(stderr=True)) as prog:
             task = prog.add_task("", total=len(decks))
-            ngspice.run_many(decks, args.jobs, lambda: prog.advance(task))
+            printed = ngspice.run_many(decks, args.jobs, lambda: prog.advance(task))
         results = []
-        for c, (_, d) in zip(todo, decks):
-            t, v = read_wave(d / "wave.txt") if (d / "wave.txt").exists() else ([], [])
-            m = measure_case(name, t, v, t0, c.charge, ch.get("polarity", 1))
+        for c, (_, d), got in zip(todo, decks, printed):
+            t, v, x = read_wave(d / "wave.txt") if (d / "wave.txt").exists() else ([], [], [])
+            m = measure_case(name, t, v, starts, c.charge, ch.get("polarity", 1), x, c.vdd) if starts else {}
+            m.update(got)
             results.append((c, m, (t, v)))
+        POST.get(bdef.get("post"), lambda r: None)(results)
         rows = _judge(bdef, results, args.netlist)
         _write(work, name, bdef, results, rows, args.netlist, src)
         if out.exists():
             shutil.rmtree(out)
         for d in work.iterdir():          # keep the small outputs, not the per-case folders
-            if d.is_dir():
+            if d.is_dir() and not getattr(args, "keep", False):
                 shutil.rmtree(d)
         work.rename(out)
     except BaseException:
         shutil.rmtree(work, ignore_errors=True)
         raise
-    t = Table(title=f"tedac bench {name} ({args.netlist}, input {src.name})")
+    t = Table(title=f"tedac bench {name} ({args.netlist}, input {src.name})" + (f", FAULT {fault}" if fault else ""))
     for col in ("case", *bdef["rows"].values(), "result"):
         t.add_column(col)
     ok = True
@@ -190,6 +279,9 @@ def run(name: str, args) -> int:
         cells, good = [], True
         for fig, rid in bdef["rows"].items():
             v = m.get(fig, math.nan)
+            if v is None:              # this case does not measure this row (e.g. MC-only rows)
+                cells.append("-")
+                continue
             g = _passes(rid, v)
             good &= g
             cells.append(f"{v:.4g}")
@@ -198,6 +290,57 @@ def run(name: str, args) -> int:
     Console(width=200).print(t)
     print(f"{name}: {'PASS' if ok else 'FAIL'} ({out / 'results.csv'})")
     return 0 if ok else 1
+
+
+# ---- per-bench reductions over the cases (figures that need more than one waveform) ----------
+
+def _post_tot(results) -> None:
+    """ToT vs charge: for each (corner, temp, vdd, seed) the smallest ToT step between neighbouring
+    charges (ns); monotonic when every step is > 0 (the row's conditions ask >= 0.1 ns)."""
+    groups: dict = {}
+    for c, m, _ in results:
+        groups.setdefault((c.corner, c.temp, c.vdd, c.seed), []).append((c.charge, m.get("tot", math.nan), m))
+    for g in groups.values():
+        g.sort(key=lambda x: x[0])
+        tots = [x[1] for x in g]
+        if len(g) < 2 or any(math.isnan(x) for x in tots):
+            step = math.nan
+        else:
+            step = min(b - a for a, b in zip(tots, tots[1:]))
+        for _, _, m in g:
+            m["tot_step"] = step
+
+
+def _post_delaycode(results) -> None:
+    """Delay vs code 0..31 (deck prints TEDAC tdel_K in s): max |DNL| in LSB (end-point fit);
+    a step against the sense has DNL <= -1 and so fails the 0.5 LSB limit as well."""
+    for _, m, _ in results:
+        vals = [m.get(f"tdel_{k}", math.nan) for k in range(32)]
+        if any(math.isnan(x) for x in vals) or vals[-1] == vals[0]:
+            m["delay_dnl"] = math.nan
+            continue
+        dnl, _, mono = measure.dnl_inl(vals)
+        m["delay_dnl"] = max(abs(x) for x in dnl)
+        m["delay_monotonic"] = 1.0 if mono and all(x > -1 for x in dnl) else 0.0
+        m["delay_lsb_ns"] = (vals[-1] - vals[0]) / 31 * 1e9
+
+
+def _post_threshold(results) -> None:
+    """Trim range: min(threshold(0) - threshold(-16), threshold(+15) - threshold(0)) in mV, input-
+    referred; residual: rms over the Monte Carlo samples of (trimmed threshold - target) in mV."""
+    for c, m, _ in results:
+        lo, mid, hi = (m.get(k, math.nan) for k in ("thr_lo", "thr_mid", "thr_hi"))
+        m["trim_range"] = min(mid - lo, hi - mid) * 1e3
+        res = [v for k, v in m.items() if k.startswith("res_")]
+        if c.corner == "mc":
+            m["thr_residual"] = math.sqrt(sum(x * x for x in res) / len(res)) * 1e3 if res and not any(
+                math.isnan(x) for x in res) else math.nan
+            m["thr_samples"] = len(res)
+        else:
+            m["thr_residual"] = None
+
+
+POST = {"tot": _post_tot, "delaycode": _post_delaycode, "threshold": _post_threshold}
 
 
 def _row(rid: str) -> dict:
@@ -209,16 +352,15 @@ def _row(rid: str) -> dict:
 
 
 def _passes(rid: str, v: float) -> bool:
-    if v is None or math.isnan(v):
-        return False
-    r = _row(rid)
-    return (r.get("min") is None or v >= r["min"]) and (r.get("max") is None or v <= r["max"])
+    from tedac.spec import passes
+    return passes(_row(rid), v)
 
 
 def _judge(bdef: dict, results, netlist: str) -> dict:
     rows = {}
     for fig, rid in bdef["rows"].items():
-        rows[rid] = [{"value": m.get(fig, math.nan), "at": c.at, "netlist": netlist} for c, m, _ in results]
+        rows[rid] = [{"value": m.get(fig, math.nan), "at": c.at, "netlist": netlist} for c, m, _ in results
+                     if m.get(fig, math.nan) is not None]
     return rows
 
 
@@ -228,7 +370,7 @@ def _write(work: Path, name: str, bdef: dict, results, rows: dict, netlist: str,
         w = csv.writer(f)
         w.writerow(["corner", "charge_fC", "temp_C", "vdd_V", "seed", *figs])
         for c, m, _ in results:
-            w.writerow([c.corner, c.charge, c.temp, c.vdd, c.seed, *[m.get(k, math.nan) for k in figs]])
+            w.writerow([c.corner, c.charge, c.temp, c.vdd, c.seed, *[m.get(k) for k in figs]])
     (work / "results.json").write_text(json.dumps(
         {"bench": name, "netlist": netlist, "input": str(src), "rows": rows}, indent=1, default=str))
     _plot(work / f"{name}.png", name, results)

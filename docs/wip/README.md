@@ -10,4 +10,4 @@ signal path: issue 5), then moves it into a leaf (`tedac/leaves/`, read with
 |---|---|---|
 | (csp) | moved out: the csp schematic is now tests/cases/csp_schematic.spice with benches/csp_*.spice; all 45 corners pass at schematic level (not yet a leaf) |
 | bias_draft.spice | bias core (`bias EN IB1 IB2 VDD VSS`) | pnp 1:8 PTAT core, OTA-forced, start-up and EN gating; corner and ramp checks were running |
-| signal_path_draft.spice | delay, buffer, shaper, comparator, thrdac, channel | first full chain after the csp; figures not yet confirmed |
+| (signal path) | moved out: one schematic per block in tests/cases/{biasgen,accouple,buffer,delay,shaper,comparator,thrdac}_schematic.spice and the channel top tests/cases/channel_schematic.spice; the channel benches (specs/benches.yaml) run them (not yet leaves) |
