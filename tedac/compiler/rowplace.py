@@ -101,11 +101,13 @@ def _pterms(d) -> tuple[str, ...]:
 
 def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict,
                columns: list[tuple[str | None, str | None]], ground: str,
-               wide: dict[str, int] | None = None, passives: list | None = None) -> Records:
+               wide: dict[str, int] | None = None, passives: list | None = None,
+               passive_gap: int | None = None) -> Records:
     """`passives` (res_xhigh_po and MIM devices, in placement order) go in a third row above
     the PMOS rails, under a ground rail; their terminals reach the channel on met4 stubs."""
     wide = wide or {}
     passives = passives or []
+    pgap = passive_gap or P["passive_gap"]
     by_name = {f.name: f for f in fets}
     rec = Records(cell, list(pins))
     rail_h = P["rail_height"]
@@ -249,7 +251,7 @@ def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict,
     for d in passives:
         g = geoms[d.cell]
         pos[d.name] = (xp - g.bbox[0], y_pass - g.bbox[1])
-        xp += g.bbox[2] - g.bbox[0] + P["passive_gap"]
+        xp += g.bbox[2] - g.bbox[0] + pgap
     pass_top = max((pos[d.name][1] + geoms[d.cell].bbox[3] for d in passives), default=y_pass)
     gnd_top_y = pass_top + 1500
     m4 = StubPlan("met4", P["stub_width"])
@@ -323,7 +325,7 @@ def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict,
         g = geoms[d.cell]
         ox, oy = pos[d.name]
         bx1, bx2 = g.bbox[0] + ox, g.bbox[2] + ox
-        gap = P["passive_gap"]
+        gap = pgap
         if isinstance(d, Res):
             if d.sub != ground:
                 raise TedacError(f"{cell}/{d.name}: resistor body must be {ground}")
@@ -346,7 +348,19 @@ def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict,
                 cx = snap((col[0] + col[2]) / 2) + ox
                 up = net == ground
                 y_from = (col[3] - 300 if up else col[1] + 300) + oy
-                m4_stub(net, cx, y_from, cx - 300, cx + 300, cx)
+                try:
+                    m4_stub(net, cx, y_from, cx - 300, cx + 300, cx)
+                except TedacError:
+                    if up:
+                        raise
+                    # straight down is taken: run the column out below the device, then jog in the
+                    # gap under the passive row to a free x (the jog stays clear of the device's plates)
+                    w = P["stub_width"]
+                    yj = snap(g.bbox[1] + oy - 750)
+                    ext = (cx - w // 2, yj - w // 2, cx + w // 2, y_from)
+                    rec.rects.append(Rect("met4", *ext, net))
+                    m4.block(net, *ext)
+                    m4_stub(net, cx, yj, bx1 - gap + 100, bx2 + gap - 100, cx)
         else:
             raise TedacError(f"{cell}/{d.name}: not a passive device")
 

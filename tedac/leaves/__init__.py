@@ -6,8 +6,9 @@ from tedac.errors import TedacError
 
 def registry() -> dict:
     from tedac.leaves.capunit_mim_m3 import CapUnit
+    from tedac.leaves.csp import Csp
     from tedac.leaves.ls_1v8_3v3 import LevelShifter
-    return {c.name: c for c in (CapUnit, LevelShifter)}
+    return {c.name: c for c in (CapUnit, LevelShifter, Csp)}
 
 
 def get(name: str):

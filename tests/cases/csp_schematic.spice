@@ -17,7 +17,7 @@ XMB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=2 m=1
 XRN1 nbm enbuf IBIAS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=1
 XRN2 nbf enbuf nbm VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=1
 XSNB IBIAS rst nbf VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=1
-XSNBP IBIAS rstb nbf IBIAS sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=1
+XSNBP IBIAS rstb nbf VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=1
 XCNB VSS nbf VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 m=6
 XRP1 vcpf enbuf vcp VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=1
 XSPF vcp rst vcpf VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1
