@@ -5,10 +5,11 @@ from tedac.errors import TedacError
 
 
 def registry() -> dict:
+    from tedac.leaves.bias import Bias
     from tedac.leaves.capunit_mim_m3 import CapUnit
     from tedac.leaves.csp import Csp
     from tedac.leaves.ls_1v8_3v3 import LevelShifter
-    return {c.name: c for c in (CapUnit, LevelShifter, Csp)}
+    return {c.name: c for c in (CapUnit, LevelShifter, Csp, Bias)}
 
 
 def get(name: str):

@@ -119,6 +119,28 @@ class Res:
         return T.mim_cap(self.w, self.l)
 
 
+@dataclass(frozen=True)
+class Pnp:
+    """A fixed kit bipolar (sky130_fd_pr__pnp_05v5_W3p40L3p40 / _W0p68L0p68): no generator, the
+    layout instances the kit cell from libs.ref by reference (kit_cell is its Magic/GDS name)."""
+    name: str
+    c: str
+    b: str
+    e: str
+    model: str = "pnp_05v5_W3p40L3p40"
+
+    @property
+    def cell(self) -> str:
+        return T.prim(self.model)
+
+    @property
+    def kit_cell(self) -> str:
+        return T.prim("rf_" + self.model)
+
+    def spice(self) -> str:
+        return f"X{self.name} {self.c} {self.b} {self.e} {T.prim(self.model)}"
+
+
 def draw_tcl(dev) -> str:
     """Magic Tcl that draws one device into a cell of its own, with the kit generator."""
     p = T.prim(dev.model)

@@ -1,6 +1,7 @@
 """Read a leaf's schematic subcircuit (the designer's SPICE) into device declarations.
 
-Only the kit primitives a leaf may hold are accepted (FETs, res_xhigh_po, cap_mim_m3_1);
+Only the kit primitives a leaf may hold are accepted (FETs, res_xhigh_po, cap_mim_m3_1, the
+fixed pnp_05v5 cells);
 anything else inside a block -- an ideal R/C/source, a behavioural element -- is refused,
 because no ideal element may stay in a signed-off block.
 """
@@ -10,7 +11,7 @@ import re
 from pathlib import Path
 
 from tedac.errors import TedacError
-from tedac.leaves.devices import Fet, Mim, Res
+from tedac.leaves.devices import Fet, Mim, Pnp, Res
 from tedac.tech import sky130 as T
 
 
@@ -51,6 +52,9 @@ def read(path: Path, cell: str) -> tuple[list[str], list]:
             elif model == T.MIM:
                 top, bot = nodes
                 devs.append(Mim(name, top, bot, float(kv["w"]), float(kv["l"]), int(kv.get("m", 1))))
+            elif model in ("pnp_05v5_W3p40L3p40", "pnp_05v5_W0p68L0p68"):
+                c, b, e = nodes
+                devs.append(Pnp(name, c, b, e, model))
             else:
                 raise TedacError(f"{path}:{n}: model {model} is not one a leaf may use")
         except (KeyError, ValueError) as e:
