@@ -302,10 +302,11 @@ def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict,
         up = net == ground
         y_to = gnd_top_y + rail_h // 2 if up else track_y[net]
         w = P["stub_width"]
+        jh = max(w, 440) // 2   # a jog covers the terminal's 0.44 um via pad (no 20 nm notch: met4.2)
 
         def fits(x):
-            jog = m4.box_free(net, min(x, x_from) - w // 2, y_from - w // 2, max(x, x_from) + w // 2,
-                              y_from + w // 2)
+            jog = m4.box_free(net, min(x, x_from) - w // 2, y_from - jh, max(x, x_from) + w // 2,
+                              y_from + jh)
             return jog and (up or m3.free(net, x, y_to - 300, y_to + 300))
         s = m4.take(net, lo, hi, y_from, y_to, want, also=fits)
         if not up:
@@ -316,7 +317,7 @@ def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict,
             rec.via_stack("met3", "met4", s.x, y_to, net=net)
         rec.rects.append(Rect("met4", s.x - w // 2, min(y_from, y_to), s.x + w // 2, max(y_from, y_to), net))
         if s.x != x_from:   # jog at the terminal
-            j = (min(s.x, x_from) - w // 2, y_from - w // 2, max(s.x, x_from) + w // 2, y_from + w // 2)
+            j = (min(s.x, x_from) - w // 2, y_from - jh, max(s.x, x_from) + w // 2, y_from + jh)
             rec.rects.append(Rect("met4", *j, net))
             m4.block(net, *j)
 

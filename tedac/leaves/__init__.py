@@ -8,8 +8,9 @@ def registry() -> dict:
     from tedac.leaves.bias import Bias
     from tedac.leaves.capunit_mim_m3 import CapUnit
     from tedac.leaves.csp import Csp
+    from tedac.leaves.deadtime import DeadTime
     from tedac.leaves.ls_1v8_3v3 import LevelShifter
-    return {c.name: c for c in (CapUnit, LevelShifter, Csp, Bias)}
+    return {c.name: c for c in (CapUnit, LevelShifter, Csp, DeadTime, Bias)}
 
 
 def get(name: str):
