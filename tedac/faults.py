@@ -120,6 +120,13 @@ def _never_block(out):
     return caught, "secondaries pass the blocker: bench FAIL" if caught else "bench still passes"
 
 
+def _never_block_dt(out):
+    from tedac.leaves import deadtime
+    v = deadtime.fsm_bench(out / "never_block_deadtime", deadtime.FSM_CORNERS[:1], defs="-DNEVER_BLOCK")[0]
+    caught = v.get("pass") == 0.0
+    return caught, f"tot_fsm + deadtime at tt: {v.get('pulses_track1', float('nan')):.0f} pulses in track 1"
+
+
 def _tot_open(out):
     from tedac.flow import digitalflow
     r = digitalflow.build("tot_fsm", out / "tot_route_open", fault="open-route:tot_in", sim=False)
@@ -136,6 +143,8 @@ CAMPAIGN = [
     ("ring_deleted", "delaycap (3 bit)", "guard-ring check", lambda o: _array_fault("ring_deleted", o)),
     ("shield_cut", "delaycap (3 bit)", "shield check", lambda o: _array_fault("shield_cut", o)),
     ("never_block", "tot_fsm (RTL)", "secondaries bench", _never_block),
+    ("never_block_deadtime", "tot_fsm + deadtime (transistor)", "benches/fsm_deadtime.spice at tt",
+     _never_block_dt),
     ("csp_input_halved", "csp", "ENC", None),
     ("tot_route_open", "tot_fsm layout", "LVS", lambda o: _tot_open(o)),
 ]
