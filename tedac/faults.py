@@ -133,6 +133,15 @@ def _tot_open(out):
     return not (r.lvs and r.lvs.ok), f"LVS: {r.lvs}; DRC {r.magic_drc}/{r.klayout_drc}"
 
 
+def _delay_msb_open(out):
+    import types
+    from tedac.bench import engine
+    a = types.SimpleNamespace(short=True, corners="tt", charge=None, temps=None, vdd=None, mc=0, seed=1, jobs=1,
+                              netlist="schematic", input=None, build=str(out))
+    rc = engine.run("delaycode", a, fault="delay_msb_open")
+    return rc != 0, "delay-code bench (schematic channel) " + ("fails" if rc else "passes")
+
+
 # (fault, block, the check that must catch it, runner or None when the block is not built yet)
 CAMPAIGN = [
     ("ls_halved_pulldown", "ls_1v8_3v3", "bench ls.tpd at ss/1.62 V", _halved_pulldown),
@@ -146,6 +155,7 @@ CAMPAIGN = [
     ("never_block_deadtime", "tot_fsm + deadtime (transistor)", "benches/fsm_deadtime.spice at tt",
      _never_block_dt),
     ("csp_input_halved", "csp", "ENC", None),
+    ("delay_msb_open", "delay (schematic channel)", "delay-code bench", _delay_msb_open),
     ("tot_route_open", "tot_fsm layout", "LVS", lambda o: _tot_open(o)),
 ]
 

@@ -106,10 +106,25 @@ def channel_netlist(spec: dict, which: str, build: Path, dest: Path, fault: str 
         parts.append(path.read_text())
     text = "\n".join(parts)
     if fault:
-        from tedac.faults import plant_netlist
         text = plant_netlist(text, fault)
     dest.write_text(text)
     return dest
+
+
+# netlist faults planted into the schematic channel (tedac faults, tests/test_channel.py)
+NETLIST_FAULTS = {
+    # the delay-array MSB (16 units) left unconnected: its top plate floats instead of sitting on the delay node
+    "delay_msb_open": ("XC4 OUT b4 ", "XC4 msb_open_nc b4 "),
+}
+
+
+def plant_netlist(text: str, fault: str) -> str:
+    if fault not in NETLIST_FAULTS:
+        raise TedacError(f"unknown netlist fault '{fault}' (known: {', '.join(NETLIST_FAULTS)})")
+    old, new = NETLIST_FAULTS[fault]
+    if text.count(old) != 1:
+        raise TedacError(f"fault {fault}: the channel netlist has {text.count(old)} lines '{old.strip()}', expected one")
+    return text.replace(old, new)
 
 
 def read_wave(path: Path) -> tuple[list[float], list[float], list[float]]:
@@ -234,7 +249,7 @@ def run(name: str, args, fault: str | None = None) -> int:
         netlist = channel_netlist(spec, args.netlist, build, work / "channel.spice", fault)
         template = (ngspice.BENCHES / bdef["deck"]).read_text()
         ch = spec["channel"]
-        tstop = bdef["tstop"]
+        tstop = form.get("tstop", bdef["tstop"])
         if starts and len(starts) > 1:     # a train: run to the last track plus the single-track window
             tstop = max(float(tstop), starts[-1] + float(bdef.get("track_window", 2e-6)))
         decks = []
@@ -340,7 +355,17 @@ def _post_threshold(results) -> None:
             m["thr_residual"] = None
 
 
-POST = {"tot": _post_tot, "delaycode": _post_delaycode, "threshold": _post_threshold}
+def _post_enable(results) -> None:
+    """Enable: EN rises at 1 us (channel_enable.spice); the time (us) after which the shaper output
+    stays within 1 mV of its value at the end of the record."""
+    for _, m, (t, v) in results:
+        if len(t) < 10:
+            m["enable"] = math.nan
+            continue
+        m["enable"] = measure.settling_time(t, v, 1e-6, v[-1], 1e-3) * 1e6
+
+
+POST = {"enable": _post_enable, "tot": _post_tot, "delaycode": _post_delaycode, "threshold": _post_threshold}
 
 
 def _row(rid: str) -> dict:
