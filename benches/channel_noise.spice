@@ -20,9 +20,11 @@ let out = @OUTPUT@
 meas tran vb avg out from=20n to=95n
 meas tran vpk max out from=95n to=400n
 let gain = (vpk - vb) / (@CHARGE@ / 1.602176634e-19)
+set sg = "$&gain"
 noise v(SHP,SHN) Iin dec 20 1k 10G
 setplot noise2
 let vn = onoise_total
+let gain = $sg
 let enc = vn / gain
 echo "TEDAC enc $&enc"
 echo "TEDAC vnoise $&vn"

@@ -100,6 +100,8 @@ def collect(build: Path, rows: list[dict]) -> dict[str, list[Measured]]:
                 v, f"{data.get('bits')}-bit {data.get('placement')} array, extracted caps", "extracted",
                 f"array {data.get('cell')}"))
     for res in sorted(build.glob("bench/*/results.json")):
+        if "." in res.parent.name:       # a planted-fault run (bench/NAME.FAULT) is never a measurement
+            continue
         try:
             data = json.loads(res.read_text())
         except (OSError, json.JSONDecodeError):

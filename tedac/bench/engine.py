@@ -144,6 +144,15 @@ def read_wave(path: Path) -> tuple[list[float], list[float], list[float]]:
     return t, v, x
 
 
+def _si(x) -> float:
+    """A SPICE number ('1.5u', '400n', 2e-6) as a float."""
+    if isinstance(x, (int, float)):
+        return float(x)
+    m = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    t = str(x).strip().lower()
+    return float(t[:-1]) * m[t[-1]] if t and t[-1] in m else float(t)
+
+
 def track_starts(points, gap: float = 1e-6) -> list[float]:
     """Start of every track of a PWL input: where |i| first exceeds 5 % of the file's maximum after
     at least `gap` of quiet (the main-pulse rule of pwl.main_pulse_start, applied per track)."""
@@ -251,7 +260,7 @@ def run(name: str, args, fault: str | None = None) -> int:
         ch = spec["channel"]
         tstop = form.get("tstop", bdef["tstop"])
         if starts and len(starts) > 1:     # a train: run to the last track plus the single-track window
-            tstop = max(float(tstop), starts[-1] + float(bdef.get("track_window", 2e-6)))
+            tstop = max(_si(tstop), starts[-1] + _si(bdef.get("track_window", 2e-6)))
         decks = []
         for c in todo:
             scaled = pwl.scale_to_charge(points, c.charge)

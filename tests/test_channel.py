@@ -1,0 +1,78 @@
+"""The schematic channel (csp + biasgen + accouple + buffer + delay + shaper + comparator + thrdac,
+specs/benches.yaml channel section) against the specification: the short (CI) form of every channel
+bench, each row judged by the same rule `tedac spec` uses (tedac.spec.collect / passes); and the planted
+fault 'delay-array MSB unit left unconnected', which the delay-code bench must catch."""
+from __future__ import annotations
+
+import math
+import types
+
+import pytest
+
+from conftest import needs_tools
+from tedac import spec as S
+from tedac.bench import engine
+
+BENCHES = ["peaking", "sensitivity", "blr", "enc", "tot", "secondaries", "delaycode", "threshold", "power",
+           "enable"]
+
+
+def args(build, **kw):
+    a = dict(short=True, corners=None, charge=None, temps=None, vdd=None, mc=0, seed=1, jobs=2,
+             netlist="schematic", input=None, build=str(build))
+    a.update(kw)
+    return types.SimpleNamespace(**a)
+
+
+def test_every_channel_row_has_a_bench():
+    defs = engine.load_spec()["benches"]
+    rows = {r["id"] for r in S.load_rows()}
+    mapped = {rid for b in BENCHES for rid in defs[b]["rows"].values()}
+    assert mapped <= rows
+    for rid in ("peaking", "sensitivity", "blr", "enc", "tot_monotonic", "secondaries", "delaycode_dnl",
+                "trim_range", "thr_residual", "power", "enable_settle"):
+        assert rid in mapped, rid
+    for b in BENCHES:
+        assert "short" in defs[b] and "full" in defs[b], b
+    assert engine.load_spec()["channel"]["top"] == "channel"
+
+
+def test_tot_monotonic_rule():
+    row = [r for r in S.load_rows() if r["id"] == "tot_monotonic"][0]
+    assert S.passes(row, 3.0) and not S.passes(row, 0.05) and not S.passes(row, -1.0)
+    assert not S.passes(row, math.nan)
+
+
+def test_msb_open_plants_once():
+    text = (engine.ROOT / "tests/cases/delay_schematic.spice").read_text()
+    assert "msb_open_nc" in engine.plant_netlist(text, "delay_msb_open")
+
+
+@needs_tools
+@pytest.mark.parametrize("bench", BENCHES)
+def test_channel_bench_short(bench, tmp_path):
+    rc = engine.run(bench, args(tmp_path))
+    rows = {r["id"]: r for r in S.load_rows()}
+    meas = S.collect(tmp_path, list(rows.values()))
+    wanted = engine.load_spec()["benches"][bench]["rows"].values()
+    for rid in wanted:
+        ms = meas.get(rid, [])
+        assert ms, f"{bench}: row {rid} not measured"
+        bad = [(m.value, m.at) for m in ms if not S.passes(rows[rid], m.value)]
+        assert not bad, f"{bench}: row {rid} misses its limit at {bad}"
+        assert all(m.netlist == "schematic" for m in ms)
+    assert rc == 0
+
+
+@needs_tools
+def test_fault_delay_msb_open_caught(tmp_path):
+    """The MSB unit of the delay array left unconnected: codes >= 16 lose 16 units, the delay steps
+    back at 15 -> 16 and the delay-code check (DNL <= 0.5 LSB, monotonic) fails."""
+    rc = engine.run("delaycode", args(tmp_path, corners="tt"), fault="delay_msb_open")
+    assert rc != 0
+    import json
+    row = [r for r in S.load_rows() if r["id"] == "delaycode_dnl"][0]
+    res = json.loads((tmp_path / "bench" / "delaycode.delay_msb_open" / "results.json").read_text())
+    assert any(not S.passes(row, m["value"]) for m in res["rows"]["delaycode_dnl"])
+    # a fault run never counts as a measurement of the spec
+    assert "delaycode_dnl" not in S.collect(tmp_path, S.load_rows())

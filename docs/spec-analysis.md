@@ -447,6 +447,33 @@ ring area is reported beside it.
 | standby | `standby` | I(VDD) + I(VDDIO) with EN low, after 10 µs, 1.98 V / 3.6 V, up to 85 °C |
 | tile_area | `area` | core bounding box of the compiled 4-channel tile GDS, excluding the pad ring |
 
+### 13a. The schematic channel benches as built (session 2, signal path)
+
+The channel netlist is `specs/benches.yaml` → `channel`: the csp leaf, then one schematic per block in
+`tests/cases/` (biasgen, accouple, buffer, delay, shaper, comparator, thrdac) and the hierarchical top
+`tests/cases/channel_schematic.spice` (pins include SHP/SHN, the shaper differential output the shaping
+benches read, and the D/T/R code pins driven by bench-only DC sources from `codes`). Where the built bench
+differs from the table above, this is what runs:
+- peaking / sensitivity / blr: a 1 ns delta current (`delta_1ns.pwl`, blr: `smdt_single.pwl`), t0 = start of
+  the main pulse (5 % rule), delay code 16. BLR on a train is computed per track (window = track start to
+  the next track's start) and the worst track reported; the CLI run on `smdt_train.pwl` is held to the limit.
+- enc: `benches/channel_noise.spice`, `.noise` at v(SHP,SHN) 1 kHz–10 GHz over the 5 fC delta gain.
+- tot: ToT of the main pulse at the comparator output (no LS in the schematic channel yet), threshold code 8
+  (~16 mV); the row's value is the smallest ToT step between neighbouring charges (pass: ≥ 0.1 ns).
+- secondaries: comparator ToT rising edges after the first within 250 ns of each track start, on
+  `smdt_train.pwl`. The FSM (`tot_fsm`) and its analog dead-time one-shot are not in the channel netlist
+  yet, so this counts what the comparator alone does.
+- delaycode: the delay block from the channel netlist, 10 mV step at VBL level, 50 % delay for codes 0..31,
+  DNL in LSB of delay (schematic). The extracted-cap DNL of the compiled array still feeds the same row.
+- threshold: biasgen + thrdac + comparator at DC; the input-referred threshold is the input where the
+  comparator preamp is balanced (secant on operating points, hysteresis off). Trim range at tt/ss/ff;
+  residual in a fixed-seed `mc` run (40 samples CI, 100 full), trim chosen per sample from the DAC
+  operating points (predicted threshold closest to 30 mV), then re-measured at that code; rms reported.
+- power: mean I(VDD)·VDD including both 10 µA references (drawn from VDD), 1 MHz × 100 fC, 1.98 V
+  (short form: 3 µs, full: 10 µs).
+- enable: EN low at the operating point, EN↑ at 1 µs; time until |v_sh − v_sh(end)| ≤ 1 mV
+  (short form: record to 5 µs, full: 11 µs).
+
 ## 14. Confirm / revise
 
 Every row is **confirmed** at the brief's limit. The analysis shows each one can be met with margin by a design that is
