@@ -63,11 +63,25 @@ def _halved_pulldown() -> Leaf:
     return leaf
 
 
+def _csp_input_halved_leaf() -> Leaf:
+    """The CSP input stage halved, in schematic and layout alike: M1 114 -> 57 fingers, its
+    current source M4 8 -> 4 fingers and one of the two tail bleed resistors (XRBLB) dropped,
+    so gm halves at the same current density."""
+    leaf = leaves.get("csp")
+    leaf.input_scale = 0.5
+    return leaf
+
+
 FAULTS = {f.name: f for f in [
     Fault("ls_moved_track", "ls_1v8_3v3", "drc", "a met2 track moved to 100 nm from its neighbour", _moved_track),
     Fault("ls_missized_mln1", "ls_1v8_3v3", "lvs", "MLN1 drawn at half width", _missized_device),
     Fault("ls_halved_pulldown", "ls_1v8_3v3", "bench:ls.tpd", "shifter pull-downs halved", _halved_pulldown),
+    Fault("csp_input_halved", "csp", "bench:noise.enc", "CSP input stage halved (M1, M4, XRBLB)",
+          _csp_input_halved_leaf),
 ]}
+
+# where the halved input stage is caught: the ENC-worst corner (docs/spec-analysis.md sec. 4)
+CSP_FAULT_CORNER = dict(corner="ff", vdd=1.62, temp=85)
 
 
 # ---------------------------------------------------------------- the campaign (`tedac faults`)
@@ -93,6 +107,28 @@ def _halved_pulldown(out):
     bad = [c for c, r in runs if c["corner"] == "ss" and c["vdd"] == 1.62
            and (math.isnan(r.get("tpd", math.nan)) or r["tpd"] > 2e-9)]
     return bool(bad), f"tpd > 2 ns or no switching at {len(bad)} ss/1.62 V case(s)"
+
+
+def csp_enc_at_fault_corner(leaf, work) -> float:
+    """ENC [e-] of `leaf`'s schematic from the noise bench at CSP_FAULT_CORNER, Cdet 10 pF."""
+    import math
+    from tedac.bench import ngspice
+    from tedac.tech import sky130 as T
+    work.mkdir(parents=True, exist_ok=True)
+    ref = work / "csp.spice"
+    ref.write_text(leaf.spice())
+    b = [b for b in leaf.benches() if b.name == "noise"][0]
+    cond = [c for c in b.conditions if all(c[k] == v for k, v in CSP_FAULT_CORNER.items())][0]
+    deck = ngspice.fill((ngspice.BENCHES / b.deck).read_text(), {"pdklib": T.spice_lib(), "dut": ref, **cond})
+    return ngspice.run_one(deck, work / "noise").get("enc", math.nan)
+
+
+def _csp_input_halved(out):
+    import math
+    enc = csp_enc_at_fault_corner(FAULTS["csp_input_halved"].make(), out / "csp_input_halved")
+    lim = [b for b in leaves.get("csp").benches() if b.name == "noise"][0].figures["enc"][1]
+    caught = math.isnan(enc) or enc > lim
+    return caught, f"ENC {enc:.0f} e- at ff/1.62 V/85 C (limit {lim:g})"
 
 
 def _array_fault(name: str, out):
@@ -154,7 +190,7 @@ CAMPAIGN = [
     ("never_block", "tot_fsm (RTL)", "secondaries bench", _never_block),
     ("never_block_deadtime", "tot_fsm + deadtime (transistor)", "benches/fsm_deadtime.spice at tt",
      _never_block_dt),
-    ("csp_input_halved", "csp", "ENC", None),
+    ("csp_input_halved", "csp", "bench noise.enc at ff/1.62 V/85 C", _csp_input_halved),
     ("delay_msb_open", "delay (schematic channel)", "delay-code bench", _delay_msb_open),
     ("tot_route_open", "tot_fsm layout", "LVS", lambda o: _tot_open(o)),
 ]

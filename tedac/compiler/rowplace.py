@@ -102,7 +102,7 @@ def _pterms(d) -> tuple[str, ...]:
 def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict,
                columns: list[tuple[str | None, str | None]], ground: str,
                wide: dict[str, int] | None = None, passives: list | None = None,
-               passive_gap: int | None = None) -> Records:
+               passive_gap: int | None = None, track_order: list[str] | None = None) -> Records:
     """`passives` (res_xhigh_po and MIM devices, in placement order) go in a third row above
     the PMOS rails, under a ground rail; their terminals reach the channel on met4 stubs."""
     wide = wide or {}
@@ -221,10 +221,14 @@ def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict,
         straps(f, xs[f.name], ys[f.name])
 
     # channel height depends on the track count, which depends on nets only
+    # channel tracks bottom to top: the leaf's `track_order` first (to keep a sensitive net away from
+    # switching ones), then the rest by name
+    order = {n: i for i, n in enumerate(track_order or [])}
     ch_nets = sorted({net for (_, t, net, _, dest, _) in pending if dest == "ch"} |
                      {net for f in pmos for t, net in (("g", f.g), ("s", f.s), ("d", f.d))
                       if t == "g" or net != f.b} |
-                     {net for d in passives for net in _pterms(d) if net != ground})
+                     {net for d in passives for net in _pterms(d) if net != ground},
+                     key=lambda n: (order.get(n, len(order)), n))
     # assign tracks after stubs are known; reserve worst case height now
     track_w = {n: max(P["track_width"], wide.get(n, 0)) for n in ch_nets}
     ch_y0 = n_top + 1200

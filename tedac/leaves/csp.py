@@ -57,6 +57,12 @@ class Csp(Leaf):
     # passive row, left to right: the input-node passives first
     passive_order = ["CI", "CF", "RF4", "RF3", "RF2", "RF1", "RBLA", "RBLB", "RD1", "RD2", "RD3", "RD4", "CD"]
 
+    # channel tracks, bottom to top: IN beside the static TP; the M4 gate filter node nbf between quiet
+    # bias nets (IBIAS, nbm), far from the reset/enable lines whose edges would kick it (an nbf-rst
+    # neighbour pair coupled 5 fF and tripled the post-layout enable settling)
+    track_order = ["IN", "TP", "j3", "j2", "j1", "bl", "x", "OUT", "y", "vcn", "vcpf", "vcp", "IBIAS", "nbf",
+                   "nbm", "EN", "enbuf", "enb", "rstb", "rst", "dl1", "dl2", "dl3", "dly"]
+
     def layout(self, geoms):
         devs = self.layout_devices()
         fets = [d for d in devs if isinstance(d, Fet)]
@@ -65,7 +71,8 @@ class Csp(Leaf):
         names = {f.name for f in fets}
         cols = [(a if a in names else None, b if b in names else None) for a, b in self.columns]
         return place_rows(self.name, self.pins, fets, geoms, cols, ground="VSS",
-                          wide={"VDD": 800, "OUT": 600}, passives=passives, passive_gap=3200)
+                          wide={"VDD": 800, "OUT": 600}, passives=passives, passive_gap=3200,
+                          track_order=self.track_order)
 
     def benches(self):
         base = dict(cdet="10p", cload="0.15p", tsh="16n")
