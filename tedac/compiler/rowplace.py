@@ -25,6 +25,9 @@ from tedac.tech import sky130 as T
 
 P = T.PLACE
 R = T.RULES
+# p-tap (substrate contact) for guard rings; Magic paints the implant and licon cuts itself
+T.LAYERS.setdefault("psd", T.Layer("psubdiff", (65, 44)))
+T.LAYERS.setdefault("psc", T.Layer("psubdiffcont", (66, 44)))
 X0 = 3000        # devices start here; x < 1500 holds the ground strap joining the rails
 
 
@@ -102,7 +105,8 @@ def _pterms(d) -> tuple[str, ...]:
 def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict,
                columns: list[tuple[str | None, str | None]], ground: str,
                wide: dict[str, int] | None = None, passives: list | None = None,
-               passive_gap: int | None = None, track_order: list[str] | None = None) -> Records:
+               passive_gap: int | None = None, track_order: list[str] | None = None,
+               guard: list[str] | None = None) -> Records:
     """`passives` (res_xhigh_po and MIM devices, in placement order) go in a third row above
     the PMOS rails, under a ground rail; their terminals reach the channel on met4 stubs."""
     wide = wide or {}
@@ -124,7 +128,7 @@ def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict,
             x = x_n if row == "n" else x_p
             pv = prev[row]
             if pv is not None:
-                same = (pv.hv == f.hv) and (pv.b == f.b)
+                same = (pv.hv == f.hv) and (pv.b == f.b) and not ({pv.name, f.name} & set(guard or ()))
                 x += (P["dev_gap"] if row == "n" else 0) if same else P["domain_gap"]
             g = geoms[f.cell]
             xs[nm] = x - g.bbox[0]
@@ -374,6 +378,42 @@ def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict,
         r = Rect("met2", min(xs_) - 400, yt - tw // 2, max(xs_) + 400, yt + tw // 2, net)
         rec.rects.append(r)
         rec.named[f"track:{net}"] = r
+
+    # ---- substrate guard rings (p-tap, li) around the `guard` PMOS devices, tied to the ground rail over
+    # the passive row by a met4 stub (the device's own n-tap ring stays its well tie)
+    if guard:
+        if not passives:
+            raise TedacError(f"{cell}: a guard ring is tied through the passive row's ground rail; no passives")
+        for d in passives:   # the stub must not land on a passive's own met4
+            g = geoms[d.cell]
+            ox, oy = pos[d.name]
+            m4.block("__" + d.name, g.bbox[0] + ox, g.bbox[1] + oy, g.bbox[2] + ox, g.bbox[3] + oy)
+        gw, clr = 500, 600          # ring width; p-tap to n-well clearance
+        for name in guard:
+            f = by_name[name]
+            if f.kind != "p":
+                raise TedacError(f"{cell}/{name}: guard rings are drawn around PMOS devices only")
+            g = geoms[f.cell]
+            nw = g.nwell or g.bbox
+            x1, y1 = nw[0] + xs[name] - clr - gw, nw[1] + ys[name] - clr - gw
+            x2, y2 = nw[2] + xs[name] + clr + gw, nw[3] + ys[name] + clr + gw
+            if y2 > top_rail_y - 100:
+                raise TedacError(f"{cell}/{name}: no room for the guard ring under the supply rail")
+            segs_ = [(x1, y1, x2, y1 + gw), (x1, y2 - gw, x2, y2), (x1, y1, x1 + gw, y2), (x2 - gw, y1, x2, y2)]
+            for a, b, c, e in segs_:
+                rec.rects.append(Rect("psd", a, b, c, e, ground))
+                rec.rects.append(Rect("li", a, b, c, e, ground))
+                m = (gw - 170) // 2
+                rec.rects.append(Rect("psc", a + m, b + m, c - m, e - m, ground))
+            yr = y2 - gw // 2
+            s = m4.take(ground, x1 + 1000, x2 - 1000, yr, gnd_top_y + rail_h // 2, (x1 + x2) // 2,
+                        also=lambda x: m3.free(ground, x, yr - 400, yr + 400))
+            m3.take(ground, s.x - 400, s.x + 400, yr - 400, yr + 400, s.x)
+            rec.via_stack("li", "met4", s.x, yr, net=ground)
+            rec.via_stack("met3", "met4", s.x, gnd_top_y + rail_h // 2, net=ground)
+            w = P["stub_width"]
+            rec.rects.append(Rect("met4", s.x - w // 2, yr, s.x + w // 2, gnd_top_y + rail_h // 2, ground))
+            rec.named[f"guard:{name}"] = Rect("psd", x1, y1, x2, y2, ground)
 
     # ---- rails
     x_max = max(r.x2 for r in rec.rects) + 1000

@@ -9,8 +9,8 @@ delay.  Hand analysis: docs/spec-analysis.md (csp section).
 Layout: two transistor rows and a passive row (tedac/compiler/rowplace.py).  M1 is
 one multi-finger device whose gates are joined by one met1 strap; it sits at the left
 end of the PMOS row next to the reset switches, Cf, Cinj and the last Rf segment, so
-the IN track is short.  The generator's li ring (n-tap, tied to VDD) surrounds M1; a
-separate p+ substrate guard ring is not drawn (see docs/csp-layout.md).
+the IN track is short.  M1 sits in its own n-well (tied by the generator's n-tap ring) inside
+a p-tap substrate guard ring tied to VSS (placer option `guard`; docs/csp-layout.md).
 """
 from __future__ import annotations
 
@@ -72,7 +72,7 @@ class Csp(Leaf):
         cols = [(a if a in names else None, b if b in names else None) for a, b in self.columns]
         return place_rows(self.name, self.pins, fets, geoms, cols, ground="VSS",
                           wide={"VDD": 800, "OUT": 600}, passives=passives, passive_gap=3200,
-                          track_order=self.track_order)
+                          track_order=self.track_order, guard=["M1"])
 
     def benches(self):
         base = dict(cdet="10p", cload="0.15p", tsh="16n")

@@ -235,7 +235,7 @@ decision row above: M1 = pfet_01v8 7/0.35 µm × 114 fingers (798 µm) at I_D �
 and the CSP draws 0.70 mW at tt (limit used by the leaf bench: 0.9 mW of the 3 mW channel). Rf·Cf = 4 × 250 kΩ ×
 20 C_u = 516 ns (fitted decay 534 ns schematic, 576 ns extracted: the layout adds ≈ 37 fF IN–OUT, mostly MIM
 fringe, so the extracted charge gain is 1.66 mV/fC instead of 1.79). CSP-level ENC through the ideal CR-RC
-(16 ns) bench filter, worst case ff/1.62 V/85 °C (lowest gm/I_D, hottest): 1280 e- schematic, 1372 e- extracted
+(16 ns) bench filter, worst case ff/1.62 V/85 °C (lowest gm/I_D, hottest): 1280 e- schematic, 1380 e- extracted
 at Cdet 10 pF. Added in quadrature to the downstream model terms of the budget above (delay node ≈ 330 e-,
 buffers + shaper ≈ 330 e-) the channel estimate is ≈ 1450 e-: the 1500 e- row still holds, with ≈ 3 % margin, to be
 confirmed by the channel bench (issue 4). The halved input stage (M1 57 fingers, M4 4 fingers, one bleed
