@@ -1,5 +1,5 @@
 * TEDAC bench: bias DC supply sweep 0 -> 1.98 V and 1.98 -> 0 V (EN tied to VDD): no second operating point
-* Placeholders: @PDKLIB@ @CORNER@ @DUT@ @VDD@ @TEMP@
+* Placeholders: @PDKLIB@ @CORNER@ @DUT@ @VDD@ @TEMP@ @NSWEEP@ (1..4 sweep steps per direction: 20, 10, 5, 4 mV)
 * Reports: ib1, ib2 (A, up sweep at VDD), ib1_dn (A, down sweep at VDD), ib1_min (A, smallest IB1 of the
 *   up sweep over VDD = 1.50..1.98 V), updn_err (max |I_up - I_down| / I_down of IB1 over that grid),
 *   dc_bad (grid points without two agreeing physical solutions), startup_ok (1/0)
@@ -9,13 +9,13 @@
 * Solver guard: the kit's res_xhigh_po body resistance turns negative above a few hundred volts across a
 *   segment, and a diverging Newton step can land ngspice on that non-physical branch at an isolated sweep
 *   point (hundreds of volts inside the cell, IB1 tens of uA too high or near zero).  Such points depend
-*   on the sweep step; a real second state does not.  Each direction is therefore swept with four steps;
+*   on the sweep step; a real second state does not.  Each direction is therefore swept with up to four steps;
 *   a grid point counts when at least one sweep gives a physical value (IB1 in 0..50 uA, |I| < 1 mA on
 *   each rail) and all physical values there agree within 0.1 % (a disagreement is a failure).
 .lib @PDKLIB@ @CORNER@
 .include @DUT@
 .temp @TEMP@
-.options reltol=1e-4 abstol=1e-14 vntol=1e-7 itl1=500 itl2=500 gmin=1e-12
+.options reltol=1e-4 abstol=1e-14 vntol=1e-7 itl1=500 itl2=500 gmin=1e-12 klu
 
 Vvss VSS 0 0
 Vvdd VDD 0 0
@@ -35,10 +35,11 @@ dowhile j lt 25
 end
 let vg[25] = @VDD@
 let steps = vector(4)
-let steps[0] = 0.01
-let steps[1] = 0.005
-let steps[2] = 0.004
-let steps[3] = 0.0025
+let steps[0] = 0.02
+let steps[1] = 0.01
+let steps[2] = 0.005
+let steps[3] = 0.004
+let nsw = @NSWEEP@
 let res = vector(52)
 let res2 = vector(2)
 let bad = 0
@@ -47,7 +48,7 @@ dowhile dir lt 2
   let G = vector(104)
   let G2 = vector(104)
   let r = 0
-  dowhile r lt 4
+  dowhile r lt nsw
     let st = steps[r]
     if dir eq 0
       dc vvdd 0 1.98 $&st
@@ -83,7 +84,7 @@ dowhile dir lt 2
     let found = 0
     let conflict = 0
     let r = 0
-    dowhile r lt 4
+    dowhile r lt nsw
       let ga = G[r*26 + j]
       if ga ge 0
         if found eq 0

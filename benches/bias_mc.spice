@@ -2,7 +2,9 @@
 * Placeholders: @PDKLIB@ @CORNER@ (use tt_mm: mismatch only; ss_mm etc. also work) @DUT@ @VDD@ @TEMP@
 * Reports: ib1_mean, ib1_sigma, ib2_mean, ib2_sigma (A, over the valid runs), ib1_min, ib1_max (A),
 *   ratio_sigma (sigma of IB2/IB1, relative), mc_n (valid runs), mc_fail (runs with no valid
-*   running operating point: IB1 < 1 uA, or |I(VDD)| > 1 mA = solver on a non-physical branch)
+*   running operating point: IB1 < 1 uA, or |I(VDD)| > 1 mA = solver on a non-physical branch),
+*   mc_retry (runs whose first op landed on the kit resistor's non-physical branch, IB1 > 50 uA or
+*   |I(VDD)| > 1 mA, and were re-solved by a 5 us supply ramp in a transient; its value at 15 us counts)
 .lib @PDKLIB@ @CORNER@
 .include @DUT@
 .temp @TEMP@
@@ -10,7 +12,7 @@
 .options reltol=1e-4 abstol=1e-14 vntol=1e-7 itl1=500
 
 Vvss VSS 0 0
-Vvdd VDD 0 {pvdd}
+Vvdd VDD 0 DC {pvdd} PWL(0 0 5u {pvdd})
 Xdut VDD IB1 IB2 VDD VSS bias
 Vm1 IB1 L1 0
 Vm2 IB2 L2 0
@@ -23,6 +25,7 @@ let a1 = vector(30)
 let a2 = vector(30)
 let n = 0
 let nf = 0
+let nretry = 0
 let run = 1
 dowhile run le nrun
   setseed $&run
@@ -33,7 +36,18 @@ dowhile run le nrun
   let i1 = {$p}.vm1#branch
   let i2 = {$p}.vm2#branch
   let idd = abs({$p}.vvdd#branch)
-  if (i1 gt 1e-6) and (idd lt 1e-3)
+  if (i1 lt 1e-6) or (idd gt 1e-3) or (i1 gt 50e-6)
+*   a Newton landing on the kit resistor's non-physical branch: ramp the supply up instead (tran)
+    let nretry = nretry + 1
+    tran 10n 15u 0 20n
+    set p = $curplot
+    setplot const
+    let nl = length({$p}.vm1#branch) - 1
+    let i1 = {$p}.vm1#branch[nl]
+    let i2 = {$p}.vm2#branch[nl]
+    let idd = abs({$p}.vvdd#branch[nl])
+  end
+  if (i1 gt 1e-6) and (idd lt 1e-3) and (i1 lt 50e-6)
     let a1[n] = i1
     let a2[n] = i2
     let n = n + 1
@@ -92,5 +106,6 @@ else
 end
 echo "TEDAC mc_n $&n"
 echo "TEDAC mc_fail $&nf"
+echo "TEDAC mc_retry $&nretry"
 .endc
 .end

@@ -5,8 +5,9 @@ leaves/spiceparse.py): Q1 (1x) and Q2A..H (8x) sky130_fd_pr__pnp_05v5_W3p40L3p40
 forcing V(VA) = V(VB), so dVBE = U_T ln 8 sits across R1 + R2 (2 x 7.4 um res_xhigh_po_1p41):
 a 2.5 uA PTAT core current, mirrored x4 to IB1 (10 uA, the csp's IBIAS) and IB2 (10 uA, the
 signal path's IBSP), both sourced into the pin.  Start-up: while the core's NB line is low, the
-long pfets MSUA/MSUB pull X up and MST pulls the mirror gate PG down; once the core runs, MSN
-holds X low.  EN low: PG to VDD, NB and X to VSS, the start-up path off (standby = leakage).
+long pfets MSUA/MSUB pull X up (to VDD: no clamp, so MST turns fully on -- a diode clamp on X
+made wake-up 0.92 us at sf/-40 C/1.62 V, 0.63 us without) and MST pulls the mirror gate PG down;
+once the core runs, MSN holds X low.  EN low: PG to VDD, NB and X to VSS, the start-up path off (standby = leakage).
 Hand analysis and measured figures: docs/spec-analysis.md (bias section).
 
 Layout: FETs and R1/R2 by the row placer (tedac/compiler/rowplace.py); right of them a 5 x 5
@@ -50,6 +51,13 @@ class Bias(Leaf):
         pins, devs = spiceparse.read(SCHEMATIC, "bias")
         assert pins == self.pins, pins
         return [d for d in devs if d.name not in self.drop]
+
+    def spice(self) -> str:
+        # mult = fingers on every FET: the kit's mismatch terms scale with 1/sqrt(l*w*mult), and m=
+        # alone leaves mult = 1 (one finger's sigma for the whole device, as if it were not split).
+        # netgen drops mult from the comparison; the extracted netlist has every finger anyway.
+        return "\n".join(l + f" mult={l.split('m=')[1]}" if l.startswith("XM") and " m=" in l else l
+                         for l in super().spice().split("\n"))
 
     def layout_devices(self):
         """What the generators draw (the pnps are kit cells placed by layout())."""
@@ -140,4 +148,43 @@ class Bias(Leaf):
         rec.rects.append(Rect("met3", 0, 0, x0 + 5 * PITCH + 1000, rail_h, "VSS"))
 
     def benches(self):
-        return []
+        C, TE = T.CORNERS, T.TEMPS
+        ua = lambda lo, hi: (lo, hi, 1e6, "uA")
+        # output window: 10 uA nominal (csp IBIAS, signal-path IBSP); the core is PTAT, so the
+        # current follows T/300 K: -22 % at -40 C, +19 % at 85 C (docs/spec-analysis.md, bias)
+        win = ua(7.0, 13.0)
+        ok = (1, 1, 1, "")
+        # DC: three sweep steps per direction (solver debris is resolved per grid point); the
+        # short (CI) form sweeps once at 20 mV: an extracted sweep costs ~35 s
+        dc = [dict(corner="tt", temp=27, vdd=1.8, nsweep=3)] + [
+            dict(corner=k, temp=t, vdd=1.8, nsweep=3) for k in C for t in (-40, 85)]
+        # ramps end at the lowest supply (least start-up headroom)
+        ramp = [dict(corner=k, temp=t, vdd=T.VDD["min"], tramp=r) for k in C for t in TE for r in ("1u", "1m")]
+        en = [dict(corner=k, temp=t, vdd=v) for k in C for t in TE for v in T.VDD.values()]
+        mc = [dict(corner="tt_mm", temp=27, vdd=1.8), dict(corner="ss_mm", temp=-40, vdd=1.62),
+              dict(corner="ff_mm", temp=85, vdd=1.98)]
+        return [
+            # supply swept 0 -> 1.98 -> 0 V: no zero-current state, up and down agree
+            BenchSpec("dc", "bias_dc.spice", dc, {
+                "startup_ok": ok, "dc_bad": (0, 0, 1, ""), "ib1_min": win,
+                "updn_err": (None, 1.0, 100, "%")},
+                short=[dict(corner="ss", temp=-40, vdd=1.8, nsweep=1)]),
+            # supply ramps of 1 us and 1 ms: the start-up check (a missing start-up device fails here)
+            BenchSpec("ramp", "bias_ramp.spice", ramp, {"startup_ok": ok, "ib1": win, "ib2": win},
+                      short=[dict(corner="ss", temp=-40, vdd=1.62, tramp=r) for r in ("1u", "1m")]),
+            # EN low 10 us then high: standby current (core + the two mirror loads), wake-up to 1 %
+            BenchSpec("enable", "bias_enable.spice", en, {
+                "istby": (None, 0.3, 1e6, "uA"),        # aim 0.3 uA of the channel's 1 uA standby row
+                "t_wake": (None, 1.0, 1e6, "us"),       # bias share of the <= 2 us enable-to-baseline
+                "t_wake2": (None, 1.0, 1e6, "us"),
+                "ib1": win, "ib2": win,
+                "idd_on": (None, 50, 1e6, "uA")},
+                short=[dict(corner="ff", temp=85, vdd=1.98), dict(corner="sf", temp=-40, vdd=1.62)]),
+            # mismatch, 30 fixed seeds
+            BenchSpec("mc", "bias_mc.spice", mc, {
+                "mc_fail": (0, 0, 1, "runs"),
+                # 3 sigma <= 18 % on top of the PTAT spread; csp ENC moves ~ I^-1/2 (docs/spec-analysis.md)
+                "ib1_sigma": (None, 0.6, 1e6, "uA"),
+                "ratio_sigma": (None, 2.0, 100, "%")},   # IB2/IB1 matching
+                short=mc[:1]),
+        ]

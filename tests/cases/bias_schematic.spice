@@ -42,7 +42,6 @@ XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=1
 XMSUA X ENB SU VDD sky130_fd_pr__pfet_01v8 w=1 l=20 m=1
 XMSUB SU ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 m=1
 XMSN X NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=1
-XMSD X X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=1
 XMST PG X VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=1 m=2
 XMPEN PG EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=1
 XMNEN NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=1
