@@ -72,10 +72,20 @@ def _csp_input_halved_leaf() -> Leaf:
     return leaf
 
 
+def _bias_no_startup_leaf() -> Leaf:
+    """The bias start-up pull-down MST removed, in schematic and layout alike: nothing kicks the
+    PTAT core out of its zero-current state."""
+    leaf = leaves.get("bias")
+    leaf.drop = ("MST",)
+    return leaf
+
+
 FAULTS = {f.name: f for f in [
     Fault("ls_moved_track", "ls_1v8_3v3", "drc", "a met2 track moved to 100 nm from its neighbour", _moved_track),
     Fault("ls_missized_mln1", "ls_1v8_3v3", "lvs", "MLN1 drawn at half width", _missized_device),
     Fault("ls_halved_pulldown", "ls_1v8_3v3", "bench:ls.tpd", "shifter pull-downs halved", _halved_pulldown),
+    Fault("bias_no_startup", "bias", "bench:ramp.startup_ok", "bias start-up device MST removed",
+          _bias_no_startup_leaf),
     Fault("csp_input_halved", "csp", "bench:noise.enc", "CSP input stage halved (M1, M4, XRBLB)",
           _csp_input_halved_leaf),
 ]}
@@ -129,6 +139,26 @@ def _csp_input_halved(out):
     lim = [b for b in leaves.get("csp").benches() if b.name == "noise"][0].figures["enc"][1]
     caught = math.isnan(enc) or enc > lim
     return caught, f"ENC {enc:.0f} e- at ff/1.62 V/85 C (limit {lim:g})"
+
+
+def bias_startup_ok(leaf, work) -> list[tuple[dict, float]]:
+    """startup_ok of `leaf`'s schematic from the ramp bench's short conditions (1 us and 1 ms)."""
+    import math
+    from tedac.flow import leafflow
+    work.mkdir(parents=True, exist_ok=True)
+    ref = work / "bias.spice"
+    ref.write_text(leaf.spice())
+    keep = [b for b in leaf.benches() if b.name == "ramp"]
+    from types import SimpleNamespace
+    only_ramp = SimpleNamespace(benches=lambda: keep)   # run_benches reads nothing else
+    runs = leafflow.run_benches(only_ramp, ref, work, "fault", short=True, jobs=2)["ramp"]
+    return [(c, r.get("startup_ok", math.nan)) for c, r in runs]
+
+
+def _bias_no_startup(out):
+    runs = bias_startup_ok(FAULTS["bias_no_startup"].make(), out / "bias_no_startup")
+    bad = [c["tramp"] for c, ok in runs if ok != 1]
+    return len(bad) == len(runs), f"start-up fails on the {', '.join(bad) or 'no'} supply ramp(s)"
 
 
 def _array_fault(name: str, out):
@@ -191,6 +221,7 @@ CAMPAIGN = [
     ("never_block_deadtime", "tot_fsm + deadtime (transistor)", "benches/fsm_deadtime.spice at tt",
      _never_block_dt),
     ("csp_input_halved", "csp", "bench noise.enc at ff/1.62 V/85 C", _csp_input_halved),
+    ("bias_no_startup", "bias", "bench ramp.startup_ok (1 us, 1 ms ramps)", _bias_no_startup),
     ("delay_msb_open", "delay (schematic channel)", "delay-code bench", _delay_msb_open),
     ("tot_route_open", "tot_fsm layout", "LVS", lambda o: _tot_open(o)),
 ]
