@@ -77,7 +77,8 @@ def cases(bdef: dict, args) -> list[Case]:
     return [Case(c, q, t, v, s) for c, q, t, v, s in itertools.product(corners, charges, temps, vdds, seeds)]
 
 
-def channel_netlist(spec: dict, which: str, build: Path, dest: Path, fault: str | None = None) -> Path:
+def channel_netlist(spec: dict, which: str, build: Path, dest: Path, fault: str | None = None,
+                    extra_leaves=()) -> Path:
     """Write the channel netlist the benches include: the leaves' schematic subcircuits (or their
     RC-extracted netlists from a previous `tedac leaf` build) followed by the block schematics named in
     `files` (blocks that are not leaves yet, and the hierarchical channel top).  `fault` plants one of
@@ -85,7 +86,7 @@ def channel_netlist(spec: dict, which: str, build: Path, dest: Path, fault: str 
     from tedac import leaves
     ch = spec["channel"]
     parts = []
-    for name in ch["leaves"]:
+    for name in list(ch["leaves"]) + [x for x in extra_leaves if x not in ch["leaves"]]:   # + a bench's own
         leaf = leaves.get(name)
         if which == "schematic":
             parts.append(leaf.spice())
@@ -255,7 +256,7 @@ def run(name: str, args, fault: str | None = None) -> int:
     out.parent.mkdir(parents=True, exist_ok=True)
     work = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=out.parent))
     try:
-        netlist = channel_netlist(spec, args.netlist, build, work / "channel.spice", fault)
+        netlist = channel_netlist(spec, args.netlist, build, work / "channel.spice", fault, bdef.get("leaves", ()))
         template = (ngspice.BENCHES / bdef["deck"]).read_text()
         ch = spec["channel"]
         tstop = form.get("tstop", bdef["tstop"])
