@@ -8,6 +8,6 @@ signal path: issue 5), then moves it into a leaf (`tedac/leaves/`, read with
 
 | file | block | state when the session ended |
 |---|---|---|
+| (bias) | moved out: the bias leaf (tedac/leaves/bias.py) reads tests/cases/bias_schematic.spice; benches/bias_*.spice |
 | (csp) | moved out: the csp schematic is now tests/cases/csp_schematic.spice with benches/csp_*.spice; all 45 corners pass at schematic level (not yet a leaf) |
-| bias_draft.spice | bias core (`bias EN IB1 IB2 VDD VSS`) | pnp 1:8 PTAT core, OTA-forced, start-up and EN gating; corner and ramp checks were running |
 | (signal path) | moved out: one schematic per block in tests/cases/{biasgen,accouple,buffer,delay,shaper,comparator,thrdac}_schematic.spice and the channel top tests/cases/channel_schematic.spice; the channel benches (specs/benches.yaml) run them (not yet leaves) |
