@@ -6,8 +6,12 @@
 * 60-95 ns  idle current (START low, before any window)
 * 100 ns    the FSM model sets START (as tot_fsm's block flop does at the ToT falling edge);
 *           DONE clears it (as dead_done clears the flop) -> window 1 and the DONE pulse
-* 450-495 ns idle current again (after a window: the one-shot must return to rest)
-* 500 ns    the next track sets START again -> window 2 (must equal window 1: full recovery)
+* 560-595 ns idle current again (after a window of up to 400 ns: the one-shot must be at rest)
+* 600 ns    the next track sets START again, 500 ns after the first -> window 2 (must equal
+*           window 1: full recovery)
+* The transient starts from all nodes at 0 V (uic: a discharged chip at power-on); without
+* it ngspice's operating point at VDD = 0 can converge to a non-physical state (rc at
+* 165 V seen at tt/1.98 V/-40 C).
 * The FSM model is the bench's only ideal part: a 10 fF latch node q, set by a 1 ns
 * pulse, cleared while DONE > VDD/2, copied to START.  It has no delay, so the DONE width
 * measured here excludes the block flop's reset-to-Q delay (conservative).
@@ -20,7 +24,7 @@
 Vvss VSS 0 0
 Vvdd VDD 0 PWL(0 0 50n {pvdd})
 Vhi hi 0 {pvdd}
-Vset set 0 PWL(0 0 100n 0 100.1n 1 101n 1 101.1n 0 500n 0 500.1n 1 501n 1 501.1n 0)
+Vset set 0 PWL(0 0 100n 0 100.1n 1 101n 1 101.1n 0 600n 0 600.1n 1 601n 1 601.1n 0)
 Sset hi q set 0 swset
 Sclr q 0 DONE 0 swclr
 .model swset SW vt=0.5 vh=0.1 ron=100 roff=1e12
@@ -33,7 +37,7 @@ Cload DONE 0 5f
 
 .control
 set noaskquit
-tran 0.05n 850n 0 0.1n
+tran 0.05n 1020n 0 0.1n uic
 let vh = @VDD@/2
 let t_s1 = -1e30
 let t_d1 = -1e30
@@ -50,8 +54,8 @@ meas tran t_e2 when v(done)=vh fall=2
 meas tran v_pup max v(done) from=55n to=99n
 meas tran v_ramp max v(done) from=0 to=55n
 meas tran i_idle1 avg i(vvdd) from=60n to=95n
-meas tran i_idle2 avg i(vvdd) from=450n to=495n
-meas tran q_win integ i(vvdd) from=100n to=450n
+meas tran i_idle2 avg i(vvdd) from=560n to=595n
+meas tran q_win integ i(vvdd) from=100n to=560n
 let w1 = (t_d1 - t_s1)*1e9
 let w2 = (t_d2 - t_s2)*1e9
 let p1 = (t_e1 - t_d1)*1e9

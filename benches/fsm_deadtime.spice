@@ -7,6 +7,7 @@
 * followed by secondaries up to 175 ns after its falling edge (and a 3.5 ns glitch); the
 * fourth track is a lone pulse (edges only; its window runs past the end).  Each track must give exactly one output pulse: the main
 * pulse, its edges delayed by the AND gate only.
+* The transient starts from all nodes at 0 V (uic), VDD ramping up: a chip at power-on.
 * Prints TEDAC <name> <value> lines; TEDAC fsm_deadtime PASS|FAIL.
 .lib @PDKLIB@ @CORNER@
 .include @KITSPICE@
@@ -41,7 +42,7 @@ Cload tot_out 0 10f
 
 .control
 set noaskquit
-tran 0.05n 1650n 0 0.1n
+tran 0.05n 1650n 0 0.1n uic
 let vth = @VDD@/2
 let out = v(tot_out)
 let n = length(time)

@@ -6,12 +6,15 @@ edge of the passed ToT pulse), DONE is its `dead_done` input.
 
 START high: an inverter (drv) charges rc through R = 4 x 19 um res_xhigh_po_0p35 into
 C = one 20 x 20 um MIM (tau ~ 0.45 us); DONE rises when rc crosses the threshold of a
-long-channel detector inverter followed by three inverters.  The window ends ~245 ns
-after START at tt/1.8 V/27 C, 224-277 ns over tt/ss/ff/sf/fs x 1.62/1.8/1.98 V x
--40/27/85 C (the spread is the detector threshold's, as a fraction of VDD).
+long-channel detector inverter followed by three inverters.  The window ends 245 ns
+(schematic) / 269 ns (extracted) after START at tt/1.8 V/27 C; over tt/ss/ff/sf/fs x
+1.62/1.8/1.98 V x -40/27/85 C it spans 224-276 ns (extracted 246-312 ns: the rc wiring
+and the resistor bodies add ~10 %), and with the resistor/MIM corners ll/hh 182-327 ns
+(extracted 201-367 ns).  The FET-corner spread is the detector threshold's, as a fraction
+of VDD; R and C (+-15 %, +-12 %) dominate overall.  Mismatch (tt_mm, 30 runs): sigma 1 % of the window.
 START low (the FSM clears its flop on DONE): drv pulls low at once, and MD (gate dis, a
 copy of START delayed ~3 ns by the long-L pull-down MS1N) empties rc; DONE therefore
-stays high >= 2.5 ns after START drops -- the block flop's RESET_B needs >= 1 ns.
+stays high >= 2.1 ns after START drops -- the block flop's RESET_B needs >= 1 ns.
 Idle (START low, also right after power-on, since the FSM holds `blocked` low while
 `en` is low): every node sits at a rail and rc is held at VSS by MD, so the one-shot
 starts every window from the same state and draws only leakage (long-L devices).
@@ -34,7 +37,7 @@ SCHEMATIC = Path(__file__).resolve().parents[2] / "tests" / "cases" / "deadtime_
 class DeadTime(Leaf):
     name = "deadtime"
     pins = ["START", "DONE", "VDD", "VSS"]
-    doc = "dead-window one-shot for tot_fsm: DONE pulse ~245 ns after START rises (RC, res_xhigh_po + MIM)"
+    doc = "dead-window one-shot for tot_fsm: DONE pulse ~270 ns after START rises (RC, res_xhigh_po + MIM)"
 
     def devices(self):
         pins, devs = spiceparse.read(SCHEMATIC, self.name)
@@ -54,11 +57,14 @@ class DeadTime(Leaf):
                           passives=[by[n] for n in self.passive_order])
 
     def benches(self):
-        full = [dict(corner=k, vdd=v, temp=t) for k in T.CORNERS for v in T.VDD.values() for t in T.TEMPS]
+        # FET corners, and the resistor/MIM corners ll/hh (tt FETs, R and C -15/-12 % and +15/+12 %),
+        # which move the window more than any FET corner does
+        full = [dict(corner=k, vdd=v, temp=t) for k in T.CORNERS + ["ll", "hh"]
+                for v in T.VDD.values() for t in T.TEMPS]
         short = [dict(corner=k, vdd=v, temp=t) for k, v, t in [
             ("tt", 1.8, 27),      # typical
-            ("sf", 1.98, -40),    # shortest window (lowest detector threshold / VDD)
-            ("fs", 1.62, -40),    # longest window, slowest DONE
+            ("ll", 1.98, -40),    # shortest window: low R and C, lowest detector threshold / VDD
+            ("hh", 1.62, -40),    # longest window: high R and C, highest threshold / VDD
             ("ff", 1.98, 85),     # leakage, shortest DONE pulse
         ]]
         ns = 1.0   # the deck prints ns

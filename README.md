@@ -23,13 +23,14 @@ Needs on PATH: magic, netgen, klayout, ngspice; `PDK_ROOT` (default `/opt/pdk`) 
 | `tedac array delaycap --bits 5 --unit capunit_mim_m3 --placement common-centroid --dummies ring -o build/dly5` | built: compiled binary-weighted MIM array (records -> SPICE and klayout.db GDS), DRC, LVS, guard-ring and shield checks, extracted bit capacitances, DNL/INL, gradient analysis (docs/delaycap-array.md) |
 | `tedac bench NAME --corners tt,ss,ff --charge 5,20,100 [--input F] [--mc N --seed S] [--temps ..] [--vdd ..] [--netlist schematic/extracted] [--short]` | built: channel benches from specs/benches.yaml, parallel ngspice, CSV/JSON/PNG in build/bench/NAME (the channel netlist grows as blocks land) |
 | `tedac spec` | built: the brief's table beside our limits and the measured worst cases; writes `docs/datasheet.md` |
-| `tedac faults [-o build/faults]` | built: plants every fault of the brief whose block exists (LS pull-down halved, mis-sized device, moved track, MSB open, MIM spacing cut, ring deleted, shield cut, FSM never blocks) and fails unless each is caught; lists the ones not yet plantable |
+| `tedac faults [-o build/faults]` | built: plants every fault of the brief whose block exists (LS pull-down halved, mis-sized device, moved track, MSB open, MIM spacing cut, ring deleted, shield cut, FSM never blocks in RTL and in the transistor-level tot_fsm + deadtime bench) and fails unless each is caught; lists the ones not yet plantable |
 | `tedac leaf --cell tot_fsm --cell trim_sr` | built: Yosys to sky130_fd_sc_hd, our row placer and router (kit cells by reference), DRC, hierarchical LVS, extracted transistor-level blocker bench (docs/fsm-layout.md) |
 | `tedac plan [-o build/plan]` | built: per spec row the pads, monitor-mux code, configuration word (daisy-chain bits), sweeps and TP steps (Q = Cinj x dV, Cinj read from the csp schematic); writes plan.md (data: specs/plan.yaml) |
 | `tedac channel`, `tile` | not built yet (exit 2, says so) |
 
 Leaves today: `capunit_mim_m3` (unit MIM of the delay array), `ls_1v8_3v3` (level shifter and
-pad driver), `csp` (charge-sensitive preamp with test-injection cap and enable; docs/csp-layout.md), `bias` (pnp_05v5 PTAT bias core with start-up, enable and standby: IB1/IB2 = 10 uA for the csp and the signal path; 5x5 kit pnp array by reference). Each leaf builds into `build/leaf/NAME/`: `NAME.tcl` (Magic script using the kit's
+pad driver), `csp` (charge-sensitive preamp with test-injection cap and enable; docs/csp-layout.md), `deadtime` (the RC dead-window one-shot of
+the ToT blocker, ~250 ns; docs/fsm-layout.md), `bias` (pnp_05v5 PTAT bias core with start-up, enable and standby: IB1/IB2 = 10 uA for the csp and the signal path; 5x5 kit pnp array by reference). Each leaf builds into `build/leaf/NAME/`: `NAME.tcl` (Magic script using the kit's
 `sky130::*_draw` generators), `NAME.mag`, `NAME.gds`, `NAME.spice` (schematic, LVS reference),
 `NAME_lvs.spice`, `NAME_pex.spice`, `drc.log`, `klayout_drc.lyrdb`, `lvs.log`, `report.md`,
 `results.json`. Failed builds leave nothing behind (set `TEDAC_KEEP_FAILED=1` to keep logs in
