@@ -4,10 +4,12 @@
 * operating points.  Hysteresis is off (HYS at VSS: the rising threshold).  Threshold code from the bench's
 * codes (15 = ~30 mV), target @TARGET@ V.
 * Per sample (@NMC@ samples, seeds @SEED@...; corner mc = process + mismatch):
-*   threshold at trim 0; the DAC difference THP-THN at every trim code; the trim chosen as the code whose
-*   predicted threshold (thr0 + dac(c) - dac(0)) is closest to the target; the threshold re-measured at
-*   that code.  Printed: TEDAC res_S (residual, V) per sample; for the first sample also
-*   TEDAC thr_lo / thr_mid / thr_hi (threshold at trim -16 / 0 / +15, V).
+*   the trim algorithm a tester runs: threshold measured at trim 0; the DAC difference THP-THN at every
+*   trim code gives a predicted code (thr0 + dac(c) - dac(0) closest to the target); the threshold is then
+*   MEASURED at that code and the search walks to the neighbouring code in the direction of the residual
+*   while the measured |residual| shrinks (at most 6 steps, within -16..+15).  The residual kept is the
+*   smallest measured one.  Printed: TEDAC res_S (residual, V) and trim_S (chosen code) per sample; for
+*   the first sample also TEDAC thr_lo / thr_mid / thr_hi (threshold at trim -16 / 0 / +15, V).
 .lib @PDKLIB@ @CORNER@
 .include @NETLIST@
 .temp @TEMP@
@@ -31,218 +33,15 @@ while s le @NMC@
   if @NMC@ gt 1
     reset
   end
+* ph 0: trim 0 (then predict); ph 1: predicted code; ph 2: walking; ph 3/4: trim -16/+15 (first sample)
+  let ph = 0
   let c = 0
-  let u = c
-  if u lt 0
-    let u = u + 32
-  end
-  let bb = floor(u/16)
-  let u = u - 16*bb
-  let x = bb*@VDD@
-  alter vr4 dc = $&x
-  let bb = floor(u/8)
-  let u = u - 8*bb
-  let x = bb*@VDD@
-  alter vr3 dc = $&x
-  let bb = floor(u/4)
-  let u = u - 4*bb
-  let x = bb*@VDD@
-  alter vr2 dc = $&x
-  let bb = floor(u/2)
-  let u = u - 2*bb
-  let x = bb*@VDD@
-  alter vr1 dc = $&x
-  let bb = floor(u/1)
-  let u = u - 1*bb
-  let x = bb*@VDD@
-  alter vr0 dc = $&x
-  let va = @TARGET@
-  let x = va
-  alter vd dc = $&x
-  op
-  let pp = v(xcmp.xn) - v(xcmp.xp)
-  let dd = v(thp) - v(thn)
-  set sv = "$&pp"
-  set sw = "$&dd"
-  setplot const
-  destroy all
-  let pa = $sv
-  let pa_dac = $sw
-  let vb = @TARGET@ + 0.002
-  let x = vb
-  alter vd dc = $&x
-  op
-  let pp = v(xcmp.xn) - v(xcmp.xp)
-  let dd = v(thp) - v(thn)
-  set sv = "$&pp"
-  set sw = "$&dd"
-  setplot const
-  destroy all
-  let pb = $sv
-  let pb_dac = $sw
-  let it = 0
-  while it lt 8
-    let den = pb - pa
-    if abs(den) lt 1e-12
-      let den = 1e-12
-    end
-    let vn = vb - pb * (vb - va) / den
-    if vn gt 0.2
-      let vn = 0.2
-    end
-    if vn lt -0.15
-      let vn = -0.15
-    end
-    let va = vb
-    let pa = pb
-    let vb = vn
-    let x = vb
-    alter vd dc = $&x
-    op
-    let pp = v(xcmp.xn) - v(xcmp.xp)
-    let dd = v(thp) - v(thn)
-    set sv = "$&pp"
-    set sw = "$&dd"
-    setplot const
-    destroy all
-    let pb = $sv
-    let pb_dac = $sw
-    let it = it + 1
-  end
-  let t0 = vb
-  let t0_dac = pb_dac
-  let best = 0
-  let err = 1
-  let c = -16
-  while c le 15
-    let u = c
-    if u lt 0
-      let u = u + 32
-    end
-    let bb = floor(u/16)
-    let u = u - 16*bb
-    let x = bb*@VDD@
-    alter vr4 dc = $&x
-    let bb = floor(u/8)
-    let u = u - 8*bb
-    let x = bb*@VDD@
-    alter vr3 dc = $&x
-    let bb = floor(u/4)
-    let u = u - 4*bb
-    let x = bb*@VDD@
-    alter vr2 dc = $&x
-    let bb = floor(u/2)
-    let u = u - 2*bb
-    let x = bb*@VDD@
-    alter vr1 dc = $&x
-    let bb = floor(u/1)
-    let u = u - 1*bb
-    let x = bb*@VDD@
-    alter vr0 dc = $&x
-    let x = @TARGET@
-    alter vd dc = $&x
-    op
-    let pp = v(xcmp.xn) - v(xcmp.xp)
-    let dd = v(thp) - v(thn)
-    set sv = "$&pp"
-    set sw = "$&dd"
-    setplot const
-    destroy all
-    let q = $sv
-    let q_dac = $sw
-    let pred = t0 + q_dac - t0_dac
-    let e = abs(pred - @TARGET@)
-    if e lt err
-      let err = e
-      let best = c
-    end
-    let c = c + 1
-  end
-  let u = best
-  if u lt 0
-    let u = u + 32
-  end
-  let bb = floor(u/16)
-  let u = u - 16*bb
-  let x = bb*@VDD@
-  alter vr4 dc = $&x
-  let bb = floor(u/8)
-  let u = u - 8*bb
-  let x = bb*@VDD@
-  alter vr3 dc = $&x
-  let bb = floor(u/4)
-  let u = u - 4*bb
-  let x = bb*@VDD@
-  alter vr2 dc = $&x
-  let bb = floor(u/2)
-  let u = u - 2*bb
-  let x = bb*@VDD@
-  alter vr1 dc = $&x
-  let bb = floor(u/1)
-  let u = u - 1*bb
-  let x = bb*@VDD@
-  alter vr0 dc = $&x
-  let va = @TARGET@
-  let x = va
-  alter vd dc = $&x
-  op
-  let pp = v(xcmp.xn) - v(xcmp.xp)
-  let dd = v(thp) - v(thn)
-  set sv = "$&pp"
-  set sw = "$&dd"
-  setplot const
-  destroy all
-  let pa = $sv
-  let pa_dac = $sw
-  let vb = @TARGET@ + 0.002
-  let x = vb
-  alter vd dc = $&x
-  op
-  let pp = v(xcmp.xn) - v(xcmp.xp)
-  let dd = v(thp) - v(thn)
-  set sv = "$&pp"
-  set sw = "$&dd"
-  setplot const
-  destroy all
-  let pb = $sv
-  let pb_dac = $sw
-  let it = 0
-  while it lt 8
-    let den = pb - pa
-    if abs(den) lt 1e-12
-      let den = 1e-12
-    end
-    let vn = vb - pb * (vb - va) / den
-    if vn gt 0.2
-      let vn = 0.2
-    end
-    if vn lt -0.15
-      let vn = -0.15
-    end
-    let va = vb
-    let pa = pb
-    let vb = vn
-    let x = vb
-    alter vd dc = $&x
-    op
-    let pp = v(xcmp.xn) - v(xcmp.xp)
-    let dd = v(thp) - v(thn)
-    set sv = "$&pp"
-    set sw = "$&dd"
-    setplot const
-    destroy all
-    let pb = $sv
-    let pb_dac = $sw
-    let it = it + 1
-  end
-  let tb = vb
-  let tb_dac = pb_dac
-  let res = tb - @TARGET@
-  echo "TEDAC res_$&s $&res"
-  if s eq 1
-    echo "TEDAC thr_mid $&t0"
-    echo "TEDAC trim_best $&best"
-    let c = -16
+  let done = 0
+  let nwalk = 0
+  let dir = 1
+  let cbest = 0
+  let rbest = 1
+  while done eq 0
     let u = c
     if u lt 0
       let u = u + 32
@@ -278,7 +77,6 @@ while s le @NMC@
     setplot const
     destroy all
     let pa = $sv
-    let pa_dac = $sw
     let vb = @TARGET@ + 0.002
     let x = vb
     alter vd dc = $&x
@@ -320,90 +118,117 @@ while s le @NMC@
       let pb_dac = $sw
       let it = it + 1
     end
-    let tlo = vb
-    let tlo_dac = pb_dac
-    echo "TEDAC thr_lo $&tlo"
-    let c = 15
-    let u = c
-    if u lt 0
-      let u = u + 32
+    let thr = vb
+    let r = thr - @TARGET@
+    if ph eq 4
+      echo "TEDAC thr_hi $&thr"
+      let done = 1
     end
-    let bb = floor(u/16)
-    let u = u - 16*bb
-    let x = bb*@VDD@
-    alter vr4 dc = $&x
-    let bb = floor(u/8)
-    let u = u - 8*bb
-    let x = bb*@VDD@
-    alter vr3 dc = $&x
-    let bb = floor(u/4)
-    let u = u - 4*bb
-    let x = bb*@VDD@
-    alter vr2 dc = $&x
-    let bb = floor(u/2)
-    let u = u - 2*bb
-    let x = bb*@VDD@
-    alter vr1 dc = $&x
-    let bb = floor(u/1)
-    let u = u - 1*bb
-    let x = bb*@VDD@
-    alter vr0 dc = $&x
-    let va = @TARGET@
-    let x = va
-    alter vd dc = $&x
-    op
-    let pp = v(xcmp.xn) - v(xcmp.xp)
-    let dd = v(thp) - v(thn)
-    set sv = "$&pp"
-    set sw = "$&dd"
-    setplot const
-    destroy all
-    let pa = $sv
-    let pa_dac = $sw
-    let vb = @TARGET@ + 0.002
-    let x = vb
-    alter vd dc = $&x
-    op
-    let pp = v(xcmp.xn) - v(xcmp.xp)
-    let dd = v(thp) - v(thn)
-    set sv = "$&pp"
-    set sw = "$&dd"
-    setplot const
-    destroy all
-    let pb = $sv
-    let pb_dac = $sw
-    let it = 0
-    while it lt 8
-      let den = pb - pa
-      if abs(den) lt 1e-12
-        let den = 1e-12
-      end
-      let vn = vb - pb * (vb - va) / den
-      if vn gt 0.2
-        let vn = 0.2
-      end
-      if vn lt -0.15
-        let vn = -0.15
-      end
-      let va = vb
-      let pa = pb
-      let vb = vn
-      let x = vb
-      alter vd dc = $&x
-      op
-      let pp = v(xcmp.xn) - v(xcmp.xp)
-      let dd = v(thp) - v(thn)
-      set sv = "$&pp"
-      set sw = "$&dd"
-      setplot const
-      destroy all
-      let pb = $sv
-      let pb_dac = $sw
-      let it = it + 1
+    if ph eq 3
+      echo "TEDAC thr_lo $&thr"
+      let ph = 4
+      let c = 15
     end
-    let thi = vb
-    let thi_dac = pb_dac
-    echo "TEDAC thr_hi $&thi"
+    if ph eq 2
+      if abs(r) lt abs(rbest)
+        let rbest = r
+        let cbest = c
+        let c = c + dir
+        let nwalk = nwalk + 1
+      else
+        let ph = 5
+      end
+      if c lt -16
+        let ph = 5
+      end
+      if c gt 15
+        let ph = 5
+      end
+      if nwalk gt 6
+        let ph = 5
+      end
+    end
+    if ph eq 1
+      let rbest = r
+      let cbest = c
+      if r gt 0
+        let dir = -1
+      else
+        let dir = 1
+      end
+      let c = c + dir
+      let ph = 2
+      if c lt -16
+        let ph = 5
+      end
+      if c gt 15
+        let ph = 5
+      end
+    end
+    if ph eq 0
+      let t0 = thr
+      let t0_dac = pb_dac
+* the DAC difference at every trim code (input at the target): predicted code
+      let best = 0
+      let err = 1
+      let c = -16
+      while c le 15
+        let u = c
+        if u lt 0
+          let u = u + 32
+        end
+        let bb = floor(u/16)
+        let u = u - 16*bb
+        let x = bb*@VDD@
+        alter vr4 dc = $&x
+        let bb = floor(u/8)
+        let u = u - 8*bb
+        let x = bb*@VDD@
+        alter vr3 dc = $&x
+        let bb = floor(u/4)
+        let u = u - 4*bb
+        let x = bb*@VDD@
+        alter vr2 dc = $&x
+        let bb = floor(u/2)
+        let u = u - 2*bb
+        let x = bb*@VDD@
+        alter vr1 dc = $&x
+        let bb = floor(u/1)
+        let u = u - 1*bb
+        let x = bb*@VDD@
+        alter vr0 dc = $&x
+        let x = @TARGET@
+        alter vd dc = $&x
+        op
+        let pp = v(xcmp.xn) - v(xcmp.xp)
+        let dd = v(thp) - v(thn)
+        set sv = "$&pp"
+        set sw = "$&dd"
+        setplot const
+        destroy all
+        let q_dac = $sw
+        let pred = t0 + q_dac - t0_dac
+        let e = abs(pred - @TARGET@)
+        if e lt err
+          let err = e
+          let best = c
+        end
+        let c = c + 1
+      end
+      let c = best
+      let ph = 1
+    end
+    if ph eq 5
+      echo "TEDAC res_$&s $&rbest"
+      echo "TEDAC trim_$&s $&cbest"
+      if s eq 1
+        echo "TEDAC thr_mid $&t0"
+        let ph = 3
+        let c = -16
+      else
+        let done = 1
+      end
+    end
   end
   let s = s + 1
 end

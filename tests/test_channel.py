@@ -76,3 +76,27 @@ def test_fault_delay_msb_open_caught(tmp_path):
     assert any(not S.passes(row, m["value"]) for m in res["rows"]["delaycode_dnl"])
     # a fault run never counts as a measurement of the spec
     assert "delaycode_dnl" not in S.collect(tmp_path, S.load_rows())
+
+
+@needs_tools
+@pytest.mark.slow
+def test_blr_trains_reported_not_judged(tmp_path, capsys):
+    """specs/channel.yaml row blr: judged on delta injections; `--input` sMDT trains run beside them at
+    the same cases and are reported per track as information only (the ion tail is signal, not baseline):
+    the exit code and `tedac spec` follow the delta cases alone."""
+    import json
+    train = engine.ROOT / "tests/cases/smdt_train.pwl"
+    rc = engine.run("blr", args(tmp_path, corners="tt", charge="100", input=str(train)))
+    res = json.loads((tmp_path / "bench" / "blr" / "results.json").read_text())
+    row = [r for r in S.load_rows() if r["id"] == "blr"][0]
+    judged = res["rows"]["blr"]
+    assert res["input"].endswith("delta_1ns.pwl") and len(judged) == 1
+    assert rc == (0 if all(S.passes(row, m["value"]) for m in judged) else 1)
+    info = res["information"]
+    assert info["input"].endswith("smdt_train.pwl") and "not judged" in info["note"]
+    assert len(info["rows"]["blr"]) == 1          # one case (tt, 100 fC): the worst track of the train
+    out = capsys.readouterr().out
+    assert "information, not judged (ion tail)" in out
+    # tedac spec sees the delta case only
+    got = S.collect(tmp_path, S.load_rows())["blr"]
+    assert [m.value for m in got] == [m["value"] for m in judged]

@@ -128,9 +128,10 @@ def plant_netlist(text: str, fault: str) -> str:
     return text.replace(old, new)
 
 
-def read_wave(path: Path) -> tuple[list[float], list[float], list[float]]:
-    """wrdata columns: t v [t tot] -> (t, v, tot) (tot empty when the deck writes one vector)."""
-    t, v, x = [], [], []
+def read_wave(path: Path) -> tuple[list[float], list[float], list[float], list[float]]:
+    """wrdata columns: t v [t tot [t tot2]] -> (t, v, tot, tot2) (empty lists for vectors the deck does not
+    write; tot2 = the comparator's own ToT when tot is the FSM output)."""
+    t, v, x, y = [], [], [], []
     for line in path.read_text().splitlines():
         f = line.split()
         if len(f) >= 2:
@@ -142,7 +143,9 @@ def read_wave(path: Path) -> tuple[list[float], list[float], list[float]]:
             v.append(row[1])
             if len(row) >= 4:
                 x.append(row[3])
-    return t, v, x
+            if len(row) >= 6:
+                y.append(row[5])
+    return t, v, x, y
 
 
 def _si(x) -> float:
@@ -182,7 +185,7 @@ def measure_case(name: str, t: list[float], v: list[float], starts: list[float],
     t0 = starts[0]
     base = measure.baseline(t, vv, t0)
     ends = starts[1:] + [t[-1]]
-    blrs, secs, tots = [], [], []
+    blrs, secs, tots, npul = [], [], [], []
     first = None
     for ta, tb in zip(starts, ends):
         idx = [k for k in range(len(t)) if ta - 2e-9 <= t[k] <= tb]
@@ -199,6 +202,7 @@ def measure_case(name: str, t: list[float], v: list[float], starts: list[float],
             ev = [(kind, x) for kind, x in measure._edges(tw, xw, vdd / 2)]
             rises = [x for kind, x in ev if kind > 0 and x <= ta + 250e-9]
             secs.append(max(0, len(rises) - 1))
+            npul.append(sum(1 for kind, _ in ev if kind > 0))
             if ev and ev[0][0] > 0:
                 falls = [x for kind, x in ev if kind < 0]
                 tots.append((falls[0] - ev[0][1]) * 1e9 if falls else math.nan)
@@ -217,6 +221,8 @@ def measure_case(name: str, t: list[float], v: list[float], starts: list[float],
         out["secondaries"] = max(secs) if secs else math.nan
         out["tot"] = tots[0] if tots else math.nan            # ns, main pulse
         out["tot_pulses"] = measure.count_pulses(t, tot, vdd / 2)
+        out["track_pulses_min"] = min(npul) if npul else math.nan   # pulses in a whole track window
+        out["track_pulses_max"] = max(npul) if npul else math.nan
     return out
 
 
@@ -235,7 +241,6 @@ def _codes(ch: dict, bdef: dict, vdd: float) -> str:
 def run(name: str, args, fault: str | None = None) -> int:
     from rich.console import Console
     from rich.progress import BarColumn, MofNCompleteColumn, Progress, TextColumn, TimeElapsedColumn
-    from rich.table import Table
 
     spec = load_spec()
     benches = spec["benches"]
@@ -246,9 +251,18 @@ def run(name: str, args, fault: str | None = None) -> int:
         raise TedacError(f"--netlist {args.netlist!r}: choose schematic or extracted")
     T.spice_lib()
     T.need_tools("ngspice")
-    src = Path(args.input) if args.input else ROOT / bdef["input"]
+    own = ROOT / bdef["input"]
+    user = Path(args.input) if args.input else None
+    # A bench whose row is defined on its own input (blr: delta injections) judges that input always;
+    # a user --input then runs beside it at the same cases as information only (sMDT trains: the ion
+    # tail is signal, not baseline; specs/channel.yaml row blr).
+    info_src = None
+    if bdef.get("judge_own_input") and user is not None and user.resolve() != own.resolve():
+        src, info_src = own, user
+    else:
+        src = user or own
     points = pwl.read(src)
-    starts = track_starts(points)
+    info_points = pwl.read(info_src) if info_src else None
     todo = cases(bdef, args)
     form = bdef["short"] if args.short else bdef["full"]
     build = Path(args.build)
@@ -259,34 +273,54 @@ def run(name: str, args, fault: str | None = None) -> int:
         netlist = channel_netlist(spec, args.netlist, build, work / "channel.spice", fault, bdef.get("leaves", ()))
         template = (ngspice.BENCHES / bdef["deck"]).read_text()
         ch = spec["channel"]
-        tstop = form.get("tstop", bdef["tstop"])
-        if starts and len(starts) > 1:     # a train: run to the last track plus the single-track window
-            tstop = max(_si(tstop), starts[-1] + _si(bdef.get("track_window", 2e-6)))
-        decks = []
-        for c in todo:
-            scaled = pwl.scale_to_charge(points, c.charge)
-            d = work / c.tag
-            params = {"pdklib": T.spice_lib(), "corner": c.corner, "netlist": netlist, "temp": c.temp,
-                      "vdd": c.vdd, "support": ch["support"], "cdet": ch["cdet"],
-                      "pwl": pwl.to_spice_pwl(scaled), "instance": ch["instance"], "seed": c.seed,
-                      "tstop": tstop, "wave": "wave.txt", "output": ch["output"], "tot": ch.get("tot", "TOT"),
-                      "codes": _codes(ch, bdef, c.vdd), "charge": c.charge * 1e-15,
-                      "nmc": form.get("nmc", 1) if c.corner == "mc" else 1}
-            params.update(bdef.get("params", {}))
-            decks.append((ngspice.fill(template, params), d))
+        extra = {}
+        if bdef.get("fsm"):        # the secondary-pulse blocker after the comparator (transistor level)
+            from tedac.flow import digitalflow
+            from tedac.leaves.deadtime import SCHEMATIC as DEADTIME
+            (work / "syn").mkdir()
+            extra = {"kitspice": T.stdcell_spice(), "fsm": digitalflow.synth("tot_fsm", work / "syn"),
+                     "deadtime": DEADTIME}
+        sets = [("", points)] + ([("info_", info_points)] if info_points else [])
+        decks, meta = [], []
+        for prefix, pts in sets:
+            starts = track_starts(pts)
+            tstop = form.get("tstop", bdef["tstop"])
+            if starts and len(starts) > 1:     # a train: run to the last track plus the single-track window
+                tstop = max(_si(tstop), starts[-1] + _si(bdef.get("track_window", 2e-6)))
+            for c in todo:
+                scaled = pwl.scale_to_charge(pts, c.charge)
+                d = work / (prefix + c.tag)
+                params = {"pdklib": T.spice_lib(), "corner": c.corner, "netlist": netlist, "temp": c.temp,
+                          "vdd": c.vdd, "support": ch["support"], "cdet": ch["cdet"],
+                          "pwl": pwl.to_spice_pwl(scaled), "instance": ch["instance"], "seed": c.seed,
+                          "tstop": tstop, "wave": "wave.txt", "output": ch["output"], "tot": ch.get("tot", "TOT"),
+                          "codes": _codes(ch, bdef, c.vdd), "charge": c.charge * 1e-15,
+                          "nmc": form.get("nmc", 1) if c.corner == "mc" else 1}
+                params.update(bdef.get("params", {}))
+                params.update(extra)
+                decks.append((ngspice.fill(template, params), d))
+                meta.append((prefix, c, starts))
         with Progress(TextColumn(f"bench {name}"), BarColumn(), MofNCompleteColumn(), TimeElapsedColumn(),
                       console=Console(stderr=True)) as prog:
             task = prog.add_task("", total=len(decks))
             printed = ngspice.run_many(decks, args.jobs, lambda: prog.advance(task))
-        results = []
-        for c, (_, d), got in zip(todo, decks, printed):
-            t, v, x = read_wave(d / "wave.txt") if (d / "wave.txt").exists() else ([], [], [])
+        results, info = [], []
+        for (prefix, c, starts), (_, d), got in zip(meta, decks, printed):
+            t, v, x, y = read_wave(d / "wave.txt") if (d / "wave.txt").exists() else ([], [], [], [])
             m = measure_case(name, t, v, starts, c.charge, ch.get("polarity", 1), x, c.vdd) if starts else {}
+            if y and starts:           # the comparator's own ToT beside the FSM output (information)
+                mc = measure_case(name, t, v, starts, c.charge, ch.get("polarity", 1), y, c.vdd)
+                for k in ("secondaries", "tot_pulses", "track_pulses_min", "track_pulses_max"):
+                    m[f"cmp_{k}"] = mc.get(k, math.nan)
             m.update(got)
-            results.append((c, m, (t, v)))
+            (info if prefix else results).append((c, m, (t, v)))
         POST.get(bdef.get("post"), lambda r: None)(results)
+        if info:
+            POST.get(bdef.get("post"), lambda r: None)(info)
         rows = _judge(bdef, results, args.netlist)
-        _write(work, name, bdef, results, rows, args.netlist, src)
+        _write(work, name, bdef, results, rows, args.netlist, src,
+               info={"input": str(info_src), "note": INFO_NOTE, "rows": _judge(bdef, info, args.netlist)}
+               if info else None)
         if out.exists():
             shutil.rmtree(out)
         for d in work.iterdir():          # keep the small outputs, not the per-case folders
@@ -296,8 +330,29 @@ def run(name: str, args, fault: str | None = None) -> int:
     except BaseException:
         shutil.rmtree(work, ignore_errors=True)
         raise
-    t = Table(title=f"tedac bench {name} ({args.netlist}, input {src.name})" + (f", FAULT {fault}" if fault else ""))
-    for col in ("case", *bdef["rows"].values(), "result"):
+    ok = _table(name, bdef, results, f"tedac bench {name} ({args.netlist}, input {src.name}, judged)"
+                + (f", FAULT {fault}" if fault else ""))
+    if info:
+        _table(name, bdef, info, f"tedac bench {name} ({args.netlist}, input {info_src.name}): {INFO_NOTE}",
+               judged=False)
+    print(f"{name}: {'PASS' if ok else 'FAIL'} ({out / 'results.csv'})")
+    return 0 if ok else 1
+
+
+INFO_NOTE = "information, not judged (ion tail)"
+
+
+def _table(name: str, bdef: dict, results, title: str, judged: bool = True) -> bool:
+    """Print one case table; returns whether every case passes (information tables never fail)."""
+    from rich.console import Console
+    from rich.table import Table
+    t = Table(title=title)
+    lims = []
+    for rid in bdef["rows"].values():
+        from tedac.spec import _limit
+        lims.append(f"{rid} ({_limit(_row(rid))})")
+    shown = bdef.get("show", [])          # figures printed beside the rows, for information
+    for col in ("case", *lims, *shown, "result" if judged else "vs limit (not judged)"):
         t.add_column(col)
     ok = True
     for c, m, _ in results:
@@ -307,14 +362,14 @@ def run(name: str, args, fault: str | None = None) -> int:
             if v is None:              # this case does not measure this row (e.g. MC-only rows)
                 cells.append("-")
                 continue
-            g = _passes(rid, v)
-            good &= g
+            good &= _passes(rid, v)
             cells.append(f"{v:.4g}")
+        cells += [f"{m.get(k, math.nan):.4g}" for k in shown]
         ok &= good
-        t.add_row(c.at, *cells, "PASS" if good else "FAIL")
+        verdict = "PASS" if good else "FAIL"
+        t.add_row(c.at, *cells, verdict if judged else f"{'within' if good else 'beyond'} limit, {INFO_NOTE}")
     Console(width=200).print(t)
-    print(f"{name}: {'PASS' if ok else 'FAIL'} ({out / 'results.csv'})")
-    return 0 if ok else 1
+    return ok
 
 
 # ---- per-bench reductions over the cases (figures that need more than one waveform) ----------
@@ -399,15 +454,18 @@ def _judge(bdef: dict, results, netlist: str) -> dict:
     return rows
 
 
-def _write(work: Path, name: str, bdef: dict, results, rows: dict, netlist: str, src: Path) -> None:
+def _write(work: Path, name: str, bdef: dict, results, rows: dict, netlist: str, src: Path,
+           info: dict | None = None) -> None:
     figs = sorted({k for _, m, _ in results for k in m})
     with open(work / "results.csv", "w", newline="") as f:
         w = csv.writer(f)
         w.writerow(["corner", "charge_fC", "temp_C", "vdd_V", "seed", *figs])
         for c, m, _ in results:
             w.writerow([c.corner, c.charge, c.temp, c.vdd, c.seed, *[m.get(k) for k in figs]])
-    (work / "results.json").write_text(json.dumps(
-        {"bench": name, "netlist": netlist, "input": str(src), "rows": rows}, indent=1, default=str))
+    data = {"bench": name, "netlist": netlist, "input": str(src), "rows": rows}
+    if info:                      # reported beside the judged rows; tedac spec never reads it
+        data["information"] = info
+    (work / "results.json").write_text(json.dumps(data, indent=1, default=str))
     _plot(work / f"{name}.png", name, results)
 
 
@@ -425,7 +483,7 @@ def _plot(path: Path, name: str, results) -> None:
     ax.set_xlabel("time (ns)")
     ax.set_ylabel("output (mV)")
     ax.set_title(f"tedac bench {name}")
-    if len(results) <= 12:
+    if ax.lines and len(results) <= 12:
         ax.legend(fontsize=6)
     fig.tight_layout()
     fig.savefig(path, dpi=110)

@@ -465,25 +465,35 @@ The channel netlist is `specs/benches.yaml` → `channel`: the csp leaf, then on
 `tests/cases/channel_schematic.spice` (pins include SHP/SHN, the shaper differential output the shaping
 benches read, and the D/T/R code pins driven by bench-only DC sources from `codes`). Where the built bench
 differs from the table above, this is what runs:
-- peaking / sensitivity / blr: a 1 ns delta current (`delta_1ns.pwl`, blr: `smdt_single.pwl`), t0 = start of
-  the main pulse (5 % rule), delay code 16. BLR on a train is computed per track (window = track start to
-  the next track's start) and the worst track reported; the CLI run on `smdt_train.pwl` is held to the limit.
+- peaking / sensitivity / blr: a 1 ns delta current (`delta_1ns.pwl`), t0 = start of the main pulse (5 %
+  rule), delay code 16. The blr row is judged on the delta cases only (`judge_own_input` in
+  specs/benches.yaml), as the row's conditions say. `tedac bench blr --input smdt_train.pwl` runs the delta
+  cases AND the train at the same corners/charges; the train's BLR is computed per track (window = track
+  start to the next track's start, worst track) and printed as "information, not judged (ion tail)"; it is
+  stored under `information` in results.json, which `tedac spec` does not read. The exit code follows the
+  delta cases.
 - enc: `benches/channel_noise.spice`, `.noise` at v(SHP,SHN) 1 kHz–10 GHz over the 5 fC delta gain.
 - tot: ToT of the main pulse at the comparator output (no LS in the schematic channel yet), threshold code 8
   (~16 mV); the row's value is the smallest ToT step between neighbouring charges (pass: ≥ 0.1 ns).
-- secondaries: comparator ToT rising edges after the first within 250 ns of each track start, on
-  `smdt_train.pwl`. The FSM (`tot_fsm`) and its analog dead-time one-shot are not in the channel netlist
-  yet, so this counts what the comparator alone does.
+- secondaries: `benches/channel_secondaries.spice`: the channel, then the transistor-level blocker as on the
+  chip: `tot_fsm` synthesized onto sky130_fd_sc_hd (rtl/synth.ys + net2spice, kit cell spice by reference)
+  with the `deadtime` leaf's schematic one-shot; FSM en low for 40 ns (power-on clear). The row counts FSM
+  output (tot_out) rising edges after the first within 250 ns of each track start on `smdt_train.pwl`.
+  Printed beside it (information): FSM pulses per whole track window (min/max; 0 = a track lost to the
+  dead window) and the comparator-only count (`cmp_secondaries`).
 - delaycode: the delay block from the channel netlist, 10 mV step at VBL level, 50 % delay for codes 0..31,
   DNL in LSB of delay (schematic). The extracted-cap DNL of the compiled array still feeds the same row.
 - threshold: biasgen + thrdac + comparator at DC; the input-referred threshold is the input where the
   comparator preamp is balanced (secant on operating points, hysteresis off). Trim range at tt/ss/ff;
-  residual in a fixed-seed `mc` run (40 samples CI, 100 full), trim chosen per sample from the DAC
-  operating points (predicted threshold closest to 30 mV), then re-measured at that code; rms reported.
+  residual in a fixed-seed `mc` run (40 samples CI, 100 full). The trim is chosen per sample as a tester
+  does: a predicted code from the DAC operating points (threshold at trim 0 + DAC step closest to 30 mV),
+  then the threshold is MEASURED there and the search walks to neighbouring codes in the direction of the
+  residual while the measured |residual| shrinks (<= 6 steps); the smallest measured residual is kept; rms
+  over samples reported.
 - power: mean I(VDD)·VDD including both 10 µA references (drawn from VDD), 1 MHz × 100 fC, 1.98 V
   (short form: 3 µs, full: 10 µs).
 - enable: EN low at the operating point, EN↑ at 1 µs; time until |v_sh − v_sh(end)| ≤ 1 mV
-  (short form: record to 5 µs, full: 11 µs).
+  (record to 11 µs = 10 µs after EN, short and full form).
 
 ## 14. Confirm / revise
 
