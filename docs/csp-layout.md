@@ -23,3 +23,31 @@ placer plus its passive row (tedac/compiler/rowplace.py). 200 x 153 um.
   The input "pair" is a single-ended device here, so the ring surrounds M1 alone.
 - **Not done.** There is no digital route inside the leaf; shielding IN from the channel's digital routes
   (met5 sheet or grounded side lines, as in the delay array) is for the channel assembly.
+
+## Benches (the leaf's BenchSpec rows, tedac/leaves/csp.py)
+
+Decks benches/csp_{gain,noise,recovery,enable,mc}.spice, run on the schematic and on the RC-extracted
+netlist. Full form: tt/ss/ff/sf/fs x 1.62/1.8/1.98 V x -40/27/85 C (45 conditions) per bench, Cdet 10 pF
+(noise also at 5 and 20 pF), plus one 30-run tt_mm Monte Carlo. Short form (CI, `--short`): tt/1.8/27 and
+ff/1.62/85 (ENC-worst, slowest rise) for gain and noise, ff/1.62/85 for recovery and the 5/20 pF noise,
+ff/1.98/85 (leakage) for enable, and the MC.
+
+| bench | figure | limit | why |
+|---|---|---|---|
+| gain | gain_fit, gain_tp20 | 1.55-2.33 mV/fC | 1/Cf = 1.94 mV/fC +/-20 % (current pulse, and 20 fC through Cinj from TP) |
+| gain | lin_err_pct | <= 1 % | 5-100 fC against the LSQ line through 0 |
+| gain | rise_max | <= 10 ns | 10-90 %, 5-100 fC, Cdet 10 pF (issue 3) |
+| gain | overshoot / ac_peak | <= 20 % / <= 1.3 | stability: a 45 deg phase-margin loop overshoots ~23 % and peaks ~1.3 |
+| gain | power | <= 0.9 mW | CSP share of the 3 mW channel |
+| noise | enc | <= 1500 e- | the ENC row, Cdet 10 pF, CR-RC 16 ns bench filter |
+| noise_5p / noise_20p | enc | <= 1500 / <= 2672 e- | reported at 5 and 20 pF; 20 pF against the row scaled by C_T (22.8/12.8) -- the row itself is specified at 10 pF |
+| recovery | rec_err_pct, rec_err_crrc_pct | +/-5 % | 5 fC 1 us after 100 fC vs 5 fC alone |
+| recovery | rate_gain_ratio, rate_vout_max | 0.95-1.05, <= 1.55 V | 1 MHz x 100 fC train: no pile-up saturation |
+| enable | istby_vdd | <= 0.2 uA | EN low |
+| enable | t_settle | <= 2 us | OUT within 1 mV of its final value after EN rises |
+| mc | mc_ok, vout_sigma | 30/30, <= 10 mV | fixed seeds 1-30, tt_mm |
+
+Extracted-netlist MC note: Magic extracts M1 (and every multi-finger device) as separate instances, each
+with its own mismatch draw, while the schematic's `m=` instance gets one draw; the extracted sigma
+(0.6 mV) is therefore much lower than the schematic's (4.1 mV), and the schematic figure is the one to
+trust as the bound.
