@@ -115,3 +115,100 @@ Each fans out to many gates, so the gate area per connected metal is large. This
 - `tedac/tech/sky130.py` (appended): `STDLIB` kit paths, `ROWS` (site, tap cell and pitch, fill cells),
   `ROUTE` (grid, pads and their rule sources).
 - `tests/test_fsm_layout.py`.
+
+# The dead-window one-shot: leaf `deadtime` (issue 8)
+
+`tot_fsm` gets its dead window from an analog one-shot, the leaf `deadtime`
+(`tedac/leaves/deadtime.py`). Its schematic is `tests/cases/deadtime_schematic.spice`, which is read by
+`leaves/spiceparse.py`. It has 17 FETs, 4 res_xhigh_po and 1 MIM, and no ideal element. Pins:
+`START` = tot_fsm `blocked`, `DONE` = tot_fsm `dead_done`, `VDD`, `VSS`. The FSM ports did not change.
+
+```
+START -> inv (sb) -> inv (drv) --R 4 x 19 um xhigh_po_0p35 (~560 k)-- rc --MIM 20x20 (~0.81 pF)-- VSS
+             sb -> inv with long-L pull-down (MS1N l=4) -> inv -> dis -> MD (rc to VSS)
+rc -> inv l=1 (detector, ~0.4-0.45 VDD) -> 3 inverters -> DONE
+```
+
+- **START rising** (the falling edge of the passed ToT sets the block flop): drv charges rc. DONE rises
+  when rc crosses the detector threshold.
+- **DONE high clears the flop, so START falls.** drv pulls low, and about 3 ns later MD (gated through
+  the slow stage) empties rc. DONE is a self-timed pulse of 2.1-7 ns. The flop's RESET_B needs at
+  least 1 ns.
+- **Idle** (START low, which includes power-on: tot_fsm holds `blocked` low while `en` is low): every
+  node sits at a rail, rc is held by MD, and no static path exists.
+- **No trim bits:** the fixed window covers 185 ns at every corner and ends before 400 ns.
+
+## Results (full bench `benches/deadtime.spice`, 63 conditions, pre- and post-extraction)
+
+The conditions are tt/ss/ff/sf/fs plus ll/hh (R -15/+15 %, C -12/+12 %), at 1.62/1.8/1.98 V and
+-40/27/85 C. The window is measured from START rising to DONE rising.
+
+| figure | limit | schematic | extracted |
+|---|---|---|---|
+| window at tt/1.8 V/27 C (default) | | 245 ns | 269 ns |
+| window, five FET corners | > 180, < 400 ns | 224 (sf/1.98/-40) .. 276 (fs/1.62/-40) | 246 .. 312 |
+| window, with ll/hh | > 180, < 400 ns | 182 (ll/1.98/-40) .. 327 (hh/1.62/-40) | 201 .. 367 |
+| mismatch (tt_mm, 30 runs) | | sigma 2.3 ns (1 %) | |
+| second window 500 ns later minus the first | <= 2 ns | 0.003 ns | 0.004 ns |
+| DONE pulse (bench latch, no flop delay) | >= 1 ns | 2.12 ns (ff/1.98/-40) | 3.18 ns |
+| idle current (START low, before and after a window) | <= 0.1 uA | 46 pA | 85 pA (hh/1.98/85) |
+| DONE after a 50 ns VDD ramp with START low | <= 0.1 V | 4 nV | 6 nV |
+
+Layout:
+- 39.8 x 59.7 um, made by the two-row placer with the passive row (`rowplace.place_rows`).
+- Magic DRC 0, KLayout kit deck 0, LVS match.
+- The extracted window is about 10 % longer than the schematic one. rc carries 51 fF of wiring
+  (met2 track, met4 stubs, MIM top-plate fringe), and each resistor node carries about 10 fF of
+  body and wiring capacitance.
+- The placer fix that came with this cell: a met4 jog at a resistor head now covers the 0.44 um via
+  pad. Before the fix, a 20 nm notch broke met4.2.
+
+Other behaviour:
+- The FET-corner spread comes from the detector threshold as a fraction of VDD. The R/C corners
+  dominate overall, so R was sized for ll/hh to stay inside 180-400 ns too. That puts the tt default
+  at 245/269 ns, a little above the 230 ns of docs/spec-analysis.md §6.
+- Corners that combine a FET corner with an R/C corner (for example sf with ll) are not in the kit's
+  libraries. Scaled by hand, they would reach about 185 ns and about 410 ns extracted.
+- Power-on: without `uic`, ngspice's operating point at VDD = 0 converged once to a non-physical
+  state (rc at 165 V). Both benches therefore start from all nodes at 0 V.
+- Active charge is about 1.1 pC per window, which is 2.3 uA averaged at one track per 500 ns. The
+  slow detector ramp costs a brief crowbar current once per window.
+
+## tot_fsm + deadtime at transistor level (`benches/fsm_deadtime.spice`)
+
+The bench connects the synthesized tot_fsm (kit cells; their spice comes from `$PDK_ROOT` by
+`.include`) to the deadtime leaf.
+
+Stimulus: comparator-like ToT trains with 0.4 ns edges, four tracks 500 ns apart:
+- a main pulse of 12-45 ns;
+- secondaries at 3, 12, 50, 120 and 170-175 ns after its falling edge;
+- a 3.5 ns glitch;
+- a lone fourth track.
+
+Pass condition: exactly one output pulse per track, and no secondary above 0.3 V.
+
+| | tt/1.8/27 | ss/1.62/85 | ff/1.98/-40 |
+|---|---|---|---|
+| pulses per track (4 tracks) | 1 1 1 1 | 1 1 1 1 | 1 1 1 1 |
+| max edge delay in -> out (schematic, extracted one-shot) | 0.23 ns | 0.33 ns | 0.18 ns |
+| width error | 0.008 ns | 0.022 ns | 0.019 ns |
+| window, ToT fall -> dead_done (schematic / extracted) | 245 / 270 ns | 258 / 286 ns | 235 / 257 ns |
+| dead_done pulse in the loop (schematic / extracted) | 3.4 / 5.0 ns | 4.9 / 7.4 ns | 2.3 / 3.4 ns |
+
+The planted fault NEVER_BLOCK (`-DNEVER_BLOCK`, re-synthesized) lets 6/4/4 pulses through tracks
+1-3 at tt, and the bench reports FAIL. It is in `tedac faults` as `never_block_deadtime`.
+
+Tests (`tests/test_deadtime.py`):
+- CI form, about 1.6 min wall on 2 jobs (2.2 min under load):
+  - the schematic holds only kit devices, and an ideal C is refused;
+  - the leaf's short bench (tt, ll/1.98/-40, hh/1.62/-40, ff/1.98/85) passes pre and post, with DRC
+    0/0 and LVS match;
+  - the combined bench passes at tt/ss/ff on the schematic and at tt on the extracted one-shot;
+  - the NEVER_BLOCK fault is caught.
+- Slow:
+  - the full 63-condition sign-off, about 4-8 min on 3 jobs;
+  - the combined bench on the extracted one-shot at tt/ss/ff, about 70 s.
+
+The channel's comparator output is not yet available (issue 5), so the trains are PWL. The old FSM
+bench, `rtl/tb_tot_fsm_tran.spice`, still uses its ideal stand-in one-shot. It checks the FSM alone
+and is not a block.
