@@ -106,9 +106,11 @@ def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict,
                columns: list[tuple[str | None, str | None]], ground: str,
                wide: dict[str, int] | None = None, passives: list | None = None,
                passive_gap: int | None = None, track_order: list[str] | None = None,
-               guard: list[str] | None = None) -> Records:
+               guard: list[str] | None = None, w1_bars: bool = False) -> Records:
     """`passives` (res_xhigh_po and MIM devices, in placement order) go in a third row above
-    the PMOS rails, under a ground rail; their terminals reach the channel on met4 stubs."""
+    the PMOS rails, under a ground rail; their terminals reach the channel on met4 stubs.
+    `w1_bars`: 0.32 um source/drain bars on 1 um wide devices (keeps their via2 pads 0.3 um apart;
+    off by default so the leaves signed off before it keep their geometry)."""
     wide = wide or {}
     passives = passives or []
     pgap = passive_gap or P["passive_gap"]
@@ -195,7 +197,28 @@ def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict,
                 rec.rects.append(Rect("met1", p[0] - grow, p[1], p[2] + grow, p[3], f.g))
         # source / drain bars
         w_nm = diff[3] - diff[1]
+        if w_nm < 1000:
+            # narrow one-finger device: the two strips' pads at the diff centre, each met2 bar running
+            # outward (source left, drain right) so the bars keep met2 spacing; the stub stays on its bar
+            if f.nf != 1:
+                raise TedacError(f"{cell}/{f.name}: a device narrower than 1 um must have one finger")
+            dest = {t: ("rail" if net == rail_net_row else "ch") for t, net in (("s", f.s), ("d", f.d))}
+            cy = snap((diff[1] + diff[3]) / 2)
+            for t, s in (("s", strips[0]), ("d", strips[1])):
+                net = f.s if t == "s" else f.d
+                cx = (s[0] + s[2]) // 2
+                rec.rects.append(Rect("met1", cx - 130, cy - 160, cx + 130, cy + 160, net))
+                rec.vias.append(ViaRec("met1", "met2", cx - 130, cy - 130, cx + 130, cy + 130))
+                bar = (Rect("met2", bbox[0] + 150, cy - 160, cx + 130, cy + 160, net) if t == "s"
+                       else Rect("met2", cx - 130, cy - 160, bbox[2] - 150, cy + 160, net))
+                rec.rects.append(bar)
+                pending.append((f, t, net, bar, dest[t], (bar.x1, bbox[1], bar.x2, bbox[3])))
+            ring = mv(g.ring_bot if f.kind == "n" else g.ring_top)
+            pending.append((f, "b", f.b, Rect("li", ring[0], ring[1], ring[2], ring[3]), "rail", bbox))
+            return
         h = max(320, min(1000, snap((w_nm - 300) / 2)))
+        if w_nm < 1100 and w1_bars:   # w ~ 1 um: the bars' via2 pads (0.38 um) can sit 0.27 um apart (met3.2)
+            h = 320
         dest = {t: ("rail" if net == rail_net_row else "ch") for t, net in (("s", f.s), ("d", f.d))}
         rail_side_bottom = f.kind == "n"
         first = "s" if (dest["s"] == "rail" or dest["d"] != "rail") else "d"
@@ -372,6 +395,20 @@ def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict,
                     m4_stub(net, cx, yj, bx1 - gap + 100, bx2 + gap - 100, cx)
         else:
             raise TedacError(f"{cell}/{d.name}: not a passive device")
+
+    # ---- a net that is both a PMOS top-rail net (a body) and a channel track (a passive terminal at
+    # VDD, a follower's drain at its own body): one met4 strap from the track up to its rail segment
+    for net in sorted({f.b for f in pmos} & set(spans) - {ground}):
+        seg = [(xs[f.name] + geoms[f.cell].bbox[0], xs[f.name] + geoms[f.cell].bbox[2]) for f in pmos if f.b == net]
+        lo, hi = min(a for a, _ in seg), max(b for _, b in seg)
+        yt, yr = track_y[net], top_rail_y + rail_h // 2
+        s = m4.take(net, lo, hi, yt, yr, (lo + hi) // 2, also=lambda x: m3.free(net, x, yt - 300, yt + 300))
+        m3.take(net, s.x - 300, s.x + 300, yt - 300, yt + 300, s.x)
+        rec.via_stack("met2", "met4", s.x, yt, net=net)
+        rec.via_stack("met3", "met4", s.x, yr, net=net)
+        w = P["stub_width"]
+        rec.rects.append(Rect("met4", s.x - w // 2, yt, s.x + w // 2, yr, net))
+        spans[net].append(s.x)
 
     for net, xs_ in spans.items():
         yt, tw = track_y[net], track_w[net]

@@ -7,10 +7,13 @@ from tedac.errors import TedacError
 def registry() -> dict:
     from tedac.leaves.bias import Bias
     from tedac.leaves.capunit_mim_m3 import CapUnit
+    from tedac.leaves.comparator import Comparator
     from tedac.leaves.csp import Csp
     from tedac.leaves.deadtime import DeadTime
     from tedac.leaves.ls_1v8_3v3 import LevelShifter
-    return {c.name: c for c in (CapUnit, LevelShifter, Csp, DeadTime, Bias)}
+    from tedac.leaves.shaper import Shaper
+    from tedac.leaves.thrdac import ThrDac
+    return {c.name: c for c in (CapUnit, LevelShifter, Csp, DeadTime, Bias, Comparator, ThrDac, Shaper)}
 
 
 def get(name: str):

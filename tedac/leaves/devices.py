@@ -55,8 +55,9 @@ class Fet:
             raise TedacError(f"device {self.name}: unknown model {self.model} (known: {', '.join(T.FET_MODELS)})")
         if self.l < m["lmin"]:
             raise TedacError(f"device {self.name}: l={self.l} below {m['lmin']} for {self.model}")
-        if self.w < 1.0:
-            raise TedacError(f"device {self.name}: w={self.w} um per finger; the strap pattern needs w >= 1 um")
+        if self.w < 1.0 and (self.nf != 1 or self.w < 0.42):
+            raise TedacError(f"device {self.name}: w={self.w} um per finger; the strap pattern needs w >= 1 um "
+                             "(or one finger of w >= 0.42 um: the placer's narrow-device straps)")
 
 
 @dataclass(frozen=True)
