@@ -410,6 +410,16 @@ def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict,
         rec.rects.append(Rect("met4", s.x - w // 2, yt, s.x + w // 2, yr, net))
         spans[net].append(s.x)
 
+    # ---- the ground as a channel track (a PMOS drain or gate at VSS): a met3 stub down to the ground rail
+    if ground in spans:
+        yt = track_y[ground]
+        xs_g = spans[ground]
+        s = m3.take(ground, min(xs_g) - 5000, max(xs_g) + 5000, yt, rail_h // 2, min(xs_g))
+        rec.via_stack("met2", "met3", s.x, yt, net=ground)
+        w = P["stub_width"]
+        rec.rects.append(Rect("met3", s.x - w // 2, rail_h // 2, s.x + w // 2, yt, ground))
+        spans[ground].append(s.x)
+
     for net, xs_ in spans.items():
         yt, tw = track_y[net], track_w[net]
         r = Rect("met2", min(xs_) - 400, yt - tw // 2, max(xs_) + 400, yt + tw // 2, net)
