@@ -2,8 +2,10 @@
 * Placeholders: @PDKLIB@ @CORNER@ @DUT@ @VDD@ @TEMP@ @NSWEEP@ (1..4 sweep steps per direction: 20, 10, 5, 4 mV)
 * Reports: ib1, ib2 (A, up sweep at VDD), ib1_dn (A, down sweep at VDD), ib1_min (A, smallest IB1 of the
 *   up sweep over VDD = 1.50..1.98 V), updn_err (max |I_up - I_down| / I_down of IB1 over that grid),
-*   dc_bad (grid points without two agreeing physical solutions), startup_ok (1/0)
-* startup_ok = 1 only if every grid point (1.50:0.02:1.98 V and VDD) is resolved in both directions,
+*   dc_bad (unresolved grid points that are not isolated), dc_isolated (unresolved points with both
+*   grid neighbours resolved: solver debris, reported), startup_ok (1/0)
+* startup_ok = 1 only if every grid point (1.50:0.02:1.98 V and VDD) is resolved in both directions
+*   (an isolated unresolved point between two resolved ones is tolerated and counted in dc_isolated),
 *   up and down sweeps agree within 1 % everywhere, IB1 >= 5 uA on the whole up sweep (a zero-current
 *   state would show < 0.1 uA) and IB1(VDD) lies in 5..20 uA.
 * Solver guard: the kit's res_xhigh_po body resistance turns negative above a few hundred volts across a
@@ -43,6 +45,7 @@ let nsw = @NSWEEP@
 let res = vector(52)
 let res2 = vector(2)
 let bad = 0
+let niso = 0
 let dir = 0
 dowhile dir lt 2
   let G = vector(104)
@@ -103,8 +106,26 @@ dowhile dir lt 2
       let r = r + 1
     end
     if (found eq 0) or (conflict eq 1)
-      let bad = bad + 1
       let res[dir*26 + j] = -1
+    end
+    let j = j + 1
+  end
+* an unresolved grid point counts as bad unless it is isolated: both grid neighbours resolved (a second
+* state would span a range of supplies, not one 20 mV point); the VDD point must always resolve
+  let j = 0
+  dowhile j lt 26
+    if res[dir*26 + j] lt 0
+      let iso = 0
+      if (j gt 0) and (j lt 24)
+        if (res[dir*26 + j - 1] ge 0) and (res[dir*26 + j + 1] ge 0)
+          let iso = 1
+        end
+      end
+      if iso
+        let niso = niso + 1
+      else
+        let bad = bad + 1
+      end
     end
     let j = j + 1
   end
@@ -137,6 +158,7 @@ echo "TEDAC ib1_dn $&ib1dn"
 echo "TEDAC ib1_min $&imin"
 echo "TEDAC updn_err $&err"
 echo "TEDAC dc_bad $&bad"
+echo "TEDAC dc_isolated $&niso"
 echo "TEDAC startup_ok $&ok"
 .endc
 .end

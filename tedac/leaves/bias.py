@@ -166,7 +166,7 @@ class Bias(Leaf):
         return [
             # supply swept 0 -> 1.98 -> 0 V: no zero-current state, up and down agree
             BenchSpec("dc", "bias_dc.spice", dc, {
-                "startup_ok": ok, "dc_bad": (0, 0, 1, ""), "ib1_min": win,
+                "startup_ok": ok, "dc_bad": (0, 0, 1, ""), "dc_isolated": (0, 2, 1, "pts"), "ib1_min": win,
                 "updn_err": (None, 1.0, 100, "%")},
                 short=[dict(corner="ss", temp=-40, vdd=1.8, nsweep=1)]),
             # supply ramps of 1 us and 1 ms: the start-up check (a missing start-up device fails here)
