@@ -524,3 +524,48 @@ Risks recorded, not rows:
 2. BLR holds only inside the delay-code window 10..24, so the code is a pole-zero trim.
 3. The halved-input-device fault is visible to ENC only if it halves gm (§4).
 4. The area definition (§12).
+
+## 15. Bias core (issue 7): pnp PTAT reference, start-up, enable
+
+**What the channel needs.** The csp takes IBIAS = 10 µA sourced into its pin (nfet diode XMB
+2.4/2 µm), the signal path IBSP = 10 µA sourced (nfet diode in biasgen). The leaf `bias`
+(`bias EN IB1 IB2 VDD VSS`, tests/cases/bias_schematic.spice) gives IB1 = IB2 = 10 µA nominal,
+one core per channel.
+
+**Core.** Q1 (1×) and Q2A..H (8×) sky130_fd_pr__pnp_05v5_W3p40L3p40, diode-connected to VSS; the
+nfet OTA (MA1/MA2 7/1 µm × 8) forces V(VA) = V(VB), so ΔV_BE = U_T ln 8 = 53.8 mV at 27 °C sits
+across R1 + R2 = 2 × 7.4 µm res_xhigh_po_1p41 (≈ 21.6 kΩ): I_core = 2.5 µA per branch, PTAT.
+The pfet mirror (7/1 µm; MP1..3 × 8 fingers, MO1/MO2 × 32) sources 4 × I_core = 10 µA per output.
+The current follows T/300 K: 7.8 µA at −40 °C, 10.0 µA at 27 °C, 11.9 µA at 85 °C (−22 / +19 %),
+corners and supply (1.62..1.98 V) move it < 0.6 %. A PTAT current keeps gm = I/(n U_T) of
+weak-inversion pairs constant over temperature; for the csp the hot corner (ENC-worst) gets the
+larger current. Active supply current 25..38 µA (core 7.5 µA + OTA + start-up + 20 µA out).
+
+**Start-up.** With the core off (NB low, PG at VDD) the long pfets MSUA/MSUB (1/20 µm, gate ENB)
+pull X to VDD and MST (7/1 µm × 2) pulls PG down; once NB rises, MSN holds X low. A draft diode
+clamp on X (MSD) kept MST at ≈ V_T and made wake-up 0.92 µs at sf/−40 °C/1.62 V; without it 0.63 µs.
+Proof: (1) the supply swept 0 → 1.98 → 0 V in DC shows one running state from 1.5 V up, up and down
+sweeps agree within 1e-7 (relative) (benches/bias_dc.spice; the kit resistor's non-physical high-voltage
+branch makes ngspice land on debris at isolated points, resolved by several sweep steps);
+(2) supply ramps of 1 µs and 1 ms end at the running current at every corner at −40 and 85 °C
+(benches/bias_ramp.spice). The DC sweep alone cannot prove start-up: with MST removed it still
+finds the running state (a DC sweep is an infinitely slow ramp, where leakage starts the core);
+the ramps fail at once without MST (IB1 ≈ 0.1 nA) — that is the planted fault `bias_no_startup`.
+
+**Enable / standby.** EN low: PG to VDD (MPEN), NB and X to VSS, the start-up pull-up off. Standby
+I(VDD) of the bias with its two mirror loads ≤ 0.1 nA schematic / ≤ 0.4 nA extracted (ff, 85 °C,
+1.98 V) against the 0.3 µA aim. Wake-up (outputs within 1 % of final): ≤ 0.63 µs schematic at
+sf/−40 °C/1.62 V, ≈ 0.79 µs extracted, against a 1.0 µs bias share of the 2 µs row. On the whole
+schematic channel with the bias leaf feeding IBIAS and IBSP (`tedac bench enable_bias`): shaper
+within 1 mV after 1.81..1.91 µs (short form, tt/ss/ff, −40/85 °C, 1.98 V) and standby ≤ 0.21 µA —
+inside the rows, but the 2 µs enable row keeps only ≈ 0.1 µs margin.
+
+**Matching (30 fixed seeds, mismatch only).** σ(IB1) 0.39 µA (3.9 %) schematic, 0.45 µA extracted;
+σ(IB2/IB1) 0.8–0.9 %. The kit's mismatch terms scale with 1/√(l·w·mult) and `m=` leaves mult = 1, so
+the leaf's schematic writes mult = fingers on every FET (netgen ignores mult); without it the
+schematic MC read 7.7 % (one finger's sigma for whole devices). Dominant: the OTA offset and the
+core mirror, both multiplying ΔV_BE errors (1 mV ↔ 1.9 %).
+
+**Layout.** FETs and R1/R2 by the row placer; the pnps as a 5 × 5 array of the kit cell by reference
+(pitch 6.44 µm: neighbouring collector tap rings coincide, n-bases 1.27 µm apart), Q1 centre, the
+eight Q2 around it (common centroid), 16 dummies; bases tied to the collector rings with li.
