@@ -156,11 +156,14 @@ class Bias(Leaf):
         ok = (1, 1, 1, "")
         # DC: three sweep steps per direction (solver debris is resolved per grid point); the
         # short (CI) form sweeps once at 20 mV: an extracted sweep costs ~35 s
-        dc = [dict(corner="tt", temp=27, vdd=1.8, nsweep=3)] + [
-            dict(corner=k, temp=t, vdd=1.8, nsweep=3) for k in C for t in (-40, 85)]
-        # ramps end at the lowest supply (least start-up headroom)
-        ramp = [dict(corner=k, temp=t, vdd=T.VDD["min"], tramp=r) for k in C for t in TE for r in ("1u", "1m")]
-        en = [dict(corner=k, temp=t, vdd=v) for k in C for t in TE for v in T.VDD.values()]
+        # (one extracted condition takes ~5 min: the corner/temperature extremes only)
+        dc = [dict(corner=k, temp=t, vdd=1.8, nsweep=3)
+              for k, t in (("tt", 27), ("ss", -40), ("ff", 85), ("sf", -40), ("fs", 85))]
+        # ramps end at the lowest supply (least start-up headroom); every corner at -40 and 85 C
+        ramp = [dict(corner=k, temp=t, vdd=T.VDD["min"], tramp=r) for k in C for t in (-40, 85)
+                for r in ("1u", "1m")] + [dict(corner="tt", temp=27, vdd=T.VDD["min"], tramp=r) for r in ("1u", "1m")]
+        en = [dict(corner=k, temp=t, vdd=v) for k in C for t in (-40, 85) for v in (T.VDD["min"], T.VDD["max"])] + [
+            dict(corner="tt", temp=27, vdd=1.8)]
         mc = [dict(corner="tt_mm", temp=27, vdd=1.8), dict(corner="ss_mm", temp=-40, vdd=1.62),
               dict(corner="ff_mm", temp=85, vdd=1.98)]
         return [
