@@ -6,6 +6,7 @@ from tedac.errors import TedacError
 
 def registry() -> dict:
     from tedac.leaves.bias import Bias
+    from tedac.leaves.biasgen import BiasGen
     from tedac.leaves.buffer import Buffer
     from tedac.leaves.capunit_mim_m3 import CapUnit
     from tedac.leaves.comparator import Comparator
@@ -14,7 +15,7 @@ def registry() -> dict:
     from tedac.leaves.ls_1v8_3v3 import LevelShifter
     from tedac.leaves.shaper import Shaper
     from tedac.leaves.thrdac import ThrDac
-    return {c.name: c for c in (CapUnit, LevelShifter, Csp, DeadTime, Bias, Comparator, ThrDac, Shaper, Buffer)}
+    return {c.name: c for c in (CapUnit, LevelShifter, Csp, DeadTime, Bias, Comparator, ThrDac, Shaper, Buffer, BiasGen)}
 
 
 def get(name: str):

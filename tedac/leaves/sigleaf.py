@@ -15,6 +15,7 @@ passive row.  Columns pair NMOS and PMOS in schematic order unless the leaf list
 from __future__ import annotations
 
 import re
+from dataclasses import replace
 from itertools import zip_longest
 from pathlib import Path
 
@@ -63,6 +64,9 @@ class SignalLeaf(Leaf):
     wide: dict | None = None
     track_order: list[str] | None = None
     passive_gap: int | None = None
+    # draw a resistor whose second terminal is VSS with VSS at its top head (straight up to the
+    # passive row's ground rail; its other end straight down), the same two-terminal device
+    res_ground_top: bool = False
 
     @property
     def schematic(self) -> Path:
@@ -78,6 +82,9 @@ class SignalLeaf(Leaf):
         devs = self.layout_devices()
         fets = [d for d in devs if isinstance(d, Fet)]
         pas = [d for d in devs if isinstance(d, (Res, Mim))]
+        if self.res_ground_top:
+            pas = [replace(d, a=d.b, b=d.a) if isinstance(d, Res) and d.b == "VSS" and d.a != "VSS" else d
+                   for d in pas]
         if self.passive_order:
             by = {d.name: d for d in pas}
             pas = [by[n] for n in self.passive_order if n in by]
