@@ -56,10 +56,24 @@ def passes(row: dict, v: float | None) -> bool:
 
 
 def margin(row: dict, v: float) -> float:
+    if v is None or math.isnan(v):
+        return math.nan
     if row.get("kind") == "monotonic":
         return v - MONOTONIC_STEP
     lo, hi = row.get("min"), row.get("max")
     return min((v - lo) if lo is not None else math.inf, (hi - v) if hi is not None else math.inf)
+
+
+def _results(build: Path) -> list[Path]:
+    """Every results.json under `build`, skipping hidden folders (a bench still running keeps its cases in
+    build/bench/.NAME.xxx and removes them as it goes: a walk must not trip over them)."""
+    import os
+    out = []
+    for top, dirs, files in os.walk(build, onerror=lambda e: None):
+        dirs[:] = [d for d in dirs if not d.startswith(".")]
+        if "results.json" in files:
+            out.append(Path(top) / "results.json")
+    return sorted(out)
 
 
 def collect(build: Path, rows: list[dict]) -> dict[str, list[Measured]]:
@@ -73,7 +87,7 @@ def collect(build: Path, rows: list[dict]) -> dict[str, list[Measured]]:
                 if len(spec) > 4 and spec[4]:
                     row_of[(leaf.name, b.name, name)] = spec[4]
     out: dict[str, list[Measured]] = {}
-    for res in sorted(build.glob("**/results.json")):
+    for res in _results(build):
         try:
             data = json.loads(res.read_text())
         except (OSError, json.JSONDecodeError):
@@ -99,7 +113,9 @@ def collect(build: Path, rows: list[dict]) -> dict[str, list[Measured]]:
             out.setdefault("delaycode_dnl", []).append(Measured(
                 v, f"{data.get('bits')}-bit {data.get('placement')} array, extracted caps", "extracted",
                 f"array {data.get('cell')}"))
-    for res in sorted(build.glob("bench/*/results.json")):
+    # channel benches: <build>/bench/NAME/results.json, also in sub-builds (e.g. build/full/bench/NAME for
+    # a full-form run kept beside the short one)
+    for res in [r for r in _results(build) if r.parent.parent.name == "bench"]:
         if "." in res.parent.name:       # a planted-fault run (bench/NAME.FAULT) is never a measurement
             continue
         try:

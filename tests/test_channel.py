@@ -14,7 +14,7 @@ from tedac import spec as S
 from tedac.bench import engine
 
 BENCHES = ["peaking", "sensitivity", "blr", "enc", "tot", "secondaries", "delaycode", "threshold", "power",
-           "enable"]
+           "enable", "standby"]
 
 
 def args(build, **kw):
@@ -30,7 +30,7 @@ def test_every_channel_row_has_a_bench():
     mapped = {rid for b in BENCHES for rid in defs[b]["rows"].values()}
     assert mapped <= rows
     for rid in ("peaking", "sensitivity", "blr", "enc", "tot_monotonic", "secondaries", "delaycode_dnl",
-                "trim_range", "thr_residual", "power", "enable_settle"):
+                "trim_range", "thr_residual", "power", "enable_settle", "standby"):
         assert rid in mapped, rid
     for b in BENCHES:
         assert "short" in defs[b] and "full" in defs[b], b

@@ -265,7 +265,7 @@ def run(name: str, args, fault: str | None = None) -> int:
     info_points = pwl.read(info_src) if info_src else None
     todo = cases(bdef, args)
     form = bdef["short"] if args.short else bdef["full"]
-    build = Path(args.build)
+    build = Path(args.build).resolve()      # decks run in per-case folders: absolute paths only
     out = build / "bench" / (name if not fault else f"{name}.{fault}")
     out.parent.mkdir(parents=True, exist_ok=True)
     work = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=out.parent))
@@ -363,7 +363,7 @@ def _table(name: str, bdef: dict, results, title: str, judged: bool = True) -> b
                 cells.append("-")
                 continue
             good &= _passes(rid, v)
-            cells.append(f"{v:.4g}")
+            cells.append(f"{v:.4g}" if judged or not math.isnan(v) else "nan (not within the track window)")
         cells += [f"{m.get(k, math.nan):.4g}" for k in shown]
         ok &= good
         verdict = "PASS" if good else "FAIL"

@@ -472,6 +472,11 @@ differs from the table above, this is what runs:
   start to the next track's start, worst track) and printed as "information, not judged (ion tail)"; it is
   stored under `information` in results.json, which `tedac spec` does not read. The exit code follows the
   delta cases.
+  The sensitivity bench's delta waveforms also give peaking and BLR (same measurement code), so its runs
+  judge those two rows as well (one full-form run covers all three).
+- standby: `benches/channel_standby.spice`, EN low, operating point, the channel's own I(VDD); the two 10 µA
+  references are fed from a separate bench supply (the tile's shared bias core is the bias leaf's figure);
+  I(VDDIO) of the level shifter is not included (no LS in the schematic channel).
 - enc: `benches/channel_noise.spice`, `.noise` at v(SHP,SHN) 1 kHz–10 GHz over the 5 fC delta gain.
 - tot: ToT of the main pulse at the comparator output (no LS in the schematic channel yet), threshold code 8
   (~16 mV); the row's value is the smallest ToT step between neighbouring charges (pass: ≥ 0.1 ns).
@@ -494,6 +499,9 @@ differs from the table above, this is what runs:
   (short form: 3 µs, full: 10 µs).
 - enable: EN low at the operating point, EN↑ at 1 µs; time until |v_sh − v_sh(end)| ≤ 1 mV
   (record to 11 µs = 10 µs after EN, short and full form).
+- `tedac spec` reads every `bench/NAME/results.json` under the build folder, also in sub-builds such as
+  `build/full/bench/NAME` (a full-form run kept beside the short one); `bench/NAME.FAULT` never counts, nor
+  the `information` part of a results.json (blr on trains).
 
 ## 14. Confirm / revise
 
