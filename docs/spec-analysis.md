@@ -559,6 +559,11 @@ branch makes ngspice land on debris at isolated points, resolved by several swee
 (benches/bias_ramp.spice). The DC sweep alone cannot prove start-up: with MST removed it still
 finds the running state (a DC sweep is an infinitely slow ramp, where leakage starts the core);
 the ramps fail at once without MST (IB1 ≈ 0.1 nA) — that is the planted fault `bias_no_startup`.
+Below the specified supply there is a second, high-current state: at sf/−40 °C and VDD ≤ 1.54 V the
+OTA's nfet input pair (common mode ≈ 0.85 V) with its pfet diode load runs out of headroom, PG sits
+at 0.2 V and IB1 ≈ 130 µA (physical node voltages, found in every sweep and both directions); it is
+gone at 1.56 V. The DC check therefore covers the specified range 1.62..1.98 V; the margin is
+60 mV at the worst corner (a pfet-input OTA or a lower-V_T load would widen it).
 
 **Enable / standby.** EN low: PG to VDD (MPEN), NB and X to VSS, the start-up pull-up off. Standby
 I(VDD) of the bias with its two mirror loads ≤ 0.1 nA schematic / ≤ 0.4 nA extracted (ff, 85 °C,
