@@ -5,7 +5,7 @@
 .include @NETLIST@
 .temp @TEMP@
 .param pvdd=@VDD@
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 noopiter
 Vvdd VDD 0 {pvdd}
 Vvss VSS 0 0
 @SUPPORT@
@@ -15,7 +15,7 @@ Iin VSS IN DC 0 AC 0 @PWL@
 @INSTANCE@
 .control
 setseed @SEED@
-tran 0.1n 400n 0 0.5n
+@OPGUARD@tran 0.1n 400n 0 0.5n
 let out = @OUTPUT@
 meas tran vb avg out from=20n to=95n
 meas tran vpk max out from=95n to=400n

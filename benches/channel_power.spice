@@ -4,7 +4,7 @@
 .include @NETLIST@
 .temp @TEMP@
 .param pvdd=@VDD@
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 noopiter
 Vvdd VDD 0 {pvdd}
 Vvss VSS 0 0
 @SUPPORT@
@@ -14,7 +14,7 @@ Iin VSS IN PULSE(0 {-@CHARGE@/1n} 0.5u 0.05n 0.05n 0.95n 1u)
 @INSTANCE@
 .control
 setseed @SEED@
-tran 0.2n @TSTOP@ 0 1n
+@OPGUARD@tran 0.2n @TSTOP@ 0 1n
 let pw = -i(vvdd) * @VDD@
 meas tran pavg avg pw from=0.5u to=@TSTOP@
 let pmw = pavg * 1e3

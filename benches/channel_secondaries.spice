@@ -12,7 +12,7 @@
 .include @DEADTIME@
 .temp @TEMP@
 .param pvdd=@VDD@
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 noopiter
 Vvdd VDD 0 {pvdd}
 Vvss VSS 0 0
 @SUPPORT@
@@ -26,7 +26,7 @@ Xdt blocked dead_done VDD VSS deadtime
 Cload tot_out VSS 10f
 .control
 setseed @SEED@
-tran 0.1n @TSTOP@ 0 0.5n
+@OPGUARD@tran 0.1n @TSTOP@ 0 0.5n
 let out = @OUTPUT@
 wrdata @WAVE@ out v(tot_out) v(@TOT@)
 .endc

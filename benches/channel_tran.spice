@@ -5,7 +5,7 @@
 .include @NETLIST@
 .temp @TEMP@
 .param pvdd=@VDD@
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 noopiter
 Vvdd VDD 0 {pvdd}
 Vvss VSS 0 0
 @SUPPORT@
@@ -16,7 +16,7 @@ Iin VSS IN @PWL@
 @INSTANCE@
 .control
 setseed @SEED@
-tran 0.1n @TSTOP@ 0 0.5n
+@OPGUARD@tran 0.1n @TSTOP@ 0 0.5n
 let out = @OUTPUT@
 wrdata @WAVE@ out v(@TOT@)
 .endc

@@ -174,6 +174,10 @@ def track_starts(points, gap: float = 1e-6) -> list[float]:
     return out
 
 
+# below this gain (mV/fC, a fifth of the sensitivity row's lower limit) there is no output pulse to time
+NO_PULSE = 1.0
+
+
 def measure_case(name: str, t: list[float], v: list[float], starts: list[float], q_fc: float, pol: int,
                  tot: list[float] | None = None, vdd: float = 1.8) -> dict:
     """The figures of one case; every bench gets all of them, its rows pick what they need.
@@ -217,6 +221,8 @@ def measure_case(name: str, t: list[float], v: list[float], starts: list[float],
         "sensitivity": amp * 1e3 / q_fc,                      # mV/fC
         "blr": max(blrs) if blrs and not any(math.isnan(b) for b in blrs) else math.nan,   # ns
     }
+    if not amp * 1e3 / q_fc >= NO_PULSE:      # no output pulse (dead channel): no timing figure can pass
+        out["peaking"] = out["blr"] = math.nan
     if tot:
         out["secondaries"] = max(secs) if secs else math.nan
         out["tot"] = tots[0] if tots else math.nan            # ns, main pulse
@@ -224,6 +230,33 @@ def measure_case(name: str, t: list[float], v: list[float], starts: list[float],
         out["track_pulses_min"] = min(npul) if npul else math.nan   # pulses in a whole track window
         out["track_pulses_max"] = max(npul) if npul else math.nan
     return out
+
+
+# Operating-point guard for the channel decks (as the csp leaf's benches do): the DC loop through the csp's
+# high-impedance Rf chain has spurious Newton / gmin-stepping solutions (e.g. v(IN) = 3.8 V at tt 85 C
+# 1.98 V).  Retry with other DC algorithms until the csp input and output sit inside the rails, next to each
+# other; print TEDAC opok 1/0.  The transient that follows recomputes its DC point with the same options.
+# A case whose operating point stays non-physical reports no figure (nan: fails), never a number.
+OPGUARD = """let opok = 0
+let ntry = 0
+while (opok eq 0) and (ntry lt 4)
+  if ntry eq 1
+    option gminsteps=0
+  end
+  if ntry eq 2
+    option rshunt=1e13
+  end
+  if ntry eq 3
+    option gmin=1e-11
+  end
+  let ntry = ntry + 1
+  op
+  let vi = v(IN)
+  let vo = v(xch.cspo)
+  let opok = (vi gt 0.15) and (vi lt {vdd} - 0.3) and (vo gt vi - 0.05) and (vo lt vi + 0.6)
+end
+echo "TEDAC opok $&opok"
+"""
 
 
 def _codes(ch: dict, bdef: dict, vdd: float) -> str:
@@ -296,6 +329,7 @@ def run(name: str, args, fault: str | None = None) -> int:
                           "tstop": tstop, "wave": "wave.txt", "output": ch["output"], "tot": ch.get("tot", "TOT"),
                           "codes": _codes(ch, bdef, c.vdd), "charge": c.charge * 1e-15,
                           "nmc": form.get("nmc", 1) if c.corner == "mc" else 1}
+                params["opguard"] = OPGUARD.replace("{vdd}", f"{c.vdd:g}")
                 params.update(bdef.get("params", {}))
                 params.update(extra)
                 decks.append((ngspice.fill(template, params), d))
@@ -313,6 +347,9 @@ def run(name: str, args, fault: str | None = None) -> int:
                 for k in ("secondaries", "tot_pulses", "track_pulses_min", "track_pulses_max"):
                     m[f"cmp_{k}"] = mc.get(k, math.nan)
             m.update(got)
+            if m.get("opok", 1) != 1:   # non-physical operating point: no figure counts
+                m.update({k: math.nan for k in list(m) if k != "opok"})
+                m.update({fig: math.nan for fig in bdef["rows"]})
             (info if prefix else results).append((c, m, (t, v)))
         POST.get(bdef.get("post"), lambda r: None)(results)
         if info:
@@ -416,8 +453,10 @@ def _post_threshold(results) -> None:
             m["thr_residual"] = math.sqrt(sum(x * x for x in res) / len(res)) * 1e3 if res and not any(
                 math.isnan(x) for x in res) else math.nan
             m["thr_samples"] = len(res)
+            m["thr_res_max"] = max(abs(x) for x in res) * 1e3 if res else math.nan   # worst sample, mV
         else:
             m["thr_residual"] = None
+            m["thr_res_max"] = math.nan
 
 
 def _post_enable(results) -> None:
@@ -430,7 +469,16 @@ def _post_enable(results) -> None:
         m["enable"] = measure.settling_time(t, v, 1e-6, v[-1], 1e-3) * 1e6
 
 
-POST = {"enable": _post_enable, "tot": _post_tot, "delaycode": _post_delaycode, "threshold": _post_threshold}
+def _post_enc(results) -> None:
+    """ENC = output noise / gain per electron: a gain that is not positive (a dead or inverted channel at
+    that corner) gives no ENC at all (nan, fails), never a small or negative number that would pass."""
+    for _, m, _ in results:
+        g = m.get("gain_per_e", math.nan)
+        if not (g > 0) or not (m.get("enc", math.nan) > 0):
+            m["enc"] = math.nan
+
+
+POST = {"enc": _post_enc, "enable": _post_enable, "tot": _post_tot, "delaycode": _post_delaycode, "threshold": _post_threshold}
 
 
 def _row(rid: str) -> dict:
