@@ -51,3 +51,11 @@ Extracted-netlist MC note: Magic extracts M1 (and every multi-finger device) as 
 with its own mismatch draw, while the schematic's `m=` instance gets one draw; the extracted sigma
 (0.6 mV) is therefore much lower than the schematic's (4.1 mV), and the schematic figure is the one to
 trust as the bound.
+
+## Measured (layout 29b9ee2, with the guard ring)
+
+Extracted netlist, all 45 conditions (gain, noise at 10 pF, enable): gain 1.663-1.712 mV/fC (TP 1.800-1.852),
+linearity <= 0.058 %, rise <= 8.56 ns (ff/1.62/85), no overshoot, ac_peak <= 0.904, power <= 0.84 mW
+(ss/1.98/-40), ENC 952-1380 e- (worst ff/1.62/85), standby <= 0.105 uA (ff/1.98/85), enable settling
+<= 1.79 us (sf/1.98/85). Schematic, all 45 (previous session): ENC <= 1280 e-, rise <= 7.0 ns.
+Not yet run over all 45 conditions on the extracted netlist: recovery, noise at 5/20 pF (short form only).
