@@ -22,7 +22,7 @@ meas tran vpk max out from=95n to=400n
 let gain = (vpk - vb) / (@CHARGE@ / 1.602176634e-19)
 set sg = "$&gain"
 noise v(SHP,SHN) Iin dec 20 1k 10G
-setplot noise2
+* the current plot after .noise is its integrated-noise plot (noise2 only when no other analysis ran first)
 let vn = onoise_total
 let gain = $sg
 let enc = vn / gain

@@ -499,6 +499,12 @@ differs from the table above, this is what runs:
   (short form: 3 µs, full: 10 µs).
 - enable: EN low at the operating point, EN↑ at 1 µs; time until |v_sh − v_sh(end)| ≤ 1 mV
   (record to 11 µs = 10 µs after EN, short and full form).
+- operating point: every transient/noise channel deck first runs an OP guard (`engine.OPGUARD`, as the csp
+  leaf's benches): retry with gminsteps=0 / rshunt / gmin until v(IN) and the csp output sit inside the
+  rails next to each other. Without it the full form found non-physical DC points (v(IN) = 3.8 V) at
+  tt/85 C/1.98 V, ss/-40 C/1.62 V and fs/-40 C/1.98 V: a dead channel that reported BLR 0 and a negative
+  ENC, both "passing". Now a case with no physical OP, no output pulse (< 1 mV/fC) or a non-positive gain
+  reports nan and fails.
 - `tedac spec` reads every `bench/NAME/results.json` under the build folder, also in sub-builds such as
   `build/full/bench/NAME` (a full-form run kept beside the short one); `bench/NAME.FAULT` never counts, nor
   the `information` part of a results.json (blr on trains).
