@@ -106,7 +106,8 @@ def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict,
                columns: list[tuple[str | None, str | None]], ground: str,
                wide: dict[str, int] | None = None, passives: list | None = None,
                passive_gap: int | None = None, track_order: list[str] | None = None,
-               guard: list[str] | None = None, w1_bars: bool = False) -> Records:
+               guard: list[str] | None = None, w1_bars: bool = False,
+               spare_pins: list[str] | None = None) -> Records:
     """`passives` (res_xhigh_po and MIM devices, in placement order) go in a third row above
     the PMOS rails, under a ground rail; their terminals reach the channel on met4 stubs.
     `w1_bars`: 0.32 um source/drain bars on 1 um wide devices (keeps their via2 pads 0.3 um apart;
@@ -501,6 +502,12 @@ def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict,
             yt, tw = track_y[pin], track_w[pin]
             x0 = min(spans[pin]) - 400
             rec.labels.append(Label(pin, Rect("met2", x0, yt - tw // 2, x0 + 400, yt + tw // 2, pin), i))
+        elif pin in (spare_pins or ()):
+            # a pin the block's schematic declares but no device uses: a lone met3 pad on the
+            # top-rail level (opt-in; the leaf's LVS reference has the same unconnected pin)
+            r = Rect("met3", 2000 * i, top_rail_y, 2000 * i + 1200, top_rail_y + rail_h, pin)
+            rec.rects.append(r)
+            rec.labels.append(Label(pin, Rect("met3", r.x1 + 200, r.y1 + 200, r.x2 - 200, r.y2 - 200, pin), i))
         else:
             raise TedacError(f"{cell}: pin {pin} is not connected to any device")
     return rec

@@ -5,6 +5,7 @@ from tedac.errors import TedacError
 
 
 def registry() -> dict:
+    from tedac.leaves.accouple import AcCouple
     from tedac.leaves.bias import Bias
     from tedac.leaves.biasgen import BiasGen
     from tedac.leaves.buffer import Buffer
@@ -12,10 +13,11 @@ def registry() -> dict:
     from tedac.leaves.comparator import Comparator
     from tedac.leaves.csp import Csp
     from tedac.leaves.deadtime import DeadTime
+    from tedac.leaves.delay import Delay
     from tedac.leaves.ls_1v8_3v3 import LevelShifter
     from tedac.leaves.shaper import Shaper
     from tedac.leaves.thrdac import ThrDac
-    return {c.name: c for c in (CapUnit, LevelShifter, Csp, DeadTime, Bias, Comparator, ThrDac, Shaper, Buffer, BiasGen)}
+    return {c.name: c for c in (CapUnit, LevelShifter, Csp, DeadTime, Bias, Comparator, ThrDac, Shaper, Buffer, BiasGen, AcCouple, Delay)}
 
 
 def get(name: str):

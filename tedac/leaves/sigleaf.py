@@ -67,6 +67,7 @@ class SignalLeaf(Leaf):
     # draw a resistor whose second terminal is VSS with VSS at its top head (straight up to the
     # passive row's ground rail; its other end straight down), the same two-terminal device
     res_ground_top: bool = False
+    spare_pins: list[str] | None = None     # schematic pins no device uses (placer: a lone pad)
 
     @property
     def schematic(self) -> Path:
@@ -100,4 +101,4 @@ class SignalLeaf(Leaf):
             cols = list(zip_longest(nm, pm))
         return place_rows(self.name, self.pins, fets, geoms, cols, ground="VSS", wide=self.wide,
                           passives=pas or None, passive_gap=self.passive_gap, track_order=self.track_order,
-                          w1_bars=True)
+                          w1_bars=True, **({"spare_pins": self.spare_pins} if self.spare_pins else {}))
