@@ -41,7 +41,9 @@ class Delay(SignalLeaf):
             # R (+/-15 %) and MIM (+/-12 %) corner spread, the rest is the PZ trim's job
             "tau16": (15.0, 27.0, ns, "ns"),
             # the brief's row: delay code monotonic, |DNL| <= 0.5 LSB (LSB = (tau31 - tau0) / 31)
-            "min_step": (0.0, None, ns, "ns"),
+            # strictly monotonic: every step must exist; 0.1 ns is 1/4 of the ~0.45 ns LSB and
+            # far above the bench's time resolution, so a missing or shorted bit cannot pass
+            "min_step": (0.1, None, ns, "ns"),
             "dnl": (None, 0.5, 1, "LSB"),
             # the trim range the PZ cancellation needs: code 0 to 31 spans 31/18 of C_fixed
             "range": (1.5, None, 1, "x"),
