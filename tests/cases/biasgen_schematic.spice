@@ -3,10 +3,11 @@
 .subckt biasgen IBSP EN IBB IBS IBC IBD VDD VSS
 * IBSP: 10 uA sourced into the pin (nfet diode). IBB (buffer), IBC (comparator), IBD (thrdac) source
 * 2.5 uA each from a pfet mirror of IBSP; IBS (shaper) sources 2.5 uA from a constant-gm reference.
-* EN low: all outputs off.
+* EN low: all outputs off.  The EN switch XNE sits in XN1's drain (not its source): a source switch
+* degenerated the mirror (3.6 mV x gm/Id ~ 7 % less current, 2.23 uA at ss/1.62 V/-40 C).
 XN0 IBSP IBSP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4
-XN1 pg IBSP nsw VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4
-XNE nsw EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1
+XN1 nsw IBSP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4
+XNE pg EN nsw VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1
 XP0 pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=4
 XPE pg EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1
 XCP pg VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=2
