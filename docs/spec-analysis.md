@@ -509,6 +509,16 @@ differs from the table above, this is what runs:
   `build/full/bench/NAME` (a full-form run kept beside the short one); `bench/NAME.FAULT` never counts, nor
   the `information` part of a results.json (blr on trains).
 
+**ENC breakdown at the worst case (ff / 1.62 V / 85 C, 1540 e-)**, from `.noise ... dec 20 1k 10G 1` in the enc
+deck (per-device `onoise_total.*` are rms volts; their squares add to the total): csp 1468 e- (91 % of the power;
+the csp sees the channel's real shaping, not the ideal CR-RC's 1280 e-), shaper 344 (input pair xn1+xn2 297, tail
+bias xn0/xnt + biasgen const-gm xb1..xb5 ~240: tail noise leaks differentially through Cgs onto the high-impedance
+INN = delay node), buffer 258 (source followers xps 181, current sources xpt 168, xn0 65), biasgen 166, delay 20.
+Downstream must stay below ~sqrt(1495^2 - 1468^2) ~ 280 e-. Tried (not committed): shaper tail-gate RC filter
+(2 x 190 kOhm, 2.5 pF) + shaper doubled in parallel (48 fingers/side, tail m=96 l=2, RS/RL/RP halved, CP doubled)
++ buffer current sources l=2: ENC passes all 20 cases (worst 1492 e-, ff and sf / 1.62 V / 85 C) but BLR at
+100 fC rises to 590-645 (limit 180) and the shaper leaf's LVS fails, so it is not a fix yet.
+
 ## 14. Confirm / revise
 
 Every row is **confirmed** at the brief's limit. The analysis shows each one can be met with margin by a design that is
