@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import needs_tools
+from conftest import assert_signed_off, build_short, needs_tools
 from tedac import leaves
 from tedac.faults import FAULTS, bias_startup_ok
 from tedac.flow import leafflow
@@ -39,23 +39,14 @@ def test_bias_startup_removed_fails_the_startup_check(tmp_path):
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("bias")
-    return leafflow.build(leaves.get("bias"), out, short=True, jobs=2), out
+    return build_short(tmp_path_factory, "bias")
 
 
 def test_bias_signs_off_short(built):
     r, out = built
-    assert r.magic_drc == 0, r.magic_why
-    assert r.klayout_drc == 0, r.klayout_why
-    assert r.lvs.ok and not r.lvs.property_errors, r.lvs
-    names = {(f.bench, f.name) for f in r.figures}
-    for want in [("dc", "startup_ok"), ("ramp", "startup_ok"), ("enable", "istby"), ("enable", "t_wake"),
-                 ("mc", "ib1_sigma")]:
-        assert want in names, want
-    for f in r.figures:
-        assert f.ok, f"{f.bench}.{f.name}: schematic {f.pre} at {f.pre_at}, extracted {f.post} at {f.post_at}"
-    for name in ("report.md", "results.json", "bias.gds", "bias_lvs.spice", "bias_pex.spice"):
-        assert (out / "bias" / name).exists(), name
+    assert_signed_off(r, out, "bias", files=("bias_lvs.spice",), figures=[
+        ("dc", "startup_ok"), ("ramp", "startup_ok"), ("enable", "istby"), ("enable", "t_wake"),
+        ("mc", "ib1_sigma")])
 
 
 def test_bias_layout_holds_the_pnp_array(built):

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from conftest import needs_tools
+from conftest import assert_signed_off, build_short, needs_tools
 from tedac import leaves
 from tedac.faults import FAULTS, csp_enc_at_fault_corner
 from tedac.flow import leafflow
@@ -14,24 +14,15 @@ pytestmark = needs_tools
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("csp")
-    return leafflow.build(leaves.get("csp"), out, short=True, jobs=2), out
+    return build_short(tmp_path_factory, "csp")
 
 
 def test_csp_signs_off_short(built):
     r, out = built
-    assert r.magic_drc == 0, r.magic_why
-    assert r.klayout_drc == 0, r.klayout_why
-    assert r.lvs.ok and not r.lvs.property_errors, r.lvs
-    names = {(f.bench, f.name) for f in r.figures}
-    for want in [("gain", "gain_fit"), ("gain", "lin_err_pct"), ("gain", "rise_max"), ("gain", "overshoot"),
-                 ("noise", "enc"), ("noise_5p", "enc"), ("noise_20p", "enc"), ("recovery", "rec_err_pct"),
-                 ("enable", "istby_vdd"), ("enable", "t_settle"), ("mc", "vout_sigma")]:
-        assert want in names, want
-    for f in r.figures:
-        assert f.ok, f"{f.bench}.{f.name}: schematic {f.pre} at {f.pre_at}, extracted {f.post} at {f.post_at}"
-    for name in ("report.md", "results.json", "csp.gds", "csp_lvs.spice", "csp_pex.spice"):
-        assert (out / "csp" / name).exists(), name
+    assert_signed_off(r, out, "csp", files=("csp_lvs.spice",), figures=[
+        ("gain", "gain_fit"), ("gain", "lin_err_pct"), ("gain", "rise_max"), ("gain", "overshoot"),
+        ("noise", "enc"), ("noise_5p", "enc"), ("noise_20p", "enc"), ("recovery", "rec_err_pct"),
+        ("enable", "istby_vdd"), ("enable", "t_settle"), ("mc", "vout_sigma")])
 
 
 def test_csp_extraction_is_seen_by_the_benches(built):

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import needs_tools
+from conftest import assert_signed_off, build_short, needs_tools
 from tedac import leaves
 from tedac.bench import ngspice
 from tedac.errors import TedacError
@@ -46,24 +46,16 @@ def test_schematic_refuses_an_ideal_element(tmp_path):
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("dt")
-    return leafflow.build(leaves.get("deadtime"), out, short=True, jobs=2), out
+    return build_short(tmp_path_factory, "deadtime")
 
 
 def test_deadtime_signs_off_short(built):
     r, out = built
-    assert r.magic_drc == 0, r.magic_why
-    assert r.klayout_drc == 0, r.klayout_why
-    assert r.lvs.ok, r.lvs
-    names = {f.name for f in r.figures}
-    assert {"window_min", "window_max", "dd_width", "idle", "powerup_done", "window_repeat"} <= names
-    for f in r.figures:
-        assert f.ok, f"{f.name}: schematic {f.pre} at {f.pre_at}, extracted {f.post} at {f.post_at}"
+    assert_signed_off(r, out, "deadtime", files=("lvs.log",), figures=[
+        "window_min", "window_max", "dd_width", "idle", "powerup_done", "window_repeat"])
     w = {f.name: f for f in r.figures}
     # the extracted rc node carries wiring and resistor-body capacitance: a longer window
     assert w["window_min"].post > w["window_min"].pre
-    for name in ("report.md", "results.json", "deadtime.gds", "deadtime_pex.spice", "lvs.log"):
-        assert (out / "deadtime" / name).exists(), name
 
 
 @need_yosys
