@@ -3,7 +3,7 @@ PY      ?= python3.11
 VENV    := .venv
 BIN     := $(VENV)/bin
 TEDAC   := $(BIN)/tedac
-CELLS   := capunit_mim_m3 ls_1v8_3v3 csp bias deadtime tot_fsm trim_sr comparator thrdac shaper buffer biasgen delay
+CELLS   := capunit_mim_m3 ls_1v8_3v3 csp bias deadtime tot_fsm trim_sr comparator thrdac shaper buffer biasgen delay accouple
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 

@@ -14,7 +14,7 @@ from tedac.flow import leafflow
 from tedac.leaves import spiceparse
 from tedac.leaves.devices import Fet
 
-SIGNAL = ["comparator", "thrdac", "shaper", "buffer", "biasgen", "delay"]
+SIGNAL = ["comparator", "thrdac", "shaper", "buffer", "biasgen", "delay", "accouple"]
 # figures that fail in the block's schematic itself (not the layout); reported to the block's designer
 KNOWN_SCHEMATIC_FAILS = {("thrdac", "min_step")}    # -10 mV step at ss/1.62 V/85 C, pre and post
 

@@ -1,6 +1,6 @@
-"""accouple: the channel's AC coupling (issue 5), from tests/cases/accouple_schematic.spice: 2 x 30x30
-MIM (3.64 pF) from the CSP output to A, A returned to VSS through 20 x res_xhigh_po (2.5 MOhm, tau
-~9 us), and an enable one-shot (4 res_xhigh_po + 2 pF MIM, an inverter) whose nfet clamps A to VSS
+"""accouple: the channel's AC coupling (issue 5), from tests/cases/accouple_schematic.spice: 3 x 30x30
+MIM (5.5 pF, top plate on A) from the CSP output to A, A returned to VSS through 10 x res_xhigh_po
+(~2.5 MOhm, tau ~14 us, fc 11.6 kHz, 10.6 kHz extracted), and an enable one-shot (4 res_xhigh_po + 2 pF MIM, an inverter) whose nfet clamps A to VSS
 while EN is low and ~1 us after EN rises.  Layout: leaves/sigleaf.py (the VSS-ended resistors are
 drawn with VSS on top).
 
@@ -16,7 +16,7 @@ from tedac.leaves.sigleaf import FULL, SHORT, SignalLeaf
 class AcCouple(SignalLeaf):
     name = "accouple"
     pins = ["CSP", "A", "EN", "VDD", "VSS"]
-    doc = "AC coupling 3.64 pF MIM into 2.5 MOhm res_xhigh_po to VSS, clamped by an enable one-shot"
+    doc = "AC coupling 5.5 pF MIM into 2.5 MOhm res_xhigh_po to VSS, clamped by an enable one-shot"
     res_ground_top = True
 
     def benches(self):

@@ -1,9 +1,10 @@
 * accouple: TEDAC signal-path block (schematic, sky130A). Part of the channel (tests/cases/channel_schematic.spice);
 * devices: nfet_01v8/pfet_01v8, res_xhigh_po (third pin = substrate), cap_mim_m3_1 (first pin = top plate).
 .subckt accouple CSP A EN VDD VSS
-* AC coupling of the CSP output (3.64 pF, bottom plate on the low-impedance CSP output) into A,
-* A returned to VSS through RB = 10 x 250 kOhm (tau = 9 us).
-XCC A CSP sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
+* AC coupling of the CSP output (3 x 30x30 MIM, 5.5 pF; top plate on A: the bottom plate on A
+* measured more parasitic, extracted gain 0.941) into A, A returned to VSS through
+* RB = 10 x res_xhigh_po_0p35 l=34 (~2.5 MOhm, tau ~14 us, fc ~12 kHz).
+XCC A CSP sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
 XRB1 A xrb1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=34
 XRB2 xrb1 xrb2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=34
 XRB3 xrb2 xrb3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=34
@@ -13,17 +14,7 @@ XRB6 xrb5 xrb6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=34
 XRB7 xrb6 xrb7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=34
 XRB8 xrb7 xrb8 VSS sky130_fd_pr__res_xhigh_po_0p35 l=34
 XRB9 xrb8 xrb9 VSS sky130_fd_pr__res_xhigh_po_0p35 l=34
-XRB10 xrb9 xrb10 VSS sky130_fd_pr__res_xhigh_po_0p35 l=34
-XRB11 xrb10 xrb11 VSS sky130_fd_pr__res_xhigh_po_0p35 l=34
-XRB12 xrb11 xrb12 VSS sky130_fd_pr__res_xhigh_po_0p35 l=34
-XRB13 xrb12 xrb13 VSS sky130_fd_pr__res_xhigh_po_0p35 l=34
-XRB14 xrb13 xrb14 VSS sky130_fd_pr__res_xhigh_po_0p35 l=34
-XRB15 xrb14 xrb15 VSS sky130_fd_pr__res_xhigh_po_0p35 l=34
-XRB16 xrb15 xrb16 VSS sky130_fd_pr__res_xhigh_po_0p35 l=34
-XRB17 xrb16 xrb17 VSS sky130_fd_pr__res_xhigh_po_0p35 l=34
-XRB18 xrb17 xrb18 VSS sky130_fd_pr__res_xhigh_po_0p35 l=34
-XRB19 xrb18 xrb19 VSS sky130_fd_pr__res_xhigh_po_0p35 l=34
-XRB20 xrb19 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=34
+XRB10 xrb9 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=34
 * enable one-shot: A is clamped to VSS until ~1 us after EN rises (and while EN is low)
 XRE1 EN xre1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=34
 XRE2 xre1 xre2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=34
