@@ -16,7 +16,7 @@ from tedac.leaves.devices import Fet
 
 SIGNAL = ["comparator", "thrdac", "shaper", "buffer", "biasgen", "delay", "accouple"]
 # figures that fail in the block's schematic itself (not the layout); reported to the block's designer
-KNOWN_SCHEMATIC_FAILS = {("thrdac", "min_step")}    # -10 mV step at ss/1.62 V/85 C, pre and post
+KNOWN_SCHEMATIC_FAILS: set = set()    # none (thrdac min_step fixed: nfet switches)
 
 
 @pytest.mark.parametrize("cell", SIGNAL)
@@ -82,9 +82,8 @@ def test_comparator_extraction_slows_it(short_builds):
 
 @needs_tools
 def test_thrdac_monotonic_at_every_short_corner(short_builds):
-    """The threshold code must step up at tt, ss and ff; fails today at ss/1.62 V/85 C in the schematic."""
+    """The threshold code must step up at tt, ss and ff (pfet switches gave -8.5 mV at code 32 at ss/1.62 V/85 C)."""
     r, _ = _short(short_builds, "thrdac")
     f = [f for f in r.figures if f.name == "min_step"][0]
-    if not f.ok:
-        pytest.xfail(f"thrdac schematic not monotonic: worst step {f.pre:.2f} mV at {f.pre_at} (pre), "
-                     f"{f.post:.2f} mV (post)")
+    assert f.ok, (f"thrdac not monotonic: worst step {f.pre:.2f} mV at {f.pre_at} (pre), "
+                  f"{f.post:.2f} mV at {f.post_at} (post)")
