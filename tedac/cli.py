@@ -11,7 +11,6 @@ from pathlib import Path
 from tedac.errors import TedacError
 
 NOT_YET = {
-    "channel": "channel assembly (issue: analog signal path of one channel)",
     "tile": "the four-channel tile",
 }
 
@@ -130,6 +129,11 @@ def cmd_plan(args) -> int:
     return plan.run(Path(args.o))
 
 
+def cmd_channel(args) -> int:
+    from tedac.flow import channelflow
+    return channelflow.run_cli(args)
+
+
 def cmd_not_yet(args) -> int:
     raise TedacError(f"'tedac {args.cmd}' is not built yet: {NOT_YET[args.cmd]} is an open issue")
 
@@ -184,6 +188,14 @@ def parser() -> argparse.ArgumentParser:
     pl = sub.add_parser("plan", help="the measurement plan: pads, mux codes, injection steps per spec row")
     pl.add_argument("-o", default="build/plan", help="output folder (plan.md)")
     pl.set_defaults(func=cmd_plan)
+    ch = sub.add_parser("channel", help="assemble, lay out and sign off one channel from its leaves")
+    ch.add_argument("--delay-bits", type=int, default=5, help="delay-code bits (only 5 is built)")
+    ch.add_argument("--thr-bits", type=int, default=6, help="threshold-code bits (only 6 is built)")
+    ch.add_argument("-o", default="build/ch", help="output folder (default build/ch)")
+    ch.add_argument("--leaf-dir", default=None, help="reuse signed-off leaves from this 'tedac leaf' folder "
+                    "(default: build them here, benches off)")
+    ch.add_argument("--no-pex", action="store_true", help="skip the RC extraction of the whole channel")
+    ch.set_defaults(func=cmd_channel)
     for name in NOT_YET:
         q = sub.add_parser(name, help=f"{NOT_YET[name]} (not built yet)")
         q.add_argument("rest", nargs=argparse.REMAINDER)

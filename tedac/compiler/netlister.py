@@ -59,3 +59,27 @@ def spice(rec: Records, leaves: dict[str, Leaf], kit_pins: dict[str, list[str]] 
         raise TedacError(f"netlister: block pins {dangling} reach no instance")
     lines += [f".ends {rec.cell}", ""]
     return "\n".join(lines)
+
+
+def hier_spice(rec: Records, cell_pins: dict[str, list[str]], title: str = "") -> str:
+    """`.subckt rec.cell rec.pins` with one subcircuit call per instance (the leaf's own subcircuit,
+    its pins in the leaf's order): the top of a hierarchical netlist (the channel assembly)."""
+    lines = [f"* {rec.cell}: {title or 'assembled block'}",
+             "* written by tedac.compiler.netlister from the placement records (instances of the leaves)",
+             f".subckt {rec.cell} {' '.join(rec.pins)}"]
+    used = set()
+    for inst in rec.instances:
+        if inst.cell not in cell_pins:
+            raise TedacError(f"netlister: instance {inst.name}: no pin list for cell {inst.cell}")
+        nets = [inst.pins.get(p) for p in cell_pins[inst.cell]]
+        if None in nets:
+            missing = [p for p in cell_pins[inst.cell] if p not in inst.pins]
+            raise TedacError(f"netlister: instance {inst.name} of {inst.cell} leaves pins {missing} unconnected")
+        name = inst.name if inst.name.upper().startswith("X") else f"X{inst.name}"
+        lines.append(f"{name} {' '.join(nets)} {inst.cell}")
+        used |= set(nets)
+    dangling = [p for p in rec.pins if p not in used]
+    if dangling:
+        raise TedacError(f"netlister: block pins {dangling} reach no instance")
+    lines += [f".ends {rec.cell}", ""]
+    return "\n".join(lines)

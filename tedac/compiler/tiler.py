@@ -49,6 +49,11 @@ def cut_boxes(lower: str, upper: str, x1: int, y1: int, x2: int, y2: int) -> lis
     return out
 
 
+def _nshapes(cell) -> int:
+    ly = cell.layout()
+    return sum(cell.shapes(li).size() for li in ly.layer_indexes())
+
+
 def build_layout(rec: Records, libs: dict[str, Path] | None = None, ghosts: set[str] | frozenset = frozenset(),
                  strip_leaf_labels: bool = True):
     """The klayout.db Layout of the block (dbu 1 nm); the top cell is `rec.cell`."""
@@ -57,10 +62,22 @@ def build_layout(rec: Records, libs: dict[str, Path] | None = None, ghosts: set[
     libs = libs or {}
     ly = db.Layout()
     ly.dbu = 0.001
+    # several leaves may carry the same generated device cell (the kit generators name a cell after its
+    # parameters): the first copy is kept, later identical ones are skipped (a different one is an error)
+    opt = db.LoadLayoutOptions()
+    opt.cell_conflict_resolution = db.LoadLayoutOptions.SkipNewCell
     for cell, path in libs.items():
         if not Path(path).exists():
             raise TedacError(f"tiler: the GDS of leaf {cell} is missing: {path} (build the leaf first)")
-        ly.read(str(path))
+        if ly.cells():
+            other = db.Layout()
+            other.read(str(path))
+            for c in other.each_cell():
+                mine = ly.cell(c.name)
+                if mine is not None and not mine.is_ghost_cell() and not c.is_ghost_cell() and \
+                        (mine.bbox() != c.bbox() or _nshapes(mine) != _nshapes(c)):
+                    raise TedacError(f"tiler: cell {c.name} of {path} differs from the one of an earlier leaf")
+        ly.read(str(path), opt)
         if ly.cell(cell) is None:
             raise TedacError(f"tiler: {path} holds no cell {cell}")
     if strip_leaf_labels:

@@ -305,3 +305,24 @@ ROUTE = {
     "strap_gap": 400,                 # strap to the first column's pads
 }
 ROUTE["max_pin_jog"] = 230    # a li1 pin off the column gets its mcon up to half a column away, joined by met1
+
+
+# ---------------------------------------------------------------- channel assembly (compiler/channel.py)
+# Appended for the channel assembler: leaves in one row above a routing channel; met4 drops from the
+# leaf pins (escape columns found clear of the leaf's own met2/met3/met4/capm), met3 trunks in the
+# channel, met3 power buses.  Widths/spacings from the rules above (met3.space/met4.space 0.3 um).
+CHANNEL = {
+    "leaf_gap": 6000,         # between leaves (>= nwell.2a + the leaves' own edge margins)
+    "hv_gap": 10000,          # before the 3.3 V level shifter (VDDIO domain; >= domain_gap + hvnwell margin)
+    "drop_w": 400,            # met4 signal drop (>= met4.width 0.3)
+    "pwr_drop_w": 1000,       # met4 power drop
+    "pwr_drops": 2,           # power drops per supply pin of a leaf
+    "trunk_w": 400,           # met3 signal trunk
+    "trunk_pitch": 800,       # via3 pad 0.44 + met3.space 0.3 -> >= 0.74
+    "bus_w": 3000,            # met3 VDD / VSS / VDDIO bus
+    "bus_gap": 1000,
+    "channel_gap": 2000,      # leaf bottom edge to the first bus
+    "capm_keep": 1340,        # = capm.space_met3_magic: our met3/via pads to any leaf capm
+    "edge": 3000,             # channel outline margin (pins at the ends of the trunks)
+    "step": 50,               # escape-column search grid (nm)
+}

@@ -1,0 +1,391 @@
+"""`tedac channel`: one TEDAC channel assembled from its signed-off leaves, laid out and signed off.
+
+leaves (`tedac leaf` builds: reused from --leaf-dir, or built here with benches off)
+  -> placement and routing records (compiler/channel.py)
+  -> GDS (compiler/tiler.py: leaf GDS by reference, kit standard cells as ghost cells) and the
+     hierarchical SPICE top (compiler/netlister.hier_spice: instances of the leaves' subcircuits)
+  -> Magic `gds read` (kit cells loaded from $PDK_ROOT first) -> channel.mag
+  -> Magic DRC (drc(full)) on the whole channel; KLayout kit deck (feol, beol, offgrid) on the GDS with
+     the kit cells merged in (build folder only)
+  -> hierarchical extraction and netgen LVS against the reference: the leaves' schematic subcircuits
+     (the LVS references their own sign-off used; the standard-cell blocks' synthesized netlists with the
+     kit cells' subcircuits) + the channel top
+  -> flat RC extraction of the whole channel (channel_pex.spice, ports = the channel's pins)
+  -> report.md, results.json, layout.png.
+Everything is written into a temporary folder next to `-o` and moved into place at the end.
+"""
+from __future__ import annotations
+
+import json
+import re
+import shutil
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from tedac import leaves
+from tedac.compiler import channel as CH
+from tedac.compiler import netlister, tiler
+from tedac.errors import TedacError
+from tedac.flow import digitalflow, leafflow
+from tedac.flow.staging import staged
+from tedac.tech import sky130 as T
+from tedac.verify import klayout_drc, magic, netgen
+
+MARKER = ".tedac-channel"
+ANALOG = [c for _, c, _ in CH.FLOORPLAN if c not in CH.DIGITAL]
+
+
+@dataclass
+class ChannelResult:
+    delay_bits: int
+    thr_bits: int
+    size_um: tuple[float, float] = (0.0, 0.0)
+    instances: int = 0
+    drops: int = 0
+    magic_drc: int = -1
+    magic_why: list[str] = field(default_factory=list)
+    klayout_drc: int = -1
+    klayout_why: dict = field(default_factory=dict)
+    lvs: netgen.LvsResult | None = None
+    black_boxes: list[str] = field(default_factory=list)
+    pex_ok: bool = False
+    pex_devices: int = 0
+    pex_caps: int = 0
+    notes: list[str] = field(default_factory=list)
+    times: dict = field(default_factory=dict)
+    runtime_s: float = 0.0
+
+    def checks(self) -> list[tuple[str, str, str, bool]]:
+        return [("DRC Magic (drc(full), whole channel)", str(self.magic_drc), "0", self.magic_drc == 0),
+                ("DRC KLayout (feol, beol, offgrid)", str(self.klayout_drc), "0", self.klayout_drc == 0),
+                ("LVS (netgen, hierarchical)", str(self.lvs) if self.lvs else "-", "match, no property errors",
+                 bool(self.lvs and self.lvs.ok)),
+                ("no black boxes of our cells", ", ".join(self.black_boxes) or "none", "none", not self.black_boxes),
+                ("RC extraction (flat)", f"{self.pex_devices} devices, {self.pex_caps} C" if self.pex_ok else "-",
+                 "netlist written", self.pex_ok)]
+
+    @property
+    def ok(self) -> bool:
+        return all(c[3] for c in self.checks())
+
+    def to_json(self) -> dict:
+        return {"cell": CH.CELL, "delay_bits": self.delay_bits, "thr_bits": self.thr_bits, "ok": self.ok,
+                "size_um": self.size_um, "instances": self.instances, "drops": self.drops,
+                "magic_drc": self.magic_drc, "magic_why": self.magic_why, "klayout_drc": self.klayout_drc,
+                "klayout_why": self.klayout_why, "lvs": str(self.lvs) if self.lvs else None,
+                "lvs_ok": bool(self.lvs and self.lvs.ok), "black_boxes": self.black_boxes,
+                "pex_devices": self.pex_devices, "pex_caps": self.pex_caps, "notes": self.notes,
+                "times_s": self.times, "runtime_s": self.runtime_s,
+                "checks": [{"check": c[0], "value": c[1], "limit": c[2], "ok": c[3]} for c in self.checks()]}
+
+
+def check_args(delay_bits: int, thr_bits: int) -> None:
+    if (delay_bits, thr_bits) != (CH.DELAY_BITS, CH.THR_BITS):
+        raise TedacError(f"--delay-bits {delay_bits} --thr-bits {thr_bits}: only --delay-bits {CH.DELAY_BITS} "
+                         f"--thr-bits {CH.THR_BITS} are built (the delay and thrdac leaves)")
+
+
+def check_out(path: Path) -> Path:
+    if path.exists() and not path.is_dir():
+        raise TedacError(f"-o {path}: exists and is not a folder")
+    if path.is_dir() and any(path.iterdir()) and not (path / MARKER).exists():
+        raise TedacError(f"-o {path}: an existing folder that is not a 'tedac channel' build; choose a new folder")
+    return path
+
+
+def _step(progress, what):
+    if progress:
+        progress(what)
+
+
+# ------------------------------------------------------------------ leaves
+@dataclass
+class LeafFiles:
+    gds: Path           # what the tiler references
+    geom_gds: Path      # what the router reads (standard-cell blocks: with the kit cells merged in)
+    ref: Path           # LVS reference (the leaf's schematic subcircuit)
+    pins: list[str]
+
+
+def leaf_files(leaf_dir: Path) -> dict[str, LeafFiles]:
+    out, missing = {}, []
+    for _, cell, _ in CH.FLOORPLAN:
+        d = leaf_dir / cell
+        if cell in CH.DIGITAL:
+            f = LeafFiles(d / f"{cell}.gds", d / f"{cell}_merged.gds", d / f"{cell}_ref.spice", [])
+        else:
+            f = LeafFiles(d / f"{cell}.gds", d / f"{cell}.gds", d / f"{cell}.spice", list(leaves.get(cell).pins))
+        for p in (f.gds, f.geom_gds, f.ref):
+            if not p.exists():
+                missing.append(str(p))
+        if cell in CH.DIGITAL and f.ref.exists():
+            m = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", f.ref.read_text(), re.M | re.I)
+            if not m:
+                raise TedacError(f"{f.ref}: no .subckt {cell}")
+            f.pins = m.group(1).split()
+        res = d / "results.json"
+        if res.exists() and not json.loads(res.read_text()).get("ok", False) and cell not in CH.DIGITAL:
+            # benches may fail in a leaf build; the layout checks must not
+            r = json.loads(res.read_text())
+            if not (r.get("magic_drc") == 0 and r.get("klayout_drc") == 0 and r.get("lvs_ok")):
+                raise TedacError(f"leaf {cell} in {leaf_dir} is not signed off (DRC/LVS); rebuild it")
+        out[cell] = f
+    if missing:
+        raise TedacError(f"--leaf-dir {leaf_dir}: missing {', '.join(missing[:4])}"
+                         + (f" and {len(missing) - 4} more" if len(missing) > 4 else "")
+                         + " (build them with 'tedac leaf --cell NAME')")
+    return out
+
+
+def build_leaves(work: Path, progress) -> Path:
+    """Every leaf of the channel, benches off, into work/leaf (two at a time)."""
+    d = work / "leaf"
+    d.mkdir()
+
+    def one(cell):
+        if cell in CH.DIGITAL:
+            r = digitalflow.build(cell, d / cell, sim=False)
+        else:
+            r = leafflow.build(leaves.get(cell), d, benches=False)
+        bad = (r.magic_drc, r.klayout_drc, bool(r.lvs and r.lvs.ok)) != (0, 0, True)
+        _step(progress, f"leaf {cell}: DRC {r.magic_drc}/{r.klayout_drc}, LVS {r.lvs}")
+        if bad:
+            raise TedacError(f"leaf {cell} does not sign off (DRC {r.magic_drc}/{r.klayout_drc}, LVS {r.lvs})")
+
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        list(ex.map(one, [c for _, c, _ in CH.FLOORPLAN]))
+    return d
+
+
+# ------------------------------------------------------------------ the flow
+def run(out: Path, delay_bits: int = 5, thr_bits: int = 6, leaf_dir: Path | None = None, pex: bool = True,
+        progress=None) -> ChannelResult:
+    check_args(delay_bits, thr_bits)
+    t0 = time.time()
+    out = check_out(Path(out)).resolve()
+    with staged(out) as tmp:
+        res = _run(tmp, delay_bits, thr_bits, leaf_dir, pex, progress)
+        res.runtime_s = time.time() - t0
+        (tmp / "report.md").write_text(report_md(res))
+        (tmp / "results.json").write_text(json.dumps(res.to_json(), indent=1))
+        (tmp / MARKER).write_text("tedac channel build folder\n")
+    return res
+
+
+def kit_cells(gds: Path) -> list[str]:
+    """The ghost (kit) cells the channel GDS references."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    return sorted(c.name for c in ly.each_cell() if c.is_ghost_cell())
+
+
+def magic_read(gds: Path, work: Path) -> None:
+    """CELL.mag and the .mag of every non-kit cell of `gds` into `work` (kit cells loaded from the kit first)."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    kit = sorted(c.name for c in ly.each_cell() if c.is_ghost_cell())
+    own = [c.name for c in ly.each_cell() if not c.is_ghost_cell()]
+    script = [f"load {c}" for c in kit] + [
+        "gds noduplicates true", f"gds read {gds.resolve()}", f"load {CH.CELL}",
+        *[f"writeall force {' '.join(own[i:i + 20])}" for i in range(0, len(own), 20)], "quit -noprompt", ""]
+    magic.run("\n".join(script), work, "gds_read")
+    if not (work / f"{CH.CELL}.mag").exists():
+        raise TedacError(f"Magic did not read {gds}; see {work}/gds_read.log")
+    bad = [c for c in kit if (work / f"{c}.mag").exists()]
+    if bad:
+        raise TedacError(f"Magic wrote kit cells into {work}: {bad[:3]} (they must stay referenced)")
+
+
+def write_layout(d: CH.ChannelDesign, files: dict[str, LeafFiles], work: Path) -> tuple[Path, Path, list[str]]:
+    """channel.gds (tiler; the leaves keep their pin labels, so the hierarchical extraction names the
+    leaves' ports), channel.mag and the leaves' .mag (Magic), channel_merged.gds (kit cells merged in),
+    and pex/: the same records with the leaves' labels stripped (a flat extraction would otherwise join
+    the leaves' same-named pins, e.g. csp IN and buffer IN, by name)."""
+    import klayout.db as db
+    libs = {c: f.gds for c, f in files.items()}
+    ghosts = set()
+    for c in CH.DIGITAL:
+        ghosts |= set(kit_cells(files[c].gds))
+    gds = tiler.write_gds(d.rec, work / f"{CH.CELL}.gds", libs=libs, ghosts=ghosts, strip_leaf_labels=False)
+    kit = kit_cells(gds)
+    magic_read(gds, work)
+    (work / "pex").mkdir()
+    gds_pex = tiler.write_gds(d.rec, work / "pex" / f"{CH.CELL}_nolabels.gds", libs=libs, ghosts=ghosts,
+                              strip_leaf_labels=True)
+    magic_read(gds_pex, work / "pex")
+    ly = db.Layout()
+    ly.read(str(gds))
+    ly.read(str(T.stdcell_gds()))
+    top = ly.cell(CH.CELL)
+    keep = {top.cell_index()} | set(top.called_cells())
+    for c in [c for c in ly.each_cell() if c.cell_index() not in keep]:
+        ly.delete_cell(c.cell_index())
+    merged = work / f"{CH.CELL}_merged.gds"
+    ly.write(str(merged))
+    return gds, merged, kit
+
+
+def reference(d: CH.ChannelDesign, files: dict[str, LeafFiles], dest: Path) -> Path:
+    """The LVS reference: the leaves' own schematic subcircuits (standard-cell blocks: synthesized
+    netlists, kit cells from the kit) followed by the channel top written from the records."""
+    parts = [f"* LVS reference of {CH.CELL}: the leaves' schematics + the channel top (tedac channel)",
+             f".include {T.stdcell_spice()}"]
+    for _, cell, _ in CH.FLOORPLAN:
+        text = files[cell].ref.read_text()
+        text = re.sub(r"^\.include .*$", "", text, flags=re.M | re.I)   # the kit cells are included once above
+        parts.append(text)
+    cell_pins = {c: f.pins for c, f in files.items()}
+    parts.append(netlister.hier_spice(d.rec, cell_pins, title="one TEDAC channel, assembled"))
+    dest.write_text("\n".join(parts) + "\n")
+    return dest
+
+
+def lvs_tcl(cell: str) -> str:
+    return "\n".join([f"load {cell}", "select top cell", "extract do local", "extract all", "ext2spice lvs",
+                      f"ext2spice -o {cell}_lvs.spice", "quit -noprompt", ""])
+
+
+def black_boxes(log: Path) -> list[str]:
+    """Our own cells that netgen treated as black boxes (no contents on one side)."""
+    if not log.exists():
+        return []
+    text = log.read_text()
+    ours = {c for _, c, _ in CH.FLOORPLAN} | {CH.CELL}
+    found = set()
+    for m in re.finditer(r"(?:black[- ]box|no contents)[^\n]*", text, re.I):
+        for c in ours:
+            if re.search(rf"\b{c}\b", m.group(0)):
+                found.add(c)
+    return sorted(found)
+
+
+def _run(work: Path, delay_bits: int, thr_bits: int, leaf_dir: Path | None, pex: bool, progress) -> ChannelResult:
+    T.need_tools()
+    res = ChannelResult(delay_bits, thr_bits)
+    t = time.time()
+    if leaf_dir is None:
+        _step(progress, "leaves (layout, DRC, LVS; benches off)")
+        leaf_dir = build_leaves(work, progress)
+        res.notes.append("leaves built here (benches off)")
+    else:
+        res.notes.append(f"leaves reused from {leaf_dir}")
+    files = leaf_files(Path(leaf_dir).resolve())
+    res.times["leaves"] = time.time() - t
+
+    _step(progress, "floorplan, escape columns, channel routing")
+    t = time.time()
+    geoms = {c: CH.LeafGeom.from_gds(f.geom_gds, c) for c, f in files.items()}
+    d = CH.compile_channel(geoms, delay_bits, thr_bits, cell_pins={c: f.pins for c, f in files.items()})
+    res.notes += d.notes
+    res.size_um = d.size_um
+    res.instances = len(d.rec.instances)
+    res.drops = len(d.drops)
+    res.times["place_route"] = time.time() - t
+
+    _step(progress, "GDS (tiler), Magic read, reference netlist")
+    t = time.time()
+    gds, merged, kit = write_layout(d, files, work)
+    ref = reference(d, files, work / f"{CH.CELL}.spice")
+    for sub in ("lvs",):
+        (work / sub).mkdir()
+        for m in work.glob("*.mag"):
+            shutil.copy(m, work / sub / m.name)
+    res.times["write"] = time.time() - t
+
+    _step(progress, "Magic DRC, KLayout DRC, extraction, LVS (whole channel)")
+    t = time.time()
+    with ThreadPoolExecutor(max_workers=3) as ex:
+        f_drc = ex.submit(magic.run, magic.drc_tcl(CH.CELL), work, "drc", 3600)
+        f_kl = ex.submit(klayout_drc.run, merged, CH.CELL, work / "klayout_drc.lyrdb", 3600)
+        f_lvs = ex.submit(magic.run, lvs_tcl(CH.CELL), work / "lvs", "extract_lvs", 3600)
+        f_lvs.result()
+        res.times["extract_lvs"] = time.time() - t
+        lvs_net = work / "lvs" / f"{CH.CELL}_lvs.spice"
+        if not lvs_net.exists():
+            raise TedacError(f"extraction wrote no netlist; see {work}/lvs/extract_lvs.log")
+        f_net = ex.submit(netgen.run, lvs_net, CH.CELL, ref, CH.CELL, work / "lvs.log", 3600)
+        res.lvs = f_net.result()
+        res.times["lvs"] = time.time() - t
+        res.black_boxes = black_boxes(work / "lvs.log")
+        _step(progress, f"LVS {res.lvs}; waiting for DRC")
+        f_pex = ex.submit(magic.run, magic.pex_tcl(CH.CELL), work / "pex", "extract_pex", 3600) if pex else None
+        res.magic_drc, res.magic_why = magic.parse_drc(f_drc.result())
+        res.times["magic_drc"] = time.time() - t
+        res.klayout_drc, res.klayout_why = f_kl.result()
+        res.times["klayout_drc"] = time.time() - t
+        _step(progress, f"DRC {res.magic_drc}/{res.klayout_drc}; RC extraction")
+        if f_pex:
+            f_pex.result()
+            res.times["pex"] = time.time() - t
+    if pex:
+        p = work / "pex" / f"{CH.CELL}_pex.spice"
+        if p.exists():
+            shutil.copy(p, work / p.name)
+            text = p.read_text()
+            res.pex_ok = bool(re.search(rf"^\.subckt\s+{CH.CELL}_rc\b", text, re.M | re.I))
+            res.pex_devices = len(re.findall(r"^X\S+\s", text, re.M))
+            res.pex_caps = len(re.findall(r"^C\S+\s", text, re.M))
+        else:
+            res.notes.append("RC extraction wrote no netlist (see pex/extract_pex.log)")
+    else:
+        res.pex_ok = True
+        res.notes.append("RC extraction skipped (--no-pex)")
+
+    _step(progress, "picture and report")
+    try:
+        from tedac.compiler.render import png
+        png(merged, work / "layout.png")
+    except Exception as e:   # a picture is a convenience, never a failure
+        res.notes.append(f"no layout picture: {e}")
+    return res
+
+
+def report_md(r: ChannelResult) -> str:
+    L = [f"# {CH.CELL}: one TEDAC channel, assembled from its leaves", "",
+         f"`tedac channel --delay-bits {r.delay_bits} --thr-bits {r.thr_bits}`", "",
+         f"- size {r.size_um[0]:.1f} x {r.size_um[1]:.1f} um; {r.instances} leaf instances, {r.drops} met4 drops",
+         "- floorplan (left to right): " + " | ".join(f"{i} {c}" for i, c, _ in CH.FLOORPLAN),
+         f"- runtime {r.runtime_s:.0f} s (" + ", ".join(f"{k} {v:.0f} s" for k, v in r.times.items()) + ")", ""]
+    L += [f"- {n}" for n in r.notes]
+    L += ["", "| check | result | limit | pass |", "|---|---|---|---|"]
+    for c in r.checks():
+        L.append(f"| {c[0]} | {c[1]} | {c[2]} | {'PASS' if c[3] else 'FAIL'} |")
+    for w in r.magic_why:
+        L.append(f"\nMagic DRC: {w}")
+    for k, v in r.klayout_why.items():
+        L.append(f"\nKLayout {k}: {v}")
+    L += ["", "![layout](layout.png)", "", f"Result: {'PASS' if r.ok else 'FAIL'}", ""]
+    return "\n".join(L)
+
+
+# ------------------------------------------------------------------ command line
+def run_cli(args) -> int:
+    from rich.console import Console
+    from rich.progress import BarColumn, Progress, TextColumn, TimeElapsedColumn
+
+    check_args(args.delay_bits, args.thr_bits)
+    out = check_out(Path(args.o))
+    leaf_dir = Path(args.leaf_dir) if args.leaf_dir else None
+    if leaf_dir is not None:
+        leaf_files(leaf_dir)      # a bad --leaf-dir fails before any work
+    T.kit(), T.magicrc(), T.netgen_setup(), T.klayout_drc_deck(), T.spice_lib()
+    T.need_tools()
+    console = Console(stderr=True)
+    steps = 7 + (0 if leaf_dir else len(CH.FLOORPLAN) + 1)
+    with Progress(TextColumn("{task.description}"), BarColumn(), TextColumn("{task.completed}/{task.total}"),
+                  TimeElapsedColumn(), console=console, transient=False) as prog:
+        task = prog.add_task("channel", total=steps)
+
+        def progress(what):
+            prog.update(task, advance=1, description=f"channel: {what}")
+        res = run(out, args.delay_bits, args.thr_bits, leaf_dir, pex=not args.no_pex, progress=progress)
+        prog.update(task, completed=steps)
+    for c in res.checks():
+        print(f"{c[0]:40s} {c[1]:40s} {'PASS' if c[3] else 'FAIL'}")
+    print(f"channel: {'PASS' if res.ok else 'FAIL'} ({out / 'report.md'}, {res.runtime_s:.0f} s)")
+    return 0 if res.ok else 1
