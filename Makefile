@@ -7,7 +7,7 @@ CELLS   := capunit_mim_m3 ls_1v8_3v3 csp bias deadtime tot_fsm trim_sr comparato
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all leaves test test-full clean
+.PHONY: all leaves tile test test-full clean
 
 all: leaves
 
@@ -19,6 +19,10 @@ $(BIN)/activate: pyproject.toml
 
 leaves: $(BIN)/activate
 	$(TEDAC) leaf $(addprefix --cell ,$(CELLS)) -o build/leaf
+
+# the four-channel tile core (leaves built inside, benches off)
+tile: $(BIN)/activate
+	$(TEDAC) tile -o build/tile
 
 # CI form: unit tests, the short form of every bench, DRC, LVS and the planted faults
 test: $(BIN)/activate

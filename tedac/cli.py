@@ -10,9 +10,7 @@ from pathlib import Path
 
 from tedac.errors import TedacError
 
-NOT_YET = {
-    "tile": "the four-channel tile",
-}
+NOT_YET: dict[str, str] = {}
 
 
 class _Parser(argparse.ArgumentParser):
@@ -134,6 +132,11 @@ def cmd_channel(args) -> int:
     return channelflow.run_cli(args)
 
 
+def cmd_tile(args) -> int:
+    from tedac.flow import tileflow
+    return tileflow.run_cli(args)
+
+
 def cmd_not_yet(args) -> int:
     raise TedacError(f"'tedac {args.cmd}' is not built yet: {NOT_YET[args.cmd]} is an open issue")
 
@@ -196,6 +199,12 @@ def parser() -> argparse.ArgumentParser:
                     "(default: build them here, benches off)")
     ch.add_argument("--no-pex", action="store_true", help="skip the RC extraction of the whole channel")
     ch.set_defaults(func=cmd_channel)
+    ti = sub.add_parser("tile", help="assemble, lay out and sign off the four-channel tile core")
+    ti.add_argument("-o", default="build/tile", help="output folder (default build/tile)")
+    ti.add_argument("--leaf-dir", default=None, help="reuse signed-off leaves (the channel's and bias) from this "
+                    "'tedac leaf' folder (default: build them here, benches off)")
+    ti.add_argument("--no-pex", action="store_true", help="skip the RC extraction of the whole tile")
+    ti.set_defaults(func=cmd_tile)
     for name in NOT_YET:
         q = sub.add_parser(name, help=f"{NOT_YET[name]} (not built yet)")
         q.add_argument("rest", nargs=argparse.REMAINDER)

@@ -129,6 +129,19 @@ def collect(build: Path, rows: list[dict]) -> dict[str, list[Measured]]:
                 # a failed case (nan) is kept: it must make the row fail, never vanish
                 out.setdefault(rid, []).append(Measured(v, m.get("at", ""), m.get("netlist", ""),
                                                         f"bench {data.get('bench')}"))
+    # the tile core (`tedac tile`, default build/tile): area from the compiled GDS's bounding box
+    for res in _results(build):
+        try:
+            data = json.loads(res.read_text())
+        except (OSError, json.JSONDecodeError):
+            continue
+        if data.get("cell") == "tile" and "area_mm2" in data:
+            v = data.get("area_mm2")
+            v = math.nan if v is None else float(v)
+            w, h = data.get("size_um", (0, 0))
+            sign = "" if data.get("ok") else ", layout checks FAIL"
+            out.setdefault("tile_area", []).append(Measured(
+                v, f"core bounding box {w:.0f} x {h:.0f} um, tile.gds{sign}", "layout", f"tile {res.parent.name}"))
     return out
 
 

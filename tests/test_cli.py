@@ -58,9 +58,9 @@ def test_bad_option():
 
 
 @pytest.mark.parametrize("cmd", ["channel", "tile"])
-def test_unbuilt_commands_say_so(cmd):
+def test_stray_argument_is_one_line_error(cmd):
     msg = one_line_error(run(cmd, "x"))
-    assert "not built yet" in msg
+    assert "unrecognized arguments" in msg
 
 
 def test_no_half_written_output_on_failure(tmp_path):

@@ -326,3 +326,23 @@ CHANNEL = {
     "edge": 3000,             # channel outline margin (pins at the ends of the trunks)
     "step": 50,               # escape-column search grid (nm)
 }
+
+
+# ---------------------------------------------------------------- tile assembly (compiler/tile.py)
+# Four channels stacked, each with its own bias core left of it; shared nets on vertical met4 spines
+# outside the channels' ends, joined to the channels' met3 pin trunks / buses by via3 arrays.
+TILE = {
+    "channel_space": 6000,    # between a channel's leaf row and the next channel's bottom edge (= leaf_gap)
+    "spine_gap": 3000,        # leaf / channel edge to the first spine
+    "spine_w": 400,           # met4 signal spine (>= met4.width 0.3; via3 pad 0.44)
+    "pwr_spine_w": 10000,     # met4 VDD / VSS / VDDIO spine
+    "spine_space": 2000,      # between spines (>= met4.space 0.3)
+    "edge": 3000,             # last spine to the tile edge (pins at the ends of the stubs)
+    "label_len": 1000,        # pin label rectangle length at the tile edge
+}
+IO_LIB = "sky130_fd_io"
+IO_PAD = "sky130_fd_io__top_gpiov2"    # the pad the pad-ring estimate counts per tile pin
+
+
+def io_lef() -> Path:
+    return _need(kit() / "libs.ref" / IO_LIB / "lef" / f"{IO_LIB}.lef")
