@@ -65,7 +65,7 @@ def _halved_pulldown() -> Leaf:
 
 def _csp_input_halved_leaf() -> Leaf:
     """The CSP input stage halved, in schematic and layout alike: M1 114 -> 57 fingers, its
-    current source M4 8 -> 4 fingers and one of the two tail bleed resistors (XRBLB) dropped,
+    current source M4 4 -> 2 fingers and one of the two tail bleed resistors (XRBLB) dropped,
     so gm halves at the same current density."""
     leaf = leaves.get("csp")
     leaf.input_scale = 0.5

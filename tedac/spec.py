@@ -114,8 +114,8 @@ def collect(build: Path, rows: list[dict]) -> dict[str, list[Measured]]:
                 v, f"{data.get('bits')}-bit {data.get('placement')} array, extracted caps", "extracted",
                 f"array {data.get('cell')}"))
     # channel benches: <build>/bench/NAME/results.json, also in sub-builds (e.g. build/full/bench/NAME for
-    # a full-form run kept beside the short one)
-    for res in [r for r in _results(build) if r.parent.parent.name == "bench"]:
+    # a full-form run kept beside the short one); --netlist extracted runs in <build>/bench-extracted/NAME
+    for res in [r for r in _results(build) if r.parent.parent.name in ("bench", "bench-extracted")]:
         if "." in res.parent.name:       # a planted-fault run (bench/NAME.FAULT) is never a measurement
             continue
         try:
@@ -127,7 +127,7 @@ def collect(build: Path, rows: list[dict]) -> dict[str, list[Measured]]:
                 v = m.get("value")
                 v = math.nan if v is None else float(v)
                 # a failed case (nan) is kept: it must make the row fail, never vanish
-                out.setdefault(rid, []).append(Measured(v, m.get("at", ""), m.get("netlist", ""),
+                out.setdefault(rid, []).append(Measured(v, m.get("at", ""), m.get("netlist") or data.get("netlist", "?"),
                                                         f"bench {data.get('bench')}"))
     # the tile core (`tedac tile`, default build/tile): area from the compiled GDS's bounding box
     for res in _results(build):
@@ -161,7 +161,8 @@ def table(build: Path) -> tuple[list[list[str]], bool]:
         ok = passes(r, worst.value)
         nets = sorted({m.netlist for m in ms})
         all_ok &= ok
-        lines.append([r["figure"], str(r["brief"]), ours, f"{worst.value:.4g} {r['unit']}", worst.at,
+        at = f"{worst.at} ({worst.netlist})" if len(nets) > 1 else worst.at   # which netlist the worst is on
+        lines.append([r["figure"], str(r["brief"]), ours, f"{worst.value:.4g} {r['unit']}", at,
                       f"{margin(r, worst.value):.3g}", "+".join(nets), "PASS" if ok else "FAIL"])
     return lines, all_ok
 

@@ -79,6 +79,20 @@ def test_fault_delay_msb_open_caught(tmp_path):
 
 
 @needs_tools
+def test_fault_csp_input_halved_fails_channel_enc(tmp_path):
+    """The preamp input device halved (M1 114 -> 57 fingers with its current, tedac/faults.py) inside
+    the channel: the channel's ENC row (1500 e-) fails at its worst condition, ff/1.62 V/85 C, where
+    the nominal channel passes."""
+    a = args(tmp_path, corners="ff", temps="85", vdd="1.62")
+    assert engine.run("enc", a, fault="csp_input_halved") != 0
+    assert engine.run("enc", a) == 0
+    import json
+    got = {k: json.loads((tmp_path / "bench" / k / "results.json").read_text())["rows"]["enc"][0]["value"]
+           for k in ("enc", "enc.csp_input_halved")}
+    assert got["enc.csp_input_halved"] > 1500 >= got["enc"], got
+
+
+@needs_tools
 @pytest.mark.slow
 def test_blr_trains_reported_not_judged(tmp_path, capsys):
     """specs/channel.yaml row blr: judged on delta injections; `--input` sMDT trains run beside them at

@@ -43,10 +43,10 @@ def test_csp_schematic_is_the_designers():
 
 
 def test_csp_input_halved_fails_enc(tmp_path):
-    """M1 114 -> 57 fingers, M4 8 -> 4, XRBLB dropped: ENC rises above 1500 e- at ff/1.62 V/85 C,
-    while the nominal design passes at the very same condition."""
+    """M1 114 -> 57 fingers, M4 4 -> 2, XRBLB dropped: ENC rises above the csp's budget at
+    ff/1.62 V/85 C, while the nominal design passes at the very same condition."""
     bad = FAULTS["csp_input_halved"].make()
-    assert {d.name: d.nf for d in bad.devices() if d.name in ("M1", "M4")} == {"M1": 57, "M4": 4}
+    assert {d.name: d.nf for d in bad.devices() if d.name in ("M1", "M4")} == {"M1": 57, "M4": 2}
     assert not any(d.name == "RBLB" for d in bad.devices())
     lim = [b for b in bad.benches() if b.name == "noise"][0].figures["enc"][1]
     enc_bad = csp_enc_at_fault_corner(bad, tmp_path / "bad")

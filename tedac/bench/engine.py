@@ -10,6 +10,7 @@ import csv
 import itertools
 import json
 import math
+import re
 import shutil
 import tempfile
 from dataclasses import dataclass
@@ -23,6 +24,10 @@ from tedac.tech import sky130 as T
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH_SPEC = ROOT / "specs" / "benches.yaml"
+
+
+# where `tedac bench` writes NAME/results.json under the build folder, per netlist (tedac spec reads both)
+BENCH_DIR = {"schematic": "bench", "extracted": "bench-extracted"}
 
 
 def load_spec(path: Path = BENCH_SPEC) -> dict:
@@ -79,37 +84,76 @@ def cases(bdef: dict, args) -> list[Case]:
 
 def channel_netlist(spec: dict, which: str, build: Path, dest: Path, fault: str | None = None,
                     extra_leaves=()) -> Path:
-    """Write the channel netlist the benches include: the leaves' schematic subcircuits (or their
-    RC-extracted netlists from a previous `tedac leaf` build) followed by the block schematics named in
-    `files` (blocks that are not leaves yet, and the hierarchical channel top).  `fault` plants one of
-    tedac/faults.py's netlist faults (e.g. the delay-array MSB unit left unconnected)."""
+    """Write the channel netlist the benches include: the leaves' subcircuits, then the signal-path
+    blocks, then the hierarchical channel top (`files`: instances only, both netlists).
+    --netlist schematic: the leaves' schematic subcircuits and each block's schematic file (`blocks`).
+    --netlist extracted: every leaf's and every block's RC-extracted netlist from a previous
+    `tedac leaf -o <build>/leaf` (<build>/leaf/NAME/NAME_pex.spice), renamed to NAME with the schematic's
+    pin order (ngspice.canonical_dut).  `fault` plants one of tedac/faults.py's netlist faults (e.g. the
+    delay-array MSB unit left unconnected)."""
     from tedac import leaves
     ch = spec["channel"]
+    blocks = ch.get("blocks", {})          # block (leaf) name -> its schematic file
     parts = []
-    for name in list(ch["leaves"]) + [x for x in extra_leaves if x not in ch["leaves"]]:   # + a bench's own
-        leaf = leaves.get(name)
-        if which == "schematic":
-            parts.append(leaf.spice())
-        else:
-            pex = build / "leaf" / name / f"{name}_pex.spice"
-            if not pex.exists():
-                raise TedacError(f"--netlist extracted: {pex} is missing; run 'tedac leaf --cell {name}' first")
-            tmp = dest.with_suffix(f".{name}.spice")
-            parts.append(ngspice.canonical_dut(pex, name, leaf.pins, tmp).read_text())
-    files = ch.get("files", [])
-    if which == "extracted" and files:
-        raise TedacError("--netlist extracted: the signal-path blocks (" + ", ".join(Path(f).stem for f in files)
-                         + ") have no extracted views yet; only --netlist schematic runs the whole channel")
-    for f in files:
+    from tedac.faults import FAULTS
+    if fault in FAULTS and FAULTS[fault].cell not in list(ch["leaves"]) + list(extra_leaves):
+        raise TedacError(f"fault {fault}: its cell {FAULTS[fault].cell} is not a leaf of the channel netlist")
+
+    def schematic_file(f: str) -> str:
         path = ROOT / f
         if not path.exists():
             raise TedacError(f"specs/benches.yaml: channel file {f} is missing")
-        parts.append(path.read_text())
+        return path.read_text()
+
+    def extracted(name: str, pins: list[str]) -> str:
+        pex = build / "leaf" / name / f"{name}_pex.spice"
+        if not pex.exists():
+            raise TedacError(f"--netlist extracted: {pex} is missing; run 'tedac leaf --cell {name} "
+                             f"-o {build / 'leaf'}' first")
+        text = ngspice.canonical_dut(pex, name, pins, dest.with_suffix(f".{name}.spice")).read_text()
+        for node, (pin, other) in ch.get("probes", {}).get(name, {}).items():
+            text = name_probe(text, name, node, pin, other)
+        return text
+
+    for name in list(ch["leaves"]) + [x for x in extra_leaves if x not in ch["leaves"]]:   # + a bench's own
+        leaf = leaves.get(name)
+        if fault in FAULTS and FAULTS[fault].cell == name:    # a leaf fault (e.g. the csp input halved)
+            leaf = FAULTS[fault].make()
+        parts.append(leaf.spice() if which == "schematic" else extracted(name, leaf.pins))
+    for name, f in blocks.items():
+        parts.append(schematic_file(f) if which == "schematic" else extracted(name, leaves.get(name).pins))
+    for f in ch.get("files", []):
+        parts.append(schematic_file(f))
+    if which == "extracted":    # ~10k parasitic R/C: the sparse KLU solver (same waveforms, 1.7x faster)
+        parts.insert(0, ".options klu")
     text = "\n".join(parts)
-    if fault:
+    if fault and fault not in FAULTS:
         text = plant_netlist(text, fault)
     dest.write_text(text)
     return dest
+
+
+def name_probe(text: str, cell: str, node: str, pin: str, other: str) -> str:
+    """Give an extracted internal net the schematic name a deck reads (e.g. the comparator's load node xn,
+    read as xch.xcmp.xn): the one drain/source net of the FETs gated by `pin` that the FETs gated by
+    `other` lack (a differential pair's drain: INP's side, not the shared tail).  Magic names internal nets
+    a_X_Y#; RC subnodes (.tN) count as their net."""
+    def terms(gate: str) -> list[str]:
+        out = []
+        for line in text.splitlines():
+            f = line.split()
+            if len(f) > 5 and f[0][:1].upper() == "X" and "fet" in f[5] and re.sub(r"\.t\d+$", "", f[2]) == gate:
+                out += [f[1], f[3]]
+        return out
+    base = lambda n: re.sub(r"\.t\d+$", "", n)
+    mine, theirs = terms(pin), {base(n) for n in terms(other)}
+    found = sorted({n for n in mine if base(n) not in theirs})
+    if found == [node]:                  # already named (a schematic-like netlist)
+        return text
+    if len({base(n) for n in found}) != 1 or re.search(rf"(?<=\s){re.escape(node)}(?=\s|$)", text):
+        raise TedacError(f"extracted {cell}: cannot name its node {node} (the {pin} pair's drain): found "
+                         f"{found or 'none'}")
+    return re.sub(rf"(?<=\s){re.escape(found[0])}(?=\s|$)", node, text)
 
 
 # netlist faults planted into the schematic channel (tedac faults, tests/test_channel.py)
@@ -234,29 +278,52 @@ def measure_case(name: str, t: list[float], v: list[float], starts: list[float],
 
 # Operating-point guard for the channel decks (as the csp leaf's benches do): the DC loop through the csp's
 # high-impedance Rf chain has spurious Newton / gmin-stepping solutions (e.g. v(IN) = 3.8 V at tt 85 C
-# 1.98 V).  Retry with other DC algorithms until the csp input and output sit inside the rails, next to each
-# other; print TEDAC opok 1/0.  The transient that follows recomputes its DC point with the same options.
-# A case whose operating point stays non-physical reports no figure (nan: fails), never a number.
+# 1.98 V, or IN at 0 V with the whole channel dead at ff 27 C 1.8 V).  The guard wraps the deck's own
+# analysis (the line after @OPGUARD@) and judges that analysis's first point, not a separate `op`: ngspice
+# carries state from one analysis into the next, and a tran that followed a good `op` was seen to start
+# from the dead solution.  A bad start resets the circuit and retries with other DC algorithms until the
+# csp input and output sit inside the rails, next to each other, and every `op_nodes` node sits inside the
+# rails; print TEDAC opok 1/0.  A case that never gets there reports no figure (nan: fails), never a number.
 OPGUARD = """let opok = 0
 let ntry = 0
 while (opok eq 0) and (ntry lt 4)
-  if ntry eq 1
+  if ntry gt 0
+    reset
+  end
+  if ntry ge 1
     option gminsteps=0
   end
-  if ntry eq 2
+  if ntry ge 2
     option rshunt=1e13
   end
-  if ntry eq 3
+  if ntry ge 3
     option gmin=1e-11
   end
   let ntry = ntry + 1
-  op
-  let vi = v(IN)
-  let vo = v(xch.cspo)
+  {analysis}
+  let vi = v(IN)[0]
+  let vo = v(xch.cspo)[0]
   let opok = (vi gt 0.15) and (vi lt {vdd} - 0.3) and (vo gt vi - 0.05) and (vo lt vi + 0.6)
-end
+{rails}end
 echo "TEDAC opok $&opok"
+echo "TEDAC optries $&ntry"
 """
+
+
+def opguard(ch: dict, vdd: float, analysis: str = "op") -> str:
+    """The OP guard around one analysis line for one supply: the csp input/output test above, plus every
+    node named in the channel's `op_nodes` inside the rails (a high-impedance node such as the threshold
+    DAC output once converged to 74 V at ff/-40 C/1.98 V while the csp looked fine, and the power bench
+    read -17 mW)."""
+    rails = "".join(f"  let opok = opok and (v({n})[0] gt -0.1) and (v({n})[0] lt {vdd:g} + 0.1)\n"
+                    for n in ch.get("op_nodes", ()))
+    return (OPGUARD.replace("{rails}", rails).replace("{vdd}", f"{vdd:g}")
+            .replace("{analysis}", analysis.strip()))
+
+
+def guarded(template: str, ch: dict, vdd: float) -> str:
+    """Put the guard around the analysis on each `@OPGUARD@<analysis>` line of a deck template."""
+    return re.sub(r"@OPGUARD@([^\n]*)\n", lambda m: opguard(ch, vdd, m.group(1)), template)
 
 
 def _codes(ch: dict, bdef: dict, vdd: float) -> str:
@@ -299,7 +366,8 @@ def run(name: str, args, fault: str | None = None) -> int:
     todo = cases(bdef, args)
     form = bdef["short"] if args.short else bdef["full"]
     build = Path(args.build).resolve()      # decks run in per-case folders: absolute paths only
-    out = build / "bench" / (name if not fault else f"{name}.{fault}")
+    # extracted runs keep their own folder: one never overwrites (or passes for) the schematic run
+    out = build / BENCH_DIR[args.netlist] / (name if not fault else f"{name}.{fault}")
     out.parent.mkdir(parents=True, exist_ok=True)
     work = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=out.parent))
     try:
@@ -329,10 +397,9 @@ def run(name: str, args, fault: str | None = None) -> int:
                           "tstop": tstop, "wave": "wave.txt", "output": ch["output"], "tot": ch.get("tot", "TOT"),
                           "codes": _codes(ch, bdef, c.vdd), "charge": c.charge * 1e-15,
                           "nmc": form.get("nmc", 1) if c.corner == "mc" else 1}
-                params["opguard"] = OPGUARD.replace("{vdd}", f"{c.vdd:g}")
                 params.update(bdef.get("params", {}))
                 params.update(extra)
-                decks.append((ngspice.fill(template, params), d))
+                decks.append((ngspice.fill(guarded(template, ch, c.vdd), params), d))
                 meta.append((prefix, c, starts))
         with Progress(TextColumn(f"bench {name}"), BarColumn(), MofNCompleteColumn(), TimeElapsedColumn(),
                       console=Console(stderr=True)) as prog:

@@ -2,8 +2,9 @@
 
 The devices come from the designer's schematic, tests/cases/csp_schematic.spice
 (read by leaves/spiceparse.py): a PMOS-input telescopic cascode (M1 7/0.35 um x 114
-fingers at 0.36 mA), Cf = 20 MIM units (0.516 pF) || Rf = 4 x 250 kOhm res_xhigh_po
-(tau_f 516 ns), Cinj = 4 units from TP, an EN-controlled bias with a ~0.45 us reset
+fingers at 0.33 mA; 0.25 mA of it is bled to VSS by a resistor, so the cascode branch
+and its current source M4 carry only 80 uA: M4's drain noise adds to M1's at the output),
+Cf = 20 MIM units (0.516 pF) || Rf = 4 x 250 kOhm res_xhigh_po (tau_f 516 ns), Cinj = 4 units from TP, an EN-controlled bias with a ~0.45 us reset
 delay.  Hand analysis: docs/spec-analysis.md (csp section).
 
 Layout: two transistor rows and a passive row (tedac/compiler/rowplace.py).  M1 is
@@ -22,6 +23,7 @@ from tedac.leaves.base import BenchSpec, Leaf
 from tedac.leaves.devices import Fet, Mim, Res
 from tedac.tech import sky130 as T
 
+CSP_ENC = 1240     # e- rms at Cdet 10 pF through the bench CR-RC: the csp's share of the channel's 1500
 SCHEMATIC = Path(__file__).resolve().parents[2] / "tests" / "cases" / "csp_schematic.spice"
 
 
@@ -30,7 +32,7 @@ class Csp(Leaf):
     pins = ["IN", "OUT", "TP", "EN", "IBIAS", "VDD", "VSS"]
     doc = ("PMOS-input charge-sensitive preamp, Cf 20 MIM units || Rf 4x250 kOhm, Cinj 4 units from TP, "
            "EN (high = on), IBIAS 10 uA into the pin")
-    input_scale = 1.0     # planted fault: 0.5 (M1 and its tail bleed M4 halved, XRBLB dropped)
+    input_scale = 1.0     # planted fault: 0.5 (M1 and its current source M4 halved, bleed XRBLB dropped)
 
     def _parsed(self):
         pins, devs = spiceparse.read(SCHEMATIC, "csp")
@@ -50,9 +52,9 @@ class Csp(Leaf):
         return self._parsed()
 
     # NMOS and PMOS columns; the input side (reset switches, M1) at the left next to Cf/Cinj/Rf
-    columns = [("RSN", "RSP"), ("SO", "M1"), ("M3", "M2"), ("M4", "SPFP"), ("MSBL", "CCP"),
-               ("CCN", "MPB"), ("MNC", "MP6"), ("M5", "SP"), ("RP1", "I1P"), ("SPF", "I2P"),
-               ("MB", "I3P"), ("RN1", "I4P"), ("RN2", "SNBP"), ("SNB", None), ("CNB", None),
+    columns = [("RSN", "RSP"), ("SO", "M1"), ("M3", "M2"), ("M4", None), ("MSBL", "CCP"),
+               ("CCN", "MPB"), ("MNC", "MP6"), ("MB", "SP"), ("RP1", "I1P"), ("SPF", "I2P"),
+               ("M5", "I3P"), ("RN1", "I4P"), ("RN2", "SNBP"), ("SNB", "SPFP"), ("CNB", None),
                ("SN", None), ("SB", None), ("I1N", None), ("I2N", None), ("I3N", None), ("I4N", None)]
     # passive row, left to right: the input-node passives first
     passive_order = ["CI", "CF", "RF4", "RF3", "RF2", "RF1", "RBLA", "RBLB", "RD1", "RD2", "RD3", "RD4", "CD"]
@@ -86,9 +88,12 @@ class Csp(Leaf):
         }.items()}
         mvfc = 1e-12          # V/C -> mV/fC
         gain = (1.55, 2.33, mvfc, "mV/fC")    # Cf 0.516 pF -> 1.94 mV/fC +/-20 % (docs/spec-analysis.md sec. 1)
-        # the ENC row (1500 e-) is specified at Cdet 10 pF; at 5 and 20 pF the bench reports ENC against
-        # the same target scaled by the total input capacitance C_T = Cdet + 2.8 pF (series noise ~ C_T):
-        # 1500 * 7.8/12.8 = 914 e- at 5 pF (kept at 1500: the row's value) and 1500 * 22.8/12.8 = 2672 e- at 20 pF
+        # The ENC row (1500 e-) is the channel's. The csp's own share, measured through the bench's ideal
+        # CR-RC, is 1240 e- at Cdet 10 pF (docs/spec-analysis.md sec. 13b): the blocks after it add ~480 e-
+        # in quadrature, leaving sqrt(1500^2 - 480^2) = 1421 e- for the csp inside the channel, and the
+        # channel's real shaping reads the csp 1.147x higher than the CR-RC does (1468 vs 1280 e-).
+        # At 5 pF the same budget holds; at 20 pF it scales with the total input capacitance
+        # C_T = Cdet + 2.8 pF (series noise ~ C_T): 1240 * 22.8 / 12.8 = 2209 e-.
         enc = lambda lim: {"enc": (None, lim, 1, "e-")}
         mc = [dict(corner=T.MC_CORNER, vdd=1.8, temp=27, cdet="10p", nmc=30, seed=1)]
         return [
@@ -100,10 +105,11 @@ class Csp(Leaf):
                 "ac_peak": (None, 1.30, 1, "x"),              # transimpedance peaking; PM 45 deg peaks ~1.3
                 "power": (None, 0.9, 1e3, "mW"),              # CSP share of the 3 mW channel budget
             }, short=[c["tt"], c["enc"]]),
-            BenchSpec("noise", "csp_noise.spice", full, enc(1500), short=[c["tt"], c["enc"]]),
-            BenchSpec("noise_5p", "csp_noise.spice", [dict(x, cdet="5p") for x in full], enc(1500),
+            BenchSpec("noise", "csp_noise.spice", full, enc(CSP_ENC), short=[c["tt"], c["enc"]]),
+            BenchSpec("noise_5p", "csp_noise.spice", [dict(x, cdet="5p") for x in full], enc(CSP_ENC),
                       short=[dict(c["enc"], cdet="5p")]),
-            BenchSpec("noise_20p", "csp_noise.spice", [dict(x, cdet="20p") for x in full], enc(2672),
+            BenchSpec("noise_20p", "csp_noise.spice", [dict(x, cdet="20p") for x in full],
+                      enc(round(CSP_ENC * 22.8 / 12.8)),
                       short=[dict(c["enc"], cdet="20p")]),
             BenchSpec("recovery", "csp_recovery.spice", full, {
                 "rec_err_pct": (-5.0, 5.0, 1, "%"),          # 5 fC 1 us after 100 fC vs 5 fC alone

@@ -21,7 +21,7 @@ Needs on PATH: magic, netgen, klayout, ngspice; `PDK_ROOT` (default `/opt/pdk`) 
 |---|---|
 | `tedac leaf --cell NAME [--cell NAME ...] [-o build/leaf] [--short] [--jobs N]` | built: draw, DRC (Magic + KLayout kit deck), LVS (netgen), RC extraction, benches before and after extraction |
 | `tedac array delaycap --bits 5 --unit capunit_mim_m3 --placement common-centroid --dummies ring -o build/dly5` | built: compiled binary-weighted MIM array (records -> SPICE and klayout.db GDS), DRC, LVS, guard-ring and shield checks, extracted bit capacitances, DNL/INL, gradient analysis (docs/delaycap-array.md) |
-| `tedac bench NAME --corners tt,ss,ff --charge 5,20,100 [--input F] [--mc N --seed S] [--temps ..] [--vdd ..] [--netlist schematic/extracted] [--short]` | built: channel benches from specs/benches.yaml, parallel ngspice, CSV/JSON/PNG in build/bench/NAME (the channel netlist grows as blocks land) |
+| `tedac bench NAME --corners tt,ss,ff --charge 5,20,100 [--input F] [--mc N --seed S] [--temps ..] [--vdd ..] [--netlist schematic/extracted] [--short]` | built: channel benches from specs/benches.yaml, parallel ngspice, CSV/JSON/PNG in build/bench/NAME; `--netlist extracted` assembles the channel from every block's `<build>/leaf/NAME/NAME_pex.spice` (`tedac leaf -o <build>/leaf`) and writes build/bench-extracted/NAME |
 | `tedac spec` | built: the brief's table beside our limits and the measured worst cases; writes `docs/datasheet.md` |
 | `tedac faults [-o build/faults]` | built: plants every fault of the brief whose block exists (LS pull-down halved, mis-sized device, moved track, csp input halved -> ENC, bias start-up removed -> supply ramps, delay-array MSB open in the channel -> delay code, MSB open, MIM spacing cut, ring deleted, shield cut, FSM never blocks in RTL and in the transistor-level tot_fsm + deadtime bench) and fails unless each is caught; lists the ones not yet plantable |
 | `tedac leaf --cell tot_fsm --cell trim_sr` | built: Yosys to sky130_fd_sc_hd, our row placer and router (kit cells by reference), DRC, hierarchical LVS, extracted transistor-level blocker bench (docs/fsm-layout.md) |

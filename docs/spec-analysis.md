@@ -519,6 +519,46 @@ Downstream must stay below ~sqrt(1495^2 - 1468^2) ~ 280 e-. Tried (not committed
 + buffer current sources l=2: ENC passes all 20 cases (worst 1492 e-, ff and sf / 1.62 V / 85 C) but BLR at
 100 fC rises to 590-645 (limit 180) and the shaper leaf's LVS fails, so it is not a fix yet.
 
+### 13b. The ENC fix (session 3): the csp's current source M4
+
+The per-device `.noise` breakdown of the whole channel at its worst condition (ff / 1.62 V / 85 C, 1539 e-;
+`noise ... dec 20 1k 10G 1`, the `onoise_total.<device>` entries squared and summed per device) showed that
+the csp's own output-branch current source M4 gave 973 e-, as much as the input device M1 (1046 e-): 40 % and
+46 % of the noise power. Downstream blocks were 7 %, not the lever sec. 13a had assumed.
+
+Why: in the telescopic cascode M1 (pfet, source VDD) and M4 (nfet, source VSS) both inject their drain noise
+current into the same high-impedance output node, so M4's current noise is input-referred through the same
+gm1: ENC_M4 / ENC_M1 = sqrt(gm4 / gm1) (same gamma). With M4 at 165 uA and l = 2 um (gm4 = 1.06 mS) against
+M1's 4.6 mS (331 uA, moderate inversion, gm/Id = 14 at 85 C), the two were comparable once the short-channel
+excess noise of M4 is included.
+
+Fix (tests/cases/csp_schematic.spice):
+- M1's current is kept (0.33 mA, so gm1 and the rise time stay), but 0.25 mA of it is bled from the M1 drain
+  node to VSS by the existing res_xhigh_po bleed (2 x 1p41 l = 7.3 um, ~5.2 kOhm, was 7.8 kOhm). A resistor
+  carrying I with a drop V has in^2 = 4kT I / V: at V ~ 1.3 V it is ~15 x quieter than a transistor at the
+  same current (4kT gamma 2I/Vov, Vov ~ 0.2 V).
+- The cascode branch and M4 carry 80 uA (M4 m = 8 -> 4) and M4 is longer (l = 2 -> 3 um, its mirror
+  MB and M5 too, so the ratio holds over corners): gm4 falls by ~3 x. Headroom: at ss / -40 C / 1.62 V the
+  output sits at 0.50 V; l = 4 um was tried and pushed M3/M4 out of saturation there (ENC 2036 e-), l = 3 um
+  keeps 0.93 ke- there.
+
+Result (schematic channel, ENC at 5 fC delta gain): ff / 1.62 V / 85 C 1539 -> 1339 e-, tt 1529 -> 1334,
+ss 1519 -> 1329; -40 C about 930 e-. csp leaf through the bench CR-RC: 1280 -> 1091 e- schematic,
+1380 -> 1198 e- extracted (ff / 1.62 / 85). Cost: the csp's extracted rise time at that corner 8.6 -> 9.4 ns
+(limit 10 ns; the output branch's smaller gm2/gm3 move the second pole down). Power unchanged.
+
+The csp leaf's own ENC budget. The ENC row (1500 e-) is the channel's; the csp leaf judges its CR-RC figure
+against its share: the blocks after the csp add ~480 e- in quadrature (shaper 344, buffer 258, biasgen 166,
+delay 20, the rest < 100), leaving sqrt(1500^2 - 480^2) = 1421 e- for the csp inside the channel, and the
+channel's real shaping reads the csp 1.147 x higher than the CR-RC (1468 vs 1280 e- before the fix) ->
+1240 e- at 5 and 10 pF, 1240 x 22.8 / 12.8 = 2209 e- at 20 pF (C_T = Cdet + 2.8 pF). The planted fault
+(M1 and M4 halved with their current, one bleed resistor dropped) reads 1336 e- at the csp (caught against
+1240) and 1574 e- in the channel (caught against the row's 1500; tests/test_channel.py).
+
+The operating-point guard now also holds named nodes inside the rails (specs/benches.yaml `op_nodes`): at
+ff / -40 C / 1.98 V the threshold-DAC output solved to 74 V while the csp nodes looked fine, and the power
+bench read -17 mW and passed; the guard's retry finds the physical point (1.71 mW).
+
 ## 14. Confirm / revise
 
 Every row is **confirmed** at the brief's limit. The analysis shows each one can be met with margin by a design that is
