@@ -161,13 +161,18 @@ def build_leaves(work: Path, progress) -> Path:
 
 
 # ------------------------------------------------------------------ the flow
+FAULTS = {
+    "open-drop": "the met4 drop of the accouple CSP pin (net cspo) deleted: an open, LVS must fail",
+}
+
+
 def run(out: Path, delay_bits: int = 5, thr_bits: int = 6, leaf_dir: Path | None = None, pex: bool = True,
-        progress=None) -> ChannelResult:
+        progress=None, fault: str | None = None) -> ChannelResult:
     check_args(delay_bits, thr_bits)
     t0 = time.time()
     out = check_out(Path(out)).resolve()
     with staged(out) as tmp:
-        res = _run(tmp, delay_bits, thr_bits, leaf_dir, pex, progress)
+        res = _run(tmp, delay_bits, thr_bits, leaf_dir, pex, progress, fault)
         res.runtime_s = time.time() - t0
         (tmp / "report.md").write_text(report_md(res))
         (tmp / "results.json").write_text(json.dumps(res.to_json(), indent=1))
@@ -264,7 +269,19 @@ def black_boxes(log: Path) -> list[str]:
     return sorted(found)
 
 
-def _run(work: Path, delay_bits: int, thr_bits: int, leaf_dir: Path | None, pex: bool, progress) -> ChannelResult:
+def plant(d: CH.ChannelDesign, fault: str) -> str:
+    if fault not in FAULTS:
+        raise TedacError(f"unknown channel fault '{fault}' (known: {', '.join(FAULTS)})")
+    dr = next(x for x in d.drops if x.inst == "Xac" and x.pin == "CSP")
+    for k, r in enumerate(d.rec.rects):
+        if r.layer == "met4" and r.net == dr.net and r.x1 == dr.x - dr.w // 2 and r.y2 == dr.y:
+            del d.rec.rects[k]
+            return f"{FAULTS[fault]} (x {dr.x / 1000:.2f} um)"
+    raise TedacError(f"fault {fault}: the drop was not found in the records")
+
+
+def _run(work: Path, delay_bits: int, thr_bits: int, leaf_dir: Path | None, pex: bool, progress,
+         fault: str | None = None) -> ChannelResult:
     T.need_tools()
     res = ChannelResult(delay_bits, thr_bits)
     t = time.time()
@@ -282,6 +299,8 @@ def _run(work: Path, delay_bits: int, thr_bits: int, leaf_dir: Path | None, pex:
     geoms = {c: CH.LeafGeom.from_gds(f.geom_gds, c) for c, f in files.items()}
     d = CH.compile_channel(geoms, delay_bits, thr_bits, cell_pins={c: f.pins for c, f in files.items()})
     res.notes += d.notes
+    if fault:
+        res.notes.append("PLANTED FAULT " + plant(d, fault))
     res.size_um = d.size_um
     res.instances = len(d.rec.instances)
     res.drops = len(d.drops)

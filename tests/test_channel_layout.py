@@ -1,0 +1,85 @@
+"""The assembled channel (`tedac channel`): layout from records, DRC, LVS, extraction.
+
+CI: the whole flow once (leaves built with benches off, no RC extraction of the channel):
+Magic DRC 0 and the KLayout kit deck 0 on the whole channel, hierarchical LVS match with every leaf
+subcircuit compared (no black box of our cells).  Slow: the same with the flat RC extraction, and a
+planted open (one met4 drop deleted) that LVS must catch.
+"""
+import subprocess
+import sys
+
+import pytest
+
+from conftest import needs_tools
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    from tedac.flow import channelflow
+    root = tmp_path_factory.mktemp("channel")
+    res = channelflow.run(root / "ch", pex=False)
+    return res, root
+
+
+def test_bad_bits_exit_2(tmp_path):
+    out = tmp_path / "ch"
+    p = subprocess.run([sys.executable, "-m", "tedac.cli", "channel", "--delay-bits", "4", "-o", str(out)],
+                       capture_output=True, text=True)
+    assert p.returncode == 2
+    assert len(p.stderr.strip().splitlines()) == 1 and "only --delay-bits 5" in p.stderr
+    assert not out.exists()
+
+
+def test_records_and_netlist():
+    """The top netlist is written from the records: every leaf pin connected, pins reach a leaf."""
+    from tedac.compiler import channel as CH, netlister
+    from tedac.compiler.records import Instance, Records
+    conns = CH.connections()
+    rec = Records(CH.CELL, list(CH.PINS))
+    for inst, cell, orient in CH.FLOORPLAN:
+        rec.instances.append(Instance(inst, cell, 0, 0, orient, pins=conns[inst]))
+    pins = {cell: list(conns[inst]) for inst, cell, _ in CH.FLOORPLAN}
+    text = netlister.hier_spice(rec, pins)
+    assert text.count("\nX") == len(CH.FLOORPLAN)
+    nets = {}
+    for c in conns.values():
+        for n in c.values():
+            nets[n] = nets.get(n, 0) + 1
+    lone = [n for n, k in nets.items() if k < 2 and n not in CH.PINS]
+    assert not lone, lone                       # every internal net joins two leaf pins or more
+    lower = {}
+    for n in nets:
+        lower.setdefault(n.lower(), set()).add(n)
+    assert all(len(v) == 1 for v in lower.values()), "net names differing by case only (SPICE is not case-sensitive)"
+
+
+@needs_tools
+def test_channel_drc_lvs(built):
+    res, root = built
+    assert res.magic_drc == 0, res.magic_why
+    assert res.klayout_drc == 0, res.klayout_why
+    assert res.lvs and res.lvs.ok and not res.lvs.property_errors, res.lvs
+    assert not res.black_boxes
+    log = (root / "ch" / "lvs.log").read_text()
+    # every leaf was compared as a subcircuit of its own (hierarchical LVS, not black boxes)
+    for cell in ("csp", "biasgen", "accouple", "buffer", "delay", "shaper", "comparator", "thrdac",
+                 "tot_fsm", "deadtime", "trim_sr", "ls_1v8_3v3"):
+        assert f"Circuit 1: {cell} " in log, cell
+    assert log.count("match uniquely") >= 13
+    for name in ("channel.gds", "channel.spice", "report.md", "results.json"):
+        assert (root / "ch" / name).exists(), name
+
+
+@needs_tools
+@pytest.mark.slow
+def test_channel_pex_and_open_fault(built, tmp_path):
+    from tedac.flow import channelflow
+    _, root = built
+    leaf_dir = root / "ch" / "leaf"
+    r = channelflow.run(tmp_path / "pex", leaf_dir=leaf_dir, pex=True)
+    assert r.ok, r.checks()
+    head = (tmp_path / "pex" / "channel_pex.spice").read_text()[:2000].replace("\n+", " ")
+    for p in ("IN", "TOT", "VDDIO", "SHP"):
+        assert f" {p} " in head or head.rstrip().endswith(p), p
+    f = channelflow.run(tmp_path / "fault", leaf_dir=leaf_dir, pex=False, fault="open-drop")
+    assert not (f.lvs and f.lvs.ok), "LVS did not catch the deleted drop"
