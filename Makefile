@@ -20,9 +20,10 @@ $(BIN)/activate: pyproject.toml
 leaves: $(BIN)/activate
 	$(TEDAC) leaf $(addprefix --cell ,$(CELLS)) -o build/leaf
 
-# the four-channel tile core (leaves built inside, benches off)
+# the four-channel tile core (leaves built inside, benches off; the flat RC extraction of the whole tile
+# ran > 40 min without finishing, so it is left to `tedac tile` without --no-pex)
 tile: $(BIN)/activate
-	$(TEDAC) tile -o build/tile
+	$(TEDAC) tile -o build/tile --no-pex
 
 # CI form: unit tests, the short form of every bench, DRC, LVS and the planted faults
 test: $(BIN)/activate
