@@ -53,6 +53,35 @@ def test_records_and_netlist():
     assert all(len(v) == 1 for v in lower.values()), "net names differing by case only (SPICE is not case-sensitive)"
 
 
+def test_floorplan_choice():
+    """The floorplan follows the leaves' sizes (read from their GDS): a compact thrdac goes into a stacked
+    column of the lower row, a long one alone in the lower row; every candidate holds every leaf once."""
+    from tedac.compiler import channel as CH
+    names = sorted(i for i, _, _ in CH.FLOORPLAN)
+    assert len(names) == len(set(names)) == len(CH.connections())
+    for rows in CH.CANDIDATES.values():
+        assert sorted(i for i, _, _ in CH._leaves(rows)) == names
+    sizes = {"accouple": (98, 149), "biasgen": (71, 64), "buffer": (58, 75), "comparator": (100, 32),
+             "csp": (197, 153), "deadtime": (40, 60), "delay": (84, 119), "ls_1v8_3v3": (96, 36),
+             "shaper": (183, 62), "tot_fsm": (17, 7), "trim_sr": (42, 23)}
+
+    def geoms(thrdac):
+        out = {}
+        for c, (w, h) in {**sizes, "thrdac": thrdac}.items():
+            out[c] = CH.LeafGeom(c, (0, 0, w * 1000, h * 1000), {}, {})
+        return out
+    assert CH.choose_floorplan(geoms((250, 80))) == "stacked"
+    assert CH.choose_floorplan(geoms((995, 74))) == "long"
+    # no two leaves overlap in any candidate (placement only)
+    g = geoms((250, 80))
+    for rows in CH.CANDIDATES.values():
+        for side in ("upper", "lower"):
+            boxes = [e[5].bbox for e in CH._place_side(rows, side, g)]
+            for i, a in enumerate(boxes):
+                for b in boxes[i + 1:]:
+                    assert a[2] <= b[0] or b[2] <= a[0] or a[3] <= b[1] or b[3] <= a[1], (a, b)
+
+
 @needs_tools
 def test_channel_drc_lvs(built):
     res, root = built

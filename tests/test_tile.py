@@ -134,8 +134,9 @@ def test_tile_area_measured(built):
 
 
 @needs_tools
-@pytest.mark.xfail(strict=True, reason="measured 1.79 mm2 (2340 x 765 um): each channel is 2056 x 187 um, its "
-                   "thrdac alone 995 um wide; the 0.6 mm2 row needs a denser channel floorplan")
+@pytest.mark.xfail(strict=True, reason="measured 1.24 mm2 (1081 x 1147 um) with the 995 um thrdac and 0.82 mm2 "
+                   "(536 x 1537 um) with a 228 x 88 um one: the four two-row channels alone are 4 x 0.156 mm2 "
+                   "(their leaves' bounding boxes ~0.1 mm2 each), so the 0.6 mm2 row needs smaller leaves as well")
 def test_tile_area_meets_spec(built):
     res, _ = built
     row = [r for r in S.load_rows() if r["id"] == "tile_area"][0]

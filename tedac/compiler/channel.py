@@ -1,17 +1,27 @@
 """The channel assembler (`tedac channel`): one TEDAC channel from its signed-off leaves.
 
-Floorplan (one row of leaves above a routing channel, all bottoms on y = 0):
+Floorplan: two rows of leaves around one routing channel (CANDIDATES; the one with the smallest outline
+from the leaves' GDS sizes is built), e.g. 'stacked':
 
-    csp | biasgen | accouple | buffer | delay | shaper | comparator | thrdac | tot_fsm | deadtime | trim_sr || ls_1v8_3v3
-    ----------------------------------------------------------------------------------------------------------------
-    VSS bus (met3)                                                                                    |
-    VDD bus (met3)                                                                                    |  VDDIO bus
+    csp | accouple | delay | trim_sr | tot_fsm                  upper row (bottoms on y = 0)
+    ------------------------------------------------------
+    VSS, VDD, VDDIO buses (met3)
     signal trunks (met3, one track per net or shared by nets whose spans do not overlap)
+    ------------------------------------------------------
+    buffer  | thrdac  | comparator                             lower row (mirrored: tops toward the
+    biasgen | shaper  | ls_1v8_3v3                             channel), leaves stacked in columns
+            |         | deadtime
 
-The analog chain runs left to right in signal order from the csp input (IN at the left edge); the
-standard-cell blocks, the dead-time one-shot and the 1.8 -> 3.3 V level shifter sit at the far
-(right) end, the level shifter last behind a wider gap with its own VDDIO bus (the 3.3 V domain).
-The standard-cell blocks are mirrored (MX) so their pin stubs face the channel.
+A column is a stack of levels from the channel outward; a leaf on a higher level drops its pins over the
+levels below it on met4 (the router sees their met4 / capm / cut shapes and their drops as obstacles).
+Each row is routed in its own frame (leaves above the channel, drops downward: the lower row is the
+mirror image); the lower row's signal drops keep clear of the upper row's signal drop columns, which
+cross the trunks.  One set of VDD / VSS (/ VDDIO) buses above the trunks serves both rows: the lower
+row's supply drops cross the trunks (and keep clear of every drop of the upper row).
+The analog chain starts at the csp input (IN at the left edge); the standard-cell blocks, the dead-time
+one-shot and the 1.8 -> 3.3 V level shifter sit at the right end, the level shifter behind wider gaps
+with its own VDDIO bus (the 3.3 V domain).  The standard-cell blocks are mirrored (MX) so their pin
+stubs face the channel.
 
 Routing: every leaf pin leaves its leaf on a vertical met4 *drop* from a via stack on the pin's own
 shape (met2 track or met3 rail) straight down into the channel.  The drop's column is searched on the
@@ -39,21 +49,45 @@ CELL = "channel"
 DIGITAL = ("tot_fsm", "trim_sr")
 LS = "ls_1v8_3v3"
 
-# the floorplan, left to right: (instance, cell, orientation)
-FLOORPLAN = [
-    ("Xcsp", "csp", "R0"),
-    ("Xbg", "biasgen", "R0"),
-    ("Xac", "accouple", "R0"),
-    ("Xbb", "buffer", "R0"),
-    ("Xdl", "delay", "R0"),
-    ("Xsh", "shaper", "R0"),
-    ("Xcmp", "comparator", "R0"),
-    ("Xdac", "thrdac", "R0"),
-    ("Xfsm", "tot_fsm", "MX"),
-    ("Xdt", "deadtime", "R0"),
-    ("Xsr", "trim_sr", "MX"),
-    ("Xls", LS, "R0"),
-]
+# The floorplan: two rows of leaves around one routing channel.  A row is a list of columns (left to
+# right); a column a list of levels from the channel outward; a level one leaf or several side by side
+# (a shelf on a wide leaf).  A leaf is (instance, cell, orientation in the row's own frame, where the
+# leaves sit above the channel: the lower row is that frame mirrored).  Leaves on a higher level are the
+# ones with the least met4 under them (their drops cross the levels below on met4).
+# Signal order: csp (IN at the left edge) -> accouple -> buffer -> delay -> shaper -> comparator ->
+# tot_fsm -> deadtime / ls_1v8_3v3; the standard-cell blocks, the one-shot and the 3.3 V level shifter at
+# the right end, away from the csp input.  Candidates: the one with the smallest outline (from the leaf
+# GDS sizes) is built.
+CSP, AC, DL = ("Xcsp", "csp", "R0"), ("Xac", "accouple", "R0"), ("Xdl", "delay", "R0")
+BB, BG, SR, FSM = ("Xbb", "buffer", "R0"), ("Xbg", "biasgen", "R0"), ("Xsr", "trim_sr", "MX"), ("Xfsm", "tot_fsm", "MX")
+DAC, SH, CMP = ("Xdac", "thrdac", "R0"), ("Xsh", "shaper", "R0"), ("Xcmp", "comparator", "R0")
+LSI, DT = ("Xls", LS, "R0"), ("Xdt", "deadtime", "MY")
+CANDIDATES = {
+    # a compact thrdac: three stacked columns below csp / accouple / delay
+    "stacked": {"upper": [[CSP], [AC], [DL], [SR], [FSM]],
+                "lower": [[BB, BG], [DAC, SH], [CMP, LSI, DT]]},
+    # a long thrdac: alone in the lower row with a shelf of leaves on it
+    "shelf": {"upper": [[CSP], [AC], [BB, BG], [DL], [SR], [FSM]],
+              "lower": [[DAC, [SH, CMP, ("Xls", LS, "MY"), DT]]]},
+    # a very long thrdac: alone in the lower row, the rest in the upper one
+    "long": {"upper": [[CSP], [AC], [BB, BG], [DL], [SH], [CMP], [SR], [FSM], [DT], [LSI]],
+             "lower": [[DAC]]},
+}
+ROWS = CANDIDATES["stacked"]
+
+
+def _leaves(rows: dict) -> list:
+    out = []
+    for side in ("upper", "lower"):
+        for col in rows[side]:
+            for level in col:
+                out += level if isinstance(level, list) else [level]
+    return out
+
+
+FLOORPLAN = _leaves(ROWS)
+if any(sorted(l[:2] for l in _leaves(r)) != sorted(l[:2] for l in FLOORPLAN) for r in CANDIDATES.values()):
+    raise TedacError("channel floorplan candidates hold different leaves")
 
 SUPPLIES = ("VDD", "VSS", "VDDIO")
 
@@ -106,6 +140,7 @@ class LeafGeom:
     bbox: tuple[int, int, int, int]
     labels: dict           # pin -> (layer name, x, y)
     regions: dict          # layer name -> klayout.db.Region (merged, whole hierarchy)
+    floor: int | None = None   # the leaf's own bottom when `regions` also hold the leaves stacked below it
 
     @classmethod
     def from_gds(cls, gds: Path, cell: str) -> "LeafGeom":
@@ -143,6 +178,18 @@ class LeafGeom:
         b = trans * db.Box(*self.bbox)
         return LeafGeom(self.cell, (b.left, b.bottom, b.right, b.top), labels, regions)
 
+    def over(self, below: list["LeafGeom"]) -> "LeafGeom":
+        """This leaf (placed) with the shapes of the leaves stacked below it as obstacles of its drops:
+        the drops run down over them on met4, the via stacks stay just below this leaf."""
+        if not below:
+            return self
+        regions = {k: r.dup() for k, r in self.regions.items()}
+        for g in below:
+            for k, r in g.regions.items():
+                regions[k] += r
+        return LeafGeom(self.cell, self.bbox, self.labels, {k: r.merged() for k, r in regions.items()},
+                        self.bbox[1])
+
 
 def _trans(orient: str, x: int, y: int):
     import klayout.db as db
@@ -158,8 +205,9 @@ class Drop:
     inst: str
     pin: str
     x: int
-    y: int          # via centre (top of the drop)
+    y: int          # via centre (the leaf end of the drop: its top in the upper row, its bottom in the lower)
     w: int
+    side: str = "upper"
 
 
 @dataclass
@@ -170,6 +218,7 @@ class ChannelDesign:
     tracks: dict = field(default_factory=dict)    # net -> y of its trunk / bus
     notes: list[str] = field(default_factory=list)
     conns: dict = field(default_factory=dict)
+    floorplan: str = ""                           # the CANDIDATES entry built
 
     @property
     def size_um(self) -> tuple[float, float]:
@@ -208,24 +257,33 @@ def _lowest_point(region, step: int):
 class Router:
     """Escape columns of the leaf pins, then channel trunks."""
 
-    def __init__(self, rec: Records):
+    def __init__(self, rec: Records, base: dict | None = None, block4: dict | None = None):
+        """`base`: the drops and pads placed so far on this side of the channel (obstacles for a leaf
+        stacked above others); `block4`: {"signal": region, "supply": region}, the met4 columns signal /
+        supply drops must keep clear of (the other row's drops in the channel)."""
         self.rec = rec
         self.C = T.CHANNEL
         import klayout.db as db
-        self.own = {"met2": db.Region(), "met3": db.Region(), "met4": db.Region()}
-        self.ext3 = db.Region()    # met3 pads of the stacks below the leaf   # our own drops and pads so far (per leaf)
+        # our own drops and pads so far
+        self.own = {k: (base[k].dup() if base else db.Region()) for k in ("met2", "met3", "met4")}
+        self.ext3 = base["ext3"].dup() if base else db.Region()    # met3 pads of the stacks below the leaf
+        self.block4 = block4 or {"signal": db.Region(), "supply": db.Region()}
+
+    def obstacles(self) -> dict:
+        return {**self.own, "ext3": self.ext3}
 
     def escape(self, g: LeafGeom, inst: str, pin: str, net: str, w: int) -> Drop:
         """The drop of one pin; columns near the pin's label first (20 um, 100 um, the whole leaf)."""
         err = None
         for reach in (20000, 100000, None):
             try:
-                return self._escape(g, inst, pin, net, w, reach)
+                return self._escape(g, inst, pin, net, w, reach, net not in SUPPLIES)
             except TedacError as e:
                 err = e
         raise err
 
-    def _escape(self, g: LeafGeom, inst: str, pin: str, net: str, w: int, reach: int | None) -> Drop:
+    def _escape(self, g: LeafGeom, inst: str, pin: str, net: str, w: int, reach: int | None,
+                signal: bool = True) -> Drop:
         """Attach a met4 drop to the pin's net and run it straight down out of the leaf, clear of the
         leaf's other shapes.  The pin's net inside the leaf is its labelled shape plus what the leaf's
         own via2/via3 cuts join to it on met3/met4.  Options (the lowest attach point wins):
@@ -262,10 +320,12 @@ class Router:
         cut2 = g.regions["via2"].sized(c23.space + c23.border + v23.size // 2)
         cut3 = g.regions["via3"].sized(c34.space + c34.border + v34.size // 2)
 
+        cross = self.block4["signal" if signal else "supply"].sized(R["met4.space"] + half4)
+
         def col4(exempt=None):
             m4 = allm["met4"] - exempt if exempt is not None else allm["met4"]
             return _extend_up(m4.sized(R["met4.space"] + half4), top) + \
-                _extend_up(capm.sized(R["met4.space"] + half4), top)
+                _extend_up(capm.sized(R["met4.space"] + half4), top) + cross
 
         def pad3_block(exempt=None):
             m3 = allm["met3"] - exempt if exempt is not None else allm["met3"]
@@ -275,7 +335,7 @@ class Router:
                                   g.bbox[2] - half4 - R["met4.space"], g.bbox[3] + 10 ** 6))
         if reach is not None:
             inside &= db.Region(db.Box(lx - reach, g.bbox[1] - 10 ** 6, lx + reach, g.bbox[3] + 10 ** 6))
-        y_out = g.bbox[1] - C["channel_gap"] // 2
+        y_out = (g.bbox[1] if g.floor is None else g.floor) - C["channel_gap"] // 2
         options = []
         if layer == "met2":
             # ext: the met2 column keeps met2 spacing below the pin; the stack below the leaf keeps clear
@@ -283,7 +343,7 @@ class Router:
             col2 = _extend_up((g.regions["met2"] - P).sized(R["met2.space"] + w2 // 2), top) + \
                 _extend_up(self.own["met2"].sized(R["met2.space"] + pad2 // 2), top)
             block = col2 + _extend_up(self.own["met4"].sized(R["met4.space"] + half4), top) + \
-                _extend_up(self.ext3.sized(R["met3.space"] + pad3 // 2), top)
+                _extend_up(self.ext3.sized(R["met3.space"] + pad3 // 2), top) + cross
             core = P.sized(-(w2 // 2 - 10), 0)
             pt = _lowest_point(((core & inside) - block).merged(), C["step"])
             if pt is not None:
@@ -354,16 +414,18 @@ class Router:
         return d
 
 
-def _escape_leaf(rec: Records, g: LeafGeom, inst: str, conns: dict[str, str]) -> list[Drop]:
+def _escape_leaf(rec: Records, g: LeafGeom, inst: str, conns: dict[str, str], base: dict | None = None,
+                 block4=None, state: dict | None = None) -> list[Drop]:
     """The drops of one leaf.  Signals first, supplies last; a pin that finds no column moves to the
-    front and the leaf is routed again (each try starts from the records as they were)."""
+    front and the leaf is routed again (each try starts from the records as they were).  `base` and
+    `block4` as in Router; the obstacles after this leaf go into `state` (if given)."""
     C = T.CHANNEL
     order = sorted(conns.items(), key=lambda kv: kv[1] in SUPPLIES)
     saved = (len(rec.rects), len(rec.vias))
     err = None
     for _ in range(len(order)):
         del rec.rects[saved[0]:], rec.vias[saved[1]:]
-        r, out = Router(rec), []
+        r, out = Router(rec, base, block4), []
         try:
             for pin, net in order:
                 if net in SUPPLIES:
@@ -378,6 +440,8 @@ def _escape_leaf(rec: Records, g: LeafGeom, inst: str, conns: dict[str, str]) ->
                                     raise
                 else:
                     out.append(r.escape(g, inst, pin, net, C["drop_w"]))
+            if state is not None:
+                state.update(r.obstacles())
             return out
         except TedacError as e:
             err = e
@@ -389,64 +453,164 @@ def _escape_leaf(rec: Records, g: LeafGeom, inst: str, conns: dict[str, str]) ->
     raise err
 
 
+def _side_trans(side: str, y0: int):
+    """Side frame -> channel coordinates: the upper row as is, the lower row mirrored about y0/2 (its
+    leaves sit above the trunks in their own frame, y0 is the lower row's top edge in the channel)."""
+    import klayout.db as db
+    return db.Trans(0, False, 0, 0) if side == "upper" else db.Trans(0, True, 0, y0)
+
+
+FLIP = {"R0": "MY", "MY": "R0", "MX": "R180", "R180": "MX"}     # the same leaf mirrored left-right
+
+
+def _orient_name(t) -> str:
+    import klayout.db as db
+    from tedac.compiler.tiler import ORIENT
+    for name, (rot, mirror) in ORIENT.items():
+        if db.Trans(rot, mirror, t.disp.x, t.disp.y) == t:
+            return name
+    raise TedacError(f"channel: no orientation name for {t}")
+
+
+def _gap(a: str, b: str, gap: int) -> int:
+    return T.CHANNEL["hv_gap"] if LS in (a, b) else gap
+
+
+def _place_side(rows: dict, side: str, geoms: dict[str, LeafGeom], flip: set | None = None):
+    """Columns left to right from x = 0, each a stack of levels from y = 0 (the trunk side) outward, in
+    the side's own frame; instances in `flip` mirrored left-right.  Returns [(inst, cell, orient, dx, dy,
+    geometry placed, leaves below it)]."""
+    C = T.CHANNEL
+    out, x, prev = [], 0, None
+    for col in rows[side]:
+        levels = [lv if isinstance(lv, list) else [lv] for lv in col]
+        cells = [c for lv in levels for _, c, _ in lv]
+        if prev is not None:
+            x += max(_gap(a, b, C["col_gap"]) for a in prev for b in cells)
+        y, below, right, last = 0, [], x, None
+        for level in levels:
+            lc = [c for _, c, _ in level]
+            if last is not None:
+                y += max(_gap(a, b, C["stack_gap"]) for a in last for b in lc)
+            xl, top, here = x, y, []
+            for k, (inst, cell, orient) in enumerate(level):
+                if flip and inst in flip:
+                    orient = FLIP[orient]
+                if cell not in geoms:
+                    raise TedacError(f"channel: no geometry for leaf {cell}")
+                if k:
+                    xl += _gap(level[k - 1][1], cell, C["col_gap"])
+                g0 = geoms[cell].transformed(_trans(orient, 0, 0))
+                dx, dy = snap(xl - g0.bbox[0]), snap(y - g0.bbox[1])
+                g = geoms[cell].transformed(_trans(orient, dx, dy))
+                out.append((inst, cell, orient, dx, dy, g, list(below)))
+                here.append(g)
+                xl = g.bbox[2]
+                top = max(top, g.bbox[3])
+                right = max(right, g.bbox[2])
+            below += here
+            y, last = top, lc
+        x, prev = right, cells
+    return out
+
+
+def _outline_estimate(rows: dict, geoms: dict[str, LeafGeom]) -> int:
+    """The channel outline a floorplan gives (nm2): rows as placed, the routing channel between them
+    estimated (buses, half the signal nets on their own track)."""
+    C = T.CHANNEL
+    w = h = 0
+    for s in ("upper", "lower"):
+        pl = _place_side(rows, s, geoms)
+        w = max([w] + [e[5].bbox[2] for e in pl])
+        h += max([0] + [e[5].bbox[3] for e in pl])
+    nets = {n for c in connections().values() for n in c.values() if n not in SUPPLIES}
+    h += 2 * C["channel_gap"] + 3 * (C["bus_w"] + C["bus_gap"]) + len(nets) // 2 * C["trunk_pitch"]
+    return (w + 2 * C["edge"]) * h
+
+
+def choose_floorplan(geoms: dict[str, LeafGeom]) -> str:
+    return min(CANDIDATES, key=lambda k: _outline_estimate(CANDIDATES[k], geoms))
+
+
 def compile_channel(geoms: dict[str, LeafGeom], delay_bits: int = DELAY_BITS, thr_bits: int = THR_BITS,
                     cell_pins: dict[str, list[str]] | None = None) -> ChannelDesign:
     """Placement and routing of the channel; `geoms` maps a cell name to its LeafGeom (leaf coordinates)."""
     import klayout.db as db
-    C = T.CHANNEL
+    C, R = T.CHANNEL, T.RULES
     conns = connections(delay_bits, thr_bits)
     rec = Records(CELL, list(PINS))
     d = ChannelDesign(rec, {}, conns=conns)
-
-    # -- placement: one row, bottoms on y = 0
-    x = 0
-    placed: dict[str, LeafGeom] = {}
-    for inst, cell, orient in FLOORPLAN:
-        if cell not in geoms:
-            raise TedacError(f"channel: no geometry for leaf {cell}")
-        g0 = geoms[cell].transformed(_trans(orient, 0, 0))
-        if cell == LS:
-            x += C["hv_gap"] - C["leaf_gap"]
-        dx, dy = snap(x - g0.bbox[0]), snap(-g0.bbox[1])
-        g = geoms[cell].transformed(_trans(orient, dx, dy))
-        rec.instances.append(Instance(inst, cell, dx, dy, orient, pins=conns[inst]))
-        placed[inst] = g
-        d.place[inst] = (cell, dx, dy, orient, g.bbox)
-        x = g.bbox[2] + C["leaf_gap"]
-        if cell_pins is not None:
+    if cell_pins is not None:
+        for inst, cell, _ in FLOORPLAN:
             missing = set(cell_pins[cell]) - set(conns[inst])
             extra = set(conns[inst]) - set(cell_pins[cell])
             if missing or extra:
                 raise TedacError(f"channel: {inst} ({cell}) pins {sorted(cell_pins[cell])}: connections miss "
                                  f"{sorted(missing)}, name unknown {sorted(extra)}")
-    x_right = x - C["leaf_gap"]
-    row_top = max(g.bbox[3] for g in placed.values())
 
-    # -- escapes
-    drops: list[Drop] = []
-    for inst, cell, orient in FLOORPLAN:
-        drops += _escape_leaf(rec, placed[inst], inst, conns[inst])
-    d.drops = drops
+    # -- placement and escapes per side, in the side's own frame (leaves above the trunks, drops down)
+    d.floorplan = choose_floorplan(geoms)
+    rows = CANDIDATES[d.floorplan]
+    # a leaf whose pins find no escape is mirrored left-right and its row routed again
+    flip: set = set()
+    sides, side_rec = {}, {}
+    side_drops: dict[str, list[Drop]] = {}
+    cross = {"signal": db.Region(), "supply": db.Region()}
+    for s in ("upper", "lower"):
+        while True:
+            sides[s] = _place_side(rows, s, geoms, flip)
+            side_rec[s] = Records(CELL, [])
+            state: dict | None = None
+            drops = []
+            try:
+                for inst, cell, orient, dx, dy, g, below in sides[s]:
+                    st: dict = {}
+                    drops += _escape_leaf(side_rec[s], g.over(below), inst, conns[inst], state,
+                                          cross if s == "lower" else None, st)
+                    state = st
+                break
+            except TedacError:
+                if inst in flip:
+                    raise
+                flip.add(inst)
+        side_drops[s] = drops
+        if s == "upper":
+            # the lower row's drops come up into the channel: its signal drops (up to their trunk) keep
+            # clear of the upper row's signal drops, its supply drops (across the trunks up to the buses)
+            # of all the upper row's drops
+            for dr in drops:
+                h = max(T.VIAS[("met3", "met4")].pad_upper, dr.w) // 2
+                box = db.Box(dr.x - h, -10 ** 9, dr.x + h, 10 ** 9)
+                cross["supply"].insert(box)
+                if dr.net not in SUPPLIES:
+                    cross["signal"].insert(box)
+    if flip:
+        d.notes.append(f"mirrored left-right for their escapes: {', '.join(sorted(flip))}")
+    x_right = max(g.bbox[2] for s in sides for *_, g, _ in sides[s])
+    top_up = max([g.bbox[3] for *_, g, _ in sides["upper"]] + [0])
+    top_lo = max([g.bbox[3] for *_, g, _ in sides["lower"]] + [0])
+    ls_side = next(s for s in sides for e in sides[s] if e[1] == LS)
 
-    # -- channel: buses, then trunks (left-edge packing)
+    # -- the channel between the rows: buses, then trunks (top to bottom)
     x_left = -C["edge"]
     x_end = x_right + C["edge"]
-    y = -C["channel_gap"]
-    ls_x1 = d.place["Xls"][4][0]
+    ls_x1 = next(e[5].bbox[0] for e in sides[ls_side] if e[1] == LS)
     bus_span = {"VSS": (x_left, x_end), "VDD": (x_left, x_end), "VDDIO": (ls_x1 - C["edge"], x_end)}
+    y = -C["channel_gap"]
     for net in ("VSS", "VDD", "VDDIO"):
         yc = y - C["bus_w"] // 2
         x1, x2 = bus_span[net]
         rec.rects.append(Rect("met3", x1, yc - C["bus_w"] // 2, x2, yc + C["bus_w"] // 2, net))
         d.tracks[net] = yc
         y = yc - C["bus_w"] // 2 - C["bus_gap"]
+    drops_all = [(s, dr) for s in ("upper", "lower") for dr in side_drops[s]]
     nets: dict[str, list[int]] = {}
-    for dr in drops:
+    for _, dr in drops_all:
         if dr.net not in SUPPLIES:
             nets.setdefault(dr.net, []).append(dr.x)
     spans = {}
-    for net, xs in nets.items():
-        a, b = min(xs), max(xs)
+    for net, xv in nets.items():
+        a, b = min(xv), max(xv)
         if net in PINS:
             a, b = (x_left, b) if net in LEFT else (a, x_end)
         spans[net] = (a, b)
@@ -455,7 +619,7 @@ def compile_channel(geoms: dict[str, LeafGeom], delay_bits: int = DELAY_BITS, th
             raise TedacError(f"channel: pin {p} reaches no leaf")
     tracks_end: list[int] = []     # right end of the last span per track
     track_of = {}
-    gap = T.VIAS[("met3", "met4")].pad_lower + T.RULES["met3.space"]
+    gap = T.VIAS[("met3", "met4")].pad_lower + R["met3.space"]
     for net, (a, b) in sorted(spans.items(), key=lambda kv: (kv[1][0], kv[0])):
         for i, e in enumerate(tracks_end):
             if a > e + gap:
@@ -472,15 +636,37 @@ def compile_channel(geoms: dict[str, LeafGeom], delay_bits: int = DELAY_BITS, th
         d.tracks[net] = yt
         xa, xb = a - (pad // 2 if a != x_left else 0), b + (pad // 2 if b != x_end else 0)
         rec.rects.append(Rect("met3", xa, yt - C["trunk_w"] // 2, xb, yt + C["trunk_w"] // 2, net))
-    y_bottom = y0 - (len(tracks_end) - 1) * C["trunk_pitch"] - C["trunk_w"] // 2 - C["edge"]
+    y_lo_top = snap(y0 - (len(tracks_end) - 1) * C["trunk_pitch"] - C["trunk_w"] // 2 - C["channel_gap"])
 
-    # -- drops down to their trunk / bus
-    for dr in drops:
+    # -- the sides into channel coordinates
+    for s in ("upper", "lower"):
+        t = _side_trans(s, y_lo_top)
+        for inst, cell, orient, dx, dy, g, _ in sides[s]:
+            tt = t * _trans(orient, dx, dy)
+            o = _orient_name(tt)
+            rec.instances.append(Instance(inst, cell, tt.disp.x, tt.disp.y, o, pins=conns[inst]))
+            b = t * db.Box(*g.bbox)
+            d.place[inst] = (cell, tt.disp.x, tt.disp.y, o, (b.left, b.bottom, b.right, b.top))
+        for r in side_rec[s].rects:
+            b = t * db.Box(r.x1, r.y1, r.x2, r.y2)
+            rec.rects.append(Rect(r.layer, b.left, b.bottom, b.right, b.top, r.net))
+        for v in side_rec[s].vias:
+            b = t * db.Box(v.x1, v.y1, v.x2, v.y2)
+            rec.vias.append(ViaRec(v.lower, v.upper, b.left, b.bottom, b.right, b.top, v.net))
+        for dr in side_drops[s]:
+            q = t * db.Point(dr.x, dr.y)
+            d.drops.append(Drop(dr.net, dr.inst, dr.pin, q.x, q.y, dr.w, s))
+
+    # -- drops to their trunk / bus
+    for dr in d.drops:
         yt = d.tracks[dr.net]
         half = max(T.VIAS[("met3", "met4")].pad_upper, dr.w) // 2
-        rec.rects.append(Rect("met4", dr.x - dr.w // 2, yt - half, dr.x + dr.w // 2, dr.y, dr.net))
+        if dr.side == "upper":
+            rec.rects.append(Rect("met4", dr.x - dr.w // 2, yt - half, dr.x + dr.w // 2, dr.y, dr.net))
+        else:
+            rec.rects.append(Rect("met4", dr.x - dr.w // 2, dr.y, dr.x + dr.w // 2, yt + half, dr.net))
         if dr.net in SUPPLIES:
-            h = C["bus_w"] - 2 * T.RULES["met3.space"]
+            h = C["bus_w"] - 2 * R["met3.space"]
             rec.via_stack("met3", "met4", dr.x, yt, w=dr.w - 120, h=h - 600, net=dr.net)
         else:
             rec.via_stack("met3", "met4", dr.x, yt, net=dr.net)
@@ -494,7 +680,14 @@ def compile_channel(geoms: dict[str, LeafGeom], delay_bits: int = DELAY_BITS, th
         else:
             r = Rect("met3", x_left, yt - hw, x_left + 1000, yt + hw, p)
         rec.labels.append(Label(p, r, i))
-    d.outline = (x_left, y_bottom, x_end, row_top)
-    d.notes.append(f"{len(FLOORPLAN)} leaves in one row, {len(drops)} drops, {len(spans)} signal nets on "
-                   f"{len(tracks_end)} trunk tracks")
+    d.outline = (x_left, y_lo_top - top_lo, x_end, top_up)
+    n_sig = sum(1 for dr in d.drops if dr.net not in SUPPLIES)
+    def show(side):     # columns left to right, levels from the channel outward joined by '/'
+        return " | ".join(" / ".join("+".join(c for _, c, _ in (lv if isinstance(lv, list) else [lv]))
+                                     for lv in col) for col in rows[side])
+    d.notes.append(f"floorplan '{d.floorplan}': upper row {show('upper')}; lower row {show('lower')}")
+    d.notes.append(f"{len(FLOORPLAN)} leaves in two rows ({len(rows['upper'])} + "
+                   f"{len(rows['lower'])} columns) "
+                   f"around one routing channel, {len(d.drops)} drops ({n_sig} signal), {len(spans)} signal nets "
+                   f"on {len(tracks_end)} trunk tracks")
     return d

@@ -3,24 +3,28 @@
 Floorplan (channels stacked bottom to top, all R0; each channel has its own `bias` core, as the bias
 leaf is one core per channel: IB1 -> the channel's IBIAS, IB2 -> its IBSP, 10 uA each):
 
-    L spines | bias3 | channel 3 (csp ... ls_1v8_3v3)       | R spines
-    L spines | bias2 | channel 2                           | R spines
-    L spines | bias1 | channel 1                           | R spines
-    L spines | bias0 | channel 0                           | R spines
+               bias rows (as many cores side by side as the channel is wide) over their bands
+    L columns | channel 3 (two leaf rows around its trunks)  | R spines
+    L columns | channel 2                                    | R spines
+    L columns | channel 1                                    | R spines
+    L columns | channel 0                                    | R spines
 
 The channel cell is referenced whole (its GDS by reference, the tile never looks inside but for the
 channel's pin trunks from its records).  The channel's pins sit on met3 at the ends of its trunks /
 buses (left: IN TP IBIAS IBSP VDD VSS; right: the rest).  The tile extends them outward on met3
 *stubs* at the same height:
   - per-channel nets (IN, SHP, SHN, TOT, TP_EN) run to the tile edge and are tile pins (IN0..IN3 ...);
-  - shared nets (VDD VSS TP BIAS_EN left, VDDIO RST_N SCLK SLD right) end on a vertical met4 *spine*
-    of their net outside the channels (via3 arrays); channel 0's stub goes on to the edge as the pin;
+  - shared nets (VDD VSS TP left, VDDIO RST_N SCLK SLD right) end on a vertical met4 *spine* of their
+    net outside the channels (via3 arrays); channel 0's stub goes on to the edge as the pin;
+  - IBIAS / IBSP of channel k end on a met4 line of their own left of the channels that runs up to the
+    bias rows;
   - the configuration shift registers are daisy-chained: tile SDI -> ch0 SDI, ch k SDO -> ch k+1 SDI
     on short met4 segments (two alternating columns), ch3 SDO -> tile SDO;
-  - the bias core sits in the channel's leaf row left of the csp; its pins escape on met4 drops (the
-    channel's own escape router, on the bias GDS) down to the IBIAS / IBSP trunks extended left, to the
-    channel's VDD / VSS buses extended left, and EN to a track of its own below the trunks (-> BIAS_EN).
-Stubs on met3 pass under the spines of other nets (met4) without a via.
+  - the bias cores sit in rows above channel 3; their pins escape on met4 drops (the channel's escape
+    router, on the bias GDS) down to a band under each row: VSS and VDD buses (to the spines), the
+    BIAS_EN track (to its spine; the lowest row's runs on to the edge as the pin) and one track per
+    bias current (to its line).
+Stubs on met3 pass under the spines and lines of other nets (met4) without a via.
 
 Everything geometric lives in the placement Records; the tiler writes the GDS and the netlister the
 hierarchical SPICE top (instances of `channel` and `bias`).
@@ -96,45 +100,11 @@ def _pin_rects(d: CH.ChannelDesign) -> dict[str, Rect]:
     return {lab.net: lab.rect for lab in d.rec.labels}
 
 
-def _bias_slice(d: CH.ChannelDesign, bias: CH.LeafGeom):
-    """The bias core of one channel and its routing, in channel coordinates with channel-level nets
-    (EN, IBIAS, IBSP, VDD, VSS); returns the records, the bias origin, the y of the EN track, the
-    right end of the EN stub and the bias outline."""
-    C = T.CHANNEL
-    x_left = d.outline[0]
-    bx = snap(-C["leaf_gap"] - (bias.bbox[2] - bias.bbox[0]) - bias.bbox[0])
-    by = snap(-bias.bbox[1])
-    g = bias.transformed(CH._trans("R0", bx, by))
-    rec = Records("slice", [])
-    drops = CH._escape_leaf(rec, g, "Xbias", BIAS_CONN)
-    y_en = min(d.tracks.values()) - C["trunk_pitch"]
-    if y_en - C["trunk_w"] // 2 < d.outline[1]:
-        raise TedacError("tile: no room for the bias EN track below the channel's trunks")
-    tracks = {"EN": y_en, **{n: d.tracks[n] for n in ("IBIAS", "IBSP", "VDD", "VSS")}}
-    pad = T.VIAS[("met3", "met4")].pad_lower
-    xs: dict[str, list[int]] = {}
-    for dr in drops:
-        yt = tracks[dr.net]
-        half = max(T.VIAS[("met3", "met4")].pad_upper, dr.w) // 2
-        rec.rects.append(Rect("met4", dr.x - dr.w // 2, yt - half, dr.x + dr.w // 2, dr.y, dr.net))
-        if dr.net in POWER:
-            rec.via_stack("met3", "met4", dr.x, yt, w=dr.w - 120, h=C["bus_w"] - 600, net=dr.net)
-        else:
-            rec.via_stack("met3", "met4", dr.x, yt, net=dr.net)
-        xs.setdefault(dr.net, []).append(dr.x)
-        if dr.x + pad // 2 > x_left:
-            raise TedacError(f"tile: bias drop {dr.pin} at x {dr.x} lands inside the channel outline")
-    # IBIAS / IBSP: their trunks extended left to the leftmost drop (the channel's trunk starts at x_left)
-    for net in ("IBIAS", "IBSP"):
-        yt, hw = tracks[net], C["trunk_w"] // 2
-        rec.rects.append(Rect("met3", min(xs[net]) - pad // 2, yt - hw, x_left + T.TILE["label_len"], yt + hw, net))
-    return rec, (bx, by), y_en, min(xs["EN"]) + pad // 2, g.bbox
-
-
 def compile_tile(d: CH.ChannelDesign, bias: CH.LeafGeom) -> TileDesign:
     """Placement and routing of the tile from the channel's design (its records: pins, trunks, outline)
     and the bias leaf's geometry."""
-    C, TL = T.CHANNEL, T.TILE
+    import klayout.db as db
+    C, TL, R = T.CHANNEL, T.TILE, T.RULES
     conns = connections()
     rec = Records(CELL, list(PINS))
     td = TileDesign(rec)
@@ -143,29 +113,49 @@ def compile_tile(d: CH.ChannelDesign, bias: CH.LeafGeom) -> TileDesign:
     missing = set(CH.PINS) - set(pins)
     if missing:
         raise TedacError(f"tile: channel pins without a label in the channel records: {sorted(missing)}")
-    for p in ("IBIAS", "IBSP"):
-        if p not in CH.LEFT:
+    for p in ("IBIAS", "IBSP", "VDD", "VSS", "TP", "IN"):
+        if pins[p].x1 != x_left:
             raise TedacError(f"tile: channel pin {p} is not on the channel's left edge")
-
-    sl, (bx, by), y_en, x_en_end, bbox_bias = _bias_slice(d, bias)
-    top = max(row_top, bbox_bias[3])
-    pitch = snap(top - y_bot + TL["channel_space"])
+    pitch = snap(row_top - y_bot + TL["channel_space"])
     oys = [k * pitch for k in range(NCH)]
+    pad = T.VIAS[("met3", "met4")].pad_lower
+    half_pad = T.VIAS[("met3", "met4")].pad_upper // 2
+    LL = TL["label_len"]
 
-    # -- instances
+    # -- channels
     for k, oy in enumerate(oys):
-        rec.instances.append(Instance(f"Xbias{k}", BIAS, bx, by + oy, "R0", pins=conns[f"Xbias{k}"]))
         rec.instances.append(Instance(f"Xch{k}", CH.CELL, 0, oy, "R0", pins=conns[f"Xch{k}"]))
         td.channel_origin.append((0, oy))
-        td.bias_origin.append((bx, by + oy))
-        ren = {n: tile_net(k, n) for n in set(BIAS_CONN.values())}
-        for r in sl.rects:
-            rr = r.moved(0, oy)
-            rec.rects.append(Rect(rr.layer, rr.x1, rr.y1, rr.x2, rr.y2, ren.get(r.net, r.net)))
-        for v in sl.vias:
-            rec.vias.append(ViaRec(v.lower, v.upper, v.x1, v.y1 + oy, v.x2, v.y2 + oy, ren.get(v.net, v.net)))
 
-    # -- spine columns
+    # -- bias rows above the channels: as many cores side by side as the channel's width holds, each row
+    #    above a band its pins drop into (from the cores down: VSS bus, VDD bus, one track per bias net)
+    bw = bias.bbox[2] - bias.bbox[0]
+    per_row = max(1, (x_end - x_left + C["leaf_gap"]) // (bw + C["leaf_gap"]))
+    rows = [list(range(NCH))[i:i + per_row] for i in range(0, NCH, per_row)]
+    y = oys[-1] + row_top + TL["channel_space"]
+    bands = []          # per row: {net: y of its track / bus}, drops, right end of the row
+    for row in rows:
+        nets = ["BIAS_EN"] + [tile_net(k, n) for k in row for n in ("IBIAS", "IBSP")]
+        tracks = {n: y + C["trunk_pitch"] // 2 + i * C["trunk_pitch"] for i, n in enumerate(nets)}
+        y = max(tracks.values()) + C["trunk_w"] // 2 + C["bus_gap"]
+        tracks["VDD"] = y + C["bus_w"] // 2
+        tracks["VSS"] = tracks["VDD"] + C["bus_w"] + C["bus_gap"]
+        yb = snap(tracks["VSS"] + C["bus_w"] // 2 + C["channel_gap"])
+        x, drops, top = x_left, [], yb
+        for k in row:
+            bx, by = snap(x - bias.bbox[0]), snap(yb - bias.bbox[1])
+            g = bias.transformed(CH._trans("R0", bx, by))
+            rec.instances.append(Instance(f"Xbias{k}", BIAS, bx, by, "R0", pins=conns[f"Xbias{k}"]))
+            td.bias_origin.append((bx, by))
+            drops += CH._escape_leaf(rec, g, f"Xbias{k}", {p: tile_net(k, n) for p, n in BIAS_CONN.items()})
+            x = g.bbox[2] + C["leaf_gap"]
+            top = max(top, g.bbox[3])
+        bands.append((tracks, drops, x - C["leaf_gap"]))
+        y = top + TL["channel_space"]
+    y_top = y - TL["channel_space"]
+
+    # -- columns left of the channels: the bias current lines (met4, one per channel and current), then
+    #    the shared spines; right of them: the chain columns and the shared spines
     def columns(nets, start, direction):
         xs, x = {}, start
         for n in nets:
@@ -174,86 +164,109 @@ def compile_tile(d: CH.ChannelDesign, bias: CH.LeafGeom) -> TileDesign:
             xs[n] = xc
             x = xc + direction * (w // 2 + TL["spine_space"])
         return xs, x
-    x_bias_left = min(bbox_bias[0], sl.bbox()[0])
-    lcol, x_l = columns(SHARED_LEFT, x_bias_left - TL["spine_gap"], -1)
+    ib_nets = [tile_net(k, n) for k in range(NCH) for n in ("IBIAS", "IBSP")]
+    lcol, x_l = columns(ib_nets + [tile_net(0, n) for n in SHARED_LEFT], x_left - TL["spine_gap"], -1)
     rcol, x_r = columns(("chain0", "chain1") + SHARED_RIGHT, x_end + TL["spine_gap"], +1)
     x_edge_l, x_edge_r = snap(x_l - TL["edge"] + TL["spine_space"]), snap(x_r + TL["edge"] - TL["spine_space"])
     td.spines = {**lcol, **rcol}
+    width = lambda n: TL["pwr_spine_w"] if n in POWER else TL["spine_w"]
 
-    # channel-level net -> (y in channel coords, half height, channel-side x of the stub, side)
-    LL = TL["label_len"]
+    # channel-level net -> (y in channel coords, half height, channel-side x of the stub)
     ends = {}
     for p in CH.PINS:
         r = pins[p]
         left = r.x1 == x_left
-        ends[p] = ((r.y1 + r.y2) // 2, (r.y2 - r.y1) // 2, (x_left + LL) if left else (x_end - LL), left)
-    hw_en = C["trunk_w"] // 2
-    ends["EN"] = (y_en, hw_en, x_en_end, True)
+        ends[p] = ((r.y1 + r.y2) // 2, (r.y2 - r.y1) // 2, (x_left + LL) if left else (x_end - LL))
 
     labels: list[tuple[str, Rect]] = []
-    spans: dict[str, list[int]] = {}     # spine -> y's of its vias
+    spans: dict[str, list[int]] = {}     # column -> y's of its vias
 
-    def stub(k: int, net: str, to_x: int, label: str | None = None):
-        y, hw, x0, _ = ends[net]
-        y += oys[k]
+    def label(name, x_edge, y, hw):
+        lx = (x_edge, x_edge + LL) if x_edge < x_left else (x_edge - LL, x_edge)
+        labels.append((name, Rect("met3", lx[0], y - hw, lx[1], y + hw, name)))
+
+    def hstub(net, y, hw, x0, to_x, name=None):
         a, b = sorted((x0, to_x))
-        rec.rects.append(Rect("met3", a, y - hw, b, y + hw, tile_net(k, net)))
-        if label:
-            lx = (to_x, to_x + LL) if to_x < x0 else (to_x - LL, to_x)
-            labels.append((label, Rect("met3", lx[0], y - hw, lx[1], y + hw, label)))
+        rec.rects.append(Rect("met3", a, y - hw, b, y + hw, net))
+        if name:
+            label(name, to_x, y, hw)
 
-    def via(k: int, net: str, col: str):
-        y, hw, _, _ = ends[net]
-        y += oys[k]
+    def via(net, col, y, hw):
         x = td.spines[col]
         if net in POWER:
-            w = TL["pwr_spine_w"]
-            rec.via_stack("met3", "met4", x, y, w=w - 120, h=2 * hw - 600, net=tile_net(k, net))
+            rec.via_stack("met3", "met4", x, y, w=TL["pwr_spine_w"] - 120, h=2 * hw - 600, net=net)
         else:
-            rec.via_stack("met3", "met4", x, y, net=tile_net(k, net))
+            rec.via_stack("met3", "met4", x, y, net=net)
         spans.setdefault(col, []).append(y)
 
+    def to_col(k, net, col):
+        """channel k's pin `net` on a met3 stub to the column `col` (left or right of the channel)"""
+        y, hw, x0 = ends[net]
+        tn = tile_net(k, net)
+        x = td.spines[col]
+        hstub(tn, y + oys[k], hw, x0, x - width(tn) // 2 if x < x_left else x + width(tn) // 2)
+        via(tn, col, y + oys[k], hw)
+
     for k in range(NCH):
-        for net in ("IN",):
-            stub(k, net, x_edge_l, tile_net(k, net))
+        y_in, hw, x0 = ends["IN"]
+        hstub(tile_net(k, "IN"), y_in + oys[k], hw, x0, x_edge_l, tile_net(k, "IN"))
         for net in ("SHP", "SHN", "TOT", "TP_EN"):
-            stub(k, net, x_edge_r, tile_net(k, net))
-        for net in SHARED_LEFT:
+            yy, hw, x0 = ends[net]
+            hstub(tile_net(k, net), yy + oys[k], hw, x0, x_edge_r, tile_net(k, net))
+        for net in ("IBIAS", "IBSP"):
+            to_col(k, net, tile_net(k, net))
+        for net in ("VDD", "VSS", "TP") + SHARED_RIGHT:
+            yy, hw, x0 = ends[net]
             if k == 0:
-                stub(k, net, x_edge_l, tile_net(k, net))
+                hstub(net, yy, hw, x0, x_edge_l if x0 < x_end - LL else x_edge_r, net)
+                via(net, net, yy, hw)
             else:
-                w = TL["pwr_spine_w"] if net in POWER else TL["spine_w"]
-                stub(k, net, lcol[net] - w // 2)
-            via(k, net, net)
-        for net in SHARED_RIGHT:
-            if k == 0:
-                stub(k, net, x_edge_r, tile_net(k, net))
-            else:
-                w = TL["pwr_spine_w"] if net in POWER else TL["spine_w"]
-                stub(k, net, rcol[net] + w // 2)
-            via(k, net, net)
+                to_col(k, net, net)
         # the configuration chain
         if k == 0:
-            stub(k, "SDI", x_edge_r, "SDI")
+            yy, hw, x0 = ends["SDI"]
+            hstub("SDI", yy, hw, x0, x_edge_r, "SDI")
         else:
-            col = f"chain{(k - 1) % 2}"
-            stub(k, "SDI", rcol[col] + TL["spine_w"] // 2)
-            via(k, "SDI", col)
+            to_col(k, "SDI", f"chain{(k - 1) % 2}")
         if k == NCH - 1:
-            stub(k, "SDO", x_edge_r, "SDO")
+            yy, hw, x0 = ends["SDO"]
+            hstub("SDO", yy + oys[k], hw, x0, x_edge_r, "SDO")
         else:
-            col = f"chain{k % 2}"
-            stub(k, "SDO", rcol[col] + TL["spine_w"] // 2)
-            via(k, "SDO", col)
+            to_col(k, "SDO", f"chain{k % 2}")
 
-    # -- spines (met4), one per shared net; the chain columns carry one segment per link
-    half_pad = T.VIAS[("met3", "met4")].pad_upper // 2
-    for net in SHARED_LEFT + SHARED_RIGHT:
-        w = TL["pwr_spine_w"] if net in POWER else TL["spine_w"]
-        ys = spans[net]
-        hh = max(ends[net][1], half_pad)
-        x = td.spines[net]
-        rec.rects.append(Rect("met4", x - w // 2, min(ys) - hh, x + w // 2, max(ys) + hh, tile_net(0, net)))
+    # -- the bias bands: drops to tracks / buses, tracks and buses left to their columns
+    hw_t, hw_b = C["trunk_w"] // 2, C["bus_w"] // 2
+    for r, (tracks, drops, x_right) in enumerate(bands):
+        for dr in drops:
+            yt = tracks[dr.net]
+            half = max(T.VIAS[("met3", "met4")].pad_upper, dr.w) // 2
+            rec.rects.append(Rect("met4", dr.x - dr.w // 2, yt - half, dr.x + dr.w // 2, dr.y, dr.net))
+            if dr.net in POWER:
+                rec.via_stack("met3", "met4", dr.x, yt, w=dr.w - 120, h=C["bus_w"] - 600, net=dr.net)
+            else:
+                rec.via_stack("met3", "met4", dr.x, yt, net=dr.net)
+        for net, yt in tracks.items():
+            hw = hw_b if net in POWER else hw_t
+            xs = [dr.x for dr in drops if dr.net == net]
+            if not xs:
+                raise TedacError(f"tile: bias net {net} has no drop")
+            x2 = x_right if net in POWER else max(xs) + pad // 2
+            x1 = td.spines[net] - width(net) // 2
+            if net == "BIAS_EN" and r == 0:
+                x1 = x_edge_l
+                label(net, x_edge_l, yt, hw)
+            rec.rects.append(Rect("met3", x1, yt - hw, x2, yt + hw, net))
+            via(net, net, yt, hw)
+
+    # -- columns (met4), one per shared net and bias current; the chain columns carry one segment per link
+    for col, ys in spans.items():
+        if col.startswith("chain"):
+            continue
+        w = width(col)
+        hh = max(hw_b if col in POWER else hw_t, half_pad)
+        hh = max(hh, snap(-(-R["met4.area"] // w) // 2 + T.RULES["grid"]))    # a one-via column: met4.4a
+        x = td.spines[col]
+        rec.rects.append(Rect("met4", x - w // 2, min(ys) - hh, x + w // 2, max(ys) + hh, col))
     for k in range(NCH - 1):
         col = f"chain{k % 2}"
         x = td.spines[col]
@@ -270,10 +283,9 @@ def compile_tile(d: CH.ChannelDesign, bias: CH.LeafGeom) -> TileDesign:
     if sorted(l.net for l in rec.labels) != sorted(PINS):
         raise TedacError(f"tile: pins without a label: {sorted(set(PINS) - {l.net for l in rec.labels})}")
 
-    y1 = y_bot
-    y2 = oys[-1] + top
-    td.outline = (x_edge_l, y1, x_edge_r, y2)
-    td.notes.append(f"{NCH} channels stacked at a {pitch / 1000:.1f} um pitch, one bias core per channel "
-                    f"left of its csp; {len(SHARED_LEFT) + len(SHARED_RIGHT)} shared-net met4 spines, "
-                    f"configuration chain SDI -> ch0 .. ch3 -> SDO")
+    td.outline = (x_edge_l, y_bot, x_edge_r, y_top)
+    td.notes.append(f"{NCH} channels stacked at a {pitch / 1000:.1f} um pitch; {NCH} bias cores above them in "
+                    f"{len(rows)} row(s) feeding each channel's IBIAS / IBSP on met4 lines left of the channels; "
+                    f"{len(SHARED_LEFT) + len(SHARED_RIGHT)} shared-net met4 spines, configuration chain "
+                    f"SDI -> ch0 .. ch3 -> SDO")
     return td

@@ -368,7 +368,7 @@ def report_md(r: ChannelResult) -> str:
     L = [f"# {CH.CELL}: one TEDAC channel, assembled from its leaves", "",
          f"`tedac channel --delay-bits {r.delay_bits} --thr-bits {r.thr_bits}`", "",
          f"- size {r.size_um[0]:.1f} x {r.size_um[1]:.1f} um; {r.instances} leaf instances, {r.drops} met4 drops",
-         "- floorplan (left to right): " + " | ".join(f"{i} {c}" for i, c, _ in CH.FLOORPLAN),
+         "- leaves: " + ", ".join(f"{i} {c}" for i, c, _ in CH.FLOORPLAN),
          f"- runtime {r.runtime_s:.0f} s (" + ", ".join(f"{k} {v:.0f} s" for k, v in r.times.items()) + ")", ""]
     L += [f"- {n}" for n in r.notes]
     L += ["", "| check | result | limit | pass |", "|---|---|---|---|"]

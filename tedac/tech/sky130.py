@@ -325,6 +325,12 @@ CHANNEL = {
     "capm_keep": 1340,        # = capm.space_met3_magic: our met3/via pads to any leaf capm
     "edge": 3000,             # channel outline margin (pins at the ends of the trunks)
     "step": 50,               # escape-column search grid (nm)
+    # two-row floorplan (leaf rows above and below one routing channel, leaves stacked in columns):
+    # every leaf is closed by its met3 outline with its wells >= 0.75 um inside, so 3 um between leaves
+    # covers nwell.2a (1.27) and met3.space; the escape via stacks 1 um below an upper stacked leaf keep
+    # met3.space to the leaf below.
+    "col_gap": 3000,          # between columns of one row
+    "stack_gap": 3000,        # between leaves stacked in one column
 }
 
 
