@@ -102,16 +102,85 @@ def _pterms(d) -> tuple[str, ...]:
     return (d.a, d.b) if hasattr(d, "a") else (d.top, d.bot)
 
 
+def _net_extents(pending, pmos, passives, geoms, xs, pos_x, pgap, ground, landings) -> dict:
+    """x range each channel net's track can span: the devices that reach it (their stubs stay inside
+    the device), the passives' stub windows, a body strap's supply segment, a riser landing."""
+    ext: dict[str, list[int]] = {}
+
+    def add(net, lo, hi):
+        e = ext.setdefault(net, [lo, hi])
+        e[0], e[1] = min(e[0], lo), max(e[1], hi)
+    for _f, _t, net, _bar, dest, bbox in pending:
+        if dest == "ch":
+            add(net, bbox[0], bbox[2])
+    bodies: dict[str, list[int]] = {}
+    for f in pmos:
+        g = geoms[f.cell]
+        lo, hi = xs[f.name] + g.bbox[0], xs[f.name] + g.bbox[2]
+        for t, net in (("g", f.g), ("s", f.s), ("d", f.d)):
+            if t == "g" or net != f.b:
+                add(net, lo, hi)
+        b = bodies.setdefault(f.b, [lo, hi])
+        b[0], b[1] = min(b[0], lo), max(b[1], hi)
+    for d in passives:
+        g = geoms[d.cell]
+        lo, hi = pos_x[d.name] + g.bbox[0] - pgap, pos_x[d.name] + g.bbox[2] + pgap
+        for net in _pterms(d):
+            if net != ground:
+                add(net, lo, hi)
+    for net, (lo, hi) in bodies.items():   # the met4 strap from a body's track up to its rail
+        if net in ext:
+            add(net, lo, hi)
+    for net, x, way in landings:
+        if way != "pass":
+            add(net, x, x)
+    if ground in ext:                      # its met3 stub to the ground rail searches +/- 5 um
+        add(ground, ext[ground][0] - 5000, ext[ground][1] + 5000)
+    return ext
+
+
+def _pack_lanes(nets: list[str], order: dict, ext: dict) -> list[list[str]]:
+    """Left-edge packing of channel tracks: nets whose extents (plus a margin that covers the track's
+    0.4 um overhang and met2 spacing) do not overlap share a lane; `order` nets keep their own lanes."""
+    margin = 600
+    lanes: list[list[str]] = [[n] for n in nets if n in order]
+    free = sorted((n for n in nets if n not in order), key=lambda n: (ext[n][0], n))
+    ends: list[int] = []
+    packed: list[list[str]] = []
+    for n in free:
+        lo, hi = ext[n][0] - margin, ext[n][1] + margin
+        for i, e in enumerate(ends):
+            if e <= lo:
+                packed[i].append(n)
+                ends[i] = hi
+                break
+        else:
+            packed.append([n])
+            ends.append(hi)
+    return lanes + packed
+
+
 def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict,
                columns: list[tuple[str | None, str | None]], ground: str,
                wide: dict[str, int] | None = None, passives: list | None = None,
                passive_gap: int | None = None, track_order: list[str] | None = None,
                guard: list[str] | None = None, w1_bars: bool = False,
-               spare_pins: list[str] | None = None) -> Records:
+               spare_pins: list[str] | None = None, pack_tracks: bool = False,
+               landings: list[tuple[str, int, str]] | None = None, aligned: bool = False,
+               min_x: dict[str, int] | None = None, passive_x0: int | None = None) -> Records:
     """`passives` (res_xhigh_po and MIM devices, in placement order) go in a third row above
     the PMOS rails, under a ground rail; their terminals reach the channel on met4 stubs.
     `w1_bars`: 0.32 um source/drain bars on 1 um wide devices (keeps their via2 pads 0.3 um apart;
-    off by default so the leaves signed off before it keep their geometry)."""
+    off by default so the leaves signed off before it keep their geometry).
+    `pack_tracks`: channel nets whose x extents do not overlap share one track lane (left-edge
+    packing; the `track_order` nets keep a lane each, bottom first); off by default.
+    `landings` [(net, x, "up" | "down" | "pass")]: a met4 riser of the net lands on its track at x
+    (place_bands): the track reaches x, a met3/met4 pad there is reserved before any stub is placed,
+    and the met4 column at x is kept free from the track up to the band's top or down to its bottom;
+    "pass": a riser of a net crosses the band, its met4 column is kept free top to bottom.
+    `aligned`: each column's NMOS and PMOS start at the same x (inverter pairs over each other).
+    `min_x` {device: x}: the device's left edge no further left than x (a gap opens before it).
+    `passive_x0`: left edge of the passive row (default: where the devices start)."""
     wide = wide or {}
     passives = passives or []
     pgap = passive_gap or P["passive_gap"]
@@ -125,14 +194,31 @@ def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict,
     xs: dict[str, int] = {}
     for n_name, p_name in columns:
         # rows are packed independently: abutted PMOS of one domain share one well
+        # (`aligned`: a column's two devices start together; a PMOS that cannot abut its left
+        # neighbour keeps a domain gap from it, so two wells are never closer than nwell spacing)
+        want = {}
         for nm in [v for v in (n_name, p_name) if v]:
             f = by_name[nm]
-            row = f.kind
-            x = x_n if row == "n" else x_p
-            pv = prev[row]
+            x = x_n if f.kind == "n" else x_p
+            pv = prev[f.kind]
             if pv is not None:
                 same = (pv.hv == f.hv) and (pv.b == f.b) and not ({pv.name, f.name} & set(guard or ()))
-                x += (P["dev_gap"] if row == "n" else 0) if same else P["domain_gap"]
+                x += (P["dev_gap"] if f.kind == "n" else 0) if same else P["domain_gap"]
+            want[nm] = x
+        for nm in want:
+            want[nm] = max(want[nm], (min_x or {}).get(nm, want[nm]))
+        if aligned and want:
+            xa = max(want.values())
+            for nm in want:
+                f = by_name[nm]
+                if f.kind == "p" and prev["p"] is not None and want[nm] < xa < x_p + P["domain_gap"]:
+                    want[nm] = x_p + P["domain_gap"]
+                else:
+                    want[nm] = xa
+        for nm in want:
+            f = by_name[nm]
+            row = f.kind
+            x = want[nm]
             g = geoms[f.cell]
             xs[nm] = x - g.bbox[0]
             w = g.bbox[2] - g.bbox[0]
@@ -259,8 +345,22 @@ def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict,
                      key=lambda n: (order.get(n, len(order)), n))
     # assign tracks after stubs are known; reserve worst case height now
     track_w = {n: max(P["track_width"], wide.get(n, 0)) for n in ch_nets}
+    landings = landings or []
+    # passive x positions depend on widths only
+    xp = passive_x0 if passive_x0 is not None else X0
+    pos_x = {}
+    for d in passives:
+        g = geoms[d.cell]
+        pos_x[d.name] = xp - g.bbox[0]
+        xp += g.bbox[2] - g.bbox[0] + pgap
+    if pack_tracks:
+        lanes = _pack_lanes(ch_nets, order, _net_extents(
+            pending, pmos, passives, geoms, xs, pos_x, pgap, ground, landings))
+    else:
+        lanes = [[n] for n in ch_nets]
+    lane_w = [max(track_w[n] for n in ln) for ln in lanes]
     ch_y0 = n_top + 1200
-    ch_h = sum(track_w[n] + P["track_pitch"] - P["track_width"] for n in ch_nets) + 1200
+    ch_h = sum(w + P["track_pitch"] - P["track_width"] for w in lane_w) + 1200
     y_prow = ch_y0 + ch_h
     for f in pmos:
         ys[f.name] = y_prow - geoms[f.cell].bbox[1]
@@ -269,27 +369,41 @@ def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict,
     # ---- tracks: one per channel net (simple and always legal)
     track_y = {}
     y = ch_y0 + 600
-    for n in ch_nets:
-        track_y[n] = y + track_w[n] // 2
-        y += track_w[n] + P["track_pitch"] - P["track_width"]
+    for ln, lw in zip(lanes, lane_w):
+        for n in ln:
+            track_y[n] = y + lw // 2
+        y += lw + P["track_pitch"] - P["track_width"]
 
     p_top = max((ys[f.name] + geoms[f.cell].bbox[3] for f in pmos), default=y_prow)
     top_rail_y = p_top + 1500
 
     # ---- passive row and its ground rail
     y_pass = top_rail_y + rail_h + 1500
-    xp = X0
-    pos = {}
-    for d in passives:
-        g = geoms[d.cell]
-        pos[d.name] = (xp - g.bbox[0], y_pass - g.bbox[1])
-        xp += g.bbox[2] - g.bbox[0] + pgap
+    pos = {d.name: (pos_x[d.name], y_pass - geoms[d.cell].bbox[1]) for d in passives}
     pass_top = max((pos[d.name][1] + geoms[d.cell].bbox[3] for d in passives), default=y_pass)
     gnd_top_y = pass_top + 1500
     m4 = StubPlan("met4", P["stub_width"])
 
-    # ---- stubs
     spans: dict[str, list[int]] = {}
+    # ---- riser landings: pads and met4 columns reserved before any stub
+    band_top = (gnd_top_y + rail_h) if passives else top_rail_y + rail_h
+    w = P["stub_width"]
+    for net, lx, way in landings:
+        if way == "pass":      # a riser of another band pair crosses this band
+            m4.block(net, lx - w // 2, 0, lx + w // 2, band_top)
+            continue
+        if net not in track_y:
+            raise TedacError(f"{cell}: riser of net {net} lands on a band without its track")
+        yt = track_y[net]
+        if not any(u.net == net and u.x == lx for u in m3.used):
+            m3.used.append(Stub("met3", lx, yt - 300, yt + 300, net, w))
+            rec.via_stack("met2", "met4", lx, yt, net=net)
+        ya = 0 if way == "down" else yt - 300
+        yb = band_top if way == "up" else yt + 300
+        m4.block(net, lx - w // 2, ya, lx + w // 2, yb)
+        spans.setdefault(net, []).append(lx)
+
+    # ---- stubs
     for f, t, net, bar, dest, bbox in pending:
         is_n = f.kind == "n"
         ybar = snap((bar.y1 + bar.y2) / 2)
@@ -511,3 +625,167 @@ def place_rows(cell: str, pins: list[str], fets: list[Fet], geoms: dict,
         else:
             raise TedacError(f"{cell}: pin {pin} is not connected to any device")
     return rec
+
+
+def _ymap(r, f):
+    """A shape with its y range mapped through f (an increasing or a decreasing map)."""
+    a, b = f(r.y1), f(r.y2)
+    if isinstance(r, ViaRec):
+        return ViaRec(r.lower, r.upper, r.x1, min(a, b), r.x2, max(a, b), r.net)
+    return Rect(r.layer, r.x1, min(a, b), r.x2, max(a, b), r.net)
+
+
+def place_bands(cell: str, pins: list[str], fets: list[Fet], geoms: dict,
+                bands: list[list[tuple[str | None, str | None]]], ground: str,
+                passives: list | None = None, spare_pins: list[str] | None = None,
+                min_x: dict[str, int] | None = None, **kw) -> Records:
+    """A leaf folded into stacked bands, bottom first: each band is a place_rows block (NMOS row,
+    channel with packed tracks, PMOS row, its rails) with its own columns; the passive row sits on
+    the last band.  Every other band from the top one down is drawn upside down (MX), so a mirrored
+    band and the band above it stand back to back on one shared ground rail; all ground rails are
+    also joined by a met3 strap at the left edge (x < 1.5 um, kept free by every band).  A channel net of several bands is joined band to
+    band by met4 risers (0.4 um) landing on its tracks through met2-met4 via stacks; each band keeps
+    the riser's met4 column free and reserves its landing pad before routing its own stubs.  A PMOS
+    supply rail (a PMOS body) must stay inside one band.  `min_x` as in place_rows (any band)."""
+    by_name = {f.name: f for f in fets}
+    nb = len(bands)
+    band_fets = [[by_name[n] for c in cols for n in c if n] for cols in bands]
+    placed = [f.name for fs in band_fets for f in fs]
+    if sorted(placed) != sorted(by_name):
+        raise TedacError(f"{cell}: the bands must place every device exactly once")
+    bodies = [{f.b for f in fs if f.kind == "p"} for fs in band_fets]
+    for i in range(nb):
+        for j in range(i + 1, nb):
+            if bodies[i] & bodies[j]:
+                raise TedacError(f"{cell}: PMOS supply {sorted(bodies[i] & bodies[j])[0]} in bands {i} and {j}; "
+                                 "keep a supply's PMOS devices in one band")
+    nets = [{n for f in fs for n in (f.d, f.g, f.s, f.b)} for fs in band_fets]
+    if passives:
+        nets[-1] |= {n for d in passives for n in _pterms(d)}
+    extra = set(spare_pins or ())
+
+    # every other band from the top one down is drawn upside down, so two bands share one ground
+    # rail: (mirrored, normal) pairs back to back on their rail, channels facing channels between pairs
+    mirrored = [(nb - 1 - i) % 2 == 1 for i in range(nb)]
+    flip = {"up": "down", "down": "up", "pass": "pass"}
+
+    def band(i: int, landings) -> Records:
+        bp = [p for p in pins if p in nets[i] or p == ground or (i == nb - 1 and p in extra)]
+        if mirrored[i]:
+            landings = [(n, x, flip[w]) for n, x, w in landings]
+        return place_rows(f"{cell}_b{i}", bp, band_fets[i], geoms, bands[i], ground=ground,
+                          passives=passives if i == nb - 1 else None, pack_tracks=True,
+                          landings=landings, spare_pins=[p for p in bp if p in extra] or None,
+                          min_x=min_x, **kw)
+
+    # the passive row starts where the devices do, or slides right (5 um steps) until its stubs
+    # find room among the last band's
+    px0 = None
+    try:
+        band(nb - 1, [])
+    except TedacError as e:
+        if not passives:
+            raise
+        for x in range(X0 + 5000, X0 + 400000, 5000):
+            kw["passive_x0"] = x
+            try:
+                band(nb - 1, [])
+                px0 = x
+                break
+            except TedacError:
+                continue
+        if px0 is None:
+            raise e
+    first = [band(i, []) for i in range(nb)]
+    tracks = [{k[6:]: r for k, r in b.named.items() if k.startswith("track:")} for b in first]
+    for i in range(nb):
+        for net in nets[i] - set(tracks[i]) - {ground}:
+            if any(net in nets[j] for j in range(nb) if j != i) and net in bodies[i]:
+                raise TedacError(f"{cell}: supply {net} is a rail in band {i} and needed in another band")
+    # band to band risers: consecutive bands that hold a track of the net
+    risers = []   # (net, band a, band b)
+    for net in sorted({n for t in tracks for n in t} - {ground}):
+        at = [i for i in range(nb) if net in tracks[i]]
+        risers += [(net, a, b) for a, b in zip(at, at[1:])]
+    land: list[list[tuple[str, int, str]]] = [[] for _ in range(nb)]
+    pitch = P["riser_pitch"]
+    chosen: list[tuple[int, int, int, str]] = []   # (x, band a, band b, net)
+    recs = list(first)
+    for net, a, b in risers:
+        ra, rb = tracks[a][net], tracks[b][net]
+        lo, hi = max(ra.x1, rb.x1) + 600, min(ra.x2, rb.x2) - 600
+        if lo <= hi:
+            mid = snap((lo + hi) / 2)
+            cands = sorted(range(snap(lo), hi + 1, 50), key=lambda x: abs(x - mid))
+        else:   # no common x: near the middle of the gap between the two tracks (both reach it)
+            gap_l, gap_r = (ra, rb) if ra.x2 < rb.x1 else (rb, ra)
+            x0 = snap((gap_l.x2 + gap_r.x1) / 2)
+            cands = sorted(range(gap_l.x2 - 600 - 20000, gap_r.x1 + 600 + 20001, 50), key=lambda x: abs(x - x0))
+        cands = [x for x in cands if x > X0 and all(
+                 c[1] > b or c[2] < a or abs(x - c[0]) >= pitch or (c[3] == net and x == c[0])
+                 for c in chosen)][:60]
+        for x in cands:
+            trial = [list(l) for l in land]
+            trial[a].append((net, x, "up"))
+            trial[b].append((net, x, "down"))
+            for k in range(a + 1, b):
+                trial[k].append((net, x, "pass"))
+            try:
+                new = {k: band(k, trial[k]) for k in range(a, b + 1)}
+            except TedacError:
+                continue
+            land = trial
+            for k, r in new.items():
+                recs[k] = r
+            chosen.append((x, a, b, net))
+            break
+        else:
+            raise TedacError(f"{cell}: no free met4 riser position for net {net} between bands {a} and {b}")
+
+    # stack: y maps of each band (local -> global)
+    out = Records(cell, list(pins))
+    rail_h = P["rail_height"]
+    maps, top = [], None
+    for i, r in enumerate(recs):
+        h = r.bbox()[3]
+        if r.bbox()[1] != 0:
+            raise TedacError(f"{cell}: band {i} reaches below its ground rail")
+        if top is None:
+            base = 0
+        elif mirrored[i - 1] and not mirrored[i]:
+            base = top - rail_h          # on the band below's ground rail
+        else:
+            base = top + P["band_gap"]
+        maps.append((lambda y, b=base, h=h: b + h - y) if mirrored[i] else (lambda y, b=base: b + y))
+        top = base + h
+    for i, r in enumerate(recs):
+        f = maps[i]
+        for inst in r.instances:
+            if inst.orient != "R0":
+                raise TedacError(f"{cell}: band instance {inst.name} is not R0")
+            out.instances.append(Instance(inst.name, inst.cell, inst.x, f(inst.y),
+                                          "MX" if mirrored[i] else "R0", inst.pins))
+        out.rects += [_ymap(x, f) for x in r.rects]
+        out.vias += [_ymap(v, f) for v in r.vias]
+        for k, x in r.named.items():
+            out.named[f"band{i}:{k}"] = _ymap(x, f)
+    tr = [{k[6:]: r for k, r in rr.named.items() if k.startswith("track:")} for rr in recs]
+    w = P["stub_width"]
+    for x, a, b, net in chosen:
+        ya = maps[a]((tr[a][net].y1 + tr[a][net].y2) // 2)
+        yb = maps[b]((tr[b][net].y1 + tr[b][net].y2) // 2)
+        out.rects.append(Rect("met4", x - w // 2, min(ya, yb), x + w // 2, max(ya, yb), net))
+    if nb > 1:   # the ground rails of all bands, joined at the left edge
+        ys = [maps[i](y) for i in range(nb) for y in (0, rail_h)]
+        out.rects.append(Rect("met3", 0, min(ys), 1500, max(ys), ground))
+    # pins: the first band that labels one
+    seen = {}
+    for i, r in enumerate(recs):
+        for lb in r.labels:
+            if lb.net not in seen:
+                seen[lb.net] = Label(lb.net, _ymap(lb.rect, maps[i]), pins.index(lb.net) + 1)
+    missing = [p for p in pins if p not in seen]
+    if missing:
+        raise TedacError(f"{cell}: pins not connected in any band: {', '.join(missing)}")
+    out.labels = [seen[p] for p in pins]
+    return out

@@ -4,6 +4,13 @@ into R_T at THN (or THP) or into the common node X, THP - THN = 2.0 mV x T + 2.3
 complement) - 3 mV x HYS.  Layout and the grouping of parallel unit sources: leaves/sigleaf.py; the
 switches and their inverters are one-finger devices narrower than 1 um (the placer's narrow straps).
 
+Folded into 5 bands (`bands`, sigleaf / rowplace.place_bands): every unit group of 4 or more fingers
+(T5 32, T4 16, R4 16, ND 10, T3 8, R3 8, T2 4, R2 4) is spread over the four lower bands (T5 8 per
+band, ND 3/2/2/3, ...) in the same column order, so each bit's units and the IB diode share every
+band (a gradient across the bands moves them alike) and each drain track rises straight on met4; the
+top band holds T1, R1, T0, R0, HYS with their switches and inverters, each bit's switches over its
+units, under the resistor row.  One long row was 995 x 74 um; folded 228 x 88 um.
+
 Bench (benches/thrdac.spice): DC operating points over all 64 threshold codes, the trim extremes and
 HYS; IB = 2.5 uA (biasgen IBD).
 """
@@ -19,6 +26,7 @@ class ThrDac(SignalLeaf):
             "VDD", "VSS"]
     doc = "6-bit threshold DAC + 5-bit two's-complement trim + hysteresis, current steering into res_xhigh_po"
     passive_order = ["RTP", "RTN", "RC"]
+    bands = 5
 
     def benches(self):
         mv = 1e3

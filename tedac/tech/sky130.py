@@ -141,6 +141,8 @@ PLACE = {
     "stub_width": 400,
     "stub_pitch": 800,
     "passive_gap": 1600,
+    "band_gap": 500,         # between stacked bands (place_bands): a band's top shape to the next rail (met3.space + margin)
+    "riser_pitch": 1500,     # met4 risers between bands: 0.4 um wide, >= met4.space + pad margins apart
 }
 
 # ---------------------------------------------------------------- devices

@@ -18,6 +18,11 @@ def _box(x1, y1, x2, y2) -> str:
     return f"box {um(x1)} {um(y1)} {um(x2)} {um(y2)}"
 
 
+# Magic getcell orientation of a leaf instance (the child's origin lands on the parent point;
+# "v" flips the child upside down: y -> -y, the records' MX)
+_GETCELL_ORIENT = {"R0": "", "MX": " v"}
+
+
 def draw_tcl(rec: Records, device_tcl: str) -> str:
     """The leaf's Magic script: kit generators for the devices, then our placement,
     straps, wiring, labels and ports, then .mag and GDS."""
@@ -25,7 +30,10 @@ def draw_tcl(rec: Records, device_tcl: str) -> str:
            "# -- devices (kit generators)", device_tcl,
            f"# -- assembly of {rec.cell}", f"load {rec.cell}", "box 0 0 0 0"]
     for inst in rec.instances:
-        out.append(f"getcell {inst.cell} child 0 0 parent {um(inst.x)} {um(inst.y)}")
+        if inst.orient not in _GETCELL_ORIENT:
+            raise TedacError(f"{rec.cell}/{inst.name}: orientation {inst.orient} not drawn by the leaf writer")
+        o = _GETCELL_ORIENT[inst.orient]
+        out.append(f"getcell {inst.cell}{o} child 0 0 parent {um(inst.x)} {um(inst.y)}")
         out.append(f"identify {inst.name}")
     for r in rec.rects:
         out.append(f"{_box(r.x1, r.y1, r.x2, r.y2)}; paint {T.LAYERS[r.layer].magic}")
