@@ -70,7 +70,8 @@ def test_floorplan_choice():
         for c, (w, h) in {**sizes, "thrdac": thrdac}.items():
             out[c] = CH.LeafGeom(c, (0, 0, w * 1000, h * 1000), {}, {})
         return out
-    assert CH.choose_floorplan(geoms((250, 80))) == "stacked"
+    assert CH.choose_floorplan(geoms((250, 80))).startswith("stacked")
+    assert CH.choose_floorplan(geoms((228, 88))).startswith("stacked")
     assert CH.choose_floorplan(geoms((995, 74))) == "long"
     # no two leaves overlap in any candidate (placement only)
     g = geoms((250, 80))

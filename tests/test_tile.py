@@ -135,7 +135,7 @@ def test_tile_area_measured(built):
 
 @needs_tools
 @pytest.mark.xfail(strict=True, reason="measured 1.24 mm2 (1081 x 1147 um) with the 995 um thrdac and 0.82 mm2 "
-                   "(536 x 1537 um) with a 228 x 88 um one: the four two-row channels alone are 4 x 0.156 mm2 "
+                   "(525 x 1537 um) with a 228 x 88 um one: the four two-row channels alone are 4 x 0.152 mm2 "
                    "(their leaves' bounding boxes ~0.1 mm2 each), so the 0.6 mm2 row needs smaller leaves as well")
 def test_tile_area_meets_spec(built):
     res, _ = built

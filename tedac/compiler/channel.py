@@ -66,6 +66,9 @@ CANDIDATES = {
     # a compact thrdac: three stacked columns below csp / accouple / delay
     "stacked": {"upper": [[CSP], [AC], [DL], [SR], [FSM]],
                 "lower": [[BB, BG], [DAC, SH], [CMP, LSI, DT]]},
+    # the same with tot_fsm at the lower row's end (when that row is the shorter one)
+    "stacked-fsm": {"upper": [[CSP], [AC], [DL], [SR]],
+                    "lower": [[BB, BG], [DAC, SH], [CMP, LSI, DT], [FSM]]},
     # a long thrdac: alone in the lower row with a shelf of leaves on it
     "shelf": {"upper": [[CSP], [AC], [BB, BG], [DL], [SR], [FSM]],
               "lower": [[DAC, [SH, CMP, ("Xls", LS, "MY"), DT]]]},

@@ -3,7 +3,7 @@
 Floorplan (channels stacked bottom to top, all R0; each channel has its own `bias` core, as the bias
 leaf is one core per channel: IB1 -> the channel's IBIAS, IB2 -> its IBSP, 10 uA each):
 
-               bias rows (as many cores side by side as the channel is wide) over their bands
+               bias rows (cores per row: the smallest outline) over their bands
     L columns | channel 3 (two leaf rows around its trunks)  | R spines
     L columns | channel 2                                    | R spines
     L columns | channel 1                                    | R spines
@@ -127,10 +127,35 @@ def compile_tile(d: CH.ChannelDesign, bias: CH.LeafGeom) -> TileDesign:
         rec.instances.append(Instance(f"Xch{k}", CH.CELL, 0, oy, "R0", pins=conns[f"Xch{k}"]))
         td.channel_origin.append((0, oy))
 
-    # -- bias rows above the channels: as many cores side by side as the channel's width holds, each row
+    # -- columns left of the channels: the bias current lines (met4, one per channel and current), then
+    #    the shared spines; right of them: the chain columns and the shared spines
+    def columns(nets, start, direction):
+        xs, x = {}, start
+        for n in nets:
+            w = TL["pwr_spine_w"] if n in POWER else TL["spine_w"]
+            xc = snap(x + direction * w // 2)
+            xs[n] = xc
+            x = xc + direction * (w // 2 + TL["spine_space"])
+        return xs, x
+    ib_nets = [tile_net(k, n) for k in range(NCH) for n in ("IBIAS", "IBSP")]
+    lcol, x_l = columns(ib_nets + [tile_net(0, n) for n in SHARED_LEFT], x_left - TL["spine_gap"], -1)
+    rcol, x_r = columns(("chain0", "chain1") + SHARED_RIGHT, x_end + TL["spine_gap"], +1)
+    x_edge_l, x_edge_r = snap(x_l - TL["edge"] + TL["spine_space"]), snap(x_r + TL["edge"] - TL["spine_space"])
+    td.spines = {**lcol, **rcol}
+    width = lambda n: TL["pwr_spine_w"] if n in POWER else TL["spine_w"]
+
+    # -- bias rows above the channels (cores per row: the smallest tile outline; a row may reach past the
+    #    channel's right end, the right spines end below it), each row
     #    above a band its pins drop into (from the cores down: VSS bus, VDD bus, one track per bias net)
     bw = bias.bbox[2] - bias.bbox[0]
-    per_row = max(1, (x_end - x_left + C["leaf_gap"]) // (bw + C["leaf_gap"]))
+    bh = bias.bbox[3] - bias.bbox[1]
+
+    def bias_area(n):     # the tile's outline with n cores per row (a row may reach past the channel)
+        nrows = -(-NCH // n)
+        band = C["channel_gap"] + 2 * (C["bus_w"] + C["bus_gap"]) + (1 + 2 * n) * C["trunk_pitch"]
+        w = max(x_edge_r, x_left + n * bw + (n - 1) * C["leaf_gap"]) - x_edge_l
+        return w * (oys[-1] + row_top - y_bot + nrows * (band + bh + TL["channel_space"]))
+    per_row = min(range(1, NCH + 1), key=bias_area)
     rows = [list(range(NCH))[i:i + per_row] for i in range(0, NCH, per_row)]
     y = oys[-1] + row_top + TL["channel_space"]
     bands = []          # per row: {net: y of its track / bus}, drops, right end of the row
@@ -153,23 +178,6 @@ def compile_tile(d: CH.ChannelDesign, bias: CH.LeafGeom) -> TileDesign:
         bands.append((tracks, drops, x - C["leaf_gap"]))
         y = top + TL["channel_space"]
     y_top = y - TL["channel_space"]
-
-    # -- columns left of the channels: the bias current lines (met4, one per channel and current), then
-    #    the shared spines; right of them: the chain columns and the shared spines
-    def columns(nets, start, direction):
-        xs, x = {}, start
-        for n in nets:
-            w = TL["pwr_spine_w"] if n in POWER else TL["spine_w"]
-            xc = snap(x + direction * w // 2)
-            xs[n] = xc
-            x = xc + direction * (w // 2 + TL["spine_space"])
-        return xs, x
-    ib_nets = [tile_net(k, n) for k in range(NCH) for n in ("IBIAS", "IBSP")]
-    lcol, x_l = columns(ib_nets + [tile_net(0, n) for n in SHARED_LEFT], x_left - TL["spine_gap"], -1)
-    rcol, x_r = columns(("chain0", "chain1") + SHARED_RIGHT, x_end + TL["spine_gap"], +1)
-    x_edge_l, x_edge_r = snap(x_l - TL["edge"] + TL["spine_space"]), snap(x_r + TL["edge"] - TL["spine_space"])
-    td.spines = {**lcol, **rcol}
-    width = lambda n: TL["pwr_spine_w"] if n in POWER else TL["spine_w"]
 
     # channel-level net -> (y in channel coords, half height, channel-side x of the stub)
     ends = {}
@@ -283,7 +291,7 @@ def compile_tile(d: CH.ChannelDesign, bias: CH.LeafGeom) -> TileDesign:
     if sorted(l.net for l in rec.labels) != sorted(PINS):
         raise TedacError(f"tile: pins without a label: {sorted(set(PINS) - {l.net for l in rec.labels})}")
 
-    td.outline = (x_edge_l, y_bot, x_edge_r, y_top)
+    td.outline = (x_edge_l, y_bot, max([x_edge_r] + [b[2] for b in bands]), y_top)
     td.notes.append(f"{NCH} channels stacked at a {pitch / 1000:.1f} um pitch; {NCH} bias cores above them in "
                     f"{len(rows)} row(s) feeding each channel's IBIAS / IBSP on met4 lines left of the channels; "
                     f"{len(SHARED_LEFT) + len(SHARED_RIGHT)} shared-net met4 spines, configuration chain "
