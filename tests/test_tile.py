@@ -134,9 +134,9 @@ def test_tile_area_measured(built):
 
 
 @needs_tools
-@pytest.mark.xfail(strict=True, reason="measured 1.24 mm2 (1081 x 1147 um) with the 995 um thrdac and 0.82 mm2 "
-                   "(525 x 1537 um) with a 228 x 88 um one: the four two-row channels alone are 4 x 0.152 mm2 "
-                   "(their leaves' bounding boxes ~0.1 mm2 each), so the 0.6 mm2 row needs smaller leaves as well")
+@pytest.mark.xfail(strict=True, reason="measured 0.806 mm2 (524.5 x 1537.3 um) with the folded 228 x 88 um thrdac "
+                   "(1.24 mm2 with the 995 um one): the four two-row channels alone are 4 x 0.152 mm2 (their leaves' "
+                   "bounding boxes ~0.1 mm2 each), so the 0.6 mm2 row needs smaller leaves as well")
 def test_tile_area_meets_spec(built):
     res, _ = built
     row = [r for r in S.load_rows() if r["id"] == "tile_area"][0]
