@@ -26,8 +26,10 @@ tile: $(BIN)/activate
 	$(TEDAC) tile -o build/tile --no-pex
 
 # CI form: unit tests, the short form of every bench, DRC, LVS and the planted faults
+# tests run their own tools two jobs wide: one pytest worker per two cores, whole files per worker
+WORKERS := $(shell n=$$(nproc 2>/dev/null || echo 2); echo $$(( n > 3 ? n / 2 : 1 )))
 test: $(BIN)/activate
-	$(BIN)/pytest -q -m "not slow"
+	$(BIN)/pytest -q -m "not slow" -n $(WORKERS) --dist loadfile
 
 # sign-off form: every corner of every bench (also run by `make`)
 test-full: $(BIN)/activate

@@ -25,7 +25,27 @@ Xdut IN OUT TP EN IBIAS VDD VSS csp
 
 .control
 set wr_singlescale
-tran 1n 20u 0 2n
+* DC guard: with EN low most nodes hang on off devices and the res_xhigh_po end-resistance model; Newton was
+* seen to stop on a false point (bleed node at 217 V, 12 mA from VDD at fs/1.8 V/-40 C; gmin stepping finds the true one).  A true standby
+* point draws leakage only: retry from a fresh circuit with another DC algorithm while VDD gives > 100 uA.
+let opok = 0
+let ntry = 0
+while (opok eq 0) and (ntry lt 4)
+  reset
+  if ntry eq 1
+    option noopiter
+  end
+  if ntry eq 2
+    option noopiter gminsteps=0
+  end
+  if ntry eq 3
+    option gmin=1e-11
+  end
+  let ntry = ntry + 1
+  tran 1n 20u 0 2n
+  let opok = abs(i(vvdd)[0]) lt 1e-4
+end
+echo "TEDAC op_tries $&ntry"
 let isb = -1e30
 let isr = -1e30
 let vsb = -1e30
@@ -36,7 +56,7 @@ meas tran isr avg i(vvref) from=9u to=10u
 meas tran vsb avg v(out) from=9u to=10u
 meas tran vfin avg v(out) from=19.5u to=20u
 meas tran ion avg i(vvdd) from=19.5u to=20u
-if (isb gt -1e29) and (isr gt -1e29)
+if opok and (isb gt -1e29) and (isr gt -1e29)
   let a = -isb
   let b = -isr
   let c = a + b

@@ -40,14 +40,23 @@ set wr_singlescale
 let pv = @VDD@
 let opok = 0
 let ntry = 0
-while (opok eq 0) and (ntry lt 4)
+* each try from a fresh circuit (reset: the deck's options again) with one DC algorithm; which one lands on
+* the true point depends on corner, supply and temperature (fs/1.8 V/85 C: only direct Newton does)
+while (opok eq 0) and (ntry lt 6)
+  reset
   if ntry eq 1
-    option gminsteps=0
+    option noopiter=0
   end
   if ntry eq 2
-    option rshunt=1e13
+    option gminsteps=0
   end
   if ntry eq 3
+    option gmin=1e-10
+  end
+  if ntry eq 4
+    option rshunt=1e13
+  end
+  if ntry eq 5
     option gmin=1e-11
   end
   let ntry = ntry + 1
@@ -59,6 +68,9 @@ while (opok eq 0) and (ntry lt 4)
   set s_vo = $&vo
 end
 set s_opok = $&opok
+* later analyses: direct Newton first, from this OP (with noopiter, a tran after a retried OP was seen to
+* gmin-step to another, false point: gain nan at fs/1.8 V/27 C)
+option noopiter=0
 echo "TEDAC op_tries $&ntry"
 setplot const
 let t0 = 300e-9

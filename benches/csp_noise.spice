@@ -44,14 +44,23 @@ let enc = -1e30
 let vn = -1e30
 let gain = -1e30
 let tp = -1e30
-while (opok eq 0) and (ntry lt 4)
+* each try from a fresh circuit (reset: the deck's options again) with one DC algorithm; which one lands on
+* the true point depends on corner, supply and temperature (fs/1.8 V/85 C: only direct Newton does)
+while (opok eq 0) and (ntry lt 6)
+  reset
   if ntry eq 1
-    option gminsteps=0
+    option noopiter=0
   end
   if ntry eq 2
-    option rshunt=1e13
+    option gminsteps=0
   end
   if ntry eq 3
+    option gmin=1e-10
+  end
+  if ntry eq 4
+    option rshunt=1e13
+  end
+  if ntry eq 5
     option gmin=1e-11
   end
   let ntry = ntry + 1
@@ -64,6 +73,9 @@ while (opok eq 0) and (ntry lt 4)
   let opok = (vi gt 0.15) and (vi lt pv - 0.3) and (vo gt vi - 0.05) and (vo lt vi + 0.6) and (id gt 2e-5) and (id lt 3e-3)
   set s_ok = $&opok
   if opok
+* later analyses: direct Newton first, from this OP (with noopiter, a tran after a retried OP was seen to
+* gmin-step to another, false point: gain nan at fs/1.8 V/27 C)
+    option noopiter=0
     tran 0.1n 500n 0 0.5n
     let v0 = v(out)[0]
     let opok = abs(v0 - $s_vo) lt 1e-3

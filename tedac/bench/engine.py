@@ -277,48 +277,43 @@ def measure_case(name: str, t: list[float], v: list[float], starts: list[float],
 
 
 # Operating-point guard for the channel decks (as the csp leaf's benches do): the DC loop through the csp's
-# high-impedance Rf chain has spurious Newton / gmin-stepping solutions (e.g. v(IN) = 3.8 V at tt 85 C
-# 1.98 V, or IN at 0 V with the whole channel dead at ff 27 C 1.8 V).  The guard wraps the deck's own
-# analysis (the line after @OPGUARD@) and judges that analysis's first point, not a separate `op`: ngspice
-# carries state from one analysis into the next, and a tran that followed a good `op` was seen to start
-# from the dead solution.  A bad start resets the circuit and retries with other DC algorithms until the
-# csp input and output sit inside the rails, next to each other, and every `op_nodes` node sits inside the
-# rails; print TEDAC opok 1/0.  A case that never gets there reports no figure (nan: fails), never a number.
-OPGUARD = """let opok = 0
-let ntry = 0
-while (opok eq 0) and (ntry lt 4)
-  if ntry gt 0
-    reset
-  end
-  if ntry ge 1
-    option gminsteps=0
-  end
-  if ntry ge 2
-    option rshunt=1e13
-  end
-  if ntry ge 3
-    option gmin=1e-11
-  end
-  let ntry = ntry + 1
-  {analysis}
-  let vi = v(IN)[0]
-  let vo = v(xch.cspo)[0]
-  let opok = (vi gt 0.15) and (vi lt {vdd} - 0.3) and (vo gt vi - 0.05) and (vo lt vi + 0.6)
-{rails}end
-echo "TEDAC opok $&opok"
-echo "TEDAC optries $&ntry"
-"""
+# high-impedance Rf chain has spurious solutions (v(IN) = 3.8 V at tt 85 C 1.98 V; IN at 0 V with the whole
+# channel dead at ff 27 C 1.8 V; a live csp with a false 20 mV shaper baseline at tt/-40 C/1.98 V).  The
+# guard judges the first point of a transient, not a separate `op`: ngspice carries state from one analysis
+# into the next, and a tran that followed a good `op` was seen to start from the dead solution.  Each try is
+# a fresh circuit (reset) with one DC algorithm; print TEDAC opok 1/0.  A case that never gets a true point
+# reports no figure (nan: fails), never a number.
+# DC algorithms tried in order, each from a fresh circuit (reset): which one lands on the true point
+# depends on corner, supply and temperature (seen: default fails at ff/27/1.8; gmin stepping at 1e-11 or a
+# 1e13 shunt succeed at ss/-40/1.8 where source stepping gives the false point above)
+OP_TRIES = ["", "gmin=1e-11", "rshunt=1e13", "gminsteps=0 gmin=1e-11", "gminsteps=0 gmin=1e-10", "gminsteps=0",
+            "gminsteps=0 rshunt=1e13"]
+OP_PROBE = "tran 0.1n 1n 0 0.5n"      # a 1 ns transient: its first point is the DC point the deck's tran gets
 
 
-def opguard(ch: dict, vdd: float, analysis: str = "op") -> str:
-    """The OP guard around one analysis line for one supply: the csp input/output test above, plus every
-    node named in the channel's `op_nodes` inside the rails (a high-impedance node such as the threshold
-    DAC output once converged to 74 V at ff/-40 C/1.98 V while the csp looked fine, and the power bench
-    read -17 mW)."""
-    rails = "".join(f"  let opok = opok and (v({n})[0] gt -0.1) and (v({n})[0] lt {vdd:g} + 0.1)\n"
-                    for n in ch.get("op_nodes", ()))
-    return (OPGUARD.replace("{rails}", rails).replace("{vdd}", f"{vdd:g}")
-            .replace("{analysis}", analysis.strip()))
+def opguard(ch: dict, vdd: float, analysis: str = OP_PROBE) -> str:
+    """The OP guard around one analysis line for one supply: the csp input/output test above, every node
+    named in the channel's `op_nodes` inside the rails (a high-impedance node such as the threshold DAC
+    output once converged to 74 V at ff/-40 C/1.98 V while the csp looked fine, and the power bench read
+    -17 mW), and every `op_equal` pair equal.  Each DC algorithm is probed with a 1 ns transient; the deck's
+    own analysis then runs once, from a fresh circuit with the algorithm that passed, and is checked again."""
+    check = ["let vi = v(IN)[0]", "let vo = v(xch.cspo)[0]",
+             f"let opok = (vi gt 0.15) and (vi lt {vdd:g} - 0.3) and (vo gt vi - 0.05) and (vo lt vi + 0.6)"]
+    check += [f"let opok = opok and (v({n})[0] gt -0.1) and (v({n})[0] lt {vdd:g} + 0.1)"
+              for n in ch.get("op_nodes", ())]
+    # nodes a DC point must hold equal (a resistor between them and only gates/capacitors beyond): a
+    # difference means current that has nowhere to go, i.e. a false DC point that the transient then
+    # drains for microseconds (seen: the delay input and output 3.3 mV apart, the AC-coupled node at
+    # 72 mV above its ground resistor, 20 mV of shaper baseline, at tt/-40 C/1.98 V)
+    check += [f"let opok = opok and (abs(v({a})[0] - v({b})[0]) lt {tol:g})" for a, b, tol in ch.get("op_equal", ())]
+    out = ["let opok = 0", "let ntry = 0"]
+    for k, opt in enumerate(OP_TRIES):
+        setup = ["reset"] + ([f"option {opt}"] if opt else [])
+        out += ["if opok eq 0", *[f"  {s}" for s in setup], f"  let ntry = {k + 1}", f"  {OP_PROBE}",
+                *[f"  {s}" for s in check], "  if opok eq 1", *[f"    {s}" for s in setup],
+                f"    {analysis.strip()}", *[f"    {s}" for s in check], "  end", "end"]
+    out += ['echo "TEDAC opok $&opok"', 'echo "TEDAC optries $&ntry"']
+    return "\n".join(out) + "\n"
 
 
 def guarded(template: str, ch: dict, vdd: float) -> str:
