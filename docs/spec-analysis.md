@@ -559,6 +559,34 @@ The operating-point guard now also holds named nodes inside the rails (specs/ben
 ff / -40 C / 1.98 V the threshold-DAC output solved to 74 V while the csp nodes looked fine, and the power
 bench read -17 mW and passed; the guard's retry finds the physical point (1.71 mW).
 
+### 13c. False DC points and the operating-point guards (session 4)
+
+The csp's feedback and bleed paths are hundreds of kOhm to MOhm of res_xhigh_po (whose model has
+voltage-dependent end resistances) closed through a 114-finger input device, and the AC-coupled, delayed
+and shaped nodes downstream hang on gates and MIM plates. ngspice's DC solvers find points there that
+satisfy its tolerances but are not the circuit's operating point. Seen this session, each from a clean run:
+
+| bench, condition | false point | symptom |
+|---|---|---|
+| channel peaking, ff/27 C/1.8 V | IN = cspo = 0 (csp dead) after a failed first `op` | amplitude 78 uV, peaking nan |
+| channel blr, tt/-40 C/1.98 V | csp live, accouple node a = 72 mV above its 2.5 MOhm ground resistor, v - d = 3.3 mV | 20 mV shaper baseline, BLR nan |
+| csp gain, fs/1.8 V/85 C | every cumulative retry false (IN 3.7 V or 0 V, 150 mA) | gain nan |
+| csp enable, fs/1.8 V/-40 C | bleed node at 217 V, 12 mA from VDD in standby | standby "12 mA" |
+
+The guards now (tedac/bench/engine.py `opguard`, benches/csp_*.spice):
+1. Every try starts from a fresh circuit (`reset`) with one DC algorithm, never a cumulative pile of options:
+   ngspice carries the previous analysis's state into the next one's DC.
+2. The channel guard judges the first point of a 1 ns transient (the tran's own DC, not a separate `op`)
+   and then runs the deck's analysis once from a fresh circuit with the algorithm that passed, and checks
+   its first point again.
+3. Physical checks only: the csp input/output inside the rails and next to each other, named nodes
+   inside the rails, and pairs that DC must hold equal because only a resistor joins them and nothing
+   beyond draws current (delay input = output, accouple output = ground). A false point that a transient
+   would drain for microseconds fails these.
+4. The csp decks' later analyses run with direct Newton first (`noopiter=0`), so they start from the
+   guarded point instead of gmin-stepping to another one.
+5. A case that never reaches a true point reports nan, which fails its row; no number is invented.
+
 ## 14. Confirm / revise
 
 Every row is **confirmed** at the brief's limit. The analysis shows each one can be met with margin by a design that is
