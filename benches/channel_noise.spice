@@ -21,9 +21,18 @@ meas tran vb avg out from=20n to=95n
 meas tran vpk max out from=95n to=400n
 let gain = (vpk - vb) / (@CHARGE@ / 1.602176634e-19)
 set sg = "$&gain"
-noise v(SHP,SHN) Iin dec 20 1k 10G
-* the current plot after .noise is its integrated-noise plot (noise2 only when no other analysis ran first)
-let vn = onoise_total
+* the transient's first point: the DC point the .noise must use (engine.dcguard checks it)
+let in0 = v(IN)[0]
+let vo0 = v(xch.cspo)[0]
+let a0 = v(xch.a)[0]
+let b0 = v(SHP)[0] - v(SHN)[0]
+set s_in0 = "$&in0"
+set s_vo0 = "$&vo0"
+set s_a0 = "$&a0"
+set s_b0 = "$&b0"
+* the current plot after .noise is its integrated-noise plot (onoise_total)
+@DCGUARD@noise v(SHP,SHN) Iin dec 20 1k 10G
+let vn = $s_vn
 let gain = $sg
 let enc = vn / gain
 echo "TEDAC enc $&enc"

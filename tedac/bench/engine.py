@@ -288,6 +288,9 @@ def measure_case(name: str, t: list[float], v: list[float], starts: list[float],
 # 1e13 shunt succeed at ss/-40/1.8 where source stepping gives the false point above)
 OP_TRIES = ["", "gmin=1e-11", "rshunt=1e13", "gminsteps=0 gmin=1e-11", "gminsteps=0 gmin=1e-10", "gminsteps=0",
             "gminsteps=0 rshunt=1e13"]
+# .noise solves a DCOP, which lands elsewhere than the transient's DC with the same options: more tries
+# (tt/-40 C/1.98 V: only the last three of these reach the true point)
+DC_TRIES = OP_TRIES + ["noopiter=0 gminsteps=0", "gmin=1e-12 gminsteps=0", "rshunt=1e12"]
 OP_PROBE = "tran 0.1n 1n 0 0.5n"      # a 1 ns transient: its first point is the DC point the deck's tran gets
 
 
@@ -316,8 +319,25 @@ def opguard(ch: dict, vdd: float, analysis: str = OP_PROBE) -> str:
     return "\n".join(out) + "\n"
 
 
+def dcguard(analysis: str) -> str:
+    """For an analysis that solves its own DC and leaves no node voltages (.noise): run it from a fresh
+    circuit with each DC algorithm in turn until the point it used (solved again right after, from its
+    state) is the guarded transient's first point (saved by the deck as s_in0, s_vo0, s_a0, s_b0).  Seen:
+    .noise after a guarded transient gmin-stepped to a false point (csp output stage at -27 V, 160 mA) at
+    tt/-40 C/1.98 V and read 365 e- instead of ~900.  Prints TEDAC noise_dc_ok; the saved result is s_vn."""
+    out = ["let dcok = 0"]
+    for k, opt in enumerate(DC_TRIES):
+        out += ["if dcok eq 0", "  reset", *([f"  option {opt}"] if opt else []), f"  {analysis.strip()}", "  let vn = onoise_total", '  set s_vn = "$&vn"', "  option noopiter=0",
+                "  op", "  let dcok = (abs(v(IN) - $s_in0) lt 2e-3) and (abs(v(xch.cspo) - $s_vo0) lt 2e-3)",
+                "  let dcok = dcok and (abs(v(xch.a) - $s_a0) lt 2e-3) and (abs(v(SHP) - v(SHN) - $s_b0) lt 2e-3)",
+                "end"]
+    out += ['echo "TEDAC noise_dc_ok $&dcok"']
+    return "\n".join(out) + "\n"
+
+
 def guarded(template: str, ch: dict, vdd: float) -> str:
     """Put the guard around the analysis on each `@OPGUARD@<analysis>` line of a deck template."""
+    template = re.sub(r"@DCGUARD@([^\n]*)\n", lambda m: dcguard(m.group(1)), template)
     return re.sub(r"@OPGUARD@([^\n]*)\n", lambda m: opguard(ch, vdd, m.group(1)), template)
 
 
@@ -533,10 +553,12 @@ def _post_enable(results) -> None:
 
 def _post_enc(results) -> None:
     """ENC = output noise / gain per electron: a gain that is not positive (a dead or inverted channel at
-    that corner) gives no ENC at all (nan, fails), never a small or negative number that would pass."""
+    that corner), or a .noise on another DC point than the transient's, gives no ENC at all (nan, fails),
+    never a small or negative number that would pass."""
     for _, m, _ in results:
         g = m.get("gain_per_e", math.nan)
-        if not (g > 0) or not (m.get("enc", math.nan) > 0):
+        # noise_dc_ok 0: the .noise solved a DC point other than the transient's (the deck checks it)
+        if not (g > 0) or not (m.get("enc", math.nan) > 0) or m.get("noise_dc_ok", 1) != 1:
             m["enc"] = math.nan
 
 
