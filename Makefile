@@ -27,7 +27,7 @@ tile: $(BIN)/activate
 
 # CI form: unit tests, the short form of every bench, DRC, LVS and the planted faults
 # tests run their own tools two jobs wide: one pytest worker per two cores, whole files per worker
-WORKERS := $(shell n=$$(nproc 2>/dev/null || echo 2); echo $$(( n > 3 ? n / 2 : 1 )))
+WORKERS := $(shell n=$$(nproc 2>/dev/null || echo 2); echo $$(( n > 3 ? n / 2 : 2 )))
 test: $(BIN)/activate
 	$(BIN)/pytest -q -m "not slow" -n $(WORKERS) --dist loadfile
 
