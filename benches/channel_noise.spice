@@ -30,6 +30,8 @@ set s_in0 = "$&in0"
 set s_vo0 = "$&vo0"
 set s_a0 = "$&a0"
 set s_b0 = "$&b0"
+let i0 = i(vvdd)[0]
+set s_i0 = "$&i0"
 * the current plot after .noise is its integrated-noise plot (onoise_total)
 @DCGUARD@noise v(SHP,SHN) Iin dec 20 1k 10G
 let vn = $s_vn

@@ -325,12 +325,18 @@ def dcguard(analysis: str) -> str:
     state) is the guarded transient's first point (saved by the deck as s_in0, s_vo0, s_a0, s_b0).  Seen:
     .noise after a guarded transient gmin-stepped to a false point (csp output stage at -27 V, 160 mA) at
     tt/-40 C/1.98 V and read 365 e- instead of ~900.  Prints TEDAC noise_dc_ok; the saved result is s_vn."""
+    check = ["let dcok = (abs(v(IN) - $s_in0) lt 2e-3) and (abs(v(xch.cspo) - $s_vo0) lt 2e-3)",
+             "let dcok = dcok and (abs(v(xch.a) - $s_a0) lt 2e-3) and (abs(v(SHP) - v(SHN) - $s_b0) lt 2e-3)",
+             # the supply current sees a false point anywhere inside
+             "let dcok = dcok and (abs(i(vvdd) - $s_i0) lt 0.01 * abs($s_i0) + 1e-6)"]
+    # per try: an `op` checked against the transient's point; then the analysis with direct Newton first,
+    # which starts from that op's solution and stays on it; then the point solved again the same way and
+    # checked once more (fs/85 C/1.98 V read 408 e- when .noise solved its DC on its own)
     out = ["let dcok = 0"]
     for k, opt in enumerate(DC_TRIES):
-        out += ["if dcok eq 0", "  reset", *([f"  option {opt}"] if opt else []), f"  {analysis.strip()}", "  let vn = onoise_total", '  set s_vn = "$&vn"', "  option noopiter=0",
-                "  op", "  let dcok = (abs(v(IN) - $s_in0) lt 2e-3) and (abs(v(xch.cspo) - $s_vo0) lt 2e-3)",
-                "  let dcok = dcok and (abs(v(xch.a) - $s_a0) lt 2e-3) and (abs(v(SHP) - v(SHN) - $s_b0) lt 2e-3)",
-                "end"]
+        out += ["if dcok eq 0", "  reset", *([f"  option {opt}"] if opt else []), "  op", *[f"  {c}" for c in check],
+                "  if dcok eq 1", "    option noopiter=0", f"    {analysis.strip()}", "    let vn = onoise_total",
+                '    set s_vn = "$&vn"', "    op", *[f"    {c}" for c in check], "  end", "end"]
     out += ['echo "TEDAC noise_dc_ok $&dcok"']
     return "\n".join(out) + "\n"
 
