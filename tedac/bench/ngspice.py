@@ -41,7 +41,12 @@ def parse(out: str) -> dict[str, float]:
     return res
 
 
-def run_one(deck: str, workdir: Path, timeout: int = 600) -> dict[str, float]:
+# a stuck deck is stopped after this; a Monte Carlo deck (40 runs of the whole channel) took 10.6 min on a
+# loaded 8-core machine and was cut at the old 10 min, so the limit is generous
+TIMEOUT_S = 2400
+
+
+def run_one(deck: str, workdir: Path, timeout: int = TIMEOUT_S) -> dict[str, float]:
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(spiceinit())
     (workdir / "deck.spice").write_text(deck)
