@@ -35,3 +35,12 @@ def assert_signed_off(r, out, cell: str, figures=(), files=()):
         assert f.ok, f"{f.bench}.{f.name}: schematic {f.pre} at {f.pre_at}, extracted {f.post} at {f.post_at}"
     for name in ("report.md", "results.json", f"{cell}.gds", f"{cell}_pex.spice", *files):
         assert (out / cell / name).exists(), name
+
+
+def assert_layout_clean(res):
+    """An assembled layout's sign-off (channel, tile): Magic and KLayout DRC clean, LVS match without
+    property errors, no black box of our own cells."""
+    assert res.magic_drc == 0, res.magic_why
+    assert res.klayout_drc == 0, res.klayout_why
+    assert res.lvs and res.lvs.ok and not res.lvs.property_errors, res.lvs
+    assert not res.black_boxes

@@ -10,7 +10,7 @@ import sys
 
 import pytest
 
-from conftest import needs_tools
+from conftest import assert_layout_clean, needs_tools
 
 
 @pytest.fixture(scope="module")
@@ -86,10 +86,7 @@ def test_floorplan_choice():
 @needs_tools
 def test_channel_drc_lvs(built):
     res, root = built
-    assert res.magic_drc == 0, res.magic_why
-    assert res.klayout_drc == 0, res.klayout_why
-    assert res.lvs and res.lvs.ok and not res.lvs.property_errors, res.lvs
-    assert not res.black_boxes
+    assert_layout_clean(res)
     log = (root / "ch" / "lvs.log").read_text()
     # every leaf was compared as a subcircuit of its own (hierarchical LVS, not black boxes)
     for cell in ("csp", "biasgen", "accouple", "buffer", "delay", "shaper", "comparator", "thrdac",

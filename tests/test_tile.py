@@ -10,7 +10,7 @@ import sys
 
 import pytest
 
-from conftest import needs_tools
+from conftest import assert_layout_clean, needs_tools
 from tedac import spec as S
 from tedac.compiler import channel as CH
 from tedac.compiler import tile as TI
@@ -91,10 +91,7 @@ def built(tmp_path_factory):
 @needs_tools
 def test_tile_drc_lvs(built):
     res, out = built
-    assert res.magic_drc == 0, res.magic_why
-    assert res.klayout_drc == 0, res.klayout_why
-    assert res.lvs and res.lvs.ok and not res.lvs.property_errors, res.lvs
-    assert not res.black_boxes
+    assert_layout_clean(res)
     log = (out / "lvs.log").read_text()
     for cell in [c for _, c, _ in CH.FLOORPLAN] + ["bias", "channel", "tile"]:
         assert f"Circuit 1: {cell} " in log, cell

@@ -342,7 +342,8 @@ def dcguard(analysis: str) -> str:
 
 
 def guarded(template: str, ch: dict, vdd: float) -> str:
-    """Put the guard around the analysis on each `@OPGUARD@<analysis>` line of a deck template."""
+    """Put the guards around the analyses of a deck template: `@OPGUARD@<tran>` lines (opguard) and
+    `@DCGUARD@<noise>` lines (dcguard)."""
     template = re.sub(r"@DCGUARD@([^\n]*)\n", lambda m: dcguard(m.group(1)), template)
     return re.sub(r"@OPGUARD@([^\n]*)\n", lambda m: opguard(ch, vdd, m.group(1)), template)
 
