@@ -15,7 +15,6 @@ a failed run never leaves a half-written `-o`.
 """
 from __future__ import annotations
 
-import json
 import math
 import time
 from dataclasses import dataclass, field
@@ -26,8 +25,8 @@ from tedac.bench import ngspice
 from tedac.compiler import array as A
 from tedac.compiler import netlister, tiler
 from tedac.errors import TedacError
-from tedac.flow.staging import staged
-from tedac.flow import leafflow
+from tedac.flow import leafflow, signoff
+from tedac.flow.signoff import step as _step
 from tedac.tech import sky130 as T
 from tedac.verify import layout_rules, magic
 
@@ -141,18 +140,8 @@ def run(spec: A.ArraySpec, out: Path, leaf_dir: Path | None = None, fault: str |
     t0 = time.time()
     spec.check()
     out = check_out(Path(out)).resolve()
-    with staged(out) as tmp:
-        res = _run(spec, tmp, leaf_dir, fault, progress)
-        res.runtime_s = time.time() - t0
-        (tmp / "report.md").write_text(report_md(res))
-        (tmp / "results.json").write_text(json.dumps(res.to_json(), indent=1))
-        (tmp / MARKER).write_text("tedac array build folder\n")
-    return res
-
-
-def _step(progress, what):
-    if progress:
-        progress(what)
+    return signoff.build_into(out, t0, MARKER, "tedac array", lambda tmp: _run(spec, tmp, leaf_dir, fault, progress),
+                              report_md)
 
 
 def unit_leaf(spec: A.ArraySpec, work: Path, leaf_dir: Path | None) -> tuple[Path, list[str]]:
@@ -329,14 +318,8 @@ def report_md(res: ArrayResult) -> str:
             if s.dummies == "ring" else ", no dummies"),
          f"- runtime {res.runtime_s:.0f} s", ""]
     L += [f"- {n}" for n in res.notes]
-    L += ["", "## Checks", "", "| check | result | limit | pass |", "|---|---|---|---|"]
-    for c in res.checks():
-        L.append(f"| {c[0]} | {c[1]} | {c[2]} | {'PASS' if c[3] else 'FAIL'} |")
-    if res.block:
-        for w in res.block.magic_why:
-            L.append(f"\nMagic DRC: {w}")
-        for k, v in res.block.klayout_why.items():
-            L.append(f"\nKLayout {k}: {v}")
+    why = (res.block.magic_why, res.block.klayout_why) if res.block else ()
+    L += ["", "## Checks"] + signoff.check_table(res.checks(), *why)
     if res.shield and res.shield.gaps:
         L += ["", "Shield gaps:"] + [f"- {g}" for g in res.shield.gaps[:20]]
     L += ["", "## Placement (core grid, top row first; bit number, S = spare)", "", "```", res.placement_text, "```", "",

@@ -29,8 +29,9 @@ from tedac import leaves
 from tedac.compiler import channel as CH
 from tedac.compiler import netlister, tiler
 from tedac.errors import TedacError
-from tedac.flow import digitalflow, leafflow
-from tedac.flow.staging import staged
+from tedac.flow import digitalflow, leafflow, signoff
+from tedac.flow.signoff import lvs_tcl
+from tedac.flow.signoff import step as _step
 from tedac.tech import sky130 as T
 from tedac.verify import klayout_drc, magic, netgen
 
@@ -59,13 +60,8 @@ class ChannelResult:
     runtime_s: float = 0.0
 
     def checks(self) -> list[tuple[str, str, str, bool]]:
-        return [("DRC Magic (drc(full), whole channel)", str(self.magic_drc), "0", self.magic_drc == 0),
-                ("DRC KLayout (feol, beol, offgrid)", str(self.klayout_drc), "0", self.klayout_drc == 0),
-                ("LVS (netgen, hierarchical)", str(self.lvs) if self.lvs else "-", "match, no property errors",
-                 bool(self.lvs and self.lvs.ok)),
-                ("no black boxes of our cells", ", ".join(self.black_boxes) or "none", "none", not self.black_boxes),
-                ("RC extraction (flat)", f"{self.pex_devices} devices, {self.pex_caps} C" if self.pex_ok else "-",
-                 "netlist written", self.pex_ok)]
+        return signoff.layout_checks(self, "DRC Magic (drc(full), whole channel)") + [
+            signoff.black_box_check(self), signoff.pex_check(self)]
 
     @property
     def ok(self) -> bool:
@@ -94,11 +90,6 @@ def check_out(path: Path) -> Path:
     if path.is_dir() and any(path.iterdir()) and not (path / MARKER).exists():
         raise TedacError(f"-o {path}: an existing folder that is not a 'tedac channel' build; choose a new folder")
     return path
-
-
-def _step(progress, what):
-    if progress:
-        progress(what)
 
 
 # ------------------------------------------------------------------ leaves
@@ -171,13 +162,8 @@ def run(out: Path, delay_bits: int = 5, thr_bits: int = 6, leaf_dir: Path | None
     check_args(delay_bits, thr_bits)
     t0 = time.time()
     out = check_out(Path(out)).resolve()
-    with staged(out) as tmp:
-        res = _run(tmp, delay_bits, thr_bits, leaf_dir, pex, progress, fault)
-        res.runtime_s = time.time() - t0
-        (tmp / "report.md").write_text(report_md(res))
-        (tmp / "results.json").write_text(json.dumps(res.to_json(), indent=1))
-        (tmp / MARKER).write_text("tedac channel build folder\n")
-    return res
+    return signoff.build_into(out, t0, MARKER, "tedac channel",
+                              lambda tmp: _run(tmp, delay_bits, thr_bits, leaf_dir, pex, progress, fault), report_md)
 
 
 def kit_cells(gds: Path) -> list[str]:
@@ -189,21 +175,7 @@ def kit_cells(gds: Path) -> list[str]:
 
 
 def magic_read(gds: Path, work: Path) -> None:
-    """CELL.mag and the .mag of every non-kit cell of `gds` into `work` (kit cells loaded from the kit first)."""
-    import klayout.db as db
-    ly = db.Layout()
-    ly.read(str(gds))
-    kit = sorted(c.name for c in ly.each_cell() if c.is_ghost_cell())
-    own = [c.name for c in ly.each_cell() if not c.is_ghost_cell()]
-    script = [f"load {c}" for c in kit] + [
-        "gds noduplicates true", f"gds read {gds.resolve()}", f"load {CH.CELL}",
-        *[f"writeall force {' '.join(own[i:i + 20])}" for i in range(0, len(own), 20)], "quit -noprompt", ""]
-    magic.run("\n".join(script), work, "gds_read")
-    if not (work / f"{CH.CELL}.mag").exists():
-        raise TedacError(f"Magic did not read {gds}; see {work}/gds_read.log")
-    bad = [c for c in kit if (work / f"{c}.mag").exists()]
-    if bad:
-        raise TedacError(f"Magic wrote kit cells into {work}: {bad[:3]} (they must stay referenced)")
+    signoff.magic_read(gds, work, CH.CELL)
 
 
 def write_layout(d: CH.ChannelDesign, files: dict[str, LeafFiles], work: Path) -> tuple[Path, Path, list[str]]:
@@ -211,7 +183,6 @@ def write_layout(d: CH.ChannelDesign, files: dict[str, LeafFiles], work: Path) -
     leaves' ports), channel.mag and the leaves' .mag (Magic), channel_merged.gds (kit cells merged in),
     and pex/: the same records with the leaves' labels stripped (a flat extraction would otherwise join
     the leaves' same-named pins, e.g. csp IN and buffer IN, by name)."""
-    import klayout.db as db
     libs = {c: f.gds for c, f in files.items()}
     ghosts = set()
     for c in CH.DIGITAL:
@@ -223,15 +194,7 @@ def write_layout(d: CH.ChannelDesign, files: dict[str, LeafFiles], work: Path) -
     gds_pex = tiler.write_gds(d.rec, work / "pex" / f"{CH.CELL}_nolabels.gds", libs=libs, ghosts=ghosts,
                               strip_leaf_labels=True)
     magic_read(gds_pex, work / "pex")
-    ly = db.Layout()
-    ly.read(str(gds))
-    ly.read(str(T.stdcell_gds()))
-    top = ly.cell(CH.CELL)
-    keep = {top.cell_index()} | set(top.called_cells())
-    for c in [c for c in ly.each_cell() if c.cell_index() not in keep]:
-        ly.delete_cell(c.cell_index())
-    merged = work / f"{CH.CELL}_merged.gds"
-    ly.write(str(merged))
+    merged = signoff.merge_kit(gds, CH.CELL, work / f"{CH.CELL}_merged.gds")
     return gds, merged, kit
 
 
@@ -250,23 +213,9 @@ def reference(d: CH.ChannelDesign, files: dict[str, LeafFiles], dest: Path) -> P
     return dest
 
 
-def lvs_tcl(cell: str) -> str:
-    return "\n".join([f"load {cell}", "select top cell", "extract do local", "extract all", "ext2spice lvs",
-                      f"ext2spice -o {cell}_lvs.spice", "quit -noprompt", ""])
-
-
 def black_boxes(log: Path) -> list[str]:
     """Our own cells that netgen treated as black boxes (no contents on one side)."""
-    if not log.exists():
-        return []
-    text = log.read_text()
-    ours = {c for _, c, _ in CH.FLOORPLAN} | {CH.CELL}
-    found = set()
-    for m in re.finditer(r"(?:black[- ]box|no contents)[^\n]*", text, re.I):
-        for c in ours:
-            if re.search(rf"\b{c}\b", m.group(0)):
-                found.add(c)
-    return sorted(found)
+    return signoff.black_boxes(log, {c for _, c, _ in CH.FLOORPLAN} | {CH.CELL})
 
 
 def plant(d: CH.ChannelDesign, fault: str) -> str:
@@ -284,15 +233,7 @@ def _run(work: Path, delay_bits: int, thr_bits: int, leaf_dir: Path | None, pex:
          fault: str | None = None) -> ChannelResult:
     T.need_tools()
     res = ChannelResult(delay_bits, thr_bits)
-    t = time.time()
-    if leaf_dir is None:
-        _step(progress, "leaves (layout, DRC, LVS; benches off)")
-        leaf_dir = build_leaves(work, progress)
-        res.notes.append("leaves built here (benches off)")
-    else:
-        res.notes.append(f"leaves reused from {leaf_dir}")
-    files = leaf_files(Path(leaf_dir).resolve())
-    res.times["leaves"] = time.time() - t
+    files = signoff.leaves_stage(res, work, leaf_dir, progress, build_leaves, leaf_files)
 
     _step(progress, "floorplan, escape columns, channel routing")
     t = time.time()
@@ -342,25 +283,13 @@ def _run(work: Path, delay_bits: int, thr_bits: int, leaf_dir: Path | None, pex:
             f_pex.result()
             res.times["pex"] = time.time() - t
     if pex:
-        p = work / "pex" / f"{CH.CELL}_pex.spice"
-        if p.exists():
-            shutil.copy(p, work / p.name)
-            text = p.read_text()
-            res.pex_ok = bool(re.search(rf"^\.subckt\s+{CH.CELL}_rc\b", text, re.M | re.I))
-            res.pex_devices = len(re.findall(r"^X\S+\s", text, re.M))
-            res.pex_caps = len(re.findall(r"^C\S+\s", text, re.M))
-        else:
-            res.notes.append("RC extraction wrote no netlist (see pex/extract_pex.log)")
+        signoff.read_pex(res, work, CH.CELL)
     else:
         res.pex_ok = True
         res.notes.append("RC extraction skipped (--no-pex)")
 
     _step(progress, "picture and report")
-    try:
-        from tedac.compiler.render import png
-        png(merged, work / "layout.png")
-    except Exception as e:   # a picture is a convenience, never a failure
-        res.notes.append(f"no layout picture: {e}")
+    signoff.picture(res, merged, work)
     return res
 
 
@@ -371,13 +300,7 @@ def report_md(r: ChannelResult) -> str:
          "- leaves: " + ", ".join(f"{i} {c}" for i, c, _ in CH.FLOORPLAN),
          f"- runtime {r.runtime_s:.0f} s (" + ", ".join(f"{k} {v:.0f} s" for k, v in r.times.items()) + ")", ""]
     L += [f"- {n}" for n in r.notes]
-    L += ["", "| check | result | limit | pass |", "|---|---|---|---|"]
-    for c in r.checks():
-        L.append(f"| {c[0]} | {c[1]} | {c[2]} | {'PASS' if c[3] else 'FAIL'} |")
-    for w in r.magic_why:
-        L.append(f"\nMagic DRC: {w}")
-    for k, v in r.klayout_why.items():
-        L.append(f"\nKLayout {k}: {v}")
+    L += signoff.check_table(r.checks(), r.magic_why, r.klayout_why)
     L += ["", "![layout](layout.png)", "", f"Result: {'PASS' if r.ok else 'FAIL'}", ""]
     return "\n".join(L)
 

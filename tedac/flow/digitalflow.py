@@ -13,7 +13,6 @@ Everything is written into a temporary folder next to `out` and moved into place
 """
 from __future__ import annotations
 
-import json
 import re
 import shutil
 import subprocess
@@ -27,7 +26,9 @@ from tedac.bench import ngspice
 from tedac.compiler import rowcells, tiler
 from tedac.compiler.records import Records
 from tedac.errors import TedacError
-from tedac.flow.staging import staged
+from tedac.flow import signoff
+from tedac.flow.signoff import lvs_tcl
+from tedac.flow.signoff import step as _step
 from tedac.tech import sky130 as T
 from tedac.verify import klayout_drc, magic, netgen
 
@@ -68,10 +69,7 @@ class DigitalResult:
         return self.size_um[0] * self.size_um[1]
 
     def checks(self) -> list[tuple[str, str, str, bool]]:
-        out = [("DRC Magic (drc(full))", str(self.magic_drc), "0", self.magic_drc == 0),
-               ("DRC KLayout (feol, beol, offgrid)", str(self.klayout_drc), "0", self.klayout_drc == 0),
-               ("LVS (netgen, hierarchical)", str(self.lvs) if self.lvs else "-", "match, no property errors",
-                bool(self.lvs and self.lvs.ok))]
+        out = signoff.layout_checks(self, "DRC Magic (drc(full))")
         if self.sim_pass is not None:
             v = ", ".join(f"{k}={self.sim[k]:g}" for k in ("pulses_track1", "pulses_track2", "pulses_track3")
                           if k in self.sim)
@@ -168,17 +166,7 @@ def write_layout(rec: Records, work: Path) -> tuple[Path, Path]:
     bad = [c for c in cells if (work / f"{c}.mag").exists()]
     if bad:
         raise TedacError(f"Magic wrote kit cells into {work}: {bad} (they must stay referenced)")
-    import klayout.db as db
-    ly = db.Layout()
-    ly.read(str(gds))
-    ly.read(str(T.stdcell_gds()))
-    top = ly.cell(cell)
-    keep = {top.cell_index()} | set(top.called_cells())
-    for c in [c for c in ly.each_cell() if c.cell_index() not in keep]:
-        ly.delete_cell(c.cell_index())
-    merged = work / f"{cell}_merged.gds"
-    ly.write(str(merged))
-    return gds, merged
+    return gds, signoff.merge_kit(gds, cell, work / f"{cell}_merged.gds")
 
 
 def reference(nl_spice: Path, cell: str, dest: Path) -> Path:
@@ -204,11 +192,6 @@ def reference(nl_spice: Path, cell: str, dest: Path) -> Path:
     dest.write_text(f"* LVS reference of {cell}: synthesized gate netlist; kit cells from the kit\n"
                     f".include {T.stdcell_spice()}\n" + "\n".join(out) + "\n")
     return dest
-
-
-def lvs_tcl(cell: str) -> str:
-    return "\n".join([f"load {cell}", "select top cell", "extract do local", "extract all", "ext2spice lvs",
-                      f"ext2spice -o {cell}_lvs.spice", "quit -noprompt", ""])
 
 
 def check(res: DigitalResult, work: Path, cell: str, merged: Path, ref: Path, pex: bool) -> None:
@@ -273,18 +256,9 @@ def build(module: str, out: Path, nrows: int | None = None, fault: str | None = 
         raise TedacError(f"unknown digital block {module} (known: {', '.join(MODULES)})")
     t0 = time.time()
     out = check_out(Path(out)).resolve()
-    with staged(out) as tmp:
-        res = _build(module, tmp, nrows, fault, module == "tot_fsm" if sim is None else sim, progress)
-        res.runtime_s = time.time() - t0
-        (tmp / "report.md").write_text(report_md(res))
-        (tmp / "results.json").write_text(json.dumps(res.to_json(), indent=1))
-        (tmp / MARKER).write_text("tedac digital block build folder\n")
-    return res
-
-
-def _step(progress, what):
-    if progress:
-        progress(what)
+    sim = module == "tot_fsm" if sim is None else sim
+    return signoff.build_into(out, t0, MARKER, "tedac digital block",
+                              lambda tmp: _build(module, tmp, nrows, fault, sim, progress), report_md)
 
 
 def _build(module: str, work: Path, nrows, fault, sim: bool, progress) -> DigitalResult:
@@ -335,11 +309,7 @@ def _build(module: str, work: Path, nrows, fault, sim: bool, progress) -> Digita
             tran_bench(res, work, pex, [p for p in nl.ports])
         res.times["bench"] = time.time() - t
     _step(progress, "picture and report")
-    try:
-        from tedac.compiler.render import png
-        png(merged, work / "layout.png")
-    except Exception as e:   # a picture is a convenience, never a failure
-        res.notes.append(f"no layout picture: {e}")
+    signoff.picture(res, merged, work)
     return res
 
 
@@ -351,13 +321,7 @@ def report_md(r: DigitalResult) -> str:
          f"routed nets {r.nets_routed}, wire {r.wire_um:.1f} um (met2 + met3)",
          f"- runtime {r.runtime_s:.0f} s (" + ", ".join(f"{k} {v:.1f} s" for k, v in r.times.items()) + ")", ""]
     L += [f"- {n}" for n in r.notes]
-    L += ["", "| check | result | limit | pass |", "|---|---|---|---|"]
-    for c in r.checks():
-        L.append(f"| {c[0]} | {c[1]} | {c[2]} | {'PASS' if c[3] else 'FAIL'} |")
-    for w in r.magic_why:
-        L.append(f"\nMagic DRC: {w}")
-    for k, v in r.klayout_why.items():
-        L.append(f"\nKLayout {k}: {v}")
+    L += signoff.check_table(r.checks(), r.magic_why, r.klayout_why)
     if r.sim:
         L += ["", "Extracted transistor-level bench (rtl/tb_tot_fsm_tran.spice, tt, 1.8 V):", ""]
         L += [f"- {k} = {v:g}" for k, v in r.sim.items()]

@@ -27,8 +27,8 @@ from tedac.compiler import netlister, tiler
 from tedac.compiler import tile as TI
 from tedac.errors import TedacError
 from tedac.flow import channelflow as CF
-from tedac.flow import leafflow
-from tedac.flow.staging import staged
+from tedac.flow import leafflow, signoff
+from tedac.flow.signoff import step as _step
 from tedac.tech import sky130 as T
 from tedac.verify import klayout_drc, magic, netgen
 
@@ -61,15 +61,8 @@ class TileResult:
     runtime_s: float = 0.0
 
     def checks(self) -> list[tuple[str, str, str, bool]]:
-        out = [("DRC Magic (drc(full), whole tile)", str(self.magic_drc), "0", self.magic_drc == 0),
-               ("DRC KLayout (feol, beol, offgrid)", str(self.klayout_drc), "0", self.klayout_drc == 0),
-               ("LVS (netgen, hierarchical)", str(self.lvs) if self.lvs else "-", "match, no property errors",
-                bool(self.lvs and self.lvs.ok)),
-               ("no black boxes of our cells", ", ".join(self.black_boxes) or "none", "none", not self.black_boxes)]
-        if self.pex:
-            out.append(("RC extraction (flat)", f"{self.pex_devices} devices, {self.pex_caps} C" if self.pex_ok
-                        else "-", "netlist written", self.pex_ok))
-        return out
+        out = signoff.layout_checks(self, "DRC Magic (drc(full), whole tile)") + [signoff.black_box_check(self)]
+        return out + [signoff.pex_check(self)] if self.pex else out
 
     @property
     def ok(self) -> bool:
@@ -98,11 +91,6 @@ def check_out(path: Path) -> Path:
     if path.is_dir() and any(path.iterdir()) and not (path / MARKER).exists():
         raise TedacError(f"-o {path}: an existing folder that is not a 'tedac tile' build; choose a new folder")
     return path
-
-
-def _step(progress, what):
-    if progress:
-        progress(what)
 
 
 # ------------------------------------------------------------------ leaves
@@ -147,38 +135,18 @@ def pad_size(cell: str = T.IO_PAD) -> tuple[float, float]:
 def run(out: Path, leaf_dir: Path | None = None, pex: bool = True, progress=None) -> TileResult:
     t0 = time.time()
     out = check_out(Path(out)).resolve()
-    with staged(out) as tmp:
-        res = _run(tmp, leaf_dir, pex, progress)
-        res.runtime_s = time.time() - t0
-        (tmp / "report.md").write_text(report_md(res))
-        (tmp / "results.json").write_text(json.dumps(res.to_json(), indent=1))
-        (tmp / MARKER).write_text("tedac tile build folder\n")
-    return res
+    return signoff.build_into(out, t0, MARKER, "tedac tile", lambda tmp: _run(tmp, leaf_dir, pex, progress),
+                              report_md)
 
 
 def magic_read(gds: Path, work: Path, cell: str) -> None:
-    """CELL.mag and the .mag of every non-kit cell of `gds` into `work` (kit cells loaded from the kit first)."""
-    import klayout.db as db
-    ly = db.Layout()
-    ly.read(str(gds))
-    kit = sorted(c.name for c in ly.each_cell() if c.is_ghost_cell())
-    own = [c.name for c in ly.each_cell() if not c.is_ghost_cell()]
-    script = [f"load {c}" for c in kit] + [
-        "gds noduplicates true", f"gds read {gds.resolve()}", f"load {cell}",
-        *[f"writeall force {' '.join(own[i:i + 20])}" for i in range(0, len(own), 20)], "quit -noprompt", ""]
-    magic.run("\n".join(script), work, "gds_read", 1800)
-    if not (work / f"{cell}.mag").exists():
-        raise TedacError(f"Magic did not read {gds}; see {work}/gds_read.log")
-    bad = [c for c in kit if (work / f"{c}.mag").exists()]
-    if bad:
-        raise TedacError(f"Magic wrote kit cells into {work}: {bad[:3]} (they must stay referenced)")
+    signoff.magic_read(gds, work, cell, 1800)
 
 
 def write_layout(d: CH.ChannelDesign, td: TI.TileDesign, files: dict, work: Path, pex: bool):
     """channel.gds (leaves by reference) and tile.gds (channel + bias by reference), tile.mag (Magic),
     tile_merged.gds (kit cells merged in, for the KLayout deck); pex/: the same with every referenced
     cell's labels stripped (a flat extraction would join the four channels' same-named pins by name)."""
-    import klayout.db as db
     libs = {c: f.gds for c, f in files.items() if c != TI.BIAS}
     ghosts = set()
     for c in CH.DIGITAL:
@@ -195,15 +163,7 @@ def write_layout(d: CH.ChannelDesign, td: TI.TileDesign, files: dict, work: Path
         gp = tiler.write_gds(td.rec, work / "pex" / f"{TI.CELL}_nolabels.gds", libs=tlibs, ghosts=kit,
                              strip_leaf_labels=True)
         magic_read(gp, work / "pex", TI.CELL)
-    ly = db.Layout()
-    ly.read(str(gds))
-    ly.read(str(T.stdcell_gds()))
-    top = ly.cell(TI.CELL)
-    keep = {top.cell_index()} | set(top.called_cells())
-    for c in [c for c in ly.each_cell() if c.cell_index() not in keep]:
-        ly.delete_cell(c.cell_index())
-    merged = work / f"{TI.CELL}_merged.gds"
-    ly.write(str(merged))
+    merged = signoff.merge_kit(gds, TI.CELL, work / f"{TI.CELL}_merged.gds")
     return gds, merged
 
 
@@ -232,14 +192,7 @@ def reference(d: CH.ChannelDesign, td: TI.TileDesign, files: dict, dest: Path) -
 
 
 def black_boxes(log: Path) -> list[str]:
-    if not log.exists():
-        return []
-    found = set()
-    for m in re.finditer(r"(?:black[- ]box|no contents)[^\n]*", log.read_text(), re.I):
-        for c in OURS:
-            if re.search(rf"\b{c}\b", m.group(0)):
-                found.add(c)
-    return sorted(found)
+    return signoff.black_boxes(log, OURS)
 
 
 def compared(log: Path) -> list[str]:
@@ -252,15 +205,7 @@ def compared(log: Path) -> list[str]:
 def _run(work: Path, leaf_dir: Path | None, pex: bool, progress) -> TileResult:
     T.need_tools()
     res = TileResult(pex=pex)
-    t = time.time()
-    if leaf_dir is None:
-        _step(progress, "leaves (layout, DRC, LVS; benches off)")
-        leaf_dir = build_leaves(work, progress)
-        res.notes.append("leaves built here (benches off)")
-    else:
-        res.notes.append(f"leaves reused from {leaf_dir}")
-    files = leaf_files(Path(leaf_dir).resolve())
-    res.times["leaves"] = time.time() - t
+    files = signoff.leaves_stage(res, work, leaf_dir, progress, build_leaves, leaf_files)
 
     _step(progress, "channel and tile floorplan, routing")
     t = time.time()
@@ -297,7 +242,7 @@ def _run(work: Path, leaf_dir: Path | None, pex: bool, progress) -> TileResult:
     t = time.time()
     with ThreadPoolExecutor(max_workers=2) as ex:
         f_drc = ex.submit(magic.run, magic.drc_tcl(TI.CELL), work, "drc", 7200)
-        f_lvs = ex.submit(magic.run, CF.lvs_tcl(TI.CELL), work / "lvs", "extract_lvs", 7200)
+        f_lvs = ex.submit(magic.run, signoff.lvs_tcl(TI.CELL), work / "lvs", "extract_lvs", 7200)
         f_lvs.result()
         res.times["extract_lvs"] = time.time() - t
         lvs_net = work / "lvs" / f"{TI.CELL}_lvs.spice"
@@ -318,24 +263,12 @@ def _run(work: Path, leaf_dir: Path | None, pex: bool, progress) -> TileResult:
         t = time.time()
         magic.run(magic.pex_tcl(TI.CELL), work / "pex", "extract_pex", 7200)
         res.times["pex"] = time.time() - t
-        p = work / "pex" / f"{TI.CELL}_pex.spice"
-        if p.exists():
-            shutil.copy(p, work / p.name)
-            text = p.read_text()
-            res.pex_ok = bool(re.search(rf"^\.subckt\s+{TI.CELL}_rc\b", text, re.M | re.I))
-            res.pex_devices = len(re.findall(r"^X\S+\s", text, re.M))
-            res.pex_caps = len(re.findall(r"^C\S+\s", text, re.M))
-        else:
-            res.notes.append("RC extraction wrote no netlist (see pex/extract_pex.log)")
+        signoff.read_pex(res, work, TI.CELL)
     else:
         res.notes.append("RC extraction skipped (--no-pex)")
 
     _step(progress, "picture and report")
-    try:
-        from tedac.compiler.render import png
-        png(merged, work / "layout.png")
-    except Exception as e:   # a picture is a convenience, never a failure
-        res.notes.append(f"no layout picture: {e}")
+    signoff.picture(res, merged, work)
     return res
 
 
@@ -351,13 +284,7 @@ def report_md(r: TileResult) -> str:
          f"- runtime {r.runtime_s:.0f} s (" + ", ".join(f"{k} {v:.0f} s" for k, v in r.times.items()) + ")", ""]
     L += [f"- {n}" for n in r.notes]
     L += [f"- LVS compared as subcircuits: {', '.join(r.compared) or '-'}"]
-    L += ["", "| check | result | limit | pass |", "|---|---|---|---|"]
-    for c in r.checks():
-        L.append(f"| {c[0]} | {c[1]} | {c[2]} | {'PASS' if c[3] else 'FAIL'} |")
-    for w in r.magic_why:
-        L.append(f"\nMagic DRC: {w}")
-    for k, v in r.klayout_why.items():
-        L.append(f"\nKLayout {k}: {v}")
+    L += signoff.check_table(r.checks(), r.magic_why, r.klayout_why)
     L += ["", "![layout](layout.png)", "", f"Layout sign-off: {'PASS' if r.ok else 'FAIL'}", ""]
     return "\n".join(L)
 
