@@ -69,6 +69,11 @@ CANDIDATES = {
     # the same with tot_fsm at the lower row's end (when that row is the shorter one)
     "stacked-fsm": {"upper": [[CSP], [AC], [DL], [SR]],
                     "lower": [[BB, BG], [DAC, SH], [CMP, LSI, DT], [FSM]]},
+    # the same packed: the dead-time one-shot on a shelf beside the shaper over the thrdac, trim_sr and
+    # tot_fsm side by side under the comparator / level shifter (the upper row ends at the delay); the
+    # digital blocks' dense pins escape on the lowest level, under the accouple / delay (few drops above)
+    "stacked-compact": {"upper": [[CSP], [AC], [DL]],
+                        "lower": [[BB, BG], [DAC, [SH, DT]], [[SR, FSM], CMP, LSI]]},
     # a long thrdac: alone in the lower row with a shelf of leaves on it
     "shelf": {"upper": [[CSP], [AC], [BB, BG], [DL], [SR], [FSM]],
               "lower": [[DAC, [SH, CMP, ("Xls", LS, "MY"), DT]]]},
@@ -317,6 +322,7 @@ class Router:
             pad3 += 10
         half4 = max(v34.pad_upper, w) // 2
         w2 = 2 * R["met2.width"]
+        hj = max(w2, pad2)      # a jog as tall as its via pad: no notch between the pad and the pin's shape
         top = g.bbox[3] + 10 ** 6
         capm = g.regions["capm"]
         # cuts: our contact area (cut + border) to the leaf's cuts of the same kind, cut spacing apart
@@ -375,8 +381,8 @@ class Router:
         if layer == "met2" and not options:
             b = P.bbox()
             yc = snap((b.bottom + b.top) // 2)
-            band = db.Region(db.Box(g.bbox[0], yc - w2 // 2, g.bbox[2], yc + w2 // 2))
-            free = (band - (allm["met2"] - P).sized(R["met2.space"] + w2 // 2)).merged().interacting(P)
+            band = db.Region(db.Box(g.bbox[0], yc - hj // 2, g.bbox[2], yc + hj // 2))
+            free = (band - (allm["met2"] - P).sized(R["met2.space"] + hj // 2)).merged().interacting(P)
             line = db.Region(db.Box(g.bbox[0], yc - 5, g.bbox[2], yc + 5))
             cand = (free & line & inside) - (allm["met2"] - P).sized(R["met2.space"] + pad2 // 2) - pad3_block() \
                 - col4() - cut2
@@ -401,8 +407,8 @@ class Router:
         elif how == "jog":
             b = P.bbox()
             xa, xb = min(x, b.left + w2), max(x, b.right - w2)
-            self.rec.rects.append(Rect("met2", xa - w2 // 2, y - w2 // 2, xb + w2 // 2, y + w2 // 2, net))
-            self.own["met2"].insert(db.Box(xa - w2 // 2, y - w2 // 2, xb + w2 // 2, y + w2 // 2))
+            self.rec.rects.append(Rect("met2", xa - w2 // 2, y - hj // 2, xb + w2 // 2, y + hj // 2, net))
+            self.own["met2"].insert(db.Box(xa - w2 // 2, y - hj // 2, xb + w2 // 2, y + hj // 2))
             self.rec.via_stack("met2", "met4", x, y, net=net)
         elif how in ("met2", "met3"):
             self.rec.via_stack(how, "met4", x, y, net=net)
