@@ -46,7 +46,7 @@ BIAS_CONN = {"EN": "EN", "IB1": "IBIAS", "IB2": "IBSP", "VDD": "VDD", "VSS": "VS
 PER_CH = ("IN", "SHP", "SHN", "TOT", "TP_EN")          # one tile pin per channel
 SHARED_LEFT = ("VDD", "VSS", "TP", "EN")                 # spines left (EN: the bias cores' enable)
 SHARED_RIGHT = ("RST_N", "SCLK", "SLD", "VDDIO")         # spines right
-POWER = ("VDD", "VSS", "VDDIO")
+POWER = {"VDD", "VSS", "VDDIO"}
 
 
 def tile_net(k: int, net: str) -> str:
@@ -130,13 +130,18 @@ def compile_tile(d: CH.ChannelDesign, bias: CH.LeafGeom) -> TileDesign:
     # -- columns left of the channels: the bias current lines (met4, one per channel and current), then
     #    the shared spines; right of them: the chain columns and the shared spines
     def columns(nets, start, direction):
-        xs, x = {}, start
+        """x of each column from `start` outward; signal lines next to each other `line_space` apart,
+        `spine_space` next to a power spine.  Returns the columns and the outer edge + spine_space."""
+        xs, x, prev = {}, start, None
         for n in nets:
             w = TL["pwr_spine_w"] if n in POWER else TL["spine_w"]
+            if prev is not None:
+                x += direction * (TL["spine_space"] if POWER & {n, prev} else TL["line_space"])
             xc = snap(x + direction * w // 2)
             xs[n] = xc
-            x = xc + direction * (w // 2 + TL["spine_space"])
-        return xs, x
+            x = xc + direction * (w // 2)
+            prev = n
+        return xs, x + direction * TL["spine_space"]
     ib_nets = [tile_net(k, n) for k in range(NCH) for n in ("IBIAS", "IBSP")]
     lcol, x_l = columns(ib_nets + [tile_net(0, n) for n in SHARED_LEFT], x_left - TL["spine_gap"], -1)
     rcol, x_r = columns(("chain0", "chain1") + SHARED_RIGHT, x_end + TL["spine_gap"], +1)

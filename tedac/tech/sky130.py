@@ -344,7 +344,8 @@ TILE = {
     "spine_gap": 3000,        # leaf / channel edge to the first spine
     "spine_w": 400,           # met4 signal spine (>= met4.width 0.3; via3 pad 0.44)
     "pwr_spine_w": 10000,     # met4 VDD / VSS / VDDIO spine
-    "spine_space": 2000,      # between spines (>= met4.space 0.3)
+    "spine_space": 2000,      # between spines, next to a power spine (>= met4.space 0.3)
+    "line_space": 800,        # between two signal lines (via3 pad 0.44 on one, 0.4 line beside: 0.68 > met4.space 0.3)
     "edge": 3000,             # last spine to the tile edge (pins at the ends of the stubs)
     "label_len": 1000,        # pin label rectangle length at the tile edge
 }
