@@ -340,7 +340,7 @@ CHANNEL = {
 # Four channels stacked, each with its own bias core left of it; shared nets on vertical met4 spines
 # outside the channels' ends, joined to the channels' met3 pin trunks / buses by via3 arrays.
 TILE = {
-    "channel_space": 6000,    # between a channel's leaf row and the next channel's bottom edge (= leaf_gap)
+    "channel_space": 3000,    # between a channel's leaf row and the next channel's bottom edge (= CHANNEL stack_gap: met3-closed leaves)
     "spine_gap": 3000,        # leaf / channel edge to the first spine
     "spine_w": 400,           # met4 signal spine (>= met4.width 0.3; via3 pad 0.44)
     "pwr_spine_w": 10000,     # met4 VDD / VSS / VDDIO spine
