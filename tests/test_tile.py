@@ -131,9 +131,9 @@ def test_tile_area_measured(built):
 
 
 @needs_tools
-@pytest.mark.xfail(strict=True, reason="measured 0.806 mm2 (524.5 x 1537.3 um) with the folded 228 x 88 um thrdac "
-                   "(1.24 mm2 with the 995 um one): the four two-row channels alone are 4 x 0.152 mm2 (their leaves' "
-                   "bounding boxes ~0.1 mm2 each), so the 0.6 mm2 row needs smaller leaves as well")
+@pytest.mark.xfail(strict=True, reason="measured 0.744 mm2 (488.7 x 1522.3 um): the four two-row channels alone "
+                   "(417.5 x 341.5 um each, stacked 3 um apart) are 0.574 mm2, so 0.6 mm2 needs smaller leaves as well "
+                   "(docs/spec-analysis.md section 12)")
 def test_tile_area_meets_spec(built):
     res, _ = built
     row = [r for r in S.load_rows() if r["id"] == "tile_area"][0]
