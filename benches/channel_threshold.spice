@@ -1,5 +1,5 @@
 * TEDAC threshold bench: comparator + thrdac + biasgen (from the channel netlist) at DC.  INP-INN is the
-* comparator input (INN at the shaper's output common mode); the input-referred threshold is the input at
+* comparator input (INN at the shaper's output common mode, from a replica: below); the input-referred threshold is the input at
 * which the comparator's preamplifier is balanced (its two load nodes equal), found by 8 secant steps on
 * operating points.  Hysteresis is off (HYS at VSS: the rising threshold).  Threshold code from the bench's
 * codes (15 = ~30 mV), target @TARGET@ V.
@@ -20,7 +20,14 @@ Vvss VSS 0 0
 Ibsp VDD IBSP 10u
 Ven EN VSS {pvdd}
 @CODES@
-Vcm INN 0 1.286
+* INN at the shaper's output common mode at this corner/temperature/supply (it follows VDD through the
+* shaper's load resistors: 1.05 V at tt/85 C/1.62 V, 1.29 V at tt/27 C/1.8 V, 1.37-1.53 V at 1.98 V), from a
+* replica of the buffer (input at its DC level, the AC-coupled node a = VSS) and the shaper (both inputs at
+* the buffer output, the delay's DC point d = v) on the same biasgen; a fixed 1.286 V put the comparator
+* 0.09-0.24 V off its real input common mode away from 1.8 V (threshold stuck at the secant clamp at 1.62 V)
+Xbbr VSS vr vblr ib_bb VDD VSS buffer
+Xshr vr vr shp_r shn_r ib_sh VDD VSS shaper
+Bcm INN 0 V=0.5*(v(shp_r)+v(shn_r))
 Vd INP INN DC 0
 Xbg IBSP EN ib_bb ib_sh ib_cmp ib_dac VDD VSS biasgen
 Xdac thp thn T0 T1 T2 T3 T4 T5 R0 R1 R2 R3 R4 VSS ib_dac VDD VSS thrdac

@@ -114,3 +114,32 @@ def test_blr_trains_reported_not_judged(tmp_path, capsys):
     # tedac spec sees the delta case only
     got = S.collect(tmp_path, S.load_rows())["blr"]
     assert [m.value for m in got] == [m["value"] for m in judged]
+
+
+def test_threshold_on_search_clamp_is_nan():
+    """A threshold the deck's secant search left on its clamp (the comparator never balanced: 1.62 V with
+    INN held at the 1.8 V common mode gave thr_hi = 200 mV and a passing 79 mV 'trim range') is no
+    measurement: the trim range and any clamped Monte Carlo residual are nan and fail their rows."""
+    c = engine.Case("tt", 1, -40, 1.62)
+    m = {"thr_lo": -0.02227, "thr_mid": 0.12135, "thr_hi": 0.2}
+    mc = {"thr_lo": -0.009, "thr_mid": 0.031, "thr_hi": 0.069, "res_1": 0.001, "res_2": 0.2 - 0.030}
+    ok = {"thr_lo": -0.0085, "thr_mid": 0.0315, "thr_hi": 0.069}
+    engine._post_threshold([(c, m, None), (engine.Case("mc", 1, 27, 1.8), mc, None), (c, ok, None)])
+    rows = {r["id"]: r for r in S.load_rows()}
+    assert math.isnan(m["trim_range"]) and not S.passes(rows["trim_range"], m["trim_range"])
+    assert math.isnan(mc["thr_residual"]) and not S.passes(rows["thr_residual"], mc["thr_residual"])
+    assert abs(ok["trim_range"] - 37.5) < 0.01
+
+
+@needs_tools
+def test_threshold_bench_inn_follows_shaper_common_mode(tmp_path):
+    """The comparator's INN in the threshold bench is the shaper's output common mode at that supply (a
+    replica buffer + shaper), not the 1.8 V value: at tt/85 C/1.62 V the channel's SHP = SHN = 1.05 V."""
+    deck = (engine.ROOT / "benches" / "channel_threshold.spice").read_text()
+    assert "Vcm INN 0 1.286" not in deck and "Bcm INN 0" in deck
+    rc = engine.run("threshold", args(tmp_path, short=False, corners="tt", temps="85", vdd="1.62"))
+    import json
+    res = json.loads((tmp_path / "bench" / "threshold" / "results.json").read_text())
+    v = res["rows"]["trim_range"][0]["value"]
+    assert v == v and 30 <= v < 60, v
+    assert rc == 0
