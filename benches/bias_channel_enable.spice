@@ -21,7 +21,7 @@ Cdet IN VSS @CDET@
 @INSTANCE@
 .control
 setseed @SEED@
-tran 1n @TSTOP@ 0 5n
+@STBYGUARD@tran 1n @TSTOP@ 0 5n
 let out = @OUTPUT@
 wrdata @WAVE@ out v(@TOT@)
 let sb = -1e30

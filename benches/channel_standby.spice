@@ -15,13 +15,14 @@ Ibias VREF IBIAS 10u
 Ibsp VREF IBSP 10u
 Ven EN VSS 0
 Vtp TP VSS 0
-.nodeset v(IN)={0.47*pvdd}
+* no .nodeset on IN (EN high's 0.47*VDD): with it Newton landed on a false point with the csp bleed node at
+* 173 V and 13 mA from VDD at tt and sf/27 C/1.98 V, under every DC algorithm of the guard below
 @CODES@
 Cdet IN VSS @CDET@
 @INSTANCE@
 .control
 setseed @SEED@
-op
+@STBYGUARD@op
 let isb = -i(vvdd) * 1e6
 echo "TEDAC standby $&isb"
 .endc

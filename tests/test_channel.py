@@ -143,3 +143,26 @@ def test_threshold_bench_inn_follows_shaper_common_mode(tmp_path):
     v = res["rows"]["trim_range"][0]["value"]
     assert v == v and 30 <= v < 60, v
     assert rc == 0
+
+
+def test_standby_guard_rejects_a_supply_current_point():
+    """EN low, the guard judges a DC point by its VDD current (and the rails), not by the csp's live
+    operating region: the false standby point drew 13 mA with every channel-level node inside the rails."""
+    ch = engine.load_spec()["channel"]
+    text = engine.guarded("@STBYGUARD@op\n", ch, 1.98)
+    assert f"abs(i(vvdd)[0]) lt {ch['standby_ivdd_max']:g}" in text and "v(IN)[0]" not in text
+    assert text.count("\n    op\n") == len(engine.OP_TRIES)
+    for deck in ("channel_standby.spice", "channel_enable.spice", "bias_channel_enable.spice"):
+        assert "@STBYGUARD@" in (engine.ROOT / "benches" / deck).read_text(), deck
+
+
+@needs_tools
+def test_standby_at_false_point_condition(tmp_path):
+    """tt/27 C/1.98 V gave 13155 uA standby (csp bleed node at 173 V, a false DC point reached from the
+    EN-high .nodeset on IN); the true point draws nA."""
+    rc = engine.run("standby", args(tmp_path, short=False, corners="tt,sf", temps="27", vdd="1.98"))
+    import json
+    res = json.loads((tmp_path / "bench" / "standby" / "results.json").read_text())
+    vals = [m["value"] for m in res["rows"]["standby"]]
+    assert len(vals) == 2 and all(v == v and 0 <= v < 1 for v in vals), vals
+    assert rc == 0

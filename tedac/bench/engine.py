@@ -294,14 +294,19 @@ DC_TRIES = OP_TRIES + ["noopiter=0 gminsteps=0", "gmin=1e-12 gminsteps=0", "rshu
 OP_PROBE = "tran 0.1n 1n 0 0.5n"      # a 1 ns transient: its first point is the DC point the deck's tran gets
 
 
-def opguard(ch: dict, vdd: float, analysis: str = OP_PROBE) -> str:
-    """The OP guard around one analysis line for one supply: the csp input/output test above, every node
-    named in the channel's `op_nodes` inside the rails (a high-impedance node such as the threshold DAC
-    output once converged to 74 V at ff/-40 C/1.98 V while the csp looked fine, and the power bench read
-    -17 mW), and every `op_equal` pair equal.  Each DC algorithm is probed with a 1 ns transient; the deck's
-    own analysis then runs once, from a fresh circuit with the algorithm that passed, and is checked again."""
+def opguard(ch: dict, vdd: float, analysis: str = OP_PROBE, live: bool = True) -> str:
+    """The OP guard around one analysis line for one supply: the csp input/output test above (EN high,
+    `live`) or, for a deck that starts with EN low, a VDD current below the channel's `standby_ivdd_max`
+    (seen: the csp bleed node at 173 V inside, 13 mA from VDD, at tt/27 C/1.98 V and sf/27 C/1.98 V, with
+    every channel-level node in the rails); every node named in the channel's `op_nodes` inside the rails
+    (a high-impedance node such as the threshold DAC output once converged to 74 V at ff/-40 C/1.98 V while
+    the csp looked fine, and the power bench read -17 mW); and every `op_equal` pair equal.  Each DC algorithm is probed with a 1 ns
+    transient; the deck's own analysis then runs once, from a fresh circuit with the algorithm that passed,
+    and is checked again."""
     check = ["let vi = v(IN)[0]", "let vo = v(xch.cspo)[0]",
              f"let opok = (vi gt 0.15) and (vi lt {vdd:g} - 0.3) and (vo gt vi - 0.05) and (vo lt vi + 0.6)"]
+    if not live:     # EN low: a true standby point draws leakage (and the bench's references) only
+        check = [f"let opok = abs(i(vvdd)[0]) lt {ch['standby_ivdd_max']:g}"]
     check += [f"let opok = opok and (v({n})[0] gt -0.1) and (v({n})[0] lt {vdd:g} + 0.1)"
               for n in ch.get("op_nodes", ())]
     # nodes a DC point must hold equal (a resistor between them and only gates/capacitors beyond): a
@@ -342,9 +347,11 @@ def dcguard(analysis: str) -> str:
 
 
 def guarded(template: str, ch: dict, vdd: float) -> str:
-    """Put the guards around the analyses of a deck template: `@OPGUARD@<tran>` lines (opguard) and
-    `@DCGUARD@<noise>` lines (dcguard)."""
+    """Put the guards around the analyses of a deck template: `@OPGUARD@<tran>` lines (opguard),
+    `@STBYGUARD@<analysis>` lines (opguard for a deck that starts with EN low) and `@DCGUARD@<noise>`
+    lines (dcguard)."""
     template = re.sub(r"@DCGUARD@([^\n]*)\n", lambda m: dcguard(m.group(1)), template)
+    template = re.sub(r"@STBYGUARD@([^\n]*)\n", lambda m: opguard(ch, vdd, m.group(1), live=False), template)
     return re.sub(r"@OPGUARD@([^\n]*)\n", lambda m: opguard(ch, vdd, m.group(1)), template)
 
 
