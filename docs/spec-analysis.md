@@ -613,6 +613,15 @@ The guards now (tedac/bench/engine.py `opguard`, benches/csp_*.spice):
    guarded point instead of gmin-stepping to another one.
 5. A case that never reaches a true point reports nan, which fails its row; no number is invented.
 
+Session 5: the channel standby bench in its full form (it had run only tt/ss/ff at 85 C in CI) read
+13155 uA at tt/27 C/1.98 V and 13415 uA at sf/27 C/1.98 V: the same csp bleed node, at 173 V, with every
+channel-level node inside the rails. The deck carried the EN-high `.nodeset v(IN)=0.47 VDD` (in standby IN
+is reset to 0 V); with it every DC algorithm landed on the false point, without it the first one finds the
+true point (3 nA). The nodeset is gone from the standby deck, and the three decks that start with EN low
+(channel standby, channel enable, bias + channel enable) are guarded like the others (`@STBYGUARD@`): each
+algorithm in turn until I(VDD) < 100 uA (`standby_ivdd_max`: leakage plus the bench's 20 uA of
+references; any true point above it fails the 1 uA row anyway) with the `op_nodes` in the rails.
+
 ## 14. Confirm / revise
 
 Every row is **confirmed** at the brief's limit. The analysis shows each one can be met with margin by a design that is
