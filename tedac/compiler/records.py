@@ -81,7 +81,7 @@ class Instance:
     cell: str
     x: int
     y: int
-    orient: str = "R0"   # R0 R90 R180 R270 MX MY (the tiler maps these to klayout.db transformations)
+    orient: str = "R0"   # R0 R90 R180 R270 MX MY M45 M135 (the tiler maps these to klayout.db transformations)
     # leaf pin -> net of the block (the netlister reads it); empty for a leaf's own devices
     pins: dict = field(default_factory=dict, compare=False, hash=False)
 

@@ -3,11 +3,16 @@
 Floorplan (channels stacked bottom to top, all R0; each channel has its own `bias` core, as the bias
 leaf is one core per channel: IB1 -> the channel's IBIAS, IB2 -> its IBSP, 10 uA each):
 
-               bias rows (cores per row: the smallest outline) over their bands
-    L columns | channel 3 (two leaf rows around its trunks)  | R spines
-    L columns | channel 2                                    | R spines
-    L columns | channel 1                                    | R spines
-    L columns | channel 0                                    | R spines
+    bias row (cores 2, 3) over its band
+    L columns | channel 3 (two leaf rows around its trunks)  | R columns
+    L columns | channel 2                                    | R columns
+    L columns | channel 1                                    | R columns
+    L columns | channel 0                                    | R columns
+    bias row (cores 0, 1; mirrored, pins up) under its band
+
+The columns end at the bands, so each bias row starts at the tile's left edge over them.  Power: the
+VDD / VSS (left) and VDDIO (right) met4 spines sit at the ends of their side's columns under met5 straps
+that cover the side's signal lines (via4 all along each spine).
 
 The channel cell is referenced whole (its GDS by reference, the tile never looks inside but for the
 channel's pin trunks from its records).  The channel's pins sit on met3 at the ends of its trunks /
@@ -20,8 +25,9 @@ buses (left: IN TP IBIAS IBSP VDD VSS; right: the rest).  The tile extends them 
     bias rows;
   - the configuration shift registers are daisy-chained: tile SDI -> ch0 SDI, ch k SDO -> ch k+1 SDI
     on short met4 segments (two alternating columns), ch3 SDO -> tile SDO;
-  - the bias cores sit in rows above channel 3; their pins escape on met4 drops (the channel's escape
-    router, on the bias GDS) down to a band under each row: VSS and VDD buses (to the spines), the
+  - the bias cores sit in a row under channel 0 and a row over channel 3; their pins escape on met4 drops
+    (the channel's escape router, on the bias GDS, clear of every column) into a band between the row and
+    the channels: VSS and VDD buses (to the spines), the
     BIAS_EN track (to its spine; the lowest row's runs on to the edge as the pin) and one track per
     bias current (to its line).
 Stubs on met3 pass under the spines and lines of other nets (met4) without a via.
@@ -129,60 +135,108 @@ def compile_tile(d: CH.ChannelDesign, bias: CH.LeafGeom) -> TileDesign:
 
     # -- columns left of the channels: the bias current lines (met4, one per channel and current), then
     #    the shared spines; right of them: the chain columns and the shared spines
-    def columns(nets, start, direction):
+    def columns(nets, start, direction, extra=None):
         """x of each column from `start` outward; signal lines next to each other `line_space` apart,
-        `spine_space` next to a power spine.  Returns the columns and the outer edge + spine_space."""
+        `spine_space` next to a power spine (plus `extra` {net: nm} before a column).  Returns the
+        columns and the outer edge + spine_space."""
         xs, x, prev = {}, start, None
         for n in nets:
             w = TL["pwr_spine_w"] if n in POWER else TL["spine_w"]
             if prev is not None:
                 x += direction * (TL["spine_space"] if POWER & {n, prev} else TL["line_space"])
+            x += direction * (extra or {}).get(n, 0)
             xc = snap(x + direction * w // 2)
             xs[n] = xc
             x = xc + direction * (w // 2)
             prev = n
         return xs, x + direction * TL["spine_space"]
+
+    def strapped(nets, start, direction):
+        """columns() with the side's power spines at its ends, under met5 straps that cover the side's
+        columns (one strap per power net, `pwr_strap_w` at least, met5.space apart); the outer power
+        spine moves out until the straps fit.  Returns the columns, the outer edge and the straps
+        {net: (x1, x2)}."""
+        pw = [n for n in nets if n in POWER]
+        need = len(pw) * TL["pwr_strap_w"] + (len(pw) - 1) * R["met5.space"]
+        xs, x_out = columns(nets, start, direction)
+        span = abs(x_out - direction * TL["spine_space"] - start)
+        if span < need:
+            if len(pw) > 1:
+                xs, x_out = columns(nets, start, direction, {nets[-1]: need - span})
+            else:
+                x_out += direction * (need - span)
+        lo, hi = sorted((start, x_out - direction * TL["spine_space"]))
+        if len(pw) == 1:
+            return xs, x_out, {pw[0]: (lo, hi)}
+        if len(pw) != 2 or {nets[0], nets[-1]} != set(pw):
+            raise TedacError(f"tile: power spines {pw} must sit at the two ends of their side's columns")
+        mid = snap((lo + hi) // 2)
+        half = snap(R["met5.space"] // 2 + T.RULES["grid"])
+        inner, outer = (nets[0], nets[-1])
+        a, b = ((mid + half, hi), (lo, mid - half)) if direction < 0 else ((lo, mid - half), (mid + half, hi))
+        return xs, x_out, {inner: a, outer: b}
     ib_nets = [tile_net(k, n) for k in range(NCH) for n in ("IBIAS", "IBSP")]
-    lcol, x_l = columns(ib_nets + [tile_net(0, n) for n in SHARED_LEFT], x_left - TL["spine_gap"], -1)
-    rcol, x_r = columns(("chain0", "chain1") + SHARED_RIGHT, x_end + TL["spine_gap"], +1)
+    left = [tile_net(0, "VDD")] + ib_nets + [tile_net(0, n) for n in ("TP", "EN")] + [tile_net(0, "VSS")]
+    lcol, x_l, lstrap = strapped(left, x_left - TL["spine_gap"], -1)
+    rcol, x_r, rstrap = strapped(("VDDIO", "chain0", "chain1", "RST_N", "SCLK", "SLD"),
+                                 x_end + TL["spine_gap"], +1)
+    straps = {**lstrap, **rstrap}
     x_edge_l, x_edge_r = snap(x_l - TL["edge"] + TL["spine_space"]), snap(x_r + TL["edge"] - TL["spine_space"])
     td.spines = {**lcol, **rcol}
     width = lambda n: TL["pwr_spine_w"] if n in POWER else TL["spine_w"]
 
-    # -- bias rows above the channels (cores per row: the smallest tile outline; a row may reach past the
-    #    channel's right end, the right spines end below it), each row
-    #    above a band its pins drop into (from the cores down: VSS bus, VDD bus, one track per bias net)
-    bw = bias.bbox[2] - bias.bbox[0]
-    bh = bias.bbox[3] - bias.bbox[1]
-
-    def bias_area(n):     # the tile's outline with n cores per row (a row may reach past the channel)
-        nrows = -(-NCH // n)
-        band = C["channel_gap"] + 2 * (C["bus_w"] + C["bus_gap"]) + (1 + 2 * n) * C["trunk_pitch"]
-        w = max(x_edge_r, x_left + n * bw + (n - 1) * C["leaf_gap"]) - x_edge_l
-        return w * (oys[-1] + row_top - y_bot + nrows * (band + bh + TL["channel_space"]))
-    per_row = min(range(1, NCH + 1), key=bias_area)
+    # -- bias rows: half of the cores in a row under channel 0 (mirrored: pins up), the other half in a
+    #    row over channel 3 (pins down), each row beside a band its pins drop into (from the cores toward
+    #    the channels: VSS bus, VDD bus, one track per bias net).  The columns end at the bands, so a row
+    #    starts at the tile's left edge over them; the cores' drops keep clear of every column.
+    per_row = -(-NCH // 2)
     rows = [list(range(NCH))[i:i + per_row] for i in range(0, NCH, per_row)]
-    y = oys[-1] + row_top + TL["channel_space"]
+    cols4 = db.Region()
+    for n, xc in {**lcol, **rcol}.items():
+        cols4.insert(db.Box(xc - width(n) // 2, -10 ** 9, xc + width(n) // 2, 10 ** 9))
+    block4 = {"signal": cols4, "supply": cols4}
     bands = []          # per row: {net: y of its track / bus}, drops, right end of the row
-    for row in rows:
+    y_lo, y_top = y_bot, oys[-1] + row_top
+    for r, row in enumerate(rows):
+        # the row in its own frame: band from y = 0 up, cores above it (drops down)
+        sub = Records(CELL, [])
         nets = ["BIAS_EN"] + [tile_net(k, n) for k in row for n in ("IBIAS", "IBSP")]
-        tracks = {n: y + C["trunk_pitch"] // 2 + i * C["trunk_pitch"] for i, n in enumerate(nets)}
+        tracks = {n: C["trunk_pitch"] // 2 + i * C["trunk_pitch"] for i, n in enumerate(nets)}
         y = max(tracks.values()) + C["trunk_w"] // 2 + C["bus_gap"]
         tracks["VDD"] = y + C["bus_w"] // 2
         tracks["VSS"] = tracks["VDD"] + C["bus_w"] + C["bus_gap"]
         yb = snap(tracks["VSS"] + C["bus_w"] // 2 + C["channel_gap"])
-        x, drops, top = x_left, [], yb
+        below = r == 0 and len(rows) > 1
+        # into tile coordinates: over channel 3 as is, under channel 0 mirrored about the band's edge
+        y0 = (y_bot - TL["channel_space"]) if below else (oys[-1] + row_top + TL["channel_space"])
+        t = db.Trans(0, True, 0, y0) if below else db.Trans(0, False, 0, y0)
+        tinv = t.inverted()
+        blk = {k: v.transformed(tinv) for k, v in block4.items()}
+        x, drops, top = x_edge_l, [], yb
         for k in row:
             bx, by = snap(x - bias.bbox[0]), snap(yb - bias.bbox[1])
             g = bias.transformed(CH._trans("R0", bx, by))
-            rec.instances.append(Instance(f"Xbias{k}", BIAS, bx, by, "R0", pins=conns[f"Xbias{k}"]))
-            td.bias_origin.append((bx, by))
-            drops += CH._escape_leaf(rec, g, f"Xbias{k}", {p: tile_net(k, n) for p, n in BIAS_CONN.items()})
+            drops += CH._escape_leaf(sub, g, f"Xbias{k}", {p: tile_net(k, n) for p, n in BIAS_CONN.items()},
+                                     None, blk)
+            q = t * db.Point(bx, by)
+            o = "MX" if below else "R0"
+            rec.instances.append(Instance(f"Xbias{k}", BIAS, q.x, q.y, o, pins=conns[f"Xbias{k}"]))
+            td.bias_origin.append((q.x, q.y))
             x = g.bbox[2] + C["leaf_gap"]
             top = max(top, g.bbox[3])
+        for rr in sub.rects:
+            bb = t * db.Box(rr.x1, rr.y1, rr.x2, rr.y2)
+            rec.rects.append(Rect(rr.layer, bb.left, bb.bottom, bb.right, bb.top, rr.net))
+        for v in sub.vias:
+            bb = t * db.Box(v.x1, v.y1, v.x2, v.y2)
+            rec.vias.append(ViaRec(v.lower, v.upper, bb.left, bb.bottom, bb.right, bb.top, v.net))
+        drops = [CH.Drop(dr.net, dr.inst, dr.pin, dr.x, (t * db.Point(dr.x, dr.y)).y, dr.w) for dr in drops]
+        tracks = {n: (t * db.Point(0, yy)).y for n, yy in tracks.items()}
         bands.append((tracks, drops, x - C["leaf_gap"]))
-        y = top + TL["channel_space"]
-    y_top = y - TL["channel_space"]
+        if below:
+            y_lo = (t * db.Point(0, top)).y
+        else:
+            y_top = (t * db.Point(0, top)).y
 
     # channel-level net -> (y in channel coords, half height, channel-side x of the stub)
     ends = {}
@@ -253,7 +307,8 @@ def compile_tile(d: CH.ChannelDesign, bias: CH.LeafGeom) -> TileDesign:
         for dr in drops:
             yt = tracks[dr.net]
             half = max(T.VIAS[("met3", "met4")].pad_upper, dr.w) // 2
-            rec.rects.append(Rect("met4", dr.x - dr.w // 2, yt - half, dr.x + dr.w // 2, dr.y, dr.net))
+            y1, y2 = (yt - half, dr.y) if dr.y > yt else (dr.y, yt + half)
+            rec.rects.append(Rect("met4", dr.x - dr.w // 2, y1, dr.x + dr.w // 2, y2, dr.net))
             if dr.net in POWER:
                 rec.via_stack("met3", "met4", dr.x, yt, w=dr.w - 120, h=C["bus_w"] - 600, net=dr.net)
             else:
@@ -263,8 +318,9 @@ def compile_tile(d: CH.ChannelDesign, bias: CH.LeafGeom) -> TileDesign:
             xs = [dr.x for dr in drops if dr.net == net]
             if not xs:
                 raise TedacError(f"tile: bias net {net} has no drop")
+            lefts = [dr.x - max(pad, dr.w) // 2 for dr in drops if dr.net == net]
             x2 = x_right if net in POWER else max(xs) + pad // 2
-            x1 = td.spines[net] - width(net) // 2
+            x1 = min([td.spines[net] - width(net) // 2] + lefts)
             if net == "BIAS_EN" and r == 0:
                 x1 = x_edge_l
                 label(net, x_edge_l, yt, hw)
@@ -279,7 +335,13 @@ def compile_tile(d: CH.ChannelDesign, bias: CH.LeafGeom) -> TileDesign:
         hh = max(hw_b if col in POWER else hw_t, half_pad)
         hh = max(hh, snap(-(-R["met4.area"] // w) // 2 + T.RULES["grid"]))    # a one-via column: met4.4a
         x = td.spines[col]
-        rec.rects.append(Rect("met4", x - w // 2, min(ys) - hh, x + w // 2, max(ys) + hh, col))
+        y1, y2 = min(ys) - hh, max(ys) + hh
+        rec.rects.append(Rect("met4", x - w // 2, y1, x + w // 2, y2, col))
+        if col in straps:       # the met5 strap over the side's columns, via4 all along the met4 spine
+            a, b = straps[col]
+            rec.rects.append(Rect("met5", a, y1, b, y2, col))
+            ins = TL["strap_via_inset"]
+            rec.vias.append(ViaRec("met4", "met5", x - w // 2 + ins, y1 + ins, x + w // 2 - ins, y2 - ins, col))
     for k in range(NCH - 1):
         col = f"chain{k % 2}"
         x = td.spines[col]
@@ -296,9 +358,9 @@ def compile_tile(d: CH.ChannelDesign, bias: CH.LeafGeom) -> TileDesign:
     if sorted(l.net for l in rec.labels) != sorted(PINS):
         raise TedacError(f"tile: pins without a label: {sorted(set(PINS) - {l.net for l in rec.labels})}")
 
-    td.outline = (x_edge_l, y_bot, max([x_edge_r] + [b[2] for b in bands]), y_top)
-    td.notes.append(f"{NCH} channels stacked at a {pitch / 1000:.1f} um pitch; {NCH} bias cores above them in "
-                    f"{len(rows)} row(s) feeding each channel's IBIAS / IBSP on met4 lines left of the channels; "
+    td.outline = (x_edge_l, y_lo, max([x_edge_r] + [b[2] for b in bands]), y_top)
+    td.notes.append(f"{NCH} channels stacked at a {pitch / 1000:.1f} um pitch; {NCH} bias cores in "
+                    f"{len(rows)} row(s) (under channel 0, mirrored, and over channel {NCH - 1}) feeding each channel's IBIAS / IBSP on met4 lines left of the channels; "
                     f"{len(SHARED_LEFT) + len(SHARED_RIGHT)} shared-net met4 spines, configuration chain "
                     f"SDI -> ch0 .. ch3 -> SDO")
     return td

@@ -24,7 +24,8 @@ from tedac.errors import TedacError
 from tedac.tech import sky130 as T
 
 ORIENT = {"R0": (0, False), "R90": (1, False), "R180": (2, False), "R270": (3, False),
-          "MX": (0, True), "MY": (2, True)}
+          "MX": (0, True), "MY": (2, True),
+          "M45": (1, True), "M135": (3, True)}     # mirrored about the diagonals (a turned leaf in a mirrored row)
 
 
 def cut_boxes(lower: str, upper: str, x1: int, y1: int, x2: int, y2: int) -> list[tuple[int, int, int, int]]:

@@ -427,7 +427,7 @@ Definition: the bounding box of the core, inside the sky130_fd_io ring.
 If "tile area" were meant to include the pads, no 4-channel tile could meet 0.6 mm². The measured figure is the core; pad
 ring area is reported beside it.
 
-**Measured (layout, `tedac tile --no-pex`, leaves built with benches off): 488.7 × 1522.3 µm = 0.744 mm² — FAIL
+**Measured (layout, `tedac tile --no-pex`, leaves built with benches off): 461.1 × 1522.3 µm = 0.702 mm² — FAIL
 against ≤ 0.6 mm².** Magic DRC 0, KLayout kit deck 0, hierarchical netgen LVS match. The hand estimate above
 (0.25 mm²) was off by 3×: the leaves as drawn sum to ≈ 0.105 mm² per channel (csp 196.8 × 152.8 µm alone is 0.030),
 not 0.025.
@@ -436,22 +436,29 @@ not 0.025.
 |---|---|---|
 | channel, floorplan `stacked-compact` (upper csp \| accouple \| delay; lower buffer/biasgen \| thrdac/shaper+deadtime \| trim_sr+tot_fsm/comparator/ls) | 417.5 × 341.5 | 0.143 (leaves 0.105, trunks/buses 35.8 µm tall) |
 | 4 channels stacked, 3 µm apart | 417.5 × 1375 | 0.574 |
-| left columns: 8 bias-current lines, TP, BIAS_EN (0.4 µm at 1.2 µm pitch), VDD/VSS spines (10 µm) | 42.4 wide | 0.065 |
-| right columns (chain, RST_N/SCLK/SLD, VDDIO) and the bias rows reaching past them | 28.8 wide | 0.044 |
-| 4 bias cores (220.2 × 56.9 µm each), 2 per row in 2 rows with their bands | 147.4 tall | 0.062 (over the channel width) |
+| left columns: VDD met4 spine (2.8), 8 bias-current lines, TP, BIAS_EN (0.4 µm at 1.2 µm pitch), VSS met4 spine (2.8), under two 10 µm met5 straps (VDD, VSS; via4 all along their spines) | 29.2 wide (bbox edge 27.6 left of the channel) | 0.042 |
+| right columns: VDDIO met4 spine (2.8) under a met5 strap, chain, RST_N/SCLK/SLD | 16.0 wide | 0.024 |
+| 4 bias cores (220.2 × 56.9 µm each), 2 side by side under channel 0 (mirrored) and 2 over channel 3, each row with its band (pins drop into it toward the channels), starting at the tile's left edge over the columns (the columns end at the bands) | 2 × 73.7 tall | 0.068 (over the tile width) |
 
-Steps of this session (all measured, DRC 0/0, LVS match): 0.806 mm² (channel `stacked-fsm` 444.6 × 341.5, 2 µm
+Steps (all measured, DRC 0/0, LVS match): 0.806 mm² (channel `stacked-fsm` 444.6 × 341.5, 2 µm
 between signal lines, 6 µm between channels) → 0.766 (channel `stacked-compact`, 417.5 × 341.5) → 0.751 (signal
-lines 0.8 µm apart, power spines 2 µm) → 0.744 (3 µm between channels / bias rows).
+lines 0.8 µm apart, power spines 2 µm) → 0.744 (3 µm between channels / bias rows) → 0.702 (power on 2.8 µm met4
+spines under 10 µm met5 straps that cover the signal columns: left columns 42.4 → 29.2 µm, right 28.8 → 16 µm; the
+bias rows split under channel 0 and over channel 3 so each starts at the tile's left edge over the columns instead of
+reaching 26 µm past the channels' right end). The met5 strap (≈ 0.03 Ω/sq) in parallel with the met4 spine drops
+less than the former 10 µm met4 spine (≈ 0.05 Ω/sq).
 
-What 0.6 mm² needs: the four channels alone are 0.574 mm², so the overhead would have to fit in 0.026 mm². The channel
-height is set by two rows of ≈ 153 µm (csp 152.8; thrdac 87.7 + shaper 62.2 stacked) around 35.8 µm of trunks, so the
-channel itself must shrink by ≈ 11 % (with the overhead cut to ≈ 0.09 mm²) to 25 % (today's overhead, 0.17 mm²) — smaller leaves, not placement: e.g. the lower row's thrdac (227.7 wide) and the
-comparator / level-shifter column (100.2 wide) set the channel width (411.5 µm of leaves against the upper row's
-385), and the bias rows (0.062 mm²) would go with one shared core or cores that fit the channel's dead space
-(≈ 100 × 86 µm between each channel's delay and the next channel's comparator column). Estimates (not built): one shared bias core
-with 8 mirror outputs in one row ≈ 0.69 mm² (but its `idd_on` bench limit, 50 µA, was written for one core's two
-outputs); power spines 6 µm instead of 10 ≈ −0.012 mm² for ≈ 15 mV more drop at the top channel.
+What 0.6 mm² needs: the four channels alone are 0.574 mm², and two bias cores side by side (446 µm) now set the tile's
+width floor, so with today's leaves the tile cannot go below ≈ 446 × 1522 µm = 0.68 mm² by placement. The channel
+height is set by two rows of ≈ 153 µm (csp 152.8, accouple 149.1; thrdac 87.7 + shaper 62.2 stacked) around 35.8 µm
+of trunks; 0.6 mm² at a 446 µm width needs a tile ≤ 1345 µm tall, i.e. channels ≤ 295 µm tall — smaller leaves, not
+placement. The leaves' own dead space is where it is: the csp's passive row is a 20-unit Cf column (≈ 108 µm tall)
+with ≈ 90 × 90 µm empty beside it, the accouple's and the delay's MIM units are single columns too (the kit generator
+is called with nx 1, ny m), and the bias core is one 220 µm row with an almost empty passive row. Drawing those
+MIM arrays two columns wide (same units, same device) and folding the bias core into two bands would bring the
+upper row to ≈ 110–120 µm and the bias rows under ≈ 60 µm; each of those leaves then has to pass its benches again.
+Estimates (not built): one shared bias core with 8 mirror outputs ≈ −0.035 mm² (a schematic change; its `idd_on`
+bench limit, 50 µA, was written for one core's two outputs).
 
 ## 13. How each row is measured
 
