@@ -131,8 +131,8 @@ def test_tile_area_measured(built):
 
 
 @needs_tools
-@pytest.mark.xfail(strict=True, reason="measured 0.702 mm2 (461.1 x 1522.3 um): the four two-row channels alone "
-                   "(417.5 x 341.5 um each, stacked 3 um apart) are 0.574 mm2 and the bias rows (2 x 220.2 um cores "
+@pytest.mark.xfail(strict=True, reason="measured 0.680 mm2 (446.3 x 1523.1 um): the four two-row channels alone "
+                   "(413.3 x 341.7 um each, stacked 3 um apart) are 0.569 mm2 and the bias rows (2 x 220.2 um cores "
                    "side by side) set a 446 um floor on the width, so 0.6 mm2 needs smaller leaves as well "
                    "(docs/spec-analysis.md section 12)")
 def test_tile_area_meets_spec(built):

@@ -74,6 +74,10 @@ CANDIDATES = {
     # digital blocks' dense pins escape on the lowest level, under the accouple / delay (few drops above)
     "stacked-compact": {"upper": [[CSP], [AC], [DL]],
                         "lower": [[BB, BG], [DAC, [SH, DT]], [[SR, FSM], CMP, LSI]]},
+    # the same with the comparator on top of the delay (its drops come down beside the delay's MIM columns,
+    # it reaches past the delay's right end): the lower row's last column is the level shifter's width
+    "stacked-cmp-up": {"upper": [[CSP], [AC], [DL, CMP]],
+                       "lower": [[BB, BG], [DAC, [SH, DT]], [[SR, FSM], LSI]]},
     # a long thrdac: alone in the lower row with a shelf of leaves on it
     "shelf": {"upper": [[CSP], [AC], [BB, BG], [DL], [SR], [FSM]],
               "lower": [[DAC, [SH, CMP, ("Xls", LS, "MY"), DT]]]},
@@ -469,7 +473,8 @@ def _side_trans(side: str, y0: int):
     return db.Trans(0, False, 0, 0) if side == "upper" else db.Trans(0, True, 0, y0)
 
 
-FLIP = {"R0": "MY", "MY": "R0", "MX": "R180", "R180": "MX"}     # the same leaf mirrored left-right
+FLIP = {"R0": "MY", "MY": "R0", "MX": "R180", "R180": "MX",     # the same leaf mirrored left-right
+        "R90": "M45", "M45": "R90", "R270": "M135", "M135": "R270"}
 
 
 def _orient_name(t) -> str:

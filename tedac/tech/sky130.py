@@ -337,18 +337,19 @@ CHANNEL = {
 
 
 # ---------------------------------------------------------------- tile assembly (compiler/tile.py)
-# Four channels stacked, each with its own bias core left of it; shared nets on vertical met4 spines
-# outside the channels' ends, joined to the channels' met3 pin trunks / buses by via3 arrays.
+# Four channels stacked, their bias cores in a row under channel 0 and a row over channel 3; shared nets on
+# vertical met4 spines outside the channels' ends (power spines under met5 straps), joined to the channels'
+# met3 pin trunks / buses by via3 arrays.
 TILE = {
     "channel_space": 3000,    # between a channel's leaf row and the next channel's bottom edge (= CHANNEL stack_gap: met3-closed leaves)
-    "spine_gap": 3000,        # leaf / channel edge to the first spine
+    "spine_gap": 1000,        # channel edge to the first spine (the channel's own 3 um edge margin is outside its leaves)
     "spine_w": 400,           # met4 signal spine (>= met4.width 0.3; via3 pad 0.44)
     "pwr_spine_w": 2800,      # met4 VDD / VSS / VDDIO spine (the stubs' via3 landing; via4 up to its met5 strap; <= 3 um: no met4.5 wide spacing)
-    "pwr_strap_w": 10000,     # met5 VDD / VSS / VDDIO strap over the columns (>= met5.width), via4 along its met4 spine
+    "pwr_strap_w": 8000,      # met5 VDD / VSS / VDDIO strap over the columns (>= met5.width), via4 along its met4 spine
     "strap_via_inset": 500,   # via4 area inside the met4 spine (>= via4.enc_met5 0.31; 1.8 um of via4 area across a 2.8 um spine)
-    "spine_space": 2000,      # between spines, next to a power spine (>= met4.space 0.3)
+    "spine_space": 800,       # next to a power spine (>= met4.space 0.3; the spines are <= 3 um: no met4.5 wide spacing)
     "line_space": 800,        # between two signal lines (via3 pad 0.44 on one, 0.4 line beside: 0.68 > met4.space 0.3)
-    "edge": 3000,             # last spine to the tile edge (pins at the ends of the stubs)
+    "edge": 1500,             # last spine to the tile edge (pins at the ends of the stubs, label_len long)
     "label_len": 1000,        # pin label rectangle length at the tile edge
 }
 IO_LIB = "sky130_fd_io"

@@ -27,7 +27,7 @@ Needs on PATH: magic, netgen, klayout, ngspice; `PDK_ROOT` (default `/opt/pdk`) 
 | `tedac leaf --cell tot_fsm --cell trim_sr` | built: Yosys to sky130_fd_sc_hd, our row placer and router (kit cells by reference), DRC, hierarchical LVS, extracted transistor-level blocker bench (docs/fsm-layout.md) |
 | `tedac plan [-o build/plan]` | built: per spec row the pads, monitor-mux code, configuration word (daisy-chain bits), sweeps and TP steps (Q = Cinj x dV, Cinj read from the csp schematic); writes plan.md (data: specs/plan.yaml) |
 | `tedac channel [-o build/ch] [--leaf-dir D] [--no-pex]` | built: one channel assembled from its leaves (placement records -> GDS by reference + hierarchical SPICE), Magic DRC, KLayout kit deck, hierarchical netgen LVS, flat RC extraction |
-| `tedac tile [-o build/tile] [--leaf-dir D] [--no-pex]` | built: the four-channel tile core (4 two-row channels stacked, one `bias` core per channel, two cores in a row under channel 0 and two over channel 3, shared nets on met4 spines, VDD/VSS/VDDIO under met5 straps over the columns, config chain SDI -> ch0..ch3 -> SDO), DRC 0/0, hierarchical LVS match, `area_mm2` of the core bounding box from tile.gds (row tile_area in `tedac spec`: 0.702 mm2 measured, 461.1 x 1522.3 um with 417.5 x 341.5 um channels, FAIL against 0.6; docs/spec-analysis.md section 12) and the pad-cell estimate beside it; `make tile` |
+| `tedac tile [-o build/tile] [--leaf-dir D] [--no-pex]` | built: the four-channel tile core (4 two-row channels stacked, one `bias` core per channel, two cores in a row under channel 0 and two over channel 3, shared nets on met4 spines, VDD/VSS/VDDIO under met5 straps over the columns, config chain SDI -> ch0..ch3 -> SDO), DRC 0/0, hierarchical LVS match, `area_mm2` of the core bounding box from tile.gds (row tile_area in `tedac spec`: 0.680 mm2 measured, 446.3 x 1523.1 um with 413.3 x 341.7 um channels, FAIL against 0.6; docs/spec-analysis.md section 12) and the pad-cell estimate beside it; `make tile` |
 
 Leaves today: `capunit_mim_m3` (unit MIM of the delay array), `ls_1v8_3v3` (level shifter and
 pad driver), `csp` (charge-sensitive preamp with test-injection cap and enable; docs/csp-layout.md), `deadtime` (the RC dead-window one-shot of

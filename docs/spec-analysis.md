@@ -427,36 +427,47 @@ Definition: the bounding box of the core, inside the sky130_fd_io ring.
 If "tile area" were meant to include the pads, no 4-channel tile could meet 0.6 mm². The measured figure is the core; pad
 ring area is reported beside it.
 
-**Measured (layout, `tedac tile --no-pex`, leaves built with benches off): 461.1 × 1522.3 µm = 0.702 mm² — FAIL
+**Measured (layout, `tedac tile --no-pex`, leaves built with benches off): 446.3 × 1523.1 µm = 0.680 mm² — FAIL
 against ≤ 0.6 mm².** Magic DRC 0, KLayout kit deck 0, hierarchical netgen LVS match. The hand estimate above
 (0.25 mm²) was off by 3×: the leaves as drawn sum to ≈ 0.105 mm² per channel (csp 196.8 × 152.8 µm alone is 0.030),
 not 0.025.
 
 | part | size (µm) | area (mm²) |
 |---|---|---|
-| channel, floorplan `stacked-compact` (upper csp \| accouple \| delay; lower buffer/biasgen \| thrdac/shaper+deadtime \| trim_sr+tot_fsm/comparator/ls) | 417.5 × 341.5 | 0.143 (leaves 0.105, trunks/buses 35.8 µm tall) |
-| 4 channels stacked, 3 µm apart | 417.5 × 1375 | 0.574 |
-| left columns: VDD met4 spine (2.8), 8 bias-current lines, TP, BIAS_EN (0.4 µm at 1.2 µm pitch), VSS met4 spine (2.8), under two 10 µm met5 straps (VDD, VSS; via4 all along their spines) | 29.2 wide (bbox edge 27.6 left of the channel) | 0.042 |
-| right columns: VDDIO met4 spine (2.8) under a met5 strap, chain, RST_N/SCLK/SLD | 16.0 wide | 0.024 |
-| 4 bias cores (220.2 × 56.9 µm each), 2 side by side under channel 0 (mirrored) and 2 over channel 3, each row with its band (pins drop into it toward the channels), starting at the tile's left edge over the columns (the columns end at the bands) | 2 × 73.7 tall | 0.068 (over the tile width) |
+| channel, floorplan `stacked-cmp-up` (upper csp \| accouple \| delay/comparator; lower buffer/biasgen \| thrdac/shaper+deadtime \| trim_sr+tot_fsm/ls) | 413.3 × 341.7 | 0.141 (leaves 0.105, trunks/buses 35 µm tall) |
+| 4 channels stacked, 3 µm apart | 413.3 × 1375.8 | 0.569 |
+| left columns: 1 µm from the channel, VDD met4 spine (2.8), 8 bias-current lines, TP, BIAS_EN (0.4 µm at 1.2 µm pitch), VSS met4 spine (2.8), 1.5 µm edge; two 8 µm met5 straps (VDD, VSS) over them, via4 all along their spines | 20.9 wide | 0.029 (over the channels' height) |
+| right columns: VDDIO met4 spine (2.8) under an 8 µm met5 strap, chain, RST_N/SCLK/SLD | 11.3 wide (the bias rows reach 0.8 µm further) | 0.017 |
+| 4 bias cores (220.2 × 56.9 µm each), 2 side by side under channel 0 (mirrored) and 2 over channel 3, each row with its band (pins drop into it toward the channels), from the tile's left edge over the columns (the columns end at the bands) | 2 × 73.7 tall, 446.3 wide | 0.066 |
 
 Steps (all measured, DRC 0/0, LVS match): 0.806 mm² (channel `stacked-fsm` 444.6 × 341.5, 2 µm
 between signal lines, 6 µm between channels) → 0.766 (channel `stacked-compact`, 417.5 × 341.5) → 0.751 (signal
 lines 0.8 µm apart, power spines 2 µm) → 0.744 (3 µm between channels / bias rows) → 0.702 (power on 2.8 µm met4
-spines under 10 µm met5 straps that cover the signal columns: left columns 42.4 → 29.2 µm, right 28.8 → 16 µm; the
+spines under 10 µm met5 straps that cover the signal columns: left columns 42.4 → 27.6 µm, right 28.8 → 16 µm; the
 bias rows split under channel 0 and over channel 3 so each starts at the tile's left edge over the columns instead of
-reaching 26 µm past the channels' right end). The met5 strap (≈ 0.03 Ω/sq) in parallel with the met4 spine drops
-less than the former 10 µm met4 spine (≈ 0.05 Ω/sq).
+reaching 26 µm past the channels' right end) → 0.685 (1 µm from the channel to the first spine, 1.5 µm edge, 0.8 µm
+beside a power spine — the spines are ≤ 3 µm, no met4.5 wide-metal spacing — and 8 µm straps: left 20.9 µm, right
+11.3 µm) → 0.680 (channel `stacked-cmp-up`: the comparator on top of the delay, 413.3 × 341.7 µm; the width is now
+the two bias cores side by side, 446.3 µm). An 8 µm met5 strap (≈ 0.03 Ω/sq, ≈ 0.0036 Ω/µm) in parallel with its
+2.8 µm met4 spine drops less than the former 10 µm met4 spine (≈ 0.047 Ω/sq, 0.0047 Ω/µm).
 
-What 0.6 mm² needs: the four channels alone are 0.574 mm², and two bias cores side by side (446 µm) now set the tile's
-width floor, so with today's leaves the tile cannot go below ≈ 446 × 1522 µm = 0.68 mm² by placement. The channel
-height is set by two rows of ≈ 153 µm (csp 152.8, accouple 149.1; thrdac 87.7 + shaper 62.2 stacked) around 35.8 µm
-of trunks; 0.6 mm² at a 446 µm width needs a tile ≤ 1345 µm tall, i.e. channels ≤ 295 µm tall — smaller leaves, not
-placement. The leaves' own dead space is where it is: the csp's passive row is a 20-unit Cf column (≈ 108 µm tall)
-with ≈ 90 × 90 µm empty beside it, the accouple's and the delay's MIM units are single columns too (the kit generator
-is called with nx 1, ny m), and the bias core is one 220 µm row with an almost empty passive row. Drawing those
-MIM arrays two columns wide (same units, same device) and folding the bias core into two bands would bring the
-upper row to ≈ 110–120 µm and the bias rows under ≈ 60 µm; each of those leaves then has to pass its benches again.
+Tried and not built: the comparator or the level shifter turned upright (R90/R270) in the lower row: their pins find
+no met4 escape (the comparator's SHP/SHN inputs; the level shifter's VDDIO pin); the
+biasgen under the level shifter with the buffer alone in the first column (lower row 394.7 µm): trim_sr's SCLK then
+finds no drop between the delay/comparator drops crossing the trunks; sharing the VDDIO bus row with trunks that end
+before the level shifter: no gain (the trunk density is highest at the right end, 24 tracks).
+
+What 0.6 mm² needs: the four channels alone are 0.569 mm², and two bias cores side by side (446 µm) set the tile's
+width floor, so with today's leaves the tile cannot go much below 0.68 mm² by placement. The channel height is set by
+two rows of ≈ 153 µm (csp 152.8, accouple 149.1, delay + comparator 153.8; thrdac 87.7 + shaper 62.2 stacked) around
+35 µm of trunks; 0.6 mm² at a 446 µm width needs a tile ≤ 1345 µm tall, i.e. channels ≤ 295 µm tall (or, at today's
+height, a ≤ 394 µm wide tile: narrower bias cores and channels) — smaller leaves, not placement. The leaves' own dead
+space is where it is: the csp's passive row is a 20-unit Cf column (≈ 108 µm tall) with ≈ 90 × 90 µm empty beside it,
+the accouple's and the delay's MIM units are single columns too (the kit generator is called with nx 1, ny m; its
+columns are not joined to each other for nx > 1, so a two-column array needs our own plate straps), and the bias core
+is one 220 µm row with an almost empty passive row. Drawing those MIM arrays two columns wide (same units, same
+device) and folding the bias core into two bands would bring the upper row to ≈ 110–120 µm and the bias rows under
+≈ 60 µm each; each of those leaves then has to pass `tedac leaf --short` (benches pre/post extraction) again.
 Estimates (not built): one shared bias core with 8 mirror outputs ≈ −0.035 mm² (a schematic change; its `idd_on`
 bench limit, 50 µA, was written for one core's two outputs).
 
