@@ -640,6 +640,38 @@ true point (3 nA). The nodeset is gone from the standby deck, and the three deck
 algorithm in turn until I(VDD) < 100 uA (`standby_ivdd_max`: leakage plus the bench's 20 uA of
 references; any true point above it fails the 1 uA row anyway) with the `op_nodes` in the rails.
 
+### 13d. Session 5: the short-form rows at the extremes
+
+Rows that CI holds only in their short form (27 C / 1.8 V or one extreme) were run at the supply and
+temperature extremes on the schematic channel (`tedac bench NAME --corners .. --temps=.. --vdd ..`; results
+under build/, read by `tedac spec`):
+
+| row | conditions run | measured | result |
+|---|---|---|---|
+| standby | tt/ss/ff/sf/fs x -40/27/85 C, 1.98 V (full form) | 0.0013-0.206 uA (ff/85 C) | PASS (after the 13c standby fix) |
+| delay code DNL | tt/ss/ff/sf/fs/ll/hh x -40/27/85 C (full form) | <= 0.0014 LSB | PASS |
+| enable to 1 mV | tt/ss/ff/sf/fs at 85 C / 1.98 V (session 4's worst condition) | 1.757-1.760 us | PASS (session 4 read 1.921 us at ss/85/1.98 before the EN-low guard) |
+| ToT monotonic | ss/85 C/1.62 V and ff/-40 C/1.98 V, 10 charges 5-100 fC | smallest step 7.02 / 6.71 ns | PASS |
+| secondaries | ss/85 C/1.62 V and ff/-40 C/1.98 V, smdt_train 20 and 100 fC | 0 retriggers | PASS, but see below |
+| threshold trim range | tt/ss/ff/sf/fs x -40/85 C x 1.62/1.98 V | 35.8-49.2 mV where found; **nan at ff/-40/1.62, sf/-40/1.62, sf/-40/1.98** | **FAIL** |
+
+**Threshold at -40 C (FAIL, open).** With the comparator's INN at the shaper's real output common mode
+(the replica of 5eb1d9d) the threshold at code 15 / trim 0 is 61 mV at tt/-40 C/1.62 V instead of ~31 mV,
+the +15 trim leaves the search on its 200 mV clamp at ff/-40/1.62 and sf/-40, and the trim range reads 74 mV
+at tt/-40/1.62 (a nonlinear trim, not a wide one). Operating point at ff/-40 C/1.62 V: INN = 1.21 V, the
+pfet diode loads (4 x 4/1 per side) take V_SG ~1.18 V, so the load nodes xn/xp sit at 0.44 V and the
+signal pair's tail node `ta` at 0.43 V: the nfet input pair has ~10 mV of V_DS and is in deep triode; the
+threshold pair (THP/THN at 1.04-1.07 V, tail `tb` 0.36 V) keeps a little more, so the ratio of the two
+pairs' gm, which sets the input-referred threshold, moves by 2x. Fix for the next session: give the
+preamplifier headroom at 1.62 V / -40 C (wider, shorter pfet loads at lower current density, or a pfet
+input pair / folded loads), then the comparator leaf's sign-off and the channel threshold bench again.
+
+**Secondaries, ss/85 C/1.62 V, 100 fC.** No track retriggers, but `track_pulses_min` is 0: one track of
+the sMDT train gave no FSM output pulse at all (20 fC at the same condition, and ff/-40/1.98 at both
+charges, give exactly one pulse per track). A lost hit is not a retrigger, so the row passes, but it is an
+efficiency loss to explain next (likely the previous track's long 100 fC ToT plus the ~250 ns dead window
+still blocking when the next track starts).
+
 ## 14. Confirm / revise
 
 Every row is **confirmed** at the brief's limit. The analysis shows each one can be met with margin by a design that is
