@@ -166,3 +166,16 @@ def test_standby_at_false_point_condition(tmp_path):
     vals = [m["value"] for m in res["rows"]["standby"]]
     assert len(vals) == 2 and all(v == v and 0 <= v < 1 for v in vals), vals
     assert rc == 0
+
+
+@needs_tools
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, reason="comparator preamp out of headroom at -40 C / 1.62 V: the pfet diode loads "
+                   "leave the nfet input pair ~10 mV of V_DS, threshold 2x off and the +15 trim on the search clamp "
+                   "(docs/spec-analysis.md 13d)")
+def test_threshold_trim_range_cold_low_supply(tmp_path):
+    rc = engine.run("threshold", args(tmp_path, short=False, corners="ff,sf", temps="-40", vdd="1.62"))
+    rows = {r["id"]: r for r in S.load_rows()}
+    ms = S.collect(tmp_path, list(rows.values()))["trim_range"]
+    assert len(ms) == 2 and all(S.passes(rows["trim_range"], m.value) for m in ms), [(m.value, m.at) for m in ms]
+    assert rc == 0

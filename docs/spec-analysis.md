@@ -665,6 +665,11 @@ threshold pair (THP/THN at 1.04-1.07 V, tail `tb` 0.36 V) keeps a little more, s
 pairs' gm, which sets the input-referred threshold, moves by 2x. Fix for the next session: give the
 preamplifier headroom at 1.62 V / -40 C (wider, shorter pfet loads at lower current density, or a pfet
 input pair / folded loads), then the comparator leaf's sign-off and the channel threshold bench again.
+Tried at ff/-40 C/1.62 V only, on a copy of the channel netlist (not committed): all 22 pfets of the
+loads, gain boost and mirror (LD/LC/O1/O2, 4/1) at l = 0.5 give threshold 39 mV at code 15 / trim 0, trim
+-8.7 / +99.5 mV around it (range 47.7 mV), trimmed residual -0.9 mV. Still to check before it lands: the
+comparator's offset and the trimmed residual in Monte Carlo (half the load area), its delay budget, the
+leaf's layout sign-off, and the channel's ToT / secondaries benches.
 
 **Secondaries, ss/85 C/1.62 V, 100 fC.** No track retriggers, but `track_pulses_min` is 0: one track of
 the sMDT train gave no FSM output pulse at all (20 fC at the same condition, and ff/-40/1.98 at both
