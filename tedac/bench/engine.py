@@ -303,9 +303,10 @@ def opguard(ch: dict, vdd: float, analysis: str = OP_PROBE, live: bool = True) -
     the csp looked fine, and the power bench read -17 mW); and every `op_equal` pair equal.  Each DC algorithm is probed with a 1 ns
     transient; the deck's own analysis then runs once, from a fresh circuit with the algorithm that passed,
     and is checked again."""
-    check = ["let vi = v(IN)[0]", "let vo = v(xch.cspo)[0]",
-             f"let opok = (vi gt 0.15) and (vi lt {vdd:g} - 0.3) and (vo gt vi - 0.05) and (vo lt vi + 0.6)"]
-    if not live:     # EN low: a true standby point draws leakage (and the bench's references) only
+    if live:
+        check = ["let vi = v(IN)[0]", "let vo = v(xch.cspo)[0]",
+                 f"let opok = (vi gt 0.15) and (vi lt {vdd:g} - 0.3) and (vo gt vi - 0.05) and (vo lt vi + 0.6)"]
+    else:            # EN low: a true standby point draws leakage (and the bench's references) only
         check = [f"let opok = abs(i(vvdd)[0]) lt {ch['standby_ivdd_max']:g}"]
     check += [f"let opok = opok and (v({n})[0] gt -0.1) and (v({n})[0] lt {vdd:g} + 0.1)"
               for n in ch.get("op_nodes", ())]
