@@ -103,11 +103,11 @@ while s le @NMC@
         let den = 1e-12
       end
       let vn = vb - pb * (vb - va) / den
-      if vn gt 0.2
-        let vn = 0.2
+      if vn gt @CLAMP_HI@
+        let vn = @CLAMP_HI@
       end
-      if vn lt -0.15
-        let vn = -0.15
+      if vn lt @CLAMP_LO@
+        let vn = @CLAMP_LO@
       end
       let va = vb
       let pa = pb

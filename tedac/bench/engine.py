@@ -539,26 +539,23 @@ def _post_delaycode(results) -> None:
         m["delay_lsb_ns"] = (vals[-1] - vals[0]) / 31 * 1e9
 
 
-# the threshold deck's secant search keeps its input within these bounds (V, benches/channel_threshold.spice):
-# a threshold that ends on one of them was never found (the comparator never balanced), not a measurement
-THR_CLAMP = (-0.15, 0.2)
-
-
-def _unclamped(x: float) -> float:
-    lo, hi = THR_CLAMP
+def _unclamped(x: float, lo: float, hi: float) -> float:
+    """x, or nan where the threshold deck's secant search ended on one of its input bounds (the threshold
+    bench's clamp_lo / clamp_hi): the comparator never balanced, no measurement."""
     return math.nan if math.isnan(x) or x <= lo + 1e-6 or x >= hi - 1e-6 else x
 
 
 def _post_threshold(results) -> None:
     """Trim range: min(threshold(0) - threshold(-16), threshold(+15) - threshold(0)) in mV, input-
     referred; residual: rms over the Monte Carlo samples of (trimmed threshold - target) in mV.  A
-    threshold on the search's clamp (THR_CLAMP) is nan: seen at 1.62 V with the comparator's INN held at
-    the 1.8 V common mode (thr_hi = 200 mV, and a 79 mV 'trim range' that passed)."""
-    target = float(load_spec()["benches"]["threshold"].get("params", {}).get("target", 0.030))   # V
+    threshold on the search's clamp (clamp_lo / clamp_hi) is nan: seen at 1.62 V with the comparator's INN
+    held at the 1.8 V common mode (thr_hi = 200 mV, and a 79 mV 'trim range' that passed)."""
+    par = load_spec()["benches"]["threshold"]["params"]
+    target, clamp = float(par["target"]), (float(par["clamp_lo"]), float(par["clamp_hi"]))   # V
     for c, m, _ in results:
-        lo, mid, hi = (_unclamped(m.get(k, math.nan)) for k in ("thr_lo", "thr_mid", "thr_hi"))
+        lo, mid, hi = (_unclamped(m.get(k, math.nan), *clamp) for k in ("thr_lo", "thr_mid", "thr_hi"))
         for k in [k for k in m if k.startswith("res_")]:
-            m[k] = _unclamped(m[k] + target) - target
+            m[k] = _unclamped(m[k] + target, *clamp) - target
         # (min() would drop a nan side: min(143, nan) = 143)
         m["trim_range"] = math.nan if math.isnan(lo + mid + hi) else min(mid - lo, hi - mid) * 1e3
         res = [v for k, v in m.items() if k.startswith("res_")]
