@@ -4,6 +4,7 @@ bench, each row judged by the same rule `tedac spec` uses (tedac.spec.collect / 
 fault 'delay-array MSB unit left unconnected', which the delay-code bench must catch."""
 from __future__ import annotations
 
+import json
 import math
 import types
 
@@ -70,7 +71,6 @@ def test_fault_delay_msb_open_caught(tmp_path):
     back at 15 -> 16 and the delay-code check (DNL <= 0.5 LSB, monotonic) fails."""
     rc = engine.run("delaycode", args(tmp_path, corners="tt"), fault="delay_msb_open")
     assert rc != 0
-    import json
     row = [r for r in S.load_rows() if r["id"] == "delaycode_dnl"][0]
     res = json.loads((tmp_path / "bench" / "delaycode.delay_msb_open" / "results.json").read_text())
     assert any(not S.passes(row, m["value"]) for m in res["rows"]["delaycode_dnl"])
@@ -86,7 +86,6 @@ def test_fault_csp_input_halved_fails_channel_enc(tmp_path):
     a = args(tmp_path, corners="ff", temps="85", vdd="1.62")
     assert engine.run("enc", a, fault="csp_input_halved") != 0
     assert engine.run("enc", a) == 0
-    import json
     got = {k: json.loads((tmp_path / "bench" / k / "results.json").read_text())["rows"]["enc"][0]["value"]
            for k in ("enc", "enc.csp_input_halved")}
     assert got["enc.csp_input_halved"] > 1500 >= got["enc"], got
@@ -98,7 +97,6 @@ def test_blr_trains_reported_not_judged(tmp_path, capsys):
     """specs/channel.yaml row blr: judged on delta injections; `--input` sMDT trains run beside them at
     the same cases and are reported per track as information only (the ion tail is signal, not baseline):
     the exit code and `tedac spec` follow the delta cases alone."""
-    import json
     train = engine.ROOT / "tests/cases/smdt_train.pwl"
     rc = engine.run("blr", args(tmp_path, corners="tt", charge="100", input=str(train)))
     res = json.loads((tmp_path / "bench" / "blr" / "results.json").read_text())
@@ -138,7 +136,6 @@ def test_threshold_bench_inn_follows_shaper_common_mode(tmp_path):
     deck = (engine.ROOT / "benches" / "channel_threshold.spice").read_text()
     assert "Vcm INN 0 1.286" not in deck and "Bcm INN 0" in deck
     rc = engine.run("threshold", args(tmp_path, short=False, corners="tt", temps="85", vdd="1.62"))
-    import json
     res = json.loads((tmp_path / "bench" / "threshold" / "results.json").read_text())
     v = res["rows"]["trim_range"][0]["value"]
     assert v == v and 30 <= v < 60, v
@@ -161,7 +158,6 @@ def test_standby_at_false_point_condition(tmp_path):
     """tt/27 C/1.98 V gave 13155 uA standby (csp bleed node at 173 V, a false DC point reached from the
     EN-high .nodeset on IN); the true point draws nA."""
     rc = engine.run("standby", args(tmp_path, short=False, corners="tt,sf", temps="27", vdd="1.98"))
-    import json
     res = json.loads((tmp_path / "bench" / "standby" / "results.json").read_text())
     vals = [m["value"] for m in res["rows"]["standby"]]
     assert len(vals) == 2 and all(v == v and 0 <= v < 1 for v in vals), vals
