@@ -28,12 +28,14 @@ tile: $(BIN)/activate
 # CI form: unit tests, the short form of every bench, DRC, LVS and the planted faults
 # tests run their own tools two jobs wide: one pytest worker per two cores, whole files per worker
 WORKERS := $(shell n=$$(nproc 2>/dev/null || echo 2); echo $$(( n > 3 ? n / 2 : 2 )))
+# the ledger of unmet figures (specs/unmet.yaml) is printed at the end whatever the tests gave, so every CI
+# log shows it; the exit code stays the tests'
 test: $(BIN)/activate
-	$(BIN)/pytest -q -m "not slow" -n $(WORKERS) --dist loadfile
+	$(BIN)/pytest -q -m "not slow" -n $(WORKERS) --dist loadfile; rc=$$?; $(TEDAC) spec --unmet; exit $$rc
 
 # sign-off form: every corner of every bench (also run by `make`)
 test-full: $(BIN)/activate
-	$(BIN)/pytest -q
+	$(BIN)/pytest -q; rc=$$?; $(TEDAC) spec --unmet; exit $$rc
 
 clean:
 	rm -rf build

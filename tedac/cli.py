@@ -93,6 +93,8 @@ def cmd_leaf(args) -> int:
                           _fmt(f.post, f.post_at), "PASS" if f.ok else "FAIL")
     Console(width=200).print(table)
     for name, r in results.items():
+        for p in getattr(r, "figure_problems", lambda: [])():
+            print(f"{name}: {p}")
         print(f"{name}: {'PASS' if r.ok else 'FAIL'} ({out / name / 'report.md'})")
     return 0 if ok else 1
 
@@ -118,6 +120,9 @@ def cmd_faults(args) -> int:
 
 
 def cmd_spec(args) -> int:
+    if args.unmet:
+        from tedac.ledger import print_unmet
+        return print_unmet()
     from tedac.spec import print_spec
     return print_spec(Path(args.build))
 
@@ -187,6 +192,7 @@ def parser() -> argparse.ArgumentParser:
     fl.set_defaults(func=cmd_faults)
     s = sub.add_parser("spec", help="the specification table with measured figures")
     s.add_argument("--build", default="build", help="build folder to read results from")
+    s.add_argument("--unmet", action="store_true", help="print the ledger of figures not met yet (specs/unmet.yaml)")
     s.set_defaults(func=cmd_spec)
     pl = sub.add_parser("plan", help="the measurement plan: pads, mux codes, injection steps per spec row")
     pl.add_argument("-o", default="build/plan", help="output folder (plan.md)")

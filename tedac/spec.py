@@ -146,9 +146,18 @@ def collect(build: Path, rows: list[dict]) -> dict[str, list[Measured]]:
 
 
 def table(build: Path) -> tuple[list[list[str]], bool]:
+    """The datasheet lines and whether the build holds no problem: every failing measurement is listed in
+    specs/unmet.yaml and no listed condition now passes (tedac.ledger.problems)."""
+    lines, probs = judge(build)
+    return lines, not probs
+
+
+def judge(build: Path) -> tuple[list[list[str]], list[str]]:
+    from tedac import ledger
     rows = load_rows()
     meas = collect(build, rows)
-    lines, all_ok = [], True
+    entries = ledger.load(rows=rows)
+    lines = []
     for r in rows:
         ours = _limit(r)
         if r.get("revised"):
@@ -160,11 +169,12 @@ def table(build: Path) -> tuple[list[list[str]], bool]:
         worst = min(ms, key=lambda m: -math.inf if math.isnan(m.value) else margin(r, m.value))
         ok = passes(r, worst.value)
         nets = sorted({m.netlist for m in ms})
-        all_ok &= ok
+        listed = all(ledger.covering(entries, r["id"], m.at) for m in ms if not passes(r, m.value))
         at = f"{worst.at} ({worst.netlist})" if len(nets) > 1 else worst.at   # which netlist the worst is on
         lines.append([r["figure"], str(r["brief"]), ours, f"{worst.value:.4g} {r['unit']}", at,
-                      f"{margin(r, worst.value):.3g}", "+".join(nets), "PASS" if ok else "FAIL"])
-    return lines, all_ok
+                      f"{margin(r, worst.value):.3g}", "+".join(nets),
+                      "PASS" if ok else ("FAIL (unmet.yaml)" if listed else "FAIL")])
+    return lines, ledger.problems(rows, meas, entries)
 
 
 def _limit(r: dict) -> str:
@@ -186,7 +196,7 @@ HEAD = ["figure", "brief", "ours", "measured worst", "at", "margin", "netlist", 
 def print_spec(build: Path, datasheet: Path | None = ROOT / "docs" / "datasheet.md") -> int:
     from rich.console import Console
     from rich.table import Table
-    lines, ok = table(build)
+    lines, probs = judge(build)
     t = Table(title="TEDAC channel specification")
     for h in HEAD:
         t.add_column(h)
@@ -198,5 +208,8 @@ def print_spec(build: Path, datasheet: Path | None = ROOT / "docs" / "datasheet.
               "latest build results. Limits: docs/spec-analysis.md.", "",
               "| " + " | ".join(HEAD) + " |", "|" + "---|" * len(HEAD)]
         md += ["| " + " | ".join(c.replace("|", "/") for c in l) + " |" for l in lines]
+        md += ["", "FAIL (unmet.yaml): the failure is listed in the ledger, specs/unmet.yaml (`tedac spec --unmet`)."]
         datasheet.write_text("\n".join(md) + "\n")
-    return 0 if ok else 1
+    for p in probs:
+        print(f"tedac spec: {p}")
+    return 0 if not probs else 1

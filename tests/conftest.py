@@ -6,11 +6,52 @@ import pytest
 TOOLS = ("magic", "netgen", "klayout", "ngspice")
 
 
-def have_tools() -> bool:
-    return bool(os.environ.get("PDK_ROOT")) and all(shutil.which(t) for t in TOOLS)
+def missing(*tools: str, kit: bool = True) -> list[str]:
+    """What a test needs and this machine lacks: tools not on PATH, the kit (PDK_ROOT/PDK) or a kit file."""
+    from tedac.errors import TedacError
+    from tedac.tech import sky130 as T
+    out = [f"'{t}' not on PATH" for t in tools if shutil.which(t) is None]
+    if kit:
+        try:
+            T.kit(), T.spice_lib(), T.magicrc(), T.netgen_setup(), T.klayout_drc_deck()
+        except TedacError as e:
+            out.append(str(e))
+    return out
 
 
-needs_tools = pytest.mark.skipif(not have_tools(), reason="EDA tools or PDK_ROOT missing")
+def require(*tools: str, kit: bool = True) -> None:
+    """Never a skip: a test whose tool or kit is missing fails and names it (a green run cannot hide it)."""
+    gone = missing(*tools, kit=kit)
+    if gone:
+        pytest.fail("missing: " + "; ".join(gone), pytrace=False)
+
+
+@pytest.fixture
+def eda_tools():
+    require(*TOOLS)
+
+
+@pytest.fixture
+def yosys_tool():
+    require("yosys", kit=False)
+
+
+@pytest.fixture
+def kit_cells():
+    """The kit's standard cells (sky130_fd_sc_hd), referenced by the digital flow."""
+    from tedac.errors import TedacError
+    from tedac.tech import sky130 as T
+    require(kit=True)
+    try:
+        T.stdcell_lef()
+    except TedacError as e:
+        pytest.fail(f"missing: {e}", pytrace=False)
+
+
+# the tools a test uses, as a mark (module-wide: pytestmark = needs_tools)
+needs_tools = pytest.mark.usefixtures("eda_tools")
+needs_yosys = pytest.mark.usefixtures("yosys_tool")
+needs_kit = pytest.mark.usefixtures("kit_cells")
 
 
 def build_short(tmp_path_factory, cell: str):
@@ -31,8 +72,8 @@ def assert_signed_off(r, out, cell: str, figures=(), files=()):
     have = {(f.bench, f.name) for f in r.figures} | {f.name for f in r.figures}
     for want in figures:
         assert want in have, want
-    for f in r.figures:
-        assert f.ok, f"{f.bench}.{f.name}: schematic {f.pre} at {f.pre_at}, extracted {f.post} at {f.post_at}"
+    probs = r.figure_problems()      # a spec row's figure: failures listed in specs/unmet.yaml only
+    assert not probs, "\n".join(probs)
     for name in ("report.md", "results.json", f"{cell}.gds", f"{cell}_pex.spice", *files):
         assert (out / cell / name).exists(), name
 
@@ -44,3 +85,11 @@ def assert_layout_clean(res):
     assert res.klayout_drc == 0, res.klayout_why
     assert res.lvs and res.lvs.ok and not res.lvs.property_errors, res.lvs
     assert not res.black_boxes
+
+
+def assert_meets_or_listed(measured: dict) -> None:
+    """The spec judgment every test of a spec row makes (tedac.ledger.problems): each failing measurement
+    is listed in specs/unmet.yaml, and no listed condition measured here now passes (a stale entry)."""
+    from tedac import ledger, spec
+    probs = ledger.problems(spec.load_rows(), measured)
+    assert not probs, "\n".join(probs)

@@ -10,7 +10,7 @@ import types
 
 import pytest
 
-from conftest import needs_tools
+from conftest import assert_meets_or_listed, needs_tools
 from tedac import spec as S
 from tedac.bench import engine
 
@@ -52,6 +52,9 @@ def test_msb_open_plants_once():
 @needs_tools
 @pytest.mark.parametrize("bench", BENCHES)
 def test_channel_bench_short(bench, tmp_path):
+    """The CI form of each bench (with its `extra` worst conditions): every row measured on the schematic
+    channel, each failure listed in specs/unmet.yaml and no listed condition passing; the command's exit
+    code says the same."""
     rc = engine.run(bench, args(tmp_path))
     rows = {r["id"]: r for r in S.load_rows()}
     meas = S.collect(tmp_path, list(rows.values()))
@@ -59,9 +62,8 @@ def test_channel_bench_short(bench, tmp_path):
     for rid in wanted:
         ms = meas.get(rid, [])
         assert ms, f"{bench}: row {rid} not measured"
-        bad = [(m.value, m.at) for m in ms if not S.passes(rows[rid], m.value)]
-        assert not bad, f"{bench}: row {rid} misses its limit at {bad}"
         assert all(m.netlist == "schematic" for m in ms)
+    assert_meets_or_listed({rid: meas[rid] for rid in wanted})
     assert rc == 0
 
 
@@ -161,17 +163,4 @@ def test_standby_at_false_point_condition(tmp_path):
     res = json.loads((tmp_path / "bench" / "standby" / "results.json").read_text())
     vals = [m["value"] for m in res["rows"]["standby"]]
     assert len(vals) == 2 and all(v == v and 0 <= v < 1 for v in vals), vals
-    assert rc == 0
-
-
-@needs_tools
-@pytest.mark.slow
-@pytest.mark.xfail(strict=True, reason="comparator preamp out of headroom at -40 C / 1.62 V: the pfet diode loads "
-                   "leave the nfet input pair ~10 mV of V_DS, threshold 2x off and the +15 trim on the search clamp "
-                   "(docs/spec-analysis.md 13d)")
-def test_threshold_trim_range_cold_low_supply(tmp_path):
-    rc = engine.run("threshold", args(tmp_path, short=False, corners="ff,sf", temps="-40", vdd="1.62"))
-    rows = {r["id"]: r for r in S.load_rows()}
-    ms = S.collect(tmp_path, list(rows.values()))["trim_range"]
-    assert len(ms) == 2 and all(S.passes(rows["trim_range"], m.value) for m in ms), [(m.value, m.at) for m in ms]
     assert rc == 0

@@ -41,11 +41,11 @@ def subckts(text: str) -> dict[str, list[str]]:
     return {m.group(1): m.group(2).split() for m in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)$", text, re.M | re.I)}
 
 
-def stub_pex(build: Path, skip=()) -> None:
+def stub_pex(build: Path, leave_out=()) -> None:
     """<build>/leaf/NAME/NAME_pex.spice for every channel cell: its schematic subcircuit renamed and its
     ports reversed (Magic's port order is arbitrary)."""
     for name in CELLS:
-        if name in skip:
+        if name in leave_out:
             continue
         text = leaves.get(name).spice() if name in CH["leaves"] else (engine.ROOT / CH["blocks"][name]).read_text()
         text = re.sub(r"\n\+", " ", text)
@@ -104,7 +104,7 @@ def test_schematic_netlist_unchanged(tmp_path):
 
 
 def test_missing_pex_is_one_line_exit_2(tmp_path):
-    stub_pex(tmp_path, skip=("thrdac",))
+    stub_pex(tmp_path, leave_out=("thrdac",))
     with pytest.raises(TedacError, match=r"tedac leaf --cell thrdac"):
         engine.channel_netlist(SPEC, "extracted", tmp_path, tmp_path / "ch.spice")
     p = subprocess.run([sys.executable, "-m", "tedac.cli", "bench", "standby", "--netlist", "extracted",

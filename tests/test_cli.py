@@ -76,3 +76,29 @@ def test_bench_bad_inputs(tmp_path):
     bad = tmp_path / "bad.pwl"
     bad.write_text("0 0\n1e-9 abc\n")
     assert "bad.pwl:2" in one_line_error(run("bench", "blr", "--input", str(bad)))
+
+
+def test_wrong_kit_name_is_one_line(tmp_path):
+    """PDK names a kit that is not under PDK_ROOT (the made-up name 'nokit'): one line naming it, exit 2,
+    nothing written."""
+    out = tmp_path / "o"
+    msg = one_line_error(run("leaf", "--cell", "csp", "-o", str(out), env={"PDK": "nokit"}))
+    assert "nokit" in msg and "kit not found" in msg
+    assert not out.exists()
+
+
+def test_empty_pdk_root_is_one_line(tmp_path):
+    empty = tmp_path / "pdk"
+    empty.mkdir()
+    out = tmp_path / "o"
+    msg = one_line_error(run("leaf", "--cell", "csp", "-o", str(out), env={"PDK_ROOT": str(empty)}))
+    assert str(empty) in msg and "sky130A" in msg
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("cmd", [["bench", "peaking"], ["channel"], ["tile"], ["faults"]])
+def test_wrong_kit_for_every_tool_command(tmp_path, cmd):
+    out = ["-o", str(tmp_path / "o")] if cmd[0] != "bench" else ["--build", str(tmp_path / "o")]
+    msg = one_line_error(run(*cmd, *out, env={"PDK": "nokit"}))
+    assert "nokit" in msg
+    assert not (tmp_path / "o").exists()

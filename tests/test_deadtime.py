@@ -7,12 +7,11 @@ one-shot; the planted NEVER_BLOCK fault lets secondaries through that same bench
 Slow: every corner (5 x 3 VDD x 3 temperatures) pre and post extraction, and the combined
 bench at tt/ss/ff on the extracted one-shot.
 """
-import shutil
 from pathlib import Path
 
 import pytest
 
-from conftest import assert_signed_off, build_short, needs_tools
+from conftest import assert_signed_off, build_short, needs_tools, needs_yosys
 from tedac import leaves
 from tedac.bench import ngspice
 from tedac.errors import TedacError
@@ -22,7 +21,6 @@ from tedac.leaves import spiceparse
 from tedac.leaves.devices import Fet, Mim, Res
 
 pytestmark = needs_tools
-need_yosys = pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys missing")
 
 
 def test_schematic_holds_only_kit_devices():
@@ -58,7 +56,7 @@ def test_deadtime_signs_off_short(built):
     assert w["window_min"].post > w["window_min"].pre
 
 
-@need_yosys
+@needs_yosys
 def test_fsm_with_deadtime_one_pulse_per_track(built, tmp_path):
     r, out = built
     post = ngspice.canonical_dut(out / "deadtime" / "deadtime_pex.spice", "deadtime",
@@ -75,7 +73,7 @@ def test_fsm_with_deadtime_one_pulse_per_track(built, tmp_path):
         assert v["dd_width_min"] >= 1.0, (tag, v)
 
 
-@need_yosys
+@needs_yosys
 def test_fault_never_block_lets_secondaries_through(tmp_path):
     v = DT.fsm_bench(tmp_path, DT.FSM_CORNERS[:1], defs="-DNEVER_BLOCK")[0]
     assert v["pass"] == 0.0
@@ -90,7 +88,7 @@ def test_deadtime_signs_off_full(tmp_path):
 
 
 @pytest.mark.slow
-@need_yosys
+@needs_yosys
 def test_fsm_with_extracted_deadtime_all_corners(tmp_path):
     r = leafflow.build(leaves.get("deadtime"), tmp_path / "leaf", benches=False)
     assert r.magic_drc == 0 and r.lvs.ok

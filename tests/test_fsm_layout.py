@@ -2,27 +2,14 @@
 taps and fill, our router, and the sign-off of tot_fsm (Magic DRC, KLayout kit deck, LVS,
 transistor-level bench on the extracted netlist) and trim_sr (DRC, LVS); a planted open route
 must fail LVS.  Kit cells are referenced from $PDK_ROOT, never copied."""
-import shutil
 from pathlib import Path
 
 import pytest
 
-from conftest import have_tools, needs_tools
+from conftest import TOOLS, needs_kit, needs_tools, needs_yosys, require
 from tedac.tech import sky130 as T
 
 RTL = Path(__file__).resolve().parent.parent / "rtl"
-needs_yosys = pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys not on PATH")
-
-
-def _kit():
-    try:
-        T.stdcell_lef()
-        return True
-    except Exception:
-        return False
-
-
-needs_kit = pytest.mark.skipif(not _kit(), reason="sky130_fd_sc_hd not found under PDK_ROOT")
 
 
 # ------------------------------------------------------------------ LEF, placement, routing (no EDA tools)
@@ -91,8 +78,7 @@ def test_rows_taps_fill_and_routes(tmp_path, module):
 # ------------------------------------------------------------------ sign-off (EDA tools)
 @pytest.fixture(scope="module")
 def fsm(tmp_path_factory):
-    if not (have_tools() and _kit() and shutil.which("yosys")):
-        pytest.skip("EDA tools, yosys or the kit missing")
+    require(*TOOLS, "yosys")
     from tedac.flow import digitalflow
     out = tmp_path_factory.mktemp("digital") / "tot_fsm"
     return digitalflow.build("tot_fsm", out), out
@@ -139,8 +125,7 @@ def test_kit_cells_referenced_not_copied(fsm):
 
 @needs_tools
 def test_open_route_fails_lvs(tmp_path):
-    if not (_kit() and shutil.which("yosys")):
-        pytest.skip("yosys or the kit missing")
+    require(*TOOLS, "yosys")
     from tedac.flow import digitalflow
     res = digitalflow.build("tot_fsm", tmp_path / "open", fault="open-route", sim=False)
     assert any("PLANTED FAULT open-route" in n for n in res.notes)
@@ -150,8 +135,7 @@ def test_open_route_fails_lvs(tmp_path):
 
 @needs_tools
 def test_trim_sr_drc_lvs(tmp_path):
-    if not (_kit() and shutil.which("yosys")):
-        pytest.skip("yosys or the kit missing")
+    require(*TOOLS, "yosys")
     from tedac.flow import digitalflow
     res = digitalflow.build("trim_sr", tmp_path / "trim_sr")
     assert res.cells == 37

@@ -6,7 +6,7 @@ tmp folder, (c) gate-level re-simulation with the kit Verilog models, (d) a
 transistor-level ngspice check of the synthesized tot_fsm at tt, and a
 planted fault (NEVER_BLOCK: the arming net never drops) that the
 secondary-blocking checks must catch.  Kit files are referenced from
-$PDK_ROOT, never copied.  Each tool missing -> skip.
+$PDK_ROOT, never copied.  A missing tool or kit file fails the test and names it.
 """
 import os
 import re
@@ -30,15 +30,15 @@ GLDEFS = ["-DFUNCTIONAL", "-DUNIT_DELAY=#0.1"]
 
 
 def need(*tools):
-    for t in tools:
-        if shutil.which(t) is None:
-            pytest.skip(f"{t} not on PATH")
+    gone = [t for t in tools if shutil.which(t) is None]
+    if gone:
+        pytest.fail(f"missing: {', '.join(gone)} not on PATH", pytrace=False)
 
 
 def need_kit(*files):
-    for f in files:
-        if not Path(f).exists():
-            pytest.skip(f"kit file missing: {f}")
+    gone = [str(f) for f in files if not Path(f).exists()]
+    if gone:
+        pytest.fail(f"missing kit file(s): {', '.join(gone)}", pytrace=False)
 
 
 def run(cmd, cwd=None, timeout=60):

@@ -10,7 +10,7 @@ import sys
 
 import pytest
 
-from conftest import assert_layout_clean, needs_tools
+from conftest import assert_layout_clean, assert_meets_or_listed, needs_tools
 from tedac import spec as S
 from tedac.compiler import channel as CH
 from tedac.compiler import tile as TI
@@ -131,11 +131,8 @@ def test_tile_area_measured(built):
 
 
 @needs_tools
-@pytest.mark.xfail(strict=True, reason="measured 0.680 mm2 (446.3 x 1523.1 um): the four two-row channels alone "
-                   "(413.3 x 341.7 um each, stacked 3 um apart) are 0.569 mm2 and the bias rows (2 x 220.2 um cores "
-                   "side by side) set a 446 um floor on the width, so 0.6 mm2 needs smaller leaves as well "
-                   "(docs/spec-analysis.md section 12)")
-def test_tile_area_meets_spec(built):
-    res, _ = built
-    row = [r for r in S.load_rows() if r["id"] == "tile_area"][0]
-    assert S.passes(row, res.area_mm2), res.area_mm2
+def test_tile_area_meets_spec_or_listed(built):
+    """Row tile_area judged like every row: today's 0.680 mm2 fails 0.6 and is listed in specs/unmet.yaml
+    (reason and plan there); the entry goes when the area passes."""
+    _, out = built
+    assert_meets_or_listed({"tile_area": S.collect(out.parent, S.load_rows())["tile_area"]})

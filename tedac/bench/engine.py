@@ -79,7 +79,15 @@ def cases(bdef: dict, args) -> list[Case]:
     seeds = [args.seed + k for k in range(args.mc)] if args.mc else [1]
     if args.mc:
         corners = ["mc"]
-    return [Case(c, q, t, v, s) for c, q, t, v, s in itertools.product(corners, charges, temps, vdds, seeds)]
+    out = [Case(c, q, t, v, s) for c, q, t, v, s in itertools.product(corners, charges, temps, vdds, seeds)]
+    # a form's `extra` conditions ([corner, temp, vdd]) beyond its grid: the short form carries the full
+    # form's worst conditions (and the ledger's failing ones) so that CI sees what the sign-off run sees;
+    # a command line that names its own corners, temperatures, supplies or Monte Carlo replaces them
+    if not (args.corners or args.temps or args.vdd or args.mc):
+        for c, t, v in form.get("extra", []):
+            out += [Case(str(c), q, float(t), float(v)) for q in charges
+                    if Case(str(c), q, float(t), float(v)) not in out]
+    return out
 
 
 def channel_netlist(spec: dict, which: str, build: Path, dest: Path, fault: str | None = None,
@@ -469,8 +477,22 @@ def run(name: str, args, fault: str | None = None) -> int:
     if info:
         _table(name, bdef, info, f"tedac bench {name} ({args.netlist}, input {info_src.name}): {INFO_NOTE}",
                judged=False)
-    print(f"{name}: {'PASS' if ok else 'FAIL'} ({out / 'results.csv'})")
-    return 0 if ok else 1
+    probs = _ledger_problems(rows)
+    for p in probs:
+        print(f"{name}: {p}")
+    verdict = "PASS" if ok else ("FAIL, every failure listed in specs/unmet.yaml" if not probs else "FAIL")
+    print(f"{name}: {verdict} ({out / 'results.csv'})")
+    return 0 if not probs else 1
+
+
+def _ledger_problems(rows: dict) -> list[str]:
+    """The ledger's judgment of this run's rows: failures not listed in specs/unmet.yaml, listed
+    conditions that now pass (tedac.ledger.problems)."""
+    from tedac import ledger
+    from tedac.spec import Measured, load_rows
+    meas = {rid: [Measured(math.nan if m["value"] is None else float(m["value"]), m["at"], m["netlist"], "bench")
+                  for m in ms] for rid, ms in rows.items()}
+    return ledger.problems(load_rows(), meas)
 
 
 INFO_NOTE = "information, not judged (ion tail)"
@@ -500,10 +522,19 @@ def _table(name: str, bdef: dict, results, title: str, judged: bool = True) -> b
             cells.append(f"{v:.4g}" if judged or not math.isnan(v) else "nan (not within the track window)")
         cells += [f"{m.get(k, math.nan):.4g}" for k in shown]
         ok &= good
-        verdict = "PASS" if good else "FAIL"
+        verdict = "PASS" if good else ("FAIL (unmet.yaml)" if _listed(bdef, c, m) else "FAIL")
         t.add_row(c.at, *cells, verdict if judged else f"{'within' if good else 'beyond'} limit, {INFO_NOTE}")
     Console(width=200).print(t)
     return ok
+
+
+def _listed(bdef: dict, c: Case, m: dict) -> bool:
+    """Whether every failing row of this case is listed in specs/unmet.yaml at its condition."""
+    from tedac import ledger
+    entries = ledger.load()
+    bad = [rid for fig, rid in bdef["rows"].items() if m.get(fig, math.nan) is not None
+           and not _passes(rid, m.get(fig, math.nan))]
+    return all(ledger.covering(entries, rid, c.at) for rid in bad)
 
 
 # ---- per-bench reductions over the cases (figures that need more than one waveform) ----------

@@ -28,6 +28,7 @@ class Figure:
     post: float = math.nan
     pre_at: str = ""
     post_at: str = ""
+    row: str | None = None      # the specs/channel.yaml row this figure measures, if any
 
     def passes(self, v: float) -> bool:
         if v is None or math.isnan(v):
@@ -67,7 +68,19 @@ class LeafResult:
     @property
     def ok(self) -> bool:
         return (self.magic_drc == 0 and self.klayout_drc == 0 and self.lvs is not None and self.lvs.ok
-                and all(f.ok for f in self.figures))
+                and not self.figure_problems())
+
+    def figure_problems(self) -> list[str]:
+        """A leaf's own figure must pass; a figure that measures a spec row is judged by the ledger
+        (tedac.ledger.problems: a failure listed in specs/unmet.yaml is no problem, a stale entry is)."""
+        from tedac import ledger, spec
+        out = [f"{self.cell} {f.bench}.{f.name}: schematic {f.pre:.4g} at {f.pre_at}, extracted {f.post:.4g} "
+               f"at {f.post_at}, limit {f.limit()}" for f in self.figures if not f.row and not f.ok]
+        meas: dict = {}
+        for f in [f for f in self.figures if f.row]:
+            meas.setdefault(f.row, []).extend(spec.Measured(v, at, net, f"{self.cell}:{f.name}") for v, at, net in
+                                              ((f.pre, f.pre_at, "schematic"), (f.post, f.post_at, "extracted")))
+        return out + (ledger.problems(spec.load_rows(), meas) if meas else [])
 
 
 def _cond_tag(c: dict) -> str:
@@ -98,7 +111,7 @@ def reduce_figures(leaf: Leaf, runs: dict, which: str, figures: dict[tuple, Figu
         for name, spec in b.figures.items():
             lo, hi, scale, unit = spec[:4]
             key = (b.name, name)
-            fig = figures.setdefault(key, Figure(b.name, name, unit, lo, hi))
+            fig = figures.setdefault(key, Figure(b.name, name, unit, lo, hi, row=spec[4] if len(spec) > 4 else None))
             worst, at = None, ""
             for c, r in runs.get(b.name, []):
                 v = r.get(name, math.nan)

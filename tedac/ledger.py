@@ -1,0 +1,169 @@
+"""The ledger of unmet figures (specs/unmet.yaml): the one list of spec rows that fail today, where they
+fail, what was measured, why, and what is planned.
+
+Every judgment of a spec row goes through `problems()`: a failing measurement that no ledger entry covers
+is a problem, and so is a ledger condition that was measured and now passes everywhere (a stale entry:
+the fix must remove it).  `tedac spec`, `tedac leaf`, `tedac bench` and the tests share this one rule.
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from tedac.errors import TedacError
+
+ROOT = Path(__file__).resolve().parents[1]
+UNMET = ROOT / "specs" / "unmet.yaml"
+
+KEYS = ("corner", "temp", "vdd")        # what a ledger condition may name
+
+
+@dataclass(frozen=True)
+class Entry:
+    row: str
+    conditions: tuple[dict, ...]        # {} = wherever the row is measured
+    measured: float
+    found: str
+    reason: str
+    plan: str
+
+    def where(self) -> str:
+        return "; ".join(condition_text(c) for c in self.conditions)
+
+
+def condition_text(c: dict) -> str:
+    if not c:
+        return "every condition"
+    parts = [str(c["corner"])] if "corner" in c else []
+    parts += [f"{c['temp']:g} C"] if "temp" in c else []
+    parts += [f"{c['vdd']:g} V"] if "vdd" in c else []
+    return " ".join(parts)
+
+
+def load(path: Path = UNMET, rows: list[dict] | None = None) -> list[Entry]:
+    """Read and validate the ledger: every entry names a spec row, conditions of known keys, a reason and a
+    plan, and a measured value that fails that row's limit (a passing value has no place here)."""
+    from tedac import spec
+    rows = rows if rows is not None else spec.load_rows()
+    by_id = {r["id"]: r for r in rows}
+    try:
+        data = yaml.safe_load(path.read_text())
+    except (OSError, yaml.YAMLError) as e:
+        raise TedacError(f"{path}: cannot read the ledger ({e})")
+    items = (data or {}).get("unmet")
+    if items is None or not isinstance(items, list):
+        raise TedacError(f"{path}: no 'unmet' list (an empty ledger is 'unmet: []')")
+    out, seen = [], set()
+    for k, it in enumerate(items):
+        rid = it.get("row") if isinstance(it, dict) else None
+        if rid not in by_id:
+            raise TedacError(f"{path}: entry {k + 1} names row {rid!r}, which specs/channel.yaml lacks")
+        if rid in seen:
+            raise TedacError(f"{path}: row {rid} has two entries (one entry per row, conditions as a list)")
+        seen.add(rid)
+        for key in ("conditions", "measured", "found", "reason", "plan"):
+            if it.get(key) in (None, "", []):
+                raise TedacError(f"{path}: row {rid} lacks '{key}'")
+        conds = []
+        for c in it["conditions"]:
+            if not isinstance(c, dict) or set(c) - set(KEYS):
+                raise TedacError(f"{path}: row {rid}: condition {c!r} may only name {', '.join(KEYS)}")
+            conds.append({k: (str(v) if k == "corner" else float(v)) for k, v in c.items()})
+        try:
+            measured = float(it["measured"])
+        except (TypeError, ValueError):
+            raise TedacError(f"{path}: row {rid}: measured {it['measured']!r} is not a number (.nan for none)")
+        if spec.passes(by_id[rid], measured):
+            raise TedacError(f"{path}: row {rid}: measured {measured:g} passes its limit "
+                             f"({spec._limit(by_id[rid])}): a met figure is not in the ledger")
+        out.append(Entry(rid, tuple(conds), measured, str(it["found"]), " ".join(str(it["reason"]).split()),
+                         " ".join(str(it["plan"]).split())))
+    return out
+
+
+# the condition of a measurement, from its `at` text: a channel bench case ("ff 1 fC -40 C 1.62 V"), a leaf
+# bench condition ("corner=ff temp=-40 vdd=1.62 ...") or a layout ("core bounding box ...": none)
+_CORNER = re.compile(r"(?:^|\s)corner=(\S+)|^([a-z]{2}(?:_mm)?|mc)\s")
+_TEMP = re.compile(r"(?:\btemp=(-?[\d.]+)\b|(-?[\d.]+) C\b)")
+_VDD = re.compile(r"(?:\bvdd=([\d.]+)\b|([\d.]+) V\b)")
+
+
+def condition_of(at: str) -> dict:
+    out = {}
+    m = _CORNER.search(at.strip())
+    if m:
+        out["corner"] = m.group(1) or m.group(2)
+    for key, rx in (("temp", _TEMP), ("vdd", _VDD)):
+        m = rx.search(at)
+        if m:
+            out[key] = float(m.group(1) or m.group(2))
+    return out
+
+
+def matches(cond: dict, at: str) -> bool:
+    """A ledger condition covers a measurement when every key it names is the measurement's."""
+    got = condition_of(at)
+    return all(k in got and got[k] == v for k, v in cond.items())
+
+
+def covering(entries: list[Entry], rid: str, at: str) -> Entry | None:
+    for e in entries:
+        if e.row == rid and any(matches(c, at) for c in e.conditions):
+            return e
+    return None
+
+
+def problems(rows: list[dict], measured: dict, entries: list[Entry] | None = None) -> list[str]:
+    """Judge measurements {row id: [spec.Measured]} against the spec and the ledger; one line per problem:
+    a failure the ledger does not list, or a ledger condition that is measured here and passes."""
+    from tedac import spec
+    entries = load(rows=rows) if entries is None else entries
+    by_id = {r["id"]: r for r in rows}
+    out = []
+    for rid, ms in measured.items():
+        row = by_id[rid]
+        for m in ms:
+            if not spec.passes(row, m.value) and covering(entries, rid, m.at) is None:
+                out.append(f"{rid} fails at {m.at} ({m.netlist}): {_num(m.value)} {row['unit']} against "
+                           f"{spec._limit(row)}, and specs/unmet.yaml does not list it")
+    for e in entries:
+        for c in e.conditions:
+            ms = [m for m in measured.get(e.row, []) if matches(c, m.at)]
+            if ms and all(spec.passes(by_id[e.row], m.value) for m in ms):
+                vals = ", ".join(f"{_num(m.value)} at {m.at}" for m in ms[:3])
+                out.append(f"specs/unmet.yaml: {e.row} at {condition_text(c)} now passes ({vals}): "
+                           f"remove it from the ledger")
+    return out
+
+
+def _num(v: float) -> str:
+    return "nan" if v is None or math.isnan(v) else f"{v:.4g}"
+
+
+def table(entries: list[Entry] | None = None) -> list[list[str]]:
+    """The ledger as printed by `tedac spec --unmet` and at the end of `make test`."""
+    from tedac import spec
+    rows = {r["id"]: r for r in spec.load_rows()}
+    entries = load() if entries is None else entries
+    return [[e.row, rows[e.row]["figure"], e.where(), f"{_num(e.measured)} {rows[e.row]['unit']}",
+             spec._limit(rows[e.row]), str(rows[e.row]["brief"]), e.reason, e.plan] for e in entries]
+
+
+HEAD = ["row", "figure", "where", "measured", "ours", "brief", "reason", "plan"]
+
+
+def print_unmet() -> int:
+    from rich.console import Console
+    from rich.table import Table
+    lines = table()
+    t = Table(title=f"specs/unmet.yaml: {len(lines)} figure(s) not met yet (no release while any is listed)")
+    for h in HEAD:
+        t.add_column(h, overflow="fold")
+    for l in lines:
+        t.add_row(*l)
+    Console(width=200).print(t)
+    return 0
