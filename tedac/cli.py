@@ -93,6 +93,8 @@ def cmd_leaf(args) -> int:
                           _fmt(f.post, f.post_at), "PASS" if f.ok else "FAIL")
     Console(width=200).print(table)
     for name, r in results.items():
+        for e in getattr(r, "errors", ()):    # one line per failed simulation
+            print(f"{name} {e}")
         print(f"{name}: {'PASS' if r.ok else 'FAIL'} ({out / name / 'report.md'})")
     return 0 if ok else 1
 
@@ -149,6 +151,9 @@ def cmd_bench(args) -> int:
     return engine.run(args.name, args)
 
 
+JOBS_HELP = "tool processes (ngspice, magic, netgen, klayout, ...) at once, all steps together (default: CPUs)"
+
+
 def parser() -> argparse.ArgumentParser:
     p = _Parser(prog="tedac", description="Compile a four-channel sMDT readout tile on SKY130.")
     sub = p.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
@@ -156,7 +161,7 @@ def parser() -> argparse.ArgumentParser:
     lf.add_argument("--cell", action="append", required=True, help="leaf cell name (repeatable)")
     lf.add_argument("-o", default="build/leaf", help="output folder (default build/leaf)")
     lf.add_argument("--short", action="store_true", help="CI form of the benches (fewer conditions)")
-    lf.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes")
+    lf.add_argument("--jobs", type=int, default=None, help=JOBS_HELP)
     lf.set_defaults(func=cmd_leaf)
     a = sub.add_parser("array", help="compile a capacitor array (delaycap)")
     a.add_argument("kind", help="array kind (delaycap)")
@@ -165,7 +170,7 @@ def parser() -> argparse.ArgumentParser:
     a.add_argument("--placement", default="common-centroid")
     a.add_argument("--dummies", default="ring")
     a.add_argument("-o", default="build/dly5")
-    a.add_argument("--jobs", type=int, default=None)
+    a.add_argument("--jobs", type=int, default=None, help=JOBS_HELP)
     a.set_defaults(func=cmd_array)
     b = sub.add_parser("bench", help="run a channel bench")
     b.add_argument("name", help="bench name (specs/benches.yaml)")
@@ -176,14 +181,14 @@ def parser() -> argparse.ArgumentParser:
     b.add_argument("--vdd", help="comma-separated core supplies in V")
     b.add_argument("--mc", type=int, default=0, help="Monte Carlo runs (process + mismatch)")
     b.add_argument("--seed", type=int, default=1, help="first Monte Carlo seed")
-    b.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes")
+    b.add_argument("--jobs", type=int, default=None, help=JOBS_HELP)
     b.add_argument("--netlist", default="schematic", help="schematic or extracted")
     b.add_argument("--short", action="store_true", help="the CI form (fewer cases)")
     b.add_argument("--build", default="build", help="build folder")
     b.set_defaults(func=cmd_bench)
     fl = sub.add_parser("faults", help="plant every fault and check that the flow catches it")
     fl.add_argument("-o", default="build/faults", help="output folder")
-    fl.add_argument("--jobs", type=int, default=3, help="faults run in parallel")
+    fl.add_argument("--jobs", type=int, default=None, help=JOBS_HELP)
     fl.set_defaults(func=cmd_faults)
     s = sub.add_parser("spec", help="the specification table with measured figures")
     s.add_argument("--build", default="build", help="build folder to read results from")
@@ -198,12 +203,14 @@ def parser() -> argparse.ArgumentParser:
     ch.add_argument("--leaf-dir", default=None, help="reuse signed-off leaves from this 'tedac leaf' folder "
                     "(default: build them here, benches off)")
     ch.add_argument("--no-pex", action="store_true", help="skip the RC extraction of the whole channel")
+    ch.add_argument("--jobs", type=int, default=None, help=JOBS_HELP)
     ch.set_defaults(func=cmd_channel)
     ti = sub.add_parser("tile", help="assemble, lay out and sign off the four-channel tile core")
     ti.add_argument("-o", default="build/tile", help="output folder (default build/tile)")
     ti.add_argument("--leaf-dir", default=None, help="reuse signed-off leaves (the channel's and bias) from this "
                     "'tedac leaf' folder (default: build them here, benches off)")
     ti.add_argument("--no-pex", action="store_true", help="skip the RC extraction of the whole tile")
+    ti.add_argument("--jobs", type=int, default=None, help=JOBS_HELP)
     ti.set_defaults(func=cmd_tile)
     for name in NOT_YET:
         q = sub.add_parser(name, help=f"{NOT_YET[name]} (not built yet)")
@@ -215,6 +222,8 @@ def parser() -> argparse.ArgumentParser:
 def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
+        from tedac import pool
+        pool.configure(getattr(args, "jobs", None))     # one pool of tool processes for the whole command
         return args.func(args)
     except TedacError as e:
         print(f"tedac: error: {e}", file=sys.stderr)

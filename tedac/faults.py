@@ -173,15 +173,14 @@ def _array_fault(name: str, out):
 
 
 def _never_block(out):
-    import subprocess
+    from tedac import pool
     d = out / "never_block"
     d.mkdir(parents=True, exist_ok=True)
     exe = d / "tb"
-    p = subprocess.run(["iverilog", "-DNEVER_BLOCK", "-o", str(exe), str(ROOT / "rtl/tb_tot_fsm.v"),
-                        str(ROOT / "rtl/tot_fsm.v")], capture_output=True, text=True)
+    p = pool.run(["iverilog", "-DNEVER_BLOCK", "-o", exe, ROOT / "rtl/tb_tot_fsm.v", ROOT / "rtl/tot_fsm.v"])
     if p.returncode:
         return False, f"iverilog failed: {p.stderr.strip()[:120]}"
-    p = subprocess.run(["vvp", str(exe)], capture_output=True, text=True, cwd=d)
+    p = pool.run(["vvp", exe], cwd=d)
     caught = "FAIL" in p.stdout or p.returncode != 0
     return caught, "secondaries pass the blocker: bench FAIL" if caught else "bench still passes"
 
@@ -227,7 +226,9 @@ CAMPAIGN = [
 ]
 
 
-def run_campaign(out, jobs: int = 3) -> int:
+def run_campaign(out, jobs: int | None = None) -> int:
+    """Every planted fault, side by side: `jobs` faults at once (default the pool's size); their tool
+    processes share the command's one pool (tedac.pool)."""
     from concurrent.futures import ThreadPoolExecutor
     from pathlib import Path
     from rich.console import Console
@@ -244,7 +245,8 @@ def run_campaign(out, jobs: int = 3) -> int:
                 return c[3](out)
             finally:
                 prog.advance(task)
-        with ThreadPoolExecutor(max_workers=jobs) as ex:
+        from tedac import pool
+        with ThreadPoolExecutor(max_workers=max(1, jobs or pool.size())) as ex:
             results = dict(zip([c[0] for c in todo], ex.map(one, todo)))
     t = Table(title="tedac faults: each planted fault must be caught")
     for col in ("fault", "block", "caught by", "detail", "result"):

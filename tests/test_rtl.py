@@ -41,9 +41,9 @@ def need_kit(*files):
             pytest.skip(f"kit file missing: {f}")
 
 
-def run(cmd, cwd=None, timeout=60):
-    p = subprocess.run([str(c) for c in cmd], cwd=cwd, capture_output=True,
-                       text=True, timeout=timeout)
+def run(cmd, cwd=None):
+    p = subprocess.run([str(c) for c in cmd], cwd=cwd, stdin=subprocess.DEVNULL, capture_output=True,
+                       text=True)
     return p.returncode, p.stdout + p.stderr
 
 
@@ -63,7 +63,7 @@ def synth(tmp, top, defs=""):
         script = script.replace(k, str(v))
     ys = tmp / f"{top}_synth.ys"
     ys.write_text(script)
-    rc, log = run(["yosys", "-q", "-s", ys], timeout=120)
+    rc, log = run(["yosys", "-q", "-s", ys])
     assert rc == 0, log
     rc, log = run([sys.executable, RTL / "net2spice.py", f"{out}_syn.json",
                    KITSPICE, f"{out}_syn.spice", "--top", top])
@@ -87,7 +87,7 @@ def spice_check(tmp, dut, corner="tt", vdd="1.8"):
         deck = deck.replace(k, str(v))
     (d / "deck.spice").write_text(deck)
     (d / ".spiceinit").write_text(SPINIT.read_text() + "\nset num_threads=1\n")
-    rc, out = run(["ngspice", "-b", "deck.spice"], cwd=d, timeout=120)
+    rc, out = run(["ngspice", "-b", "deck.spice"], cwd=d)
     vals = dict(re.findall(r"^TEDAC (\S+) (\S*)", out, re.M))
     return out, vals
 

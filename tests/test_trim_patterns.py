@@ -32,7 +32,7 @@ PERIOD = 20e-9          # sclk period: T/2 = 10 ns setup and hold, > 10x the ss/
 MAX_NGSPICE = 3         # shared machine: at most 3 ngspice processes at once
 
 
-def run_deck(work: Path, dut_text: str, corner="tt", vdd=1.8, temp=27, words=None, full=False, timeout=600):
+def run_deck(work: Path, dut_text: str, corner="tt", vdd=1.8, temp=27, words=None, full=False):
     """Write and read `words` (default: the issue-8 set) on `dut_text`; returns (Result, Stimulus, seconds)."""
     work.mkdir(parents=True, exist_ok=True)
     words = [w for _, w in P.pattern_set()] if words is None else words
@@ -42,7 +42,8 @@ def run_deck(work: Path, dut_text: str, corner="tt", vdd=1.8, temp=27, words=Non
     (work / "deck.spice").write_text(P.deck(TEMPLATE.read_text(), stim, dut, PDKLIB, KITSPICE, corner, temp))
     (work / ".spiceinit").write_text(SPINIT.read_text() + "\nset num_threads=1\n")
     t = time.time()
-    p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=work, capture_output=True, text=True, timeout=timeout)
+    p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=work, stdin=subprocess.DEVNULL, capture_output=True,
+                       text=True)
     log = p.stdout + p.stderr
     (work / "ngspice.log").write_text(log)
     return P.check(log, stim), stim, time.time() - t
@@ -183,7 +184,7 @@ def test_extracted_layout_tt(tmp_path):
     pex = pexdir / "trim_sr_pex.spice"
     assert pex.exists(), (pexdir / "extract_pex.log").read_text()[-2000:]
     dut = ngspice.canonical_dut(pex, "trim_sr", P.PINS, tmp_path / "trim_sr_pex_dut.spice")
-    r, stim, secs = run_deck(tmp_path / "bench", dut.read_text(), "tt", 1.8, 27, timeout=1200)
+    r, stim, secs = run_deck(tmp_path / "bench", dut.read_text(), "tt", 1.8, 27)
     assert not r.missing and not r.mismatches, (r.missing[:5], r.mismatches[:10])
     assert r.words_checked == 22
     print(f"extracted tt: 22 words, margin {r.margin_v:.3f} V, {secs:.0f} s")

@@ -443,10 +443,15 @@ def run(name: str, args, fault: str | None = None) -> int:
                 mc = measure_case(name, t, v, starts, c.charge, ch.get("polarity", 1), y, c.vdd)
                 for k in ("secondaries", "tot_pulses", "track_pulses_min", "track_pulses_max"):
                     m[f"cmp_{k}"] = mc.get(k, math.nan)
+            err = got.get("_error")
             m.update(got)
             if m.get("opok", 1) != 1:   # non-physical operating point: no figure counts
                 m.update({k: math.nan for k in list(m) if k != "opok"})
                 m.update({fig: math.nan for fig in bdef["rows"]})
+            if err:                     # ngspice failed (one line, in the table's notes): no figure counts
+                m.update({k: math.nan for k in list(m)})
+                m.update({fig: math.nan for fig in bdef["rows"]})
+                m["_error"] = err.replace(str(work), str(out))   # the case folder is kept there
             (info if prefix else results).append((c, m, (t, v)))
         POST.get(bdef.get("post"), lambda r: None)(results)
         if info:
@@ -457,8 +462,9 @@ def run(name: str, args, fault: str | None = None) -> int:
                if info else None)
         if out.exists():
             shutil.rmtree(out)
-        for d in work.iterdir():          # keep the small outputs, not the per-case folders
-            if d.is_dir() and not getattr(args, "keep", False):
+        failed = {d.name for (_, d), got in zip(decks, printed) if "_error" in got}
+        for d in work.iterdir():          # keep the small outputs and failed cases, not the per-case folders
+            if d.is_dir() and not getattr(args, "keep", False) and d.name not in failed:
                 shutil.rmtree(d)
         work.rename(out)
     except BaseException:
@@ -503,6 +509,9 @@ def _table(name: str, bdef: dict, results, title: str, judged: bool = True) -> b
         verdict = "PASS" if good else "FAIL"
         t.add_row(c.at, *cells, verdict if judged else f"{'within' if good else 'beyond'} limit, {INFO_NOTE}")
     Console(width=200).print(t)
+    for c, m, _ in results:           # one line per case whose simulation failed
+        if m.get("_error"):
+            print(f"{name} {c.at}: {m['_error']}")
     return ok
 
 
@@ -609,7 +618,8 @@ def _passes(rid: str, v: float) -> bool:
 def _judge(bdef: dict, results, netlist: str) -> dict:
     rows = {}
     for fig, rid in bdef["rows"].items():
-        rows[rid] = [{"value": m.get(fig, math.nan), "at": c.at, "netlist": netlist} for c, m, _ in results
+        rows[rid] = [{"value": m.get(fig, math.nan), "at": c.at, "netlist": netlist,
+                      **({"error": m["_error"]} if m.get("_error") else {})} for c, m, _ in results
                      if m.get(fig, math.nan) is not None]
     return rows
 

@@ -1,14 +1,14 @@
-"""ngspice runner: fill a deck template, run one process per condition in parallel,
-and read back the `TEDAC <name> <value>` lines the deck's .control block prints."""
+"""ngspice runner: fill a deck template, run one process per condition (all of them through the
+command's one pool of tool processes, tedac.pool), and read back the `TEDAC <name> <value>` lines the
+deck's .control block prints."""
 from __future__ import annotations
 
 import math
-import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from tedac import pool
 from tedac.errors import TedacError
 from tedac.tech import sky130 as T
 
@@ -17,8 +17,18 @@ BENCHES = ROOT / "benches"
 _LINE = re.compile(r"^TEDAC\s+(\S+)\s+(\S+)", re.M)
 
 
+# Work is bounded by iteration counts, never by seconds: ngspice's own limits, written out so that every
+# run states them.  The values are ngspice 45's defaults (its `option` listing, "Iteration limits", and the
+# manual's DC solution and transient analysis options), so no figure moves; a deck's own `.options` line
+# overrides them (bias_dc.spice: itl1=500, itl2=500).  itl1: Newton iterations of a DC operating point;
+# itl2: per point of a DC sweep; itl4: per transient time point.  A transient whose time step collapses
+# stops by itself ("Timestep too small").
+ITERATION_LIMITS = {"itl1": 100, "itl2": 50, "itl4": 10}
+
+
 def spiceinit() -> str:
-    return T.spinit().read_text() + "\nset num_threads=1\n"
+    return (T.spinit().read_text() + "\nset num_threads=1\n"
+            + "option " + " ".join(f"{k}={v}" for k, v in ITERATION_LIMITS.items()) + "\n")
 
 
 def fill(template: str, params: dict) -> str:
@@ -41,33 +51,56 @@ def parse(out: str) -> dict[str, float]:
     return res
 
 
-# a stuck deck is stopped after this; a Monte Carlo deck (40 runs of the whole channel) took 10.6 min on a
-# loaded 8-core machine and was cut at the old 10 min, so the limit is generous
-TIMEOUT_S = 2400
+# ngspice output lines that say an analysis did not finish (matched without regard to case)
+FATAL = ("timestep too small", "singular matrix", "error:", "iteration limit", "simulation(s) aborted",
+         "no convergence", "stepping failed", "fatal", "segmentation fault")
 
 
-def run_one(deck: str, workdir: Path, timeout: int = TIMEOUT_S) -> dict[str, float]:
+def failure(rc: int, out: str, printed: bool) -> str | None:
+    """Why a run gave no figures, in one line, or None: ngspice killed by a signal, or ngspice that exited
+    non-zero or printed a fatal message and printed no TEDAC line.  (A deck that prints its TEDAC lines
+    after an analysis it tried and dropped, as the OP guards do, is judged on its figures.)"""
+    lines = [l.strip() for l in out.splitlines() if l.strip()]
+    fatal = next((l for l in lines if any(f in l.lower() for f in FATAL)), None)
+    if rc < 0:
+        how = f"killed by signal {-rc}"
+    elif printed or (rc == 0 and fatal is None):
+        return None
+    else:
+        how = f"exit {rc}, no TEDAC line"
+    why = fatal or (lines[-1] if lines else "no output")
+    return f"{how}: {why[:200]}"
+
+
+def run_one(deck: str, workdir: Path) -> dict:
+    """Run one deck in its own folder: {name: value} of the TEDAC lines it printed, plus "_error" (one line
+    naming the folder and what went wrong) when ngspice failed; a failed run's figures are nan."""
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(spiceinit())
     (workdir / "deck.spice").write_text(deck)
-    try:
-        p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=workdir, capture_output=True, text=True,
-                           timeout=timeout)
-        out = p.stdout + p.stderr
-    except subprocess.TimeoutExpired:
-        out = "timeout"
+    p = pool.run(["ngspice", "-b", "deck.spice"], cwd=workdir)
+    out = p.stdout + p.stderr
     (workdir / "ngspice.log").write_text(out)
-    return parse(out)
+    res: dict = parse(out)
+    why = failure(p.returncode, out, bool(res))
+    if why:
+        res = {k: math.nan for k in res}
+        res["_error"] = f"ngspice failed in {workdir} ({why}); see ngspice.log there"
+    return res
 
 
-def jobs_default() -> int:
-    return max(1, min(os.cpu_count() or 1, 8))
+def error(r: dict) -> str | None:
+    """The one-line failure of a run_one result, or None."""
+    return r.get("_error")
 
 
 def run_many(decks: list[tuple[str, Path]], jobs: int | None = None, progress=None) -> list[dict]:
-    """Run decks in parallel; `progress(i)` is called as each finishes."""
-    jobs = jobs or jobs_default()
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
+    """Run decks side by side (at most `jobs` of them at once, default the pool's size; all of the
+    command's tool processes together never exceed the pool); `progress()` is called as each finishes."""
+    if not decks:
+        return []
+    width = max(1, min(len(decks), jobs or pool.size()))
+    with ThreadPoolExecutor(max_workers=width) as ex:
         futs = [ex.submit(run_one, d, w) for d, w in decks]
         out = []
         for f in futs:

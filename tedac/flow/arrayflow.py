@@ -262,7 +262,8 @@ def bit_caps(spec: A.ArraySpec, pex: Path, work: Path) -> dict[str, float]:
     need = ["c_top"] + [f"c_b{k}" for k in range(spec.bits)]
     missing = [n for n in need if n not in r]
     if missing:
-        raise TedacError(f"{spec.cell}: the capacitance bench gave no {missing}; see {work}/ngspice.log")
+        raise TedacError(ngspice.error(r) or f"{spec.cell}: the capacitance bench gave no {missing}; "
+                         f"see {work}/ngspice.log")
     return r
 
 

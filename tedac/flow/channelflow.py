@@ -260,20 +260,20 @@ def _run(work: Path, delay_bits: int, thr_bits: int, leaf_dir: Path | None, pex:
     _step(progress, "Magic DRC, KLayout DRC, extraction, LVS (whole channel)")
     t = time.time()
     with ThreadPoolExecutor(max_workers=3) as ex:
-        f_drc = ex.submit(magic.run, magic.drc_tcl(CH.CELL), work, "drc", 3600)
-        f_kl = ex.submit(klayout_drc.run, merged, CH.CELL, work / "klayout_drc.lyrdb", 3600)
-        f_lvs = ex.submit(magic.run, lvs_tcl(CH.CELL), work / "lvs", "extract_lvs", 3600)
+        f_drc = ex.submit(magic.run, magic.drc_tcl(CH.CELL), work, "drc")
+        f_kl = ex.submit(klayout_drc.run, merged, CH.CELL, work / "klayout_drc.lyrdb")
+        f_lvs = ex.submit(magic.run, lvs_tcl(CH.CELL), work / "lvs", "extract_lvs")
         f_lvs.result()
         res.times["extract_lvs"] = time.time() - t
         lvs_net = work / "lvs" / f"{CH.CELL}_lvs.spice"
         if not lvs_net.exists():
             raise TedacError(f"extraction wrote no netlist; see {work}/lvs/extract_lvs.log")
-        f_net = ex.submit(netgen.run, lvs_net, CH.CELL, ref, CH.CELL, work / "lvs.log", 3600)
+        f_net = ex.submit(netgen.run, lvs_net, CH.CELL, ref, CH.CELL, work / "lvs.log")
         res.lvs = f_net.result()
         res.times["lvs"] = time.time() - t
         res.black_boxes = black_boxes(work / "lvs.log")
         _step(progress, f"LVS {res.lvs}; waiting for DRC")
-        f_pex = ex.submit(magic.run, magic.pex_tcl(CH.CELL), work / "pex", "extract_pex", 3600) if pex else None
+        f_pex = ex.submit(magic.run, magic.pex_tcl(CH.CELL), work / "pex", "extract_pex") if pex else None
         res.magic_drc, res.magic_why = magic.parse_drc(f_drc.result())
         res.times["magic_drc"] = time.time() - t
         res.klayout_drc, res.klayout_why = f_kl.result()

@@ -15,13 +15,13 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from tedac import pool
 from tedac.bench import ngspice
 from tedac.compiler import rowcells, tiler
 from tedac.compiler.records import Records
@@ -92,11 +92,11 @@ class DigitalResult:
 
 
 # ------------------------------------------------------------------ synthesis
-def _run(cmd, cwd: Path, log: Path, timeout: int = 300) -> str:
-    p = subprocess.run([str(c) for c in cmd], cwd=cwd, capture_output=True, text=True, timeout=timeout)
+def _run(cmd, cwd: Path, log: Path) -> str:
+    p = pool.run(cmd, cwd=cwd)
     log.write_text(p.stdout + p.stderr)
     if p.returncode:
-        raise TedacError(f"{cmd[0]} failed (exit {p.returncode}); see {log}")
+        raise TedacError(f"{Path(str(cmd[0])).name} failed (exit {p.returncode}); see {log}")
     return p.stdout
 
 
@@ -227,17 +227,16 @@ def tran_bench(res: DigitalResult, work: Path, pex: Path, ports: list[str], corn
     for k, v in {"@PDKLIB@": T.spice_lib(), "@CORNER@": corner, "@DUT@": dut, "@KITSPICE@": T.stdcell_spice(),
                  "@VDD@": "1.8"}.items():
         deck = deck.replace(k, str(v))
-    (bench / "deck.spice").write_text(deck)
-    (bench / ".spiceinit").write_text(ngspice.spiceinit())
-    p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=bench, capture_output=True, text=True, timeout=600)
-    log = p.stdout + p.stderr
-    (bench / "deck.log").write_text(log)
+    r = ngspice.run_one(deck, bench)           # bench/deck.spice, bench/ngspice.log
+    log = (bench / "ngspice.log").read_text()
     for m in re.finditer(r"^TEDAC (\S+) (\S+)", log, re.M):
         try:
             res.sim[m.group(1)] = float(m.group(2))
         except ValueError:
             pass
-    res.sim_pass = "TEDAC tot_fsm_tran PASS" in log
+    res.sim_pass = "TEDAC tot_fsm_tran PASS" in log and not ngspice.error(r)
+    if ngspice.error(r):        # named inside the build folder (work is a staging folder moved into place)
+        res.notes.append("extracted bench: " + ngspice.error(r).replace(f"{work}/", ""))
 
 
 # ------------------------------------------------------------------ the flow

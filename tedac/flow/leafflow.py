@@ -55,6 +55,7 @@ class LeafResult:
     klayout_why: dict = field(default_factory=dict)
     lvs: netgen.LvsResult | None = None
     figures: list[Figure] = field(default_factory=list)
+    errors: list[str] = field(default_factory=list)     # one line per bench run whose simulation failed
 
     def to_json(self) -> dict:
         return {"cell": self.cell, "size_um": self.size_um, "devices": self.devices, "ok": self.ok,
@@ -62,12 +63,13 @@ class LeafResult:
                 "lvs": str(self.lvs), "lvs_ok": bool(self.lvs and self.lvs.ok),
                 "figures": [{"bench": f.bench, "name": f.name, "unit": f.unit, "min": f.lo, "max": f.hi,
                              "schematic": f.pre, "schematic_at": f.pre_at, "extracted": f.post,
-                             "extracted_at": f.post_at, "ok": f.ok} for f in self.figures]}
+                             "extracted_at": f.post_at, "ok": f.ok} for f in self.figures],
+                "errors": self.errors}
 
     @property
     def ok(self) -> bool:
         return (self.magic_drc == 0 and self.klayout_drc == 0 and self.lvs is not None and self.lvs.ok
-                and all(f.ok for f in self.figures))
+                and all(f.ok for f in self.figures) and not self.errors)
 
 
 def _cond_tag(c: dict) -> str:
@@ -93,6 +95,11 @@ def run_benches(leaf: Leaf, dut: Path, work: Path, tag: str, short: bool, jobs: 
     return out
 
 
+def run_errors(runs: dict) -> list[str]:
+    """One line per failed simulation of `runs` (run_benches): the bench, the condition, the run folder."""
+    return [f"{b} {_cond_tag(c)}: {r['_error']}" for b, rs in runs.items() for c, r in rs if r.get("_error")]
+
+
 def reduce_figures(leaf: Leaf, runs: dict, which: str, figures: dict[tuple, Figure]) -> None:
     for b in leaf.benches():
         for name, spec in b.figures.items():
@@ -101,10 +108,10 @@ def reduce_figures(leaf: Leaf, runs: dict, which: str, figures: dict[tuple, Figu
             fig = figures.setdefault(key, Figure(b.name, name, unit, lo, hi))
             worst, at = None, ""
             for c, r in runs.get(b.name, []):
-                v = r.get(name, math.nan)
+                v = math.nan if r.get("_error") else r.get(name, math.nan)
                 v = v * scale if not math.isnan(v) else v
                 if math.isnan(v):
-                    worst, at = math.nan, _cond_tag(c)
+                    worst, at = math.nan, _cond_tag(c) + (f" ({r['_error']})" if r.get("_error") else "")
                     break
                 # the worst case is the one with the least margin to either limit
                 m = min((v - lo) if lo is not None else math.inf, (hi - v) if hi is not None else math.inf)
@@ -122,11 +129,20 @@ def count_bench_runs(leaf: Leaf, short: bool) -> int:
 def build(leaf: Leaf, out: Path, short: bool = False, jobs: int | None = None, progress=None,
           benches: bool = True) -> LeafResult:
     """Build `leaf` into out/<cell>/ through a temporary folder moved into place at the end."""
-    with staged(Path(out) / leaf.name) as tmp:
+    final = (Path(out) / leaf.name).resolve()
+    with staged(final) as tmp:
         res = _build(leaf, tmp, short, jobs, progress, benches)
+        _relocate(res, tmp, final)
         (tmp / "report.md").write_text(report_md(res))
         (tmp / "results.json").write_text(json.dumps(res.to_json(), indent=1))
     return res
+
+
+def _relocate(res: LeafResult, tmp: Path, final: Path) -> None:
+    """Failure lines name run folders inside the staging folder: name them where the build ends up."""
+    res.errors = [e.replace(str(tmp), str(final)) for e in res.errors]
+    for f in res.figures:
+        f.pre_at, f.post_at = f.pre_at.replace(str(tmp), str(final)), f.post_at.replace(str(tmp), str(final))
 
 
 def _build(leaf: Leaf, work: Path, short: bool, jobs: int | None, progress, benches: bool) -> LeafResult:
@@ -175,8 +191,10 @@ def _build(leaf: Leaf, work: Path, short: bool, jobs: int | None, progress, benc
         dut_post = ngspice.canonical_dut(pex, leaf.name, leaf.pins, work / "dut_post.spice")
         figs: dict = {}
         bench_dir = work / "bench"
-        reduce_figures(leaf, run_benches(leaf, ref, bench_dir, "pre", short, jobs, progress), "pre", figs)
-        reduce_figures(leaf, run_benches(leaf, dut_post, bench_dir, "post", short, jobs, progress), "post", figs)
+        for tag, dut in (("pre", ref), ("post", dut_post)):
+            runs = run_benches(leaf, dut, bench_dir, tag, short, jobs, progress)
+            reduce_figures(leaf, runs, tag, figs)
+            res.errors += run_errors(runs)
         res.figures = list(figs.values())
     return res
 
@@ -200,6 +218,10 @@ def check_block(res: LeafResult, work: Path, cell: str, gds: Path, ref: Path, pe
     res.lvs = netgen.run(lvs_net, f"{cell}_flat", ref, cell, work / "lvs.log")
 
 
+def _cell(text: str) -> str:
+    return text.replace("|", "/")
+
+
 def report_md(r: LeafResult) -> str:
     lines = [f"# {r.cell}", "", f"- size: {r.size_um[0]:.2f} x {r.size_um[1]:.2f} um",
              f"- devices: {r.devices}", f"- Magic DRC (drc(full)): {r.magic_drc} errors",
@@ -213,7 +235,10 @@ def report_md(r: LeafResult) -> str:
         lines += ["", "| bench | figure | limit | schematic (worst) | at | extracted (worst) | at | pass |",
                   "|---|---|---|---|---|---|---|---|"]
         for f in r.figures:
-            lines.append(f"| {f.bench} | {f.name} | {f.limit()} | {f.pre:.4g} | {f.pre_at} | {f.post:.4g} | "
-                         f"{f.post_at} | {'PASS' if f.ok else 'FAIL'} |")
+            lines.append(f"| {f.bench} | {f.name} | {f.limit()} | {f.pre:.4g} | {_cell(f.pre_at)} | {f.post:.4g} | "
+                         f"{_cell(f.post_at)} | {'PASS' if f.ok else 'FAIL'} |")
+    if r.errors:
+        lines += ["", "Failed simulations (no figure from these runs counts):", ""]
+        lines += [f"- {e}" for e in r.errors]
     lines += ["", f"Result: {'PASS' if r.ok else 'FAIL'}", ""]
     return "\n".join(lines)

@@ -34,7 +34,7 @@ def leaves_stage(res, work: Path, leaf_dir: Path | None, progress, build_leaves,
     return files
 
 
-def magic_read(gds: Path, work: Path, cell: str, timeout: int | None = None) -> None:
+def magic_read(gds: Path, work: Path, cell: str) -> None:
     """CELL.mag and the .mag of every non-kit cell of `gds` into `work` (kit cells loaded from the kit first)."""
     import klayout.db as db
     ly = db.Layout()
@@ -44,10 +44,7 @@ def magic_read(gds: Path, work: Path, cell: str, timeout: int | None = None) -> 
     script = [f"load {c}" for c in kit] + [
         "gds noduplicates true", f"gds read {gds.resolve()}", f"load {cell}",
         *[f"writeall force {' '.join(own[i:i + 20])}" for i in range(0, len(own), 20)], "quit -noprompt", ""]
-    if timeout is None:
-        magic.run("\n".join(script), work, "gds_read")
-    else:
-        magic.run("\n".join(script), work, "gds_read", timeout)
+    magic.run("\n".join(script), work, "gds_read")
     if not (work / f"{cell}.mag").exists():
         raise TedacError(f"Magic did not read {gds}; see {work}/gds_read.log")
     bad = [c for c in kit if (work / f"{c}.mag").exists()]

@@ -140,7 +140,7 @@ def run(out: Path, leaf_dir: Path | None = None, pex: bool = True, progress=None
 
 
 def magic_read(gds: Path, work: Path, cell: str) -> None:
-    signoff.magic_read(gds, work, cell, 1800)
+    signoff.magic_read(gds, work, cell)
 
 
 def write_layout(d: CH.ChannelDesign, td: TI.TileDesign, files: dict, work: Path, pex: bool):
@@ -241,15 +241,15 @@ def _run(work: Path, leaf_dir: Path | None, pex: bool, progress) -> TileResult:
     _step(progress, "Magic DRC, KLayout DRC, extraction, LVS (whole tile)")
     t = time.time()
     with ThreadPoolExecutor(max_workers=2) as ex:
-        f_drc = ex.submit(magic.run, magic.drc_tcl(TI.CELL), work, "drc", 7200)
-        f_lvs = ex.submit(magic.run, signoff.lvs_tcl(TI.CELL), work / "lvs", "extract_lvs", 7200)
+        f_drc = ex.submit(magic.run, magic.drc_tcl(TI.CELL), work, "drc")
+        f_lvs = ex.submit(magic.run, signoff.lvs_tcl(TI.CELL), work / "lvs", "extract_lvs")
         f_lvs.result()
         res.times["extract_lvs"] = time.time() - t
         lvs_net = work / "lvs" / f"{TI.CELL}_lvs.spice"
         if not lvs_net.exists():
             raise TedacError(f"extraction wrote no netlist; see {work}/lvs/extract_lvs.log")
-        f_kl = ex.submit(klayout_drc.run, merged, TI.CELL, work / "klayout_drc.lyrdb", 7200)
-        res.lvs = netgen.run(lvs_net, TI.CELL, ref, TI.CELL, work / "lvs.log", 7200)
+        f_kl = ex.submit(klayout_drc.run, merged, TI.CELL, work / "klayout_drc.lyrdb")
+        res.lvs = netgen.run(lvs_net, TI.CELL, ref, TI.CELL, work / "lvs.log")
         res.times["lvs"] = time.time() - t
         res.black_boxes = black_boxes(work / "lvs.log")
         res.compared = compared(work / "lvs.log")
@@ -261,7 +261,7 @@ def _run(work: Path, leaf_dir: Path | None, pex: bool, progress) -> TileResult:
     if pex:
         _step(progress, f"DRC {res.magic_drc}/{res.klayout_drc}; RC extraction")
         t = time.time()
-        magic.run(magic.pex_tcl(TI.CELL), work / "pex", "extract_pex", 7200)
+        magic.run(magic.pex_tcl(TI.CELL), work / "pex", "extract_pex")
         res.times["pex"] = time.time() - t
         signoff.read_pex(res, work, TI.CELL)
     else:

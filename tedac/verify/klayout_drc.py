@@ -1,20 +1,22 @@
 """The kit's KLayout DRC deck (feol + beol + offgrid), run on a GDS."""
 from __future__ import annotations
 
-import subprocess
 from pathlib import Path
 
+from tedac import pool
 from tedac.errors import TedacError
 from tedac.tech import sky130 as T
 
 
-def run(gds: Path, top: str, report: Path, timeout: int = 1800) -> tuple[int, dict[str, int]]:
-    cmd = ["klayout", "-b", "-r", str(T.klayout_drc_deck()), "-rd", f"input={gds}", "-rd", f"top_cell={top}",
+def run(gds: Path, top: str, report: Path) -> tuple[int, dict[str, int]]:
+    cmd = ["klayout", "-b", "-r", T.klayout_drc_deck(), "-rd", f"input={gds}", "-rd", f"top_cell={top}",
            "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "thr=2"]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout)
-    report.with_suffix(".log").write_text(p.stdout + p.stderr)
-    if not report.exists():
-        raise TedacError(f"KLayout DRC wrote no report for {gds}; see {report.with_suffix('.log')}")
+    p = pool.run(cmd)
+    log = report.with_suffix(".log")
+    log.write_text(p.stdout + p.stderr)
+    if p.returncode or not report.exists():
+        raise TedacError(f"KLayout DRC of {top} failed (exit {p.returncode}, "
+                         f"{'report written' if report.exists() else 'no report'}); see {log}")
     return count(report)
 
 

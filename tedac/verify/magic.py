@@ -2,9 +2,9 @@
 from __future__ import annotations
 
 import re
-import subprocess
 from pathlib import Path
 
+from tedac import pool
 from tedac.compiler.records import Records
 from tedac.errors import TedacError
 from tedac.tech import sky130 as T
@@ -47,16 +47,16 @@ def draw_tcl(rec: Records, device_tcl: str) -> str:
     return "\n".join(out)
 
 
-def run(script: str, cwd: Path, name: str, timeout: int = 900) -> str:
+def run(script: str, cwd: Path, name: str) -> str:
+    """Run the Tcl script `script` (saved as cwd/NAME.tcl) in Magic; its output is saved as cwd/NAME.log and
+    returned.  Magic exiting non-zero (or killed) is an error naming the step and the log."""
     path = cwd / f"{name}.tcl"
     path.write_text(script)
-    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(T.magicrc()), path.name]
-    try:
-        p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise TedacError(f"magic timed out on {path}")
+    p = pool.run(["magic", "-dnull", "-noconsole", "-rcfile", T.magicrc(), path.name], cwd=cwd)
     log = p.stdout + p.stderr
     (cwd / f"{name}.log").write_text(log)
+    if p.returncode:
+        raise TedacError(f"magic step {name} failed (exit {p.returncode}); see {cwd / name}.log")
     return log
 
 

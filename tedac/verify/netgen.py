@@ -1,10 +1,11 @@
 """netgen LVS with the kit's setup file."""
 from __future__ import annotations
 
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from tedac import pool
+from tedac.errors import TedacError
 from tedac.tech import sky130 as T
 
 
@@ -30,12 +31,17 @@ class LvsResult:
         return ", ".join(bits)
 
 
-def run(layout: Path, layout_cell: str, ref: Path, ref_cell: str, log: Path, timeout: int = 900) -> LvsResult:
-    cmd = ["netgen", "-batch", "lvs", f"{layout} {layout_cell}", f"{ref} {ref_cell}",
-           str(T.netgen_setup()), str(log)]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, cwd=log.parent)
-    log.with_suffix(".out").write_text(p.stdout + p.stderr)
-    return parse(log.read_text() if log.exists() else "", log)
+def run(layout: Path, layout_cell: str, ref: Path, ref_cell: str, log: Path) -> LvsResult:
+    """netgen LVS of `layout_cell` in `layout` against `ref_cell` in `ref`; report in `log`, output in log.out.
+    netgen killed, or exiting without a report, is an error naming the step and its output."""
+    cmd = ["netgen", "-batch", "lvs", f"{layout} {layout_cell}", f"{ref} {ref_cell}", T.netgen_setup(), log]
+    p = pool.run(cmd, cwd=log.parent)
+    out = log.with_suffix(".out")
+    out.write_text(p.stdout + p.stderr)
+    if p.returncode < 0 or not log.exists():
+        raise TedacError(f"netgen LVS of {layout_cell} failed (exit {p.returncode}, "
+                         f"{'report written' if log.exists() else 'no report'}); see {out}")
+    return parse(log.read_text(), log)
 
 
 def parse(text: str, log: Path) -> LvsResult:

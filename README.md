@@ -37,6 +37,14 @@ the ToT blocker, ~250 ns; docs/fsm-layout.md), `bias` (pnp_05v5 PTAT bias core w
 `results.json`. Failed builds leave nothing behind (set `TEDAC_KEEP_FAILED=1` to keep logs in
 `build/leaf/.failed-NAME`).
 
+Tool processes: every command's ngspice, Magic, netgen, KLayout, Yosys, iverilog and vvp processes share
+one pool (`tedac/pool.py`) of `--jobs N` slots (default: the number of CPUs), whatever the number of cells,
+benches and sign-off steps running side by side: `tedac leaf --jobs 8` runs at most 8 tool processes in
+all. No run is limited by the clock: ngspice runs under its iteration-count limits (written into each run
+folder's `.spiceinit`), every process reads from /dev/null, and a simulation that fails (ngspice killed, or
+exiting non-zero or with a fatal message and no TEDAC line) gives nan figures and one line naming its run
+folder, printed under the table and kept in `report.md` / `results.json` (`errors`).
+
 ## Layout of the repository
 
 | path | what |
