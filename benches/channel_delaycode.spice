@@ -12,7 +12,10 @@ Vbl vbl 0 1.03
 Vin vin 0 PULSE(1.03 1.04 10n 0.1n 0.1n 1u 2u)
 Xdl vin dnode vbl D0 D1 D2 D3 D4 VDD VSS delay
 .control
+* the case's Monte Carlo sample (corner mc): a seed alone does not fix it, the reset after it does; the
+* 32 code transients below then share that one sample (no reset between them)
 setseed @SEED@
+reset
 let k = 0
 while k < 32
   let r = k

@@ -36,10 +36,9 @@ Xcmp INP INN thp thn OUT ib_cmp VDD VSS comparator
 let s = 1
 while s le @NMC@
   let sd = s + @SEED@ - 1
+* every sample, the first too: a seed alone does not fix the mismatch sample, the reset after it does
   setseed $&sd
-  if @NMC@ gt 1
-    reset
-  end
+  reset
 * ph 0: trim 0 (then predict); ph 1: predicted code; ph 2: walking; ph 3/4: trim -16/+15 (first sample)
   let ph = 0
   let c = 0

@@ -31,6 +31,9 @@ set wr_singlescale
 let opok = 0
 let ntry = 0
 while (opok eq 0) and (ntry lt 4)
+* the same seed before every reset: at a mismatch corner (tt_mm, mc) each try is the same sample (the
+* deck has no seed parameter: seed 1)
+  setseed 1
   reset
   if ntry eq 1
     option noopiter

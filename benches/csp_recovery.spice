@@ -49,6 +49,9 @@ let ntry = 0
 * each try from a fresh circuit (reset: the deck's options again) with one DC algorithm; which one lands on
 * the true point depends on corner, supply and temperature (fs/1.8 V/85 C: only direct Newton does)
 while (opok eq 0) and (ntry lt 6)
+* the same seed before every reset: at a mismatch corner (tt_mm, mc) each try is the same sample (the
+* deck has no seed parameter: seed 1)
+  setseed 1
   reset
   if ntry eq 1
     option noopiter=0

@@ -292,6 +292,13 @@ OP_TRIES = ["", "gmin=1e-11", "rshunt=1e13", "gminsteps=0 gmin=1e-11", "gminstep
 # (tt/-40 C/1.98 V: only the last three of these reach the true point)
 DC_TRIES = OP_TRIES + ["noopiter=0 gminsteps=0", "gmin=1e-12 gminsteps=0", "rshunt=1e12"]
 OP_PROBE = "tran 0.1n 1n 0 0.5n"      # a 1 ns transient: its first point is the DC point the deck's tran gets
+# A fresh circuit that is the case's own Monte Carlo sample: in ngspice 45 `reset` re-draws the kit's
+# mismatch (and, at corner mc, process) parameters from the random generator's current state, so a bare
+# `reset` per try gave the probe, the guarded analysis and the .noise each a different sample; `setseed N`
+# right before every `reset` makes each fresh circuit the same sample (seen: an nfet's current 2.78883E-06
+# after `setseed 5; reset` every time, 2.79521E-06 after a bare `reset`, 2.73467E-06 after `setseed 6; reset`).
+# @SEED@ is the case's seed (>= 1), filled by ngspice.fill after the guards are put into the deck.
+FRESH_SAMPLE = ("setseed @SEED@", "reset")
 
 
 def opguard(ch: dict, vdd: float, analysis: str = OP_PROBE, live: bool = True) -> str:
@@ -317,7 +324,7 @@ def opguard(ch: dict, vdd: float, analysis: str = OP_PROBE, live: bool = True) -
     check += [f"let opok = opok and (abs(v({a})[0] - v({b})[0]) lt {tol:g})" for a, b, tol in ch.get("op_equal", ())]
     out = ["let opok = 0", "let ntry = 0"]
     for k, opt in enumerate(OP_TRIES):
-        setup = ["reset"] + ([f"option {opt}"] if opt else [])
+        setup = list(FRESH_SAMPLE) + ([f"option {opt}"] if opt else [])
         out += ["if opok eq 0", *[f"  {s}" for s in setup], f"  let ntry = {k + 1}", f"  {OP_PROBE}",
                 *[f"  {s}" for s in check], "  if opok eq 1", *[f"    {s}" for s in setup],
                 f"    {analysis.strip()}", *[f"    {s}" for s in check], "  end", "end"]
@@ -340,7 +347,8 @@ def dcguard(analysis: str) -> str:
     # checked once more (fs/85 C/1.98 V read 408 e- when .noise solved its DC on its own)
     out = ["let dcok = 0"]
     for k, opt in enumerate(DC_TRIES):
-        out += ["if dcok eq 0", "  reset", *([f"  option {opt}"] if opt else []), "  op", *[f"  {c}" for c in check],
+        out += ["if dcok eq 0", *[f"  {s}" for s in FRESH_SAMPLE], *([f"  option {opt}"] if opt else []), "  op",
+                *[f"  {c}" for c in check],
                 "  if dcok eq 1", "    option noopiter=0", f"    {analysis.strip()}", "    let vn = onoise_total",
                 '    set s_vn = "$&vn"', "    op", *[f"    {c}" for c in check], "  end", "end"]
     out += ['echo "TEDAC noise_dc_ok $&dcok"']
