@@ -164,3 +164,17 @@ def test_standby_at_false_point_condition(tmp_path):
     vals = [m["value"] for m in res["rows"]["standby"]]
     assert len(vals) == 2 and all(v == v and 0 <= v < 1 for v in vals), vals
     assert rc == 0
+
+
+def test_guarded_transient_reports_an_early_stop():
+    """A transient whose time step collapsed leaves a short record that could still give numbers: the guard
+    prints where it ended, and run() turns an early end into one failure line (no figure counts)."""
+    ch = engine.load_spec()["channel"]
+    text = engine.guarded("@OPGUARD@tran 0.1n 400n 0 0.5n\n", ch, 1.8)
+    assert "let trdone = tend ge 0.999 * 400n" in text and 'echo "TEDAC tran_done $&trdone"' in text
+    assert "tran_done" not in engine.guarded("@STBYGUARD@op\n", ch, 1.98)
+    assert engine.stopped_early({"opok": 1, "tran_done": 1, "tran_end": 4e-7}) is None
+    why = engine.stopped_early({"opok": 1, "tran_done": 0, "tran_end": 1.234e-7})
+    assert why and "1.234e-07 s" in why and "before its end" in why
+    # no true operating point: that is the guard's nan, not a transient failure
+    assert engine.stopped_early({"opok": 0, "tran_done": 0}) is None

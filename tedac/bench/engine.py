@@ -330,14 +330,29 @@ def opguard(ch: dict, vdd: float, analysis: str = OP_PROBE, live: bool = True) -
     # drains for microseconds (seen: the delay input and output 3.3 mV apart, the AC-coupled node at
     # 72 mV above its ground resistor, 20 mV of shaper baseline, at tt/-40 C/1.98 V)
     check += [f"let opok = opok and (abs(v({a})[0] - v({b})[0]) lt {tol:g})" for a, b, tol in ch.get("op_equal", ())]
-    out = ["let opok = 0", "let ntry = 0"]
+    # a transient that stops before its end (time step collapsed) leaves a short record whose figures could
+    # still look like numbers: the deck says where it ended (TEDAC tran_done / tran_end, judged by run())
+    words = analysis.split()
+    done = (["let tend = time[length(time) - 1]", f"let trdone = tend ge 0.999 * {words[2]}"]
+            if words and words[0] == "tran" and len(words) > 2 else [])
+    out = ["let opok = 0", "let ntry = 0", *(["let trdone = 0", "let tend = 0"] if done else [])]
     for k, opt in enumerate(OP_TRIES):
         setup = list(FRESH_SAMPLE) + ([f"option {opt}"] if opt else [])
         out += ["if opok eq 0", *[f"  {s}" for s in setup], f"  let ntry = {k + 1}", f"  {OP_PROBE}",
                 *[f"  {s}" for s in check], "  if opok eq 1", *[f"    {s}" for s in setup],
-                f"    {analysis.strip()}", *[f"    {s}" for s in check], "  end", "end"]
+                f"    {analysis.strip()}", *[f"    {s}" for s in done], *[f"    {s}" for s in check], "  end", "end"]
     out += ['echo "TEDAC opok $&opok"', 'echo "TEDAC optries $&ntry"']
+    if done:
+        out += ['echo "TEDAC tran_done $&trdone"', 'echo "TEDAC tran_end $&tend"']
     return "\n".join(out) + "\n"
+
+
+def stopped_early(got: dict) -> str | None:
+    """One line when the guarded transient of a run ended before its stop time (TEDAC tran_done 0 after a
+    true operating point), else None."""
+    if got.get("opok", 1) == 1 and got.get("tran_done", 1) != 1:
+        return f"the transient stopped at {got.get('tran_end', math.nan):.4g} s, before its end (time step collapsed)"
+    return None
 
 
 def dcguard(analysis: str) -> str:
@@ -459,7 +474,7 @@ def run(name: str, args, fault: str | None = None) -> int:
                 mc = measure_case(name, t, v, starts, c.charge, ch.get("polarity", 1), y, c.vdd)
                 for k in ("secondaries", "tot_pulses", "track_pulses_min", "track_pulses_max"):
                     m[f"cmp_{k}"] = mc.get(k, math.nan)
-            err = got.get("_error")
+            err = got.get("_error") or (f"ngspice in {d}: {stopped_early(got)}" if stopped_early(got) else None)
             m.update(got)
             if m.get("opok", 1) != 1:   # non-physical operating point: no figure counts
                 m.update({k: math.nan for k in list(m) if k != "opok"})
@@ -478,7 +493,7 @@ def run(name: str, args, fault: str | None = None) -> int:
                if info else None)
         if out.exists():
             shutil.rmtree(out)
-        failed = {d.name for (_, d), got in zip(decks, printed) if "_error" in got}
+        failed = {d.name for (_, d), got in zip(decks, printed) if "_error" in got or stopped_early(got)}
         for d in work.iterdir():          # keep the small outputs and failed cases, not the per-case folders
             if d.is_dir() and not getattr(args, "keep", False) and d.name not in failed:
                 shutil.rmtree(d)
