@@ -22,7 +22,8 @@ Needs on PATH: magic, netgen, klayout, ngspice; `PDK_ROOT` (default `/opt/pdk`) 
 | `tedac leaf --cell NAME [--cell NAME ...] [-o build/leaf] [--short] [--jobs N]` | built: draw, DRC (Magic + KLayout kit deck), LVS (netgen), RC extraction, benches before and after extraction |
 | `tedac array delaycap --bits 5 --unit capunit_mim_m3 --placement common-centroid --dummies ring -o build/dly5` | built: compiled binary-weighted MIM array (records -> SPICE and klayout.db GDS), DRC, LVS, guard-ring and shield checks, extracted bit capacitances, DNL/INL, gradient analysis (docs/delaycap-array.md) |
 | `tedac bench NAME --corners tt,ss,ff --charge 5,20,100 [--input F] [--mc N --seed S] [--temps ..] [--vdd ..] [--netlist schematic/extracted] [--short]` | built: channel benches from specs/benches.yaml, parallel ngspice, CSV/JSON/PNG in build/bench/NAME; `--netlist extracted` assembles the channel from every block's `<build>/leaf/NAME/NAME_pex.spice` (`tedac leaf -o <build>/leaf`) and writes build/bench-extracted/NAME |
-| `tedac spec` | built: the brief's table beside our limits and the measured worst cases; writes `docs/datasheet.md` |
+| `tedac spec` | built: the brief's table beside our limits and the measured worst cases; writes `docs/datasheet.md`; a failure listed in the ledger reads `FAIL (unmet.yaml)`, and the exit code is 1 only for a failure the ledger does not list or a listed condition that now passes |
+| `tedac spec --unmet` | built: the ledger `specs/unmet.yaml`, the one list of figures not met yet (row, where, measured, our limit, brief, reason, plan); `make test` prints it at its end. Today 2 rows: tile_area 0.680 mm2, trim_range nan at ff/-40/1.62, sf/-40/1.62, sf/-40/1.98 |
 | `tedac faults [-o build/faults]` | built: plants every fault of the brief whose block exists (LS pull-down halved, mis-sized device, moved track, csp input halved -> ENC, bias start-up removed -> supply ramps, delay-array MSB open in the channel -> delay code, MSB open, MIM spacing cut, ring deleted, shield cut, FSM never blocks in RTL and in the transistor-level tot_fsm + deadtime bench) and fails unless each is caught; lists the ones not yet plantable |
 | `tedac leaf --cell tot_fsm --cell trim_sr` | built: Yosys to sky130_fd_sc_hd, our row placer and router (kit cells by reference), DRC, hierarchical LVS, extracted transistor-level blocker bench (docs/fsm-layout.md) |
 | `tedac plan [-o build/plan]` | built: per spec row the pads, monitor-mux code, configuration word (daisy-chain bits), sweeps and TP steps (Q = Cinj x dV, Cinj read from the csp schematic); writes plan.md (data: specs/plan.yaml) |
@@ -56,5 +57,7 @@ folder, printed under the table and kept in `report.md` / `results.json` (`error
 | `tedac/bench/` + `benches/*.spice` | ngspice runner and deck templates (`TEDAC name value` lines) |
 | `tedac/flow/leafflow.py` | the leaf sign-off flow |
 | `tedac/faults.py` | planted faults and the check that must catch each |
-| `specs/`, `docs/` | specification as data, hand analysis, datasheet |
+| `specs/`, `docs/` | specification as data (`channel.yaml` rows, `benches.yaml` bench forms, `unmet.yaml` the ledger of unmet figures), hand analysis, datasheet |
+| `tedac/ledger.py` | the one judgment of a spec row: a failure must be listed in `specs/unmet.yaml`, a listed condition that passes is stale; used by `tedac spec/bench/leaf` and the tests |
+| `tedac/pool.py` | the one pool of tool processes of a command (`--jobs`, default `nproc`): every ngspice, Magic, netgen, KLayout, Yosys, iverilog run goes through it |
 | `tests/cases/` | inputs the project wrote; `tests/fixtures/` files taken from elsewhere |

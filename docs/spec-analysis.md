@@ -677,6 +677,36 @@ charges, give exactly one pulse per track). A lost hit is not a retrigger, so th
 efficiency loss to explain next (likely the previous track's long 100 fC ToT plus the ~250 ns dead window
 still blocking when the next track starts).
 
+### 13e. One ledger, one sample per Monte Carlo case, limits by count (issue 14)
+
+**The ledger.** A figure not met yet is a row of `specs/unmet.yaml` (spec row, conditions, measured value,
+reason, plan; the limit is read from `specs/channel.yaml`), and nowhere else: no xfail, no skip.
+`tedac.ledger.problems` is the one judgment that `tedac spec`, `tedac bench`, `tedac leaf` and the tests
+make: a failing measurement that the ledger does not list is a failure, and so is a listed condition that
+is measured and passes (a stale entry). Two rows today: tile_area (0.680 mm2, section 12) and trim_range
+(nan at ff/-40/1.62, sf/-40/1.62, sf/-40/1.98, 13d). The threshold bench's short form now carries those
+three conditions (`extra` in specs/benches.yaml), so CI measures them: `tedac bench threshold --corners
+ff,sf --temps -40 --vdd 1.62` reads nan at both, `FAIL (unmet.yaml)`, exit 0 (102 s of CPU for the two
+decks); with the trim_range entry removed `tedac spec` on the same results exits 1 and names both.
+
+**One Monte Carlo sample per case.** In ngspice 45 with the kit's `mc` corner `setseed N` alone does not fix
+the mismatch sample, `setseed N` + `reset` does (the same sample each time it is repeated), and a bare
+`reset` draws the next one. The OP guard reset the circuit per DC algorithm and the noise deck's DC guard
+again before `.noise`, so one `tedac bench enc --mc` case mixed samples: v(IN) at the DC point was
+0.824649 V in the guard's probe, 0.828557 V in the gain transient and 0.827234 V under `.noise` (inside
+the guard's 2 mV window), and ENC read 1114.78 e- from the gain of one sample and the noise of another.
+Every reset in the guards and decks is now preceded by `setseed` with the case's seed: the four points are
+the same to the last printed digit, seed 3 gives 1131.54 e- on every run and seed 4 1136.87 e-
+(tests/test_mc_repro.py). At fixed corners no figure moved (enc tt/27/1.8 1133.42 e-, threshold, delay
+code, csp gain/noise/recovery/enable compared digit for digit).
+
+**Limits by count.** No run is stopped by the clock (the old 40 min ngspice limit turned a slow Monte Carlo
+on a loaded machine into nan). ngspice runs under its iteration-count limits (itl1 = 100, itl2 = 50,
+itl4 = 10, its own defaults, written into every run folder's .spiceinit); a transient whose step collapses
+stops by itself and the guarded channel decks say where it ended (`TEDAC tran_done`), so a short record
+is one failure line naming the run folder, never figures. Every tool process reads /dev/null and runs in
+the command's one pool of `--jobs` slots (default nproc).
+
 ## 14. Confirm / revise
 
 Every row is **confirmed** at the brief's limit. The analysis shows each one can be met with margin by a design that is
