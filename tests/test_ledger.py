@@ -150,3 +150,13 @@ def test_spec_table_marks_listed_failures(tmp_path):
     lines, probs = spec.judge(tmp_path)
     row = [l for l in lines if l[0] == "Threshold trim range"][0]
     assert row[-1] == "FAIL" and len(probs) == 1
+
+
+def test_no_skip_and_no_xfail_in_tests():
+    """An unmet figure lives in the ledger only, and a missing tool fails (tests/conftest.py require): no test
+    is skipped or expected to fail."""
+    import re
+    marks = re.compile(r"pytest\.(skip|xfail|importorskip)\b|mark\.(skip|skipif|xfail)\b")
+    found = [f"{p.name}:{i}" for p in sorted((engine.ROOT / "tests").glob("*.py"))
+             for i, line in enumerate(p.read_text().splitlines(), 1) if marks.search(line)]
+    assert found == []

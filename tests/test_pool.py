@@ -29,8 +29,8 @@ echo "TEDAC deck $(grep -o 'DECK [0-9]*' deck.spice | cut -d' ' -f2)"
 
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
-    if shutil.which("flock") is None:
-        pytest.skip("flock (util-linux) not installed")
+    if shutil.which("flock") is None:        # Debian's util-linux (.ci/run installs it where missing)
+        pytest.fail("missing: 'flock' not on PATH (Debian package util-linux)", pytrace=False)
     bindir = tmp_path / "bin"
     bindir.mkdir()
     log = tmp_path / "events.log"
