@@ -90,7 +90,7 @@ def cmd_leaf(args) -> int:
         for i, f in enumerate(r.figures):
             row = base if i == 0 else [""] * 6
             table.add_row(*row, f"{f.bench}.{f.name}", f.limit(), _fmt(f.pre, f.pre_at),
-                          _fmt(f.post, f.post_at), "PASS" if f.ok else "FAIL")
+                          _fmt(f.post, f.post_at), r.verdict(f))
     Console(width=200).print(table)
     for name, r in results.items():
         for e in getattr(r, "errors", ()):    # one line per failed simulation

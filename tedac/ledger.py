@@ -1,5 +1,6 @@
-"""The ledger of unmet figures (specs/unmet.yaml): the one list of spec rows that fail today, where they
-fail, what was measured, why, and what is planned.
+"""The ledger of unmet figures (specs/unmet.yaml): the one list of figures that fail today (spec rows of
+specs/channel.yaml, and a leaf's own sign-off figures, 'cell/bench.name'), where they fail, what was
+measured, why, and what is planned.
 
 Every judgment of a spec row goes through `problems()`: a failing measurement that no ledger entry covers
 is a problem, and so is a ledger condition that was measured and now passes everywhere (a stale entry:
@@ -22,9 +23,31 @@ UNMET = ROOT / "specs" / "unmet.yaml"
 KEYS = ("corner", "temp", "vdd")        # what a ledger condition may name
 
 
+def figure_key(cell: str, bench: str, name: str) -> str:
+    """The ledger's name of a leaf's own figure (one without a spec row): 'comparator/comparator.offset'."""
+    return f"{cell}/{bench}.{name}"
+
+
+def leaf_rows() -> list[dict]:
+    """Every leaf's own sign-off figure as a row the judgment reads (id, figure, unit, min, max): the limits
+    are the leaf's (tedac/leaves); figures that measure a spec row are judged as that row instead."""
+    from tedac.leaves import registry
+    out = []
+    for cls in registry().values():
+        leaf = cls()
+        for b in leaf.benches():
+            for name, spec in b.figures.items():
+                if len(spec) > 4 and spec[4]:
+                    continue
+                lo, hi, _, unit = spec[:4]
+                out.append({"id": figure_key(leaf.name, b.name, name), "figure": f"{leaf.name} {b.name}.{name} (leaf)",
+                            "brief": "-", "unit": unit, "min": lo, "max": hi})
+    return out
+
+
 @dataclass(frozen=True)
 class Entry:
-    row: str
+    row: str                            # a spec row id, or a leaf figure 'cell/bench.name'
     conditions: tuple[dict, ...]        # {} = wherever the row is measured
     measured: float
     found: str
@@ -49,7 +72,8 @@ def load(path: Path = UNMET, rows: list[dict] | None = None) -> list[Entry]:
     plan, and a measured value that fails that row's limit (a passing value has no place here)."""
     from tedac import spec
     rows = rows if rows is not None else spec.load_rows()
-    by_id = {r["id"]: r for r in rows}
+    spec_ids = {r["id"] for r in rows if "/" not in r["id"]}      # leaf figures are 'cell/bench.name'
+    by_id = {r["id"]: r for r in leaf_rows() + rows}
     try:
         data = yaml.safe_load(path.read_text())
     except (OSError, yaml.YAMLError) as e:
@@ -59,9 +83,13 @@ def load(path: Path = UNMET, rows: list[dict] | None = None) -> list[Entry]:
         raise TedacError(f"{path}: no 'unmet' list (an empty ledger is 'unmet: []')")
     out, seen = [], set()
     for k, it in enumerate(items):
-        rid = it.get("row") if isinstance(it, dict) else None
-        if rid not in by_id:
+        it = it if isinstance(it, dict) else {}
+        rid = it.get("row") or it.get("figure")
+        if "row" in it and rid not in spec_ids:
             raise TedacError(f"{path}: entry {k + 1} names row {rid!r}, which specs/channel.yaml lacks")
+        if "row" not in it and rid not in by_id:
+            raise TedacError(f"{path}: entry {k + 1} names figure {rid!r}, which no leaf bench has "
+                             f"(a leaf's own figure is 'cell/bench.name'; a spec row is 'row: ID')")
         if rid in seen:
             raise TedacError(f"{path}: row {rid} has two entries (one entry per row, conditions as a list)")
         seen.add(rid)
@@ -147,7 +175,7 @@ def _num(v: float) -> str:
 def table(entries: list[Entry] | None = None) -> list[list[str]]:
     """The ledger as printed by `tedac spec --unmet` and at the end of `make test`."""
     from tedac import spec
-    rows = {r["id"]: r for r in spec.load_rows()}
+    rows = {r["id"]: r for r in leaf_rows() + spec.load_rows()}
     entries = load() if entries is None else entries
     return [[e.row, rows[e.row]["figure"], e.where(), f"{_num(e.measured)} {rows[e.row]['unit']}",
              spec._limit(rows[e.row]), str(rows[e.row]["brief"]), e.reason, e.plan] for e in entries]

@@ -25,8 +25,8 @@ def test_leaf_signs_off_short(built, cell):
     assert r.klayout_drc == 0, r.klayout_why
     assert r.lvs.ok, r.lvs
     assert r.figures, "a leaf with benches must report figures"
-    for f in r.figures:
-        assert f.ok, f"{f.bench}.{f.name}: schematic {f.pre} at {f.pre_at}, extracted {f.post} at {f.post_at}"
+    probs = r.figure_problems()          # every figure at every condition; failures only as listed in specs/unmet.yaml
+    assert not probs, "\n".join(probs)
     for name in ("report.md", "results.json", f"{cell}.gds", f"{cell}.tcl", f"{cell}_lvs.spice",
                  f"{cell}_pex.spice", "lvs.log", "klayout_drc.lyrdb"):
         assert (out / cell / name).exists(), name

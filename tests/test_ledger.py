@@ -24,9 +24,12 @@ def m(v, at, net="schematic"):
     return Measured(v, at, net, "test")
 
 
-def test_ledger_holds_todays_two_rows():
+def test_ledger_holds_todays_rows():
+    """Two spec rows (tile area, trim range at -40 C) and three leaf figures that the full form of `make`
+    fails (comparator offset and delay at sf/-40 C, shaper output common mode at 1.62 V)."""
     entries = ledger.load()
-    assert [e.row for e in entries] == ["tile_area", "trim_range"]
+    assert [e.row for e in entries] == ["tile_area", "trim_range", "comparator/comparator.offset",
+                                        "comparator/comparator.tpd_rise", "shaper/shaper.vcm_out"]
     trim = entries[1]
     assert [ledger.condition_text(c) for c in trim.conditions] == ["ff -40 C 1.62 V", "sf -40 C 1.62 V",
                                                                   "sf -40 C 1.98 V"]
@@ -110,7 +113,15 @@ def test_every_entry_is_measured_by_ci():
     """Each listed condition is among the CI (short) cases of a bench that judges its row, so the stale
     check and the removal check run in `make test`; tile_area is measured by tests/test_tile.py."""
     benches = engine.load_spec()["benches"]
+    from tedac import leaves
     for e in ledger.load():
+        if "/" in e.row:                                   # a leaf's own figure: its bench's CI conditions
+            cell, rest = e.row.split("/")
+            bench = [b for b in leaves.get(cell).benches() if b.name == rest.split(".")[0]][0]
+            short = [ledger.condition_of(" ".join(f"{k}={v}" for k, v in c.items())) for c in bench.short]
+            for c in e.conditions:
+                assert any(all(k in got and got[k] == v for k, v in c.items()) for got in short), (e.row, c)
+            continue
         if e.row == "tile_area":
             src = (engine.ROOT / "tests" / "test_tile.py").read_text()
             assert "def test_tile_area_meets_spec_or_listed" in src and "slow" not in src
@@ -129,7 +140,7 @@ def test_spec_unmet_prints_the_ledger():
     p = subprocess.run([sys.executable, "-m", "tedac.cli", "spec", "--unmet"], capture_output=True, text=True,
                        env=dict(os.environ, COLUMNS="200"))
     assert p.returncode == 0, p.stderr
-    for word in ("specs/unmet.yaml", "tile_area", "trim_range", "2 figure(s) not met yet"):
+    for word in ("specs/unmet.yaml", "tile_area", "trim_range", "shaper/shaper.vcm_out", "5 figure(s) not met yet"):
         assert word in p.stdout, word
 
 
@@ -160,3 +171,24 @@ def test_no_skip_and_no_xfail_in_tests():
     found = [f"{p.name}:{i}" for p in sorted((engine.ROOT / "tests").glob("*.py"))
              for i, line in enumerate(p.read_text().splitlines(), 1) if marks.search(line)]
     assert found == []
+
+
+def test_leaf_figures_judged_per_condition():
+    """A leaf's own figure (no spec row) at every condition it ran: a failure listed in the ledger passes the
+    leaf, the same failure at an unlisted condition fails it, and a listed condition that passes is stale."""
+    from tedac.flow.leafflow import Figure, LeafResult
+    from tedac.verify.netgen import LvsResult
+
+    def result(values):
+        f = Figure("shaper", "vcm_out", "V", 1.1, 1.5, values=values)
+        f.pre = f.post = min(v for v, _, _ in values)
+        r = LeafResult("shaper", magic_drc=0, klayout_drc=0, figures=[f])
+        return r
+
+    low = "corner=ss vdd=1.62 temp=-40 cm=1.03 ib=2.5u"
+    assert result([(1.085, low, "schematic"), (1.2, "corner=tt vdd=1.8 temp=27", "schematic")]).figure_problems() == []
+    p = result([(1.085, "corner=ss vdd=1.8 temp=-40", "schematic")]).figure_problems()
+    assert len(p) == 1 and "shaper/shaper.vcm_out fails" in p[0]
+    p = result([(1.12, low, "schematic"), (1.12, low, "extracted")]).figure_problems()
+    assert len(p) == 1 and "now passes" in p[0]
+    assert {r["id"] for r in ledger.leaf_rows()} >= {"comparator/comparator.offset", "shaper/shaper.vcm_out"}

@@ -2,7 +2,7 @@
 
 CI form (one build per cell, short bench: tt + the slow and fast extremes, schematic and extracted):
 Magic DRC 0, KLayout kit deck 0, netgen LVS match without property errors, every figure inside its
-limit before and after RC extraction.  Slow: the full corner sweep of each bench.
+limit before and after RC extraction or listed in specs/unmet.yaml where it is not.  Slow: the full corner sweep of each bench.
 The schematic side checks need no tools: every schematic device is drawn (the grouping of parallel
 fingers keeps the circuit) and each leaf's placement lists every device.
 """
@@ -15,8 +15,6 @@ from tedac.leaves import spiceparse
 from tedac.leaves.devices import Fet
 
 SIGNAL = ["comparator", "thrdac", "shaper", "buffer", "biasgen", "delay", "accouple"]
-# figures that fail in the block's schematic itself (not the layout); reported to the block's designer
-KNOWN_SCHEMATIC_FAILS: set = set()    # none (thrdac min_step fixed: nfet switches)
 
 
 @pytest.mark.parametrize("cell", SIGNAL)
@@ -38,10 +36,10 @@ def _check(r, cell, out):
     assert r.klayout_drc == 0, r.klayout_why
     assert r.lvs.ok and r.lvs.match and not r.lvs.property_errors, r.lvs
     assert r.figures, "a signal leaf must report figures"
-    for f in r.figures:
-        if (cell, f.name) in KNOWN_SCHEMATIC_FAILS:
-            continue
-        assert f.ok, f"{f.bench}.{f.name}: schematic {f.pre} at {f.pre_at}, extracted {f.post} at {f.post_at}"
+    # every figure at every condition, before and after extraction: a failure is listed in specs/unmet.yaml
+    # (the one list of unmet figures), and no listed condition passes
+    probs = r.figure_problems()
+    assert not probs, "\n".join(probs)
     assert (out / cell / f"{cell}_pex.spice").exists()
 
 
@@ -77,7 +75,8 @@ def test_comparator_extraction_slows_it(short_builds):
     """Parasitics must show: the extracted comparator is slower than its schematic."""
     r, _ = _short(short_builds, "comparator")
     f = [f for f in r.figures if f.name == "tpd_rise"][0]
-    assert f.post > f.pre
+    at_tt = {net: v for v, at, net in f.values if at.startswith("corner=tt ")}
+    assert at_tt["extracted"] > at_tt["schematic"], at_tt
 
 
 @needs_tools

@@ -29,6 +29,7 @@ class Figure:
     pre_at: str = ""
     post_at: str = ""
     row: str | None = None      # the specs/channel.yaml row this figure measures, if any
+    values: list = field(default_factory=list)   # (value, condition, netlist) of every run
 
     def passes(self, v: float) -> bool:
         if v is None or math.isnan(v):
@@ -73,16 +74,23 @@ class LeafResult:
                 and not self.figure_problems() and not self.errors)
 
     def figure_problems(self) -> list[str]:
-        """A leaf's own figure must pass; a figure that measures a spec row is judged by the ledger
-        (tedac.ledger.problems: a failure listed in specs/unmet.yaml is no problem, a stale entry is)."""
+        """Every figure at every condition judged by the ledger (tedac.ledger.problems): a figure that
+        measures a spec row under that row's limit, a leaf's own figure ('cell/bench.name') under its
+        own; a failure listed in specs/unmet.yaml is no problem, an unlisted one or a stale entry is."""
+        return self._problems(self.figures)
+
+    def verdict(self, f: Figure) -> str:
+        """PASS, FAIL (unmet.yaml) for a failure the ledger lists, or FAIL."""
+        return "PASS" if f.ok else ("FAIL (unmet.yaml)" if not self._problems([f]) else "FAIL")
+
+    def _problems(self, figures: list[Figure]) -> list[str]:
         from tedac import ledger, spec
-        out = [f"{self.cell} {f.bench}.{f.name}: schematic {f.pre:.4g} at {f.pre_at}, extracted {f.post:.4g} "
-               f"at {f.post_at}, limit {f.limit()}" for f in self.figures if not f.row and not f.ok]
         meas: dict = {}
-        for f in [f for f in self.figures if f.row]:
-            meas.setdefault(f.row, []).extend(spec.Measured(v, at, net, f"{self.cell}:{f.name}") for v, at, net in
-                                              ((f.pre, f.pre_at, "schematic"), (f.post, f.post_at, "extracted")))
-        return out + (ledger.problems(spec.load_rows(), meas) if meas else [])
+        for f in figures:
+            key = f.row or ledger.figure_key(self.cell, f.bench, f.name)
+            vals = f.values or [(f.pre, f.pre_at, "schematic"), (f.post, f.post_at, "extracted")]
+            meas.setdefault(key, []).extend(spec.Measured(v, at, net, f"{self.cell}:{f.name}") for v, at, net in vals)
+        return ledger.problems(spec.load_rows() + ledger.leaf_rows(), meas) if meas else []
 
 
 def _cond_tag(c: dict) -> str:
@@ -123,9 +131,12 @@ def reduce_figures(leaf: Leaf, runs: dict, which: str, figures: dict[tuple, Figu
             for c, r in runs.get(b.name, []):
                 v = math.nan if r.get("_error") else r.get(name, math.nan)
                 v = v * scale if not math.isnan(v) else v
+                fig.values.append((v, _cond_tag(c), NETLIST[which]))     # every condition, for the ledger
+                if isinstance(worst, float):          # a nan already: the first one stays the worst
+                    continue
                 if math.isnan(v):
                     worst, at = math.nan, _cond_tag(c) + (f" ({r['_error']})" if r.get("_error") else "")
-                    break
+                    continue
                 # the worst case is the one with the least margin to either limit
                 m = min((v - lo) if lo is not None else math.inf, (hi - v) if hi is not None else math.inf)
                 if worst is None or m < worst[0]:
@@ -133,6 +144,9 @@ def reduce_figures(leaf: Leaf, runs: dict, which: str, figures: dict[tuple, Figu
             val = math.nan if worst is None or (isinstance(worst, float) and math.isnan(worst)) else worst[1]
             setattr(fig, which, val)
             setattr(fig, f"{which}_at", at)
+
+
+NETLIST = {"pre": "schematic", "post": "extracted"}
 
 
 def count_bench_runs(leaf: Leaf, short: bool) -> int:
@@ -249,7 +263,7 @@ def report_md(r: LeafResult) -> str:
                   "|---|---|---|---|---|---|---|---|"]
         for f in r.figures:
             lines.append(f"| {f.bench} | {f.name} | {f.limit()} | {f.pre:.4g} | {_cell(f.pre_at)} | {f.post:.4g} | "
-                         f"{_cell(f.post_at)} | {'PASS' if f.ok else 'FAIL'} |")
+                         f"{_cell(f.post_at)} | {r.verdict(f)} |")
     if r.errors:
         lines += ["", "Failed simulations (no figure from these runs counts):", ""]
         lines += [f"- {e}" for e in r.errors]

@@ -34,4 +34,9 @@ class Comparator(SignalLeaf):
             "tpd_rise": (None, 40.0, ns, "ns"),
             "tpd_fall": (None, 40.0, ns, "ns"),
             "power": (None, 0.2, 1e3, "mW"),
-        }, short=[dict(c, **base) for c in SHORT])]
+        }, short=[dict(c, **base) for c in SHORT + SF_COLD])]
+
+
+# the full form's failing conditions (specs/unmet.yaml: comparator offset and tpd_rise at sf/-40 C): in the
+# CI form too, so that CI sees what `make` sees and a fixed or an unlisted failure fails the tests
+SF_COLD = [dict(corner="sf", vdd=v, temp=-40) for v in (1.62, 1.8, 1.98)]

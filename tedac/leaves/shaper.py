@@ -31,4 +31,9 @@ class Shaper(SignalLeaf):
             # output common mode inside the comparator's input range
             "vcm_out": (1.1, 1.5, 1, "V"),
             "power": (None, 0.8, 1e3, "mW"),
-        }, short=[dict(c, **b) for c in SHORT])]
+        }, short=[dict(c, **b) for c in SHORT + LOW_SUPPLY])]
+
+
+# the full form's failing conditions (specs/unmet.yaml: vcm_out under 1.1 V at ss/fs, 1.62 V): in the CI form
+# too, so that CI sees what `make` sees and a fixed or an unlisted failure fails the tests
+LOW_SUPPLY = [dict(corner=k, vdd=1.62, temp=t) for k in ("ss", "fs") for t in (-40, 27)]

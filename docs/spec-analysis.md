@@ -700,6 +700,15 @@ the same to the last printed digit, seed 3 gives 1131.54 e- on every run and see
 (tests/test_mc_repro.py). At fixed corners no figure moved (enc tt/27/1.8 1133.42 e-, threshold, delay
 code, csp gain/noise/recovery/enable compared digit for digit).
 
+**What `make` sees that CI did not.** The first complete `make` of this session (full form of all 14
+leaves, 65.1 min on 8 cores) exits 2: the comparator fails at sf/-40 C (offset: no trip point at 1.62 and
+1.8 V, schematic and extracted, 5.31 mV extracted at 1.98 V; extracted tpd_rise 59.4 ns at 1.62 V against
+40 ns), the same preamp headroom as the cold trim range (13d), and the shaper's output common mode sits at
+1.085-1.098 V under its 1.1 V floor at ss and fs, 1.62 V, -40 and 27 C. The stopped run of 961ff3a had
+already written both FAIL reports. The three leaf figures are ledger rows (a leaf's own figure is
+`cell/bench.name`, judged at every condition it ran), and those conditions are now in the comparator's and
+the shaper's CI form, so CI sees what `make` sees.
+
 **Limits by count.** No run is stopped by the clock (the old 40 min ngspice limit turned a slow Monte Carlo
 on a loaded machine into nan). ngspice runs under its iteration-count limits (itl1 = 100, itl2 = 50,
 itl4 = 10, its own defaults, written into every run folder's .spiceinit); a transient whose step collapses
