@@ -8,6 +8,7 @@ the fix must remove it).  `tedac spec`, `tedac leaf`, `tedac bench` and the test
 """
 from __future__ import annotations
 
+import functools
 import math
 import re
 from dataclasses import dataclass
@@ -28,9 +29,11 @@ def figure_key(cell: str, bench: str, name: str) -> str:
     return f"{cell}/{bench}.{name}"
 
 
-def leaf_rows() -> list[dict]:
+@functools.cache
+def leaf_rows() -> tuple[dict, ...]:
     """Every leaf's own sign-off figure as a row the judgment reads (id, figure, unit, min, max): the limits
-    are the leaf's (tedac/leaves); figures that measure a spec row are judged as that row instead."""
+    are the leaf's (tedac/leaves); figures that measure a spec row are judged as that row instead.  The leaf
+    declarations do not change while a command runs: built once per process."""
     from tedac.leaves import registry
     out = []
     for cls in registry().values():
@@ -42,7 +45,7 @@ def leaf_rows() -> list[dict]:
                 lo, hi, _, unit = spec[:4]
                 out.append({"id": figure_key(leaf.name, b.name, name), "figure": f"{leaf.name} {b.name}.{name} (leaf)",
                             "brief": "-", "unit": unit, "min": lo, "max": hi})
-    return out
+    return tuple(out)
 
 
 @dataclass(frozen=True)
@@ -73,7 +76,7 @@ def load(path: Path = UNMET, rows: list[dict] | None = None) -> list[Entry]:
     from tedac import spec
     rows = rows if rows is not None else spec.load_rows()
     spec_ids = {r["id"] for r in rows if "/" not in r["id"]}      # leaf figures are 'cell/bench.name'
-    by_id = {r["id"]: r for r in leaf_rows() + rows}
+    by_id = {r["id"]: r for r in [*leaf_rows(), *rows]}
     try:
         data = yaml.safe_load(path.read_text())
     except (OSError, yaml.YAMLError) as e:
@@ -145,6 +148,16 @@ def covering(entries: list[Entry], rid: str, at: str) -> Entry | None:
     return None
 
 
+def verdict(row: dict, ms: list, entries: list[Entry]) -> str:
+    """A row's result over measurements `ms` (spec.Measured): PASS, FAIL (unmet.yaml) when the ledger lists
+    every failing one, else FAIL."""
+    from tedac import spec
+    bad = [m for m in ms if not spec.passes(row, m.value)]
+    if not bad:
+        return "PASS"
+    return "FAIL (unmet.yaml)" if all(covering(entries, row["id"], m.at) for m in bad) else "FAIL"
+
+
 def problems(rows: list[dict], measured: dict, entries: list[Entry] | None = None) -> list[str]:
     """Judge measurements {row id: [spec.Measured]} against the spec and the ledger; one line per problem:
     a failure the ledger does not list, or a ledger condition that is measured here and passes."""
@@ -175,7 +188,7 @@ def _num(v: float) -> str:
 def table(entries: list[Entry] | None = None) -> list[list[str]]:
     """The ledger as printed by `tedac spec --unmet` and at the end of `make test`."""
     from tedac import spec
-    rows = {r["id"]: r for r in leaf_rows() + spec.load_rows()}
+    rows = {r["id"]: r for r in [*leaf_rows(), *spec.load_rows()]}
     entries = load() if entries is None else entries
     return [[e.row, rows[e.row]["figure"], e.where(), f"{_num(e.measured)} {rows[e.row]['unit']}",
              spec._limit(rows[e.row]), str(rows[e.row]["brief"]), e.reason, e.plan] for e in entries]

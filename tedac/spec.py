@@ -167,13 +167,10 @@ def judge(build: Path) -> tuple[list[list[str]], list[str]]:
             lines.append([r["figure"], str(r["brief"]), ours, "not measured", "", "", "", "NOT MEASURED"])
             continue
         worst = min(ms, key=lambda m: -math.inf if math.isnan(m.value) else margin(r, m.value))
-        ok = passes(r, worst.value)
         nets = sorted({m.netlist for m in ms})
-        listed = all(ledger.covering(entries, r["id"], m.at) for m in ms if not passes(r, m.value))
         at = f"{worst.at} ({worst.netlist})" if len(nets) > 1 else worst.at   # which netlist the worst is on
         lines.append([r["figure"], str(r["brief"]), ours, f"{worst.value:.4g} {r['unit']}", at,
-                      f"{margin(r, worst.value):.3g}", "+".join(nets),
-                      "PASS" if ok else ("FAIL (unmet.yaml)" if listed else "FAIL")])
+                      f"{margin(r, worst.value):.3g}", "+".join(nets), ledger.verdict(r, ms, entries)])
     return lines, ledger.problems(rows, meas, entries)
 
 

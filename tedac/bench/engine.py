@@ -18,6 +18,7 @@ from pathlib import Path
 
 import yaml
 
+from tedac import ledger
 from tedac.bench import measure, ngspice, pwl
 from tedac.errors import TedacError
 from tedac.tech import sky130 as T
@@ -466,7 +467,7 @@ def run(name: str, args, fault: str | None = None) -> int:
                       console=Console(stderr=True)) as prog:
             task = prog.add_task("", total=len(decks))
             printed = ngspice.run_many(decks, args.jobs, lambda: prog.advance(task))
-        results, info = [], []
+        results, info, failed = [], [], set()       # failed: case folders kept for their logs
         for (prefix, c, starts), (_, d), got in zip(meta, decks, printed):
             t, v, x, y = read_wave(d / "wave.txt") if (d / "wave.txt").exists() else ([], [], [], [])
             m = measure_case(name, t, v, starts, c.charge, ch.get("polarity", 1), x, c.vdd) if starts else {}
@@ -474,7 +475,10 @@ def run(name: str, args, fault: str | None = None) -> int:
                 mc = measure_case(name, t, v, starts, c.charge, ch.get("polarity", 1), y, c.vdd)
                 for k in ("secondaries", "tot_pulses", "track_pulses_min", "track_pulses_max"):
                     m[f"cmp_{k}"] = mc.get(k, math.nan)
-            err = got.get("_error") or (f"ngspice in {d}: {stopped_early(got)}" if stopped_early(got) else None)
+            early = stopped_early(got)
+            err = got.get("_error") or (f"ngspice in {d}: {early}" if early else None)
+            if err:
+                failed.add(d.name)
             m.update(got)
             if m.get("opok", 1) != 1:   # non-physical operating point: no figure counts
                 m.update({k: math.nan for k in list(m) if k != "opok"})
@@ -493,7 +497,6 @@ def run(name: str, args, fault: str | None = None) -> int:
                if info else None)
         if out.exists():
             shutil.rmtree(out)
-        failed = {d.name for (_, d), got in zip(decks, printed) if "_error" in got or stopped_early(got)}
         for d in work.iterdir():          # keep the small outputs and failed cases, not the per-case folders
             if d.is_dir() and not getattr(args, "keep", False) and d.name not in failed:
                 shutil.rmtree(d)
@@ -517,7 +520,6 @@ def run(name: str, args, fault: str | None = None) -> int:
 def _ledger_problems(rows: dict) -> list[str]:
     """The ledger's judgment of this run's rows: failures not listed in specs/unmet.yaml, listed
     conditions that now pass (tedac.ledger.problems)."""
-    from tedac import ledger
     from tedac.spec import Measured, load_rows
     meas = {rid: [Measured(math.nan if m["value"] is None else float(m["value"]), m["at"], m["netlist"], "bench")
                   for m in ms] for rid, ms in rows.items()}
@@ -540,6 +542,7 @@ def _table(name: str, bdef: dict, results, title: str, judged: bool = True) -> b
     for col in ("case", *lims, *shown, "result" if judged else "vs limit (not judged)"):
         t.add_column(col)
     ok = True
+    entries = ledger.load() if judged else []
     for c, m, _ in results:
         cells, good = [], True
         for fig, rid in bdef["rows"].items():
@@ -551,7 +554,7 @@ def _table(name: str, bdef: dict, results, title: str, judged: bool = True) -> b
             cells.append(f"{v:.4g}" if judged or not math.isnan(v) else "nan (not within the track window)")
         cells += [f"{m.get(k, math.nan):.4g}" for k in shown]
         ok &= good
-        verdict = "PASS" if good else ("FAIL (unmet.yaml)" if _listed(bdef, c, m) else "FAIL")
+        verdict = "PASS" if good else _case_verdict(bdef, c, m, entries)
         t.add_row(c.at, *cells, verdict if judged else f"{'within' if good else 'beyond'} limit, {INFO_NOTE}")
     Console(width=200).print(t)
     for c, m, _ in results:           # one line per case whose simulation failed
@@ -560,13 +563,13 @@ def _table(name: str, bdef: dict, results, title: str, judged: bool = True) -> b
     return ok
 
 
-def _listed(bdef: dict, c: Case, m: dict) -> bool:
-    """Whether every failing row of this case is listed in specs/unmet.yaml at its condition."""
-    from tedac import ledger
-    entries = ledger.load()
-    bad = [rid for fig, rid in bdef["rows"].items() if m.get(fig, math.nan) is not None
-           and not _passes(rid, m.get(fig, math.nan))]
-    return all(ledger.covering(entries, rid, c.at) for rid in bad)
+def _case_verdict(bdef: dict, c: Case, m: dict, entries: list) -> str:
+    """One case over all its rows (tedac.ledger.verdict per row): FAIL unless the ledger lists every
+    failing row of the case, then FAIL (unmet.yaml)."""
+    from tedac.spec import Measured
+    got = [ledger.verdict(_row(rid), [Measured(m.get(fig, math.nan), c.at, "", "")], entries)
+           for fig, rid in bdef["rows"].items() if m.get(fig, math.nan) is not None]
+    return "FAIL" if "FAIL" in got else "FAIL (unmet.yaml)"
 
 
 # ---- per-bench reductions over the cases (figures that need more than one waveform) ----------

@@ -90,7 +90,7 @@ class LeafResult:
             key = f.row or ledger.figure_key(self.cell, f.bench, f.name)
             vals = f.values or [(f.pre, f.pre_at, "schematic"), (f.post, f.post_at, "extracted")]
             meas.setdefault(key, []).extend(spec.Measured(v, at, net, f"{self.cell}:{f.name}") for v, at, net in vals)
-        return ledger.problems(spec.load_rows() + ledger.leaf_rows(), meas) if meas else []
+        return ledger.problems([*spec.load_rows(), *ledger.leaf_rows()], meas) if meas else []
 
 
 def _cond_tag(c: dict) -> str:
