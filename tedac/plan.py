@@ -18,7 +18,7 @@ from tedac.tech import sky130 as T
 
 ROOT = Path(__file__).resolve().parents[1]
 PLAN = ROOT / "specs" / "plan.yaml"
-CSP = ROOT / "tests" / "cases" / "csp_schematic.spice"
+CSP = ROOT / "design" / "csp.spice"
 INJ_DEVICE = "CI"          # the csp's test-injection MIM (TP -> IN)
 VSTEP_MAX = 1.8            # a TP step beyond the core supply is not available on the tester
 

@@ -14,7 +14,8 @@ pytestmark = needs_tools
 
 
 def test_bias_schematic_is_the_designers():
-    ref = Path(__file__).parent / "cases" / "bias_schematic.spice"
+    from tedac.leaves.base import schematic
+    ref = schematic("bias")
     norm = lambda t: sorted(" ".join(x for x in l.split()[1:] if not x.startswith("mult="))
                             for l in t.splitlines() if l.startswith("X"))
     got = leaves.get("bias").spice()

@@ -45,7 +45,7 @@ def test_tot_monotonic_rule():
 
 
 def test_msb_open_plants_once():
-    text = (engine.ROOT / "tests/cases/delay_schematic.spice").read_text()
+    text = (engine.ROOT / "design/delay.spice").read_text()
     assert "msb_open_nc" in engine.plant_netlist(text, "delay_msb_open")
 
 

@@ -35,7 +35,8 @@ def test_csp_extraction_is_seen_by_the_benches(built):
 
 def test_csp_schematic_is_the_designers():
     from pathlib import Path
-    ref = Path(__file__).parent / "cases" / "csp_schematic.spice"
+    from tedac.leaves.base import schematic
+    ref = schematic("csp")
     norm = lambda t: sorted(" ".join(l.split()[1:]) for l in t.splitlines() if l.startswith("X"))
     want = norm(ref.read_text())
     got = norm(leaves.get("csp").spice())

@@ -75,7 +75,8 @@ def test_fault_halved_pulldown_fails_at_ss_1v62(tmp_path):
 
 def test_schematic_matches_the_designers_reference():
     from pathlib import Path
-    ref = Path(__file__).parent / "cases" / "ls_1v8_3v3_schematic.spice"
+    from tedac.leaves.base import schematic
+    ref = schematic("ls_1v8_3v3")
     want = sorted(l.split(None, 1)[1] for l in ref.read_text().splitlines() if l.startswith("X"))
     got = sorted(l.split(None, 1)[1] for l in leaves.get("ls_1v8_3v3").spice().splitlines() if l.startswith("X"))
     assert got == want

@@ -1,4 +1,4 @@
-"""accouple: the channel's AC coupling (issue 5), from tests/cases/accouple_schematic.spice: 3 x 30x30
+"""accouple: the channel's AC coupling (issue 5), from design/accouple.spice: 3 x 30x30
 MIM (5.5 pF, top plate on A) from the CSP output to A, A returned to VSS through 10 x res_xhigh_po
 (~2.5 MOhm, tau ~14 us, fc 11.6 kHz, 10.6 kHz extracted), and an enable one-shot (4 res_xhigh_po + 2 pF MIM, an inverter) whose nfet clamps A to VSS
 while EN is low and ~1 us after EN rises.  Layout: leaves/sigleaf.py (the VSS-ended resistors are

@@ -7,9 +7,19 @@ with a subclass of Leaf, listed in tedac/leaves/__init__.py.
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from tedac.compiler.records import Records
 from tedac.leaves.devices import Fet, Mim
+
+# the designer's schematics: design/NAME.spice, one subcircuit per block (the source every leaf's devices,
+# LVS reference and bench model come from; tests/ holds test inputs only)
+DESIGN = Path(__file__).resolve().parents[2] / "design"
+
+
+def schematic(name: str) -> Path:
+    """The designer's schematic of block `name`."""
+    return DESIGN / f"{name}.spice"
 
 
 @dataclass

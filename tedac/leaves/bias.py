@@ -1,6 +1,6 @@
 """bias: the channel's bias currents from a pnp_05v5 PTAT core with start-up and enable.
 
-The devices come from the designer's schematic, tests/cases/bias_schematic.spice (read by
+The devices come from the designer's schematic, design/bias.spice (read by
 leaves/spiceparse.py): Q1 (1x) and Q2A..H (8x) sky130_fd_pr__pnp_05v5_W3p40L3p40, an nfet OTA
 forcing V(VA) = V(VB), so dVBE = U_T ln 8 sits across R1 + R2 (2 x 7.4 um res_xhigh_po_1p41):
 a 2.5 uA PTAT core current, mirrored x4 to IB1 (10 uA, the csp's IBIAS) and IB2 (10 uA, the
@@ -25,11 +25,11 @@ from types import SimpleNamespace
 from tedac.compiler.records import Instance, Rect
 from tedac.compiler.rowplace import place_rows
 from tedac.leaves import spiceparse
-from tedac.leaves.base import BenchSpec, Leaf
+from tedac.leaves.base import BenchSpec, Leaf, schematic
 from tedac.leaves.devices import Fet, Pnp, Res
 from tedac.tech import sky130 as T
 
-SCHEMATIC = Path(__file__).resolve().parents[2] / "tests" / "cases" / "bias_schematic.spice"
+SCHEMATIC = schematic("bias")
 
 # kit cell sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 (libs.ref GDS), nm from the cell origin
 PNP_SIZE = 6700

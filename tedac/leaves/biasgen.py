@@ -1,4 +1,4 @@
-"""biasgen: the channel's signal-path bias (issue 5), from tests/cases/biasgen_schematic.spice: IBSP
+"""biasgen: the channel's signal-path bias (issue 5), from design/biasgen.spice: IBSP
 (10 uA from the bias leaf) into an nfet diode, mirrored through a pfet diode to IBB, IBC, IBD
 (2.5 uA each, buffer / comparator / thrdac), and a constant-gm reference (res_xhigh_po RB) with
 start-up for IBS (shaper); EN low turns every output off.  Layout: leaves/sigleaf.py.

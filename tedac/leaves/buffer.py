@@ -1,4 +1,4 @@
-"""buffer: the channel's unity-gain follower (issue 5), from tests/cases/buffer_schematic.spice: a
+"""buffer: the channel's unity-gain follower (issue 5), from design/buffer.spice: a
 pfet source follower (bulk = source, own n-well) at 32 x IB, its current-source gate filtered by
 res_xhigh_po + MIM, and REF, a 1/8 replica with its gate at VSS (the delay's Rz return).
 Layout: leaves/sigleaf.py (the follower's and the replica's wells are their own top-rail segments,

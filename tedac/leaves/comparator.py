@@ -1,5 +1,5 @@
 """comparator: the channel's continuous-time comparator (issue 5), from
-tests/cases/comparator_schematic.spice: two nfet pairs (signal INP-INN, threshold THP-THN) into
+design/comparator.spice: two nfet pairs (signal INP-INN, threshold THP-THN) into
 shared pfet diode loads with a cross-coupled boost, a mirror output stage and two inverters; OUT
 is high while INP-INN > THP-THN.  Layout and the grouping of parallel fingers: leaves/sigleaf.py.
 

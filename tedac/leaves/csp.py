@@ -1,6 +1,6 @@
 """csp: charge-sensitive preamplifier for negative input charge (sMDT anode electrons).
 
-The devices come from the designer's schematic, tests/cases/csp_schematic.spice
+The devices come from the designer's schematic, design/csp.spice
 (read by leaves/spiceparse.py): a PMOS-input telescopic cascode (M1 7/0.35 um x 114
 fingers at 0.33 mA; 0.25 mA of it is bled to VSS by a resistor, so the cascode branch
 and its current source M4 carry only 80 uA: M4's drain noise adds to M1's at the output),
@@ -19,12 +19,12 @@ from pathlib import Path
 
 from tedac.compiler.rowplace import place_rows
 from tedac.leaves import spiceparse
-from tedac.leaves.base import BenchSpec, Leaf
+from tedac.leaves.base import BenchSpec, Leaf, schematic
 from tedac.leaves.devices import Fet, Mim, Res
 from tedac.tech import sky130 as T
 
 CSP_ENC = 1240     # e- rms at Cdet 10 pF through the bench CR-RC: the csp's share of the channel's 1500
-SCHEMATIC = Path(__file__).resolve().parents[2] / "tests" / "cases" / "csp_schematic.spice"
+SCHEMATIC = schematic("csp")
 
 
 class Csp(Leaf):

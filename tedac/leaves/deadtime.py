@@ -1,6 +1,6 @@
 """deadtime: the dead-window one-shot of the ToT blocker (tot_fsm, issue 8).
 
-The devices come from the designer's schematic, tests/cases/deadtime_schematic.spice
+The devices come from the designer's schematic, design/deadtime.spice
 (read by leaves/spiceparse.py).  START is tot_fsm's `blocked` output (set by the falling
 edge of the passed ToT pulse), DONE is its `dead_done` input.
 
@@ -27,11 +27,11 @@ from pathlib import Path
 
 from tedac.compiler.rowplace import place_rows
 from tedac.leaves import spiceparse
-from tedac.leaves.base import BenchSpec, Leaf
+from tedac.leaves.base import BenchSpec, Leaf, schematic
 from tedac.leaves.devices import Fet, Mim, Res
 from tedac.tech import sky130 as T
 
-SCHEMATIC = Path(__file__).resolve().parents[2] / "tests" / "cases" / "deadtime_schematic.spice"
+SCHEMATIC = schematic("deadtime")
 
 
 class DeadTime(Leaf):

@@ -1,4 +1,4 @@
-"""delay: the channel's R-C delay (issue 5), from tests/cases/delay_schematic.spice: Rd = 25 kOhm
+"""delay: the channel's R-C delay (issue 5), from design/delay.spice: Rd = 25 kOhm
 res_xhigh_po IN -> OUT, Rz = 2 x 250 kOhm OUT -> VBL, C_fixed (18 units) and a 5-bit binary array
 of unit MIM caps (3.44 x 3.44 um) from OUT, bit k's bottom plate to VSS through 2^k unit nfet
 switches (w 0.5, one device per finger: narrower than 1 um).  The leaf draws the caps as the

@@ -1,4 +1,4 @@
-"""shaper: the channel's differential low-pass (issue 5), from tests/cases/shaper_schematic.spice:
+"""shaper: the channel's differential low-pass (issue 5), from design/shaper.spice:
 a degenerated nfet pair (24 fingers a side, RS/2 per side) into res_xhigh_po loads RL (pole 1), then a
 passive RP-CP (pole 2); OUTP - OUTN = G (INP - INN), G ~ 5.7.  Layout: leaves/sigleaf.py (NMOS row
 and the passive row; the block has no PMOS).

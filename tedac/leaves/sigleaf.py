@@ -30,10 +30,10 @@ from pathlib import Path
 from tedac.compiler.rowplace import X0, place_bands, place_rows
 from tedac.leaves import spiceparse
 from tedac.leaves.base import Leaf
+from tedac.leaves.base import schematic as design_file
 from tedac.leaves.devices import Fet, Mim, Res
 from tedac.tech import sky130 as T
 
-CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
 
 # conditions shared by the block benches
 TT = dict(corner="tt", vdd=1.8, temp=27)
@@ -95,7 +95,7 @@ class SignalLeaf(Leaf):
 
     @property
     def schematic(self) -> Path:
-        return CASES / f"{self.name}_schematic.spice"
+        return design_file(self.name)
 
     def devices(self):
         pins, devs = spiceparse.read(self.schematic, self.name)

@@ -1,5 +1,5 @@
 """thrdac: the channel's threshold DAC with per-channel trim and hysteresis (issue 5), from
-tests/cases/thrdac_schematic.spice: unit nfet current sources (w=1 l=8) steered by nfet switches
+design/thrdac.spice: unit nfet current sources (w=1 l=8) steered by nfet switches
 into R_T at THN (or THP) or into the common node X, THP - THN = 2.0 mV x T + 2.3 mV x R (two's
 complement) - 3 mV x HYS.  Layout and the grouping of parallel unit sources: leaves/sigleaf.py; the
 switches and their inverters are one-finger devices narrower than 1 um (the placer's narrow straps).

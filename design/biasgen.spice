@@ -1,4 +1,4 @@
-* biasgen: TEDAC signal-path block (schematic, sky130A). Part of the channel (tests/cases/channel_schematic.spice);
+* biasgen: TEDAC signal-path block (schematic, sky130A). Part of the channel (tedac/compiler/channel.py connections);
 * devices: nfet_01v8/pfet_01v8, res_xhigh_po (third pin = substrate), cap_mim_m3_1 (first pin = top plate).
 .subckt biasgen IBSP EN IBB IBS IBC IBD VDD VSS
 * IBSP: 10 uA sourced into the pin (nfet diode). IBB (buffer), IBC (comparator), IBD (thrdac) source

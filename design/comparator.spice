@@ -1,4 +1,4 @@
-* comparator: TEDAC signal-path block (schematic, sky130A). Part of the channel (tests/cases/channel_schematic.spice);
+* comparator: TEDAC signal-path block (schematic, sky130A). Part of the channel (tedac/compiler/channel.py connections);
 * devices: nfet_01v8/pfet_01v8, res_xhigh_po (third pin = substrate), cap_mim_m3_1 (first pin = top plate).
 .subckt comparator INP INN THP THN OUT IB VDD VSS
 * continuous-time comparator: two nfet pairs (signal INP-INN, threshold THP-THN) into shared

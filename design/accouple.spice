@@ -1,4 +1,4 @@
-* accouple: TEDAC signal-path block (schematic, sky130A). Part of the channel (tests/cases/channel_schematic.spice);
+* accouple: TEDAC signal-path block (schematic, sky130A). Part of the channel (tedac/compiler/channel.py connections);
 * devices: nfet_01v8/pfet_01v8, res_xhigh_po (third pin = substrate), cap_mim_m3_1 (first pin = top plate).
 .subckt accouple CSP A EN VDD VSS
 * AC coupling of the CSP output (3 x 30x30 MIM, 5.5 pF; top plate on A: the bottom plate on A

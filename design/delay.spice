@@ -1,4 +1,4 @@
-* delay: TEDAC signal-path block (schematic, sky130A). Part of the channel (tests/cases/channel_schematic.spice);
+* delay: TEDAC signal-path block (schematic, sky130A). Part of the channel (tedac/compiler/channel.py connections);
 * devices: nfet_01v8/pfet_01v8, res_xhigh_po (third pin = substrate), cap_mim_m3_1 (first pin = top plate).
 .subckt delay IN OUT VBL D0 D1 D2 D3 D4 VDD VSS
 * Rd = 25 kOhm IN -> OUT; Rz = 2 x 250 kOhm OUT -> VBL; C_fixed and the 5-bit binary array of

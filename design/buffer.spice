@@ -1,4 +1,4 @@
-* buffer: TEDAC signal-path block (schematic, sky130A). Part of the channel (tests/cases/channel_schematic.spice);
+* buffer: TEDAC signal-path block (schematic, sky130A). Part of the channel (tedac/compiler/channel.py connections);
 * devices: nfet_01v8/pfet_01v8, res_xhigh_po (third pin = substrate), cap_mim_m3_1 (first pin = top plate).
 .subckt buffer IN OUT REF IB VDD VSS
 * unity-gain follower: pfet source follower (bulk = source, own n-well), 32 x IB = 80 uA;

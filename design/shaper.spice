@@ -1,4 +1,4 @@
-* shaper: TEDAC signal-path block (schematic, sky130A). Part of the channel (tests/cases/channel_schematic.spice);
+* shaper: TEDAC signal-path block (schematic, sky130A). Part of the channel (tedac/compiler/channel.py connections);
 * devices: nfet_01v8/pfet_01v8, res_xhigh_po (third pin = substrate), cap_mim_m3_1 (first pin = top plate).
 .subckt shaper INP INN OUTP OUTN IB VDD VSS
 * differential low-pass, gain ~5.7: degenerated nfet pair (24 fingers each, one tail, RS/2 = 246 Ohm

@@ -1,4 +1,4 @@
-* thrdac: TEDAC signal-path block (schematic, sky130A). Part of the channel (tests/cases/channel_schematic.spice);
+* thrdac: TEDAC signal-path block (schematic, sky130A). Part of the channel (tedac/compiler/channel.py connections);
 * devices: nfet_01v8/pfet_01v8, res_xhigh_po (third pin = substrate), cap_mim_m3_1 (first pin = top plate).
 .subckt thrdac THP THN T0 T1 T2 T3 T4 T5 R0 R1 R2 R3 R4 HYS IB VDD VSS
 * current-steering DAC: unit nfet sources (w=1 l=8, 0.25 uA from IB = 2.5 uA) steered by nfet

@@ -1,6 +1,6 @@
 # csp leaf: layout notes
 
-Built by `tedac leaf --cell csp` from tests/cases/csp_schematic.spice (47 devices) with the two-row
+Built by `tedac leaf --cell csp` from design/csp.spice (47 devices) with the two-row
 placer plus its passive row (tedac/compiler/rowplace.py). 200 x 153 um.
 
 - **Input device.** M1 is one kit-generated pfet_01v8 with 114 fingers of 7/0.35 um; all gate pads on the

@@ -119,7 +119,7 @@ Each fans out to many gates, so the gate area per connected metal is large. This
 # The dead-window one-shot: leaf `deadtime` (issue 8)
 
 `tot_fsm` gets its dead window from an analog one-shot, the leaf `deadtime`
-(`tedac/leaves/deadtime.py`). Its schematic is `tests/cases/deadtime_schematic.spice`, which is read by
+(`tedac/leaves/deadtime.py`). Its schematic is `design/deadtime.spice`, which is read by
 `leaves/spiceparse.py`. It has 17 FETs, 4 res_xhigh_po and 1 MIM, and no ideal element. Pins:
 `START` = tot_fsm `blocked`, `DONE` = tot_fsm `dead_done`, `VDD`, `VSS`. The FSM ports did not change.
 

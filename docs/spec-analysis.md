@@ -230,7 +230,7 @@ a wider device buys little gm at fixed current.
 **Output noise.** σ_out = 1178 e- · 6.29 mV/fC / 6242 e-/fC = 1.19 mV rms. A 15 mV test threshold (≈ 2.4 fC) is 12.6σ,
 so noise crossings are negligible.
 
-**csp as built (issue 3; leaf `csp`, tests/cases/csp_schematic.spice).** The designer's sizing moved from the
+**csp as built (issue 3; leaf `csp`, design/csp.spice).** The designer's sizing moved from the
 decision row above: M1 = pfet_01v8 7/0.35 µm × 114 fingers (798 µm) at I_D ≈ 0.36 mA (not 0.25 mA), so gm is higher
 and the CSP draws 0.70 mW at tt (limit used by the leaf bench: 0.9 mW of the 3 mW channel). Rf·Cf = 4 × 250 kΩ ×
 20 C_u = 516 ns (fitted decay 534 ns schematic, 576 ns extracted: the layout adds ≈ 37 fF IN–OUT, mostly MIM
@@ -506,7 +506,7 @@ bench limit, 50 µA, was written for one core's two outputs).
 
 The channel netlist is `specs/benches.yaml` → `channel`: the csp leaf, then one schematic per block in
 `tests/cases/` (biasgen, accouple, buffer, delay, shaper, comparator, thrdac) and the hierarchical top
-`tests/cases/channel_schematic.spice` (pins include SHP/SHN, the shaper differential output the shaping
+`design/channel.spice` (pins include SHP/SHN, the shaper differential output the shaping
 benches read, and the D/T/R code pins driven by bench-only DC sources from `codes`). Where the built bench
 differs from the table above, this is what runs:
 - peaking / sensitivity / blr: a 1 ns delta current (`delta_1ns.pwl`), t0 = start of the main pulse (5 %
@@ -576,7 +576,7 @@ gm1: ENC_M4 / ENC_M1 = sqrt(gm4 / gm1) (same gamma). With M4 at 165 uA and l = 2
 M1's 4.6 mS (331 uA, moderate inversion, gm/Id = 14 at 85 C), the two were comparable once the short-channel
 excess noise of M4 is included.
 
-Fix (tests/cases/csp_schematic.spice):
+Fix (design/csp.spice):
 - M1's current is kept (0.33 mA, so gm1 and the rise time stay), but 0.25 mA of it is bled from the M1 drain
   node to VSS by the existing res_xhigh_po bleed (2 x 1p41 l = 7.3 um, ~5.2 kOhm, was 7.8 kOhm). A resistor
   carrying I with a drop V has in^2 = 4kT I / V: at V ~ 1.3 V it is ~15 x quieter than a transistor at the
@@ -750,7 +750,7 @@ Risks recorded, not rows:
 
 **What the channel needs.** The csp takes IBIAS = 10 µA sourced into its pin (nfet diode XMB
 2.4/2 µm), the signal path IBSP = 10 µA sourced (nfet diode in biasgen). The leaf `bias`
-(`bias EN IB1 IB2 VDD VSS`, tests/cases/bias_schematic.spice) gives IB1 = IB2 = 10 µA nominal,
+(`bias EN IB1 IB2 VDD VSS`, design/bias.spice) gives IB1 = IB2 = 10 µA nominal,
 one core per channel.
 
 **Core.** Q1 (1×) and Q2A..H (8×) sky130_fd_pr__pnp_05v5_W3p40L3p40, diode-connected to VSS; the
