@@ -31,7 +31,7 @@ WORKERS := $(shell n=$$(nproc 2>/dev/null || echo 2); echo $$(( n > 3 ? n / 2 : 
 # the ledger of unmet figures (specs/unmet.yaml) is printed at the end whatever the tests gave, so every CI
 # log shows it; the exit code stays the tests'
 test: $(BIN)/activate
-	$(BIN)/pytest -q -m "not slow" -n $(WORKERS) --dist loadfile; rc=$$?; $(TEDAC) spec --unmet; exit $$rc
+	$(BIN)/pytest -q -m "not slow" -n $(WORKERS) --dist loadfile --durations=30; rc=$$?; $(TEDAC) spec --unmet; exit $$rc
 
 # sign-off form: every corner of every bench (also run by `make`)
 test-full: $(BIN)/activate

@@ -1,21 +1,25 @@
 * TEDAC channel ENC bench: the whole channel with Cdet at IN; a 1 ns delta charge (@CHARGE@ C) gives the
 * gain at the shaper differential output, then .noise at that output (1 kHz - 10 GHz).
 * ENC [e-] = sqrt(integrated output noise) / (peak output per electron).  Printed: TEDAC enc, vnoise, gain.
+* The channel is the layout's LVS reference, configured by the bench's config mode (preset: the shadow latches held at
+* the word by .ic for the transient's DC point and by .nodeset for the .noise's).
 .lib @PDKLIB@ @CORNER@
 .include @NETLIST@
 .temp @TEMP@
 .param pvdd=@VDD@
-.options method=gear reltol=1e-4 noopiter
+* klu: the sparse KLU solver, 1.6x less CPU on the channel with its standard cells (94 vs 150 s, tt peaking case)
+.options method=gear reltol=1e-4 noopiter klu
 Vvdd VDD 0 {pvdd}
 Vvss VSS 0 0
 @SUPPORT@
-@CODES@
+@CONFIG@
 Cdet IN VSS @CDET@
 Iin VSS IN DC 0 AC 0 @PWL@
 @INSTANCE@
 .control
 setseed @SEED@
 @OPGUARD@tran 0.1n 400n 0 0.5n
+@CFGCHECK@
 let out = @OUTPUT@
 meas tran vb avg out from=20n to=95n
 meas tran vpk max out from=95n to=400n

@@ -10,7 +10,7 @@ import types
 
 import pytest
 
-from conftest import assert_meets_or_listed, needs_tools
+from conftest import assert_meets_or_listed, needs_tools, needs_yosys
 from tedac import spec as S
 from tedac.bench import engine
 
@@ -178,3 +178,104 @@ def test_guarded_transient_reports_an_early_stop():
     assert why and "1.234e-07 s" in why and "before its end" in why
     # no true operating point: that is the guard's nan, not a transient failure
     assert engine.stopped_early({"opok": 0, "tran_done": 0}) is None
+
+
+# ---- the configuration interface (rtl/trim_sr.v) as the benches drive it -----------------------------
+
+def _pwl_at(line: str, t: float) -> float:
+    """Value of a `V.. n m DC x PWL(t v ...)` source line at time t (linear between points)."""
+    pts = [float(x) for x in line[line.index("PWL(") + 4:line.rindex(")")].split()]
+    pts = list(zip(pts[::2], pts[1::2]))
+    for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
+        if t0 <= t <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    return pts[-1][1]
+
+
+def test_config_word_is_the_rtl_word():
+    """cfg_0..cfg_17: dly_code [4:0], thr_code [10:5], thr_trim [15:11] (two's complement), ch_en, tp_en."""
+    ch = engine.load_spec()["channel"]
+    w = engine.config_word(ch, {"codes": {"delay": 16, "thr": 8, "trim": -1}})
+    assert len(w) == 18
+    assert w[0:5] == [0, 0, 0, 0, 1] and w[5:11] == [0, 0, 0, 1, 0, 0] and w[11:16] == [1] * 5
+    assert w[16:] == [1, 0]
+    assert engine.config_word(ch, {"codes": {"delay": 1, "thr": 0, "trim": 0}}, ch_en=0)[:5] == [1, 0, 0, 0, 0]
+
+
+def test_shift_sequence_loads_the_word_msb_first():
+    """The tester's sequence: RST_N low first, then SDI sampled on 18 rising SCLK edges holds cfg_17 first
+    (the first bit sent ends in sr[17]), and SLD rises only after the 18th edge, for one period."""
+    ch = engine.load_spec()["channel"]
+    bdef = {"codes": {"delay": 21, "thr": 42, "trim": -7}}
+    lines = {l.split()[0]: l for l in engine.config_sources(ch, bdef, 1.8).splitlines()}
+    tm = engine.config_timing(ch, bdef)
+    per = engine._si(ch["shift"]["sclk"])
+    assert _pwl_at(lines["Vrst"], tm.reset * 0.5) == 0 and _pwl_at(lines["Vrst"], tm.reset + per) == 1.8
+    clk = lines["Vsclk"]
+    rises = [tm.reset + k * per + per / 2 for k in range(18)]
+    assert all(_pwl_at(clk, t - 0.1 * per) == 0 and _pwl_at(clk, t + 0.2 * per) == 1.8 for t in rises)
+    sent = [round(_pwl_at(lines["Vsdi"], t) / 1.8) for t in rises]
+    assert sent == engine.config_word(ch, bdef)[::-1]
+    sld = lines["Vsld"]
+    assert _pwl_at(sld, rises[-1] + 0.2 * per) == 0 < _pwl_at(sld, tm.t_en + 0.5 * per)
+    assert _pwl_at(sld, tm.t_loaded + 0.5 * per) == 0
+    # one bit off (a swapped order or a lost bit) is another word: the check is not blind to it
+    assert sent != engine.config_word(ch, bdef)
+
+
+def test_cfg_check_reads_the_word_in_the_channel_nets():
+    """Each cfg net of the channel top (D0..D4, T0..T5, R0..R4, ch_en, TP_EN) compared with its bit."""
+    ch = engine.load_spec()["channel"]
+    text = engine.cfg_check(ch, {}, 1.8, "shift")
+    assert "v(xch.D4)[length(time) - 1] - 1.8" in text and "v(xch.ch_en)[length(time) - 1] - 1.8" in text
+    assert "v(xch.T3)[length(time) - 1] - 1.8" in text and "v(xch.TP_EN)[length(time) - 1] - 0)" in text
+    assert text.count("let cfgok = cfgok and") == 18 and 'echo "TEDAC cfg_ok $&cfgok"' in text
+    assert "v(xch.ch_en)[0] - 0)" in engine.cfg_check(ch, {}, 1.8, "reset")
+
+
+@needs_yosys
+def test_preset_holds_every_shadow_latch(tmp_path):
+    """preset: the storage nodes of the 18 shadow latches of the synthesized trim_sr (tech LATCH_STATE)
+    held at the word for the DC point (.ic and .nodeset), RST_N high, the shift inputs low."""
+    ch = engine.load_spec()["channel"]
+    text = engine.channel_netlist(engine.load_spec(), "schematic", tmp_path, tmp_path / "ch.spice").read_text()
+    latches = engine.shadow_latches(text)
+    assert sorted(latches) == list(range(18))
+    pre = engine.config_text("preset", ch, {}, 1.8, text)
+    ic = next(l for l in pre.splitlines() if l.startswith(".ic "))
+    assert ic.count("v(xch.xsr.") == 36
+    k = latches[16]                                       # ch_en = 1
+    assert f"v(xch.xsr.{k}.a_560_425#)=1.8" in ic and f"v(xch.xsr.{k}.a_711_21#)=0" in ic
+    k = latches[17]                                       # tp_en = 0
+    assert f"v(xch.xsr.{k}.a_560_425#)=0" in ic
+    assert "Vrst RST_N VSS 1.8" in pre and "Vrst RST_N VSS 0" in engine.config_text("reset", ch, {}, 1.8, text)
+    with pytest.raises(Exception, match="config mode"):
+        engine.config_text("fast", ch, {}, 1.8, text)
+
+
+def test_ls_figures_from_the_driving_cell():
+    """Level shifter in the channel: each edge of the FSM output cell (50 % of VDD) to the same edge at the
+    pad (50 % of VDDIO); delay = the worst edge, duty distortion = the worst |tpLH - tpHL| of a pulse."""
+    def wave(edges, hi, t):      # a ramp of 0.2 ns at each (time, rising?) edge
+        v, lev = [], 0.0
+        for x in t:
+            lev = 0.0
+            for te, up in edges:
+                if x >= te:
+                    lev = hi * min(1.0, (x - te) / 0.2e-9) if up else hi * max(0.0, 1 - (x - te) / 0.2e-9)
+            v.append(lev)
+        return v
+    t = [k * 0.01e-9 for k in range(12000)]
+    core = wave([(10e-9, True), (60e-9, False)], 1.8, t)
+    pad = wave([(11.5e-9, True), (61.0e-9, False)], 3.3, t)
+    f = engine._ls_figures(t, core, pad, 1.8, 3.3)
+    assert abs(f["ls_tpd_rise"] - 1.5) < 0.02 and abs(f["ls_tpd_fall"] - 1.0) < 0.02
+    assert abs(f["ls_tpd"] - 1.5) < 0.02 and abs(f["ls_dcd"] - 0.5) < 0.02
+    rows = {r["id"]: r for r in S.load_rows()}
+    assert S.passes(rows["ls_delay"], f["ls_tpd"]) and S.passes(rows["ls_dcd"], f["ls_dcd"])
+    # the pad 0.6 ns later on the rising edge: 2.1 ns, just past the 2 ns limit; dcd 1.1 ns past 1 ns
+    late = wave([(12.1e-9, True), (61.0e-9, False)], 3.3, t)
+    g = engine._ls_figures(t, core, late, 1.8, 3.3)
+    assert not S.passes(rows["ls_delay"], g["ls_tpd"]) and not S.passes(rows["ls_dcd"], g["ls_dcd"])
+    # no pad edge at all (a dead level shifter): no figure, never a passing number
+    assert math.isnan(engine._ls_figures(t, core, [0.0] * len(t), 1.8, 3.3)["ls_tpd"])

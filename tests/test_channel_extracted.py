@@ -1,10 +1,10 @@
 """The channel on the blocks' RC-extracted netlists (`tedac bench NAME --netlist extracted`).
 
-CI (cheap): the netlist assembly from stub pex files (each block's schematic written the way Magic
-writes an extraction: another subcircuit name and its ports in another order) -- every block comes from
-<build>/leaf/NAME/NAME_pex.spice with the schematic's pin order, which is the order the channel top's
-instance lines use; a missing pex is a one-line error naming `tedac leaf --cell NAME` (exit 2); the
-schematic netlist is untouched; and one operating-point bench (standby) on the stub 'extracted' channel
+CI (cheap): the netlist assembly from stub pex files (each cell's schematic written the way Magic
+writes an extraction: another subcircuit name and its ports in another order) -- every cell of the channel
+(the standard-cell blocks too) comes from <build>/leaf/NAME/NAME_pex.spice with the schematic's pin order,
+which is the order the channel top's instance lines use; the schematic netlist is compiler/channel.netlist
+(the layout's LVS reference); a missing pex is a one-line error naming `tedac leaf --cell NAME` (exit 2); and one operating-point bench (standby) on the stub 'extracted' channel
 lands in bench-extracted/, where `tedac spec` reads it as extracted, beside the schematic run.
 Slow: the real leaves built (short form) and the channel benches run on their extracted netlists."""
 from __future__ import annotations
@@ -18,15 +18,19 @@ from pathlib import Path
 
 import pytest
 
-from conftest import needs_tools
+from conftest import needs_tools, needs_yosys
 from tedac import leaves
+from tedac.compiler import channel as CHC
+from tedac.flow import digitalflow
+from tedac.leaves.base import schematic
 from tedac import spec as S
 from tedac.bench import engine
 from tedac.errors import TedacError
 
 SPEC = engine.load_spec()
 CH = SPEC["channel"]
-CELLS = list(CH["leaves"]) + list(CH["blocks"])
+CELLS = CHC.cells()
+ANALOG = [c for c in CELLS if c not in CHC.DIGITAL]
 
 
 def args(build, **kw):
@@ -41,70 +45,92 @@ def subckts(text: str) -> dict[str, list[str]]:
     return {m.group(1): m.group(2).split() for m in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)$", text, re.M | re.I)}
 
 
-def stub_pex(build: Path, leave_out=()) -> None:
+def schematic_refs(tmp: Path) -> dict[str, str]:
+    """Every channel cell's schematic subcircuit as the benches take it (the analog leaves' spice(), the
+    standard-cell blocks synthesized and made LVS references)."""
+    out = {}
+    for name in CELLS:
+        if name in CHC.DIGITAL:
+            d = tmp / f"syn_{name}"
+            d.mkdir(exist_ok=True)
+            out[name] = digitalflow.reference(digitalflow.synth(name, d), name, d / "ref.spice").read_text()
+        else:
+            out[name] = leaves.get(name).spice()
+    return out
+
+
+def stub_pex(build: Path, refs: dict[str, str], leave_out=()) -> None:
     """<build>/leaf/NAME/NAME_pex.spice for every channel cell: its schematic subcircuit renamed and its
-    ports reversed (Magic's port order is arbitrary)."""
+    ports reversed (Magic's port order is arbitrary); the standard-cell blocks' in pex/ as the digital flow
+    writes them."""
     for name in CELLS:
         if name in leave_out:
             continue
-        text = leaves.get(name).spice() if name in CH["leaves"] else (engine.ROOT / CH["blocks"][name]).read_text()
-        text = re.sub(r"\n\+", " ", text)
+        text = re.sub(r"\n\+", " ", re.sub(r"^\.include .*$", "", refs[name], flags=re.M))
         m = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)$", text, re.M | re.I)
         ports = m.group(1).split()[::-1]
         text = text[:m.start()] + f".subckt {name}_flat {' '.join(ports)}" + text[m.end():]
         text = re.sub(rf"^\.ends\s+{name}\s*$", f".ends {name}_flat", text, flags=re.M | re.I)
         for k, node in enumerate(CH.get("probes", {}).get(name, {})):   # internal nets as Magic names them
             text = re.sub(rf"(?<=\s){node}(?=\s|$)", f"a_{k}_99#", text)
-        d = build / "leaf" / name
+        d = build / "leaf" / name / ("pex" if name in CHC.DIGITAL else "")
         d.mkdir(parents=True)
         (d / f"{name}_pex.spice").write_text(f"* stub pex {name}\n" + text)
 
 
+@pytest.fixture(scope="module")
+def refs(tmp_path_factory):
+    return schematic_refs(tmp_path_factory.mktemp("refs"))
+
+
 def test_blocks_are_leaves_with_the_schematic_pins():
-    """Every block of the channel is a leaf whose pins are its schematic file's .subckt pins."""
-    for name, f in CH["blocks"].items():
-        got = subckts((engine.ROOT / f).read_text())
+    """Every analog block of the channel is a leaf whose pins are its designer schematic's .subckt pins."""
+    for name in ANALOG:
+        got = subckts(schematic(name).read_text())
         assert got[name] == leaves.get(name).pins, name
 
 
-def test_extracted_assembly_pin_order(tmp_path):
-    stub_pex(tmp_path)
+@needs_yosys
+def test_extracted_assembly_pin_order(tmp_path, refs):
+    stub_pex(tmp_path, refs)
     text = engine.channel_netlist(SPEC, "extracted", tmp_path, tmp_path / "ch.spice").read_text()
     subs = subckts(text)
     for name in CELLS:
-        assert subs[name] == leaves.get(name).pins, name          # renamed, schematic pin order restored
+        want = leaves.get(name).pins if name in ANALOG else digitalflow.ref_pins(refs[name], name)
+        assert subs[name] == want, name          # renamed, schematic pin order restored
         assert f".subckt {name}_flat" not in text
         assert f"* stub pex {name}\n" in text                   # taken from the pex, not the schematic
     # the internal nets the decks read (threshold: xch.xcmp.xn / xp) named again, on the right side
     cmp = text[text.index(".subckt comparator"):]
     cmp = cmp[:cmp.index(".ends")]
-    assert re.search(r"^XA1_1 xn INP ta ", cmp, re.M) and re.search(r"^XA2_1 xp INN ta ", cmp, re.M)
+    assert re.search(r"^XA1 xn INP ta ", cmp, re.M) and re.search(r"^XA2 xp INN ta ", cmp, re.M)
     assert "a_0_99#" not in cmp and "a_1_99#" not in cmp
-    # the channel top instances every block with as many nets as the block has pins
-    top = (engine.ROOT / CH["files"][-1]).read_text()
-    inst = re.findall(r"^X\S+\s+(.*)$", top, re.M)
-    used = {}
-    for line in inst:
-        f = line.split()
-        used[f[-1]] = len(f) - 1
+    # the channel top instances every cell with as many nets as the cell has pins
+    top = text[text.index(f".subckt {CHC.CELL} "):]
+    used = {line.split()[-1]: len(line.split()) - 2 for line in top.splitlines() if line.startswith("X")}
     assert set(used) == set(CELLS)
     for name, n in used.items():
         assert n == len(subs[name]), name
-    # no block schematic text in the extracted netlist: each block once, from its pex
+    # no schematic text in the extracted netlist: each cell once, from its pex
     for name in CELLS:
         assert len(re.findall(rf"^\.subckt\s+{name}\s", text, re.M | re.I)) == 1, name
 
 
-def test_schematic_netlist_unchanged(tmp_path):
-    """--netlist schematic: csp leaf subcircuit, the block schematics in order, then the channel top."""
+@needs_yosys
+def test_schematic_netlist_is_the_channel_netlist(tmp_path, refs):
+    """--netlist schematic: compiler/channel.netlist of the leaves' schematic subcircuits, the very text
+    `tedac channel` writes as the LVS reference (tests/test_channel_layout.py compares the two files)."""
     text = engine.channel_netlist(SPEC, "schematic", tmp_path, tmp_path / "ch.spice").read_text()
-    want = "\n".join([leaves.get("csp").spice()] + [(engine.ROOT / f).read_text()
-                                                     for f in [*CH["blocks"].values(), *CH["files"]]])
-    assert text == want
+    pins = {c: (leaves.get(c).pins if c in ANALOG else digitalflow.ref_pins(refs[c], c)) for c in CELLS}
+    assert text == CHC.netlist(refs, pins)
+    top = text[text.index(f".subckt {CHC.CELL} "):]
+    assert top.splitlines()[0].split()[2:] == CHC.PINS
+    for inst in ("Xsr", "Xfsm", "Xdt", "Xls"):       # the drawn channel's digital and pad-side cells are in it
+        assert re.search(rf"^{inst} ", top, re.M), inst
 
 
 def test_missing_pex_is_one_line_exit_2(tmp_path):
-    stub_pex(tmp_path, leave_out=("thrdac",))
+    stub_pex(tmp_path, schematic_refs(tmp_path), leave_out=("thrdac",))
     with pytest.raises(TedacError, match=r"tedac leaf --cell thrdac"):
         engine.channel_netlist(SPEC, "extracted", tmp_path, tmp_path / "ch.spice")
     p = subprocess.run([sys.executable, "-m", "tedac.cli", "bench", "standby", "--netlist", "extracted",
@@ -119,7 +145,7 @@ def test_missing_pex_is_one_line_exit_2(tmp_path):
 def test_stub_extracted_standby_read_as_extracted(tmp_path):
     """One OP bench on the stub 'extracted' channel (the schematic in pex clothing: the same figure as the
     schematic run) goes to bench-extracted/ and `tedac spec` reports it as extracted, beside the schematic."""
-    stub_pex(tmp_path)
+    stub_pex(tmp_path, schematic_refs(tmp_path))
     a = dict(corners="tt", temps="85", vdd="1.98")
     assert engine.run("standby", args(tmp_path, **a)) == 0
     assert engine.run("standby", args(tmp_path, netlist="schematic", **a)) == 0

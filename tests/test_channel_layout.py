@@ -97,6 +97,42 @@ def test_channel_drc_lvs(built):
         assert (root / "ch" / name).exists(), name
 
 
+def _parts(text: str) -> dict[str, list[str]]:
+    """subcircuit -> its sorted element lines (instances and devices with their nets and sizes)."""
+    import re
+    out, cur = {}, None
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        f = line.split()
+        if f and f[0].lower() == ".subckt":
+            cur = " ".join(f[1:])
+            out[cur] = []
+        elif f and f[0].lower() == ".ends":
+            cur = None
+        elif cur and f and not line.startswith("*"):
+            out[cur].append(" ".join(f))
+    return {k: sorted(v) for k, v in out.items()}
+
+
+@needs_tools
+def test_bench_dut_is_the_lvs_reference(built, tmp_path):
+    """The channel that is benched is the channel that is drawn: the netlist every channel bench includes
+    (tedac bench, schematic) is the text of the LVS reference that the channel layout matched -- the same
+    subcircuits (trim_sr, tot_fsm, deadtime and ls_1v8_3v3 among them), the same devices and sizes, the
+    same channel top (instances and connections)."""
+    from tedac.bench import engine
+    _, root = built
+    ref = (root / "ch" / "channel.spice").read_text()
+    dut = engine.channel_netlist(engine.load_spec(), "schematic", tmp_path, tmp_path / "dut.spice").read_text()
+    a, b = _parts(dut), _parts(ref)
+    assert sorted(a) == sorted(b)
+    for sub in a:
+        assert a[sub] == b[sub], sub
+    assert dut == ref
+    top = next(k for k in a if k.startswith("channel "))
+    cells = {line.split()[-1] for line in a[top]}
+    assert {"trim_sr", "tot_fsm", "deadtime", "ls_1v8_3v3", "csp", "comparator"} <= cells
+
+
 @needs_tools
 @pytest.mark.slow
 def test_channel_pex_and_open_fault(built, tmp_path):

@@ -93,29 +93,29 @@ def cases(bdef: dict, args) -> list[Case]:
 
 def channel_netlist(spec: dict, which: str, build: Path, dest: Path, fault: str | None = None,
                     extra_leaves=()) -> Path:
-    """Write the channel netlist the benches include: the leaves' subcircuits, then the signal-path
-    blocks, then the hierarchical channel top (`files`: instances only, both netlists).
-    --netlist schematic: the leaves' schematic subcircuits and each block's schematic file (`blocks`).
-    --netlist extracted: every leaf's and every block's RC-extracted netlist from a previous
-    `tedac leaf -o <build>/leaf` (<build>/leaf/NAME/NAME_pex.spice), renamed to NAME with the schematic's
-    pin order (ngspice.canonical_dut).  `fault` plants one of tedac/faults.py's netlist faults (e.g. the
+    """Write the channel netlist the benches include: tedac.compiler.channel.netlist, the very text that
+    `tedac channel` writes as the layout's LVS reference (every leaf of the floorplan: csp, biasgen,
+    accouple, buffer, delay, shaper, thrdac, comparator, trim_sr, tot_fsm, deadtime, ls_1v8_3v3, and the
+    channel top from the same connections), then a bench's own extra leaves (the bias core).
+    --netlist schematic: each leaf's schematic subcircuit (the one its sign-off used: leaf.spice() from
+    design/NAME.spice), the standard-cell blocks synthesized from rtl/ as their LVS reference is.
+    --netlist extracted: every leaf's RC-extracted netlist from a previous `tedac leaf -o <build>/leaf`
+    (<build>/leaf/NAME/NAME_pex.spice), renamed to NAME with the schematic's pin order
+    (ngspice.canonical_dut).  `fault` plants one of tedac/faults.py's netlist faults (e.g. the
     delay-array MSB unit left unconnected)."""
     from tedac import leaves
-    ch = spec["channel"]
-    blocks = ch.get("blocks", {})          # block (leaf) name -> its schematic file
-    parts = []
+    from tedac.compiler import channel as CH
     from tedac.faults import FAULTS
-    if fault in FAULTS and FAULTS[fault].cell not in list(ch["leaves"]) + list(extra_leaves):
+    from tedac.flow import digitalflow
+    ch = spec["channel"]
+    cells = CH.cells() + [x for x in extra_leaves if x not in CH.cells()]
+    if fault in FAULTS and FAULTS[fault].cell not in cells:
         raise TedacError(f"fault {fault}: its cell {FAULTS[fault].cell} is not a leaf of the channel netlist")
-
-    def schematic_file(f: str) -> str:
-        path = ROOT / f
-        if not path.exists():
-            raise TedacError(f"specs/benches.yaml: channel file {f} is missing")
-        return path.read_text()
 
     def extracted(name: str, pins: list[str]) -> str:
         pex = build / "leaf" / name / f"{name}_pex.spice"
+        if not pex.exists() and name in CH.DIGITAL:
+            pex = build / "leaf" / name / "pex" / f"{name}_pex.spice"
         if not pex.exists():
             raise TedacError(f"--netlist extracted: {pex} is missing; run 'tedac leaf --cell {name} "
                              f"-o {build / 'leaf'}' first")
@@ -124,18 +124,21 @@ def channel_netlist(spec: dict, which: str, build: Path, dest: Path, fault: str 
             text = name_probe(text, name, node, pin, other)
         return text
 
-    for name in list(ch["leaves"]) + [x for x in extra_leaves if x not in ch["leaves"]]:   # + a bench's own
-        leaf = leaves.get(name)
-        if fault in FAULTS and FAULTS[fault].cell == name:    # a leaf fault (e.g. the csp input halved)
-            leaf = FAULTS[fault].make()
-        parts.append(leaf.spice() if which == "schematic" else extracted(name, leaf.pins))
-    for name, f in blocks.items():
-        parts.append(schematic_file(f) if which == "schematic" else extracted(name, leaves.get(name).pins))
-    for f in ch.get("files", []):
-        parts.append(schematic_file(f))
-    if which == "extracted":    # ~10k parasitic R/C: the sparse KLU solver (same waveforms, 1.7x faster)
-        parts.insert(0, ".options klu")
-    text = "\n".join(parts)
+    refs, pins = {}, {}
+    for name in cells:
+        if name in CH.DIGITAL:          # the synthesized gate netlist, as the LVS reference takes it
+            syn = dest.parent / f"syn_{name}"
+            syn.mkdir(exist_ok=True)
+            ref = digitalflow.reference(digitalflow.synth(name, syn), name, syn / f"{name}_ref.spice").read_text()
+            pins[name] = digitalflow.ref_pins(ref, name)
+        else:
+            leaf = leaves.get(name)
+            if fault in FAULTS and FAULTS[fault].cell == name:    # a leaf fault (e.g. the csp input halved)
+                leaf = FAULTS[fault].make()
+            ref, pins[name] = leaf.spice(), list(leaf.pins)
+        refs[name] = ref if which == "schematic" else extracted(name, pins[name])
+    text = CH.netlist({c: refs[c] for c in CH.cells()}, pins)
+    text += "\n".join(refs[c] for c in cells if c not in CH.cells())
     if fault and fault not in FAULTS:
         text = plant_netlist(text, fault)
     dest.write_text(text)
@@ -181,24 +184,23 @@ def plant_netlist(text: str, fault: str) -> str:
     return text.replace(old, new)
 
 
-def read_wave(path: Path) -> tuple[list[float], list[float], list[float], list[float]]:
-    """wrdata columns: t v [t tot [t tot2]] -> (t, v, tot, tot2) (empty lists for vectors the deck does not
-    write; tot2 = the comparator's own ToT when tot is the FSM output)."""
-    t, v, x, y = [], [], [], []
+def read_wave(path: Path) -> list[list[float]]:
+    """wrdata columns (t v t v ...): [t, v1, v2, ...], one list per written vector (the shaper output
+    first, then the ToT signals a deck writes)."""
+    cols: list[list[float]] = []
     for line in path.read_text().splitlines():
-        f = line.split()
-        if len(f) >= 2:
-            try:
-                row = [float(a) for a in f]
-            except ValueError:
-                continue
-            t.append(row[0])
-            v.append(row[1])
-            if len(row) >= 4:
-                x.append(row[3])
-            if len(row) >= 6:
-                y.append(row[5])
-    return t, v, x, y
+        try:
+            row = [float(a) for a in line.split()]
+        except ValueError:
+            continue
+        if len(row) < 2:
+            continue
+        if not cols:
+            cols = [[] for _ in range(1 + len(row) // 2)]
+        cols[0].append(row[0])
+        for k in range(1, len(cols)):
+            cols[k].append(row[2 * k - 1] if 2 * k - 1 < len(row) else math.nan)
+    return cols
 
 
 def _si(x) -> float:
@@ -232,7 +234,7 @@ NO_PULSE = 1.0
 
 
 def measure_case(name: str, t: list[float], v: list[float], starts: list[float], q_fc: float, pol: int,
-                 tot: list[float] | None = None, vdd: float = 1.8) -> dict:
+                 tot: list[float] | None = None, level: float = 0.9) -> dict:
     """The figures of one case; every bench gets all of them, its rows pick what they need.
     Per track (window from its start to the next track's start): peak, BLR, ToT pulses.  The
     amplitude figures come from the first (main) track; BLR and secondaries are the worst track."""
@@ -256,7 +258,7 @@ def measure_case(name: str, t: list[float], v: list[float], starts: list[float],
         blrs.append(measure.blr(tw, vw, base, t_pk) * 1e9)
         if tot:
             xw = [tot[k] for k in idx]
-            ev = [(kind, x) for kind, x in measure._edges(tw, xw, vdd / 2)]
+            ev = [(kind, x) for kind, x in measure._edges(tw, xw, level)]
             rises = [x for kind, x in ev if kind > 0 and x <= ta + 250e-9]
             secs.append(max(0, len(rises) - 1))
             npul.append(sum(1 for kind, _ in ev if kind > 0))
@@ -265,6 +267,8 @@ def measure_case(name: str, t: list[float], v: list[float], starts: list[float],
                 tots.append((falls[0] - ev[0][1]) * 1e9 if falls else math.nan)
             else:
                 tots.append(0.0)
+    if first is None:            # no record inside any track window (a run that never got there)
+        return {}
     t_pk, v_pk = first
     amp = v_pk - base
     out = {
@@ -279,7 +283,7 @@ def measure_case(name: str, t: list[float], v: list[float], starts: list[float],
     if tot:
         out["secondaries"] = max(secs) if secs else math.nan
         out["tot"] = tots[0] if tots else math.nan            # ns, main pulse
-        out["tot_pulses"] = measure.count_pulses(t, tot, vdd / 2)
+        out["tot_pulses"] = measure.count_pulses(t, tot, level)
         out["track_pulses_min"] = min(npul) if npul else math.nan   # pulses in a whole track window
         out["track_pulses_max"] = max(npul) if npul else math.nan
     return out
@@ -298,8 +302,11 @@ def measure_case(name: str, t: list[float], v: list[float], starts: list[float],
 OP_TRIES = ["", "gmin=1e-11", "rshunt=1e13", "gminsteps=0 gmin=1e-11", "gminsteps=0 gmin=1e-10", "gminsteps=0",
             "gminsteps=0 rshunt=1e13"]
 # .noise solves a DCOP, which lands elsewhere than the transient's DC with the same options: more tries
-# (tt/-40 C/1.98 V: only the last three of these reach the true point)
-DC_TRIES = OP_TRIES + ["noopiter=0 gminsteps=0", "gmin=1e-12 gminsteps=0", "rshunt=1e12"]
+# (tt/-40 C/1.98 V: only the direct-Newton and the last two of these reach the true point).  The first try is direct Newton without gmin stepping: the one that honours .nodeset, which holds the
+# preset configuration word in the shadow latches (engine.config_text; with gmin stepping the latches fell
+# to 0, ch_en low, a standby point, at ff/27 C/1.8 V); a point any try finds is accepted only when it is
+# the transient's (the check below), so the order changes the time spent, never the point.
+DC_TRIES = ["noopiter=0 gminsteps=0"] + OP_TRIES + ["gmin=1e-12 gminsteps=0", "rshunt=1e12"]
 OP_PROBE = "tran 0.1n 1n 0 0.5n"      # a 1 ns transient: its first point is the DC point the deck's tran gets
 # A fresh circuit that is the case's own Monte Carlo sample: in ngspice 45 `reset` re-draws the kit's
 # mismatch (and, at corner mc, process) parameters from the random generator's current state, so a bare
@@ -311,18 +318,19 @@ FRESH_SAMPLE = ("setseed @SEED@", "reset")
 
 
 def opguard(ch: dict, vdd: float, analysis: str = OP_PROBE, live: bool = True) -> str:
-    """The OP guard around one analysis line for one supply: the csp input/output test above (EN high,
-    `live`) or, for a deck that starts with EN low, a VDD current below the channel's `standby_ivdd_max`
-    (seen: the csp bleed node at 173 V inside, 13 mA from VDD, at tt/27 C/1.98 V and sf/27 C/1.98 V, with
-    every channel-level node in the rails); every node named in the channel's `op_nodes` inside the rails
-    (a high-impedance node such as the threshold DAC output once converged to 74 V at ff/-40 C/1.98 V while
-    the csp looked fine, and the power bench read -17 mW); and every `op_equal` pair equal.  Each DC algorithm is probed with a 1 ns
-    transient; the deck's own analysis then runs once, from a fresh circuit with the algorithm that passed,
-    and is checked again."""
+    """The OP guard around one analysis line for one supply: the csp input/output test above (the channel
+    configured and enabled at DC: `live`, the preset decks) or, for a deck that starts from the reset state
+    or with ch_en low (shift, reset), a VDD current below the channel's `standby_ivdd_max` (seen: the csp
+    bleed node at 173 V inside, 13 mA from VDD, at tt/27 C/1.98 V and sf/27 C/1.98 V, with every
+    channel-level node in the rails); every node named in the channel's `op_nodes` inside the rails (a
+    high-impedance node such as the threshold DAC output once converged to 74 V at ff/-40 C/1.98 V while
+    the csp looked fine, and the power bench read -17 mW); and every `op_equal` pair equal.  Each DC
+    algorithm is probed with a 1 ns transient; the deck's own analysis then runs once, from a fresh circuit
+    with the algorithm that passed, and is checked again."""
     if live:
         check = ["let vi = v(IN)[0]", "let vo = v(xch.cspo)[0]",
                  f"let opok = (vi gt 0.15) and (vi lt {vdd:g} - 0.3) and (vo gt vi - 0.05) and (vo lt vi + 0.6)"]
-    else:            # EN low: a true standby point draws leakage (and the bench's references) only
+    else:            # ch_en low: a true standby point draws leakage (and the bench's references) only
         check = [f"let opok = abs(i(vvdd)[0]) lt {ch['standby_ivdd_max']:g}"]
     check += [f"let opok = opok and (v({n})[0] gt -0.1) and (v({n})[0] lt {vdd:g} + 0.1)"
               for n in ch.get("op_nodes", ())]
@@ -388,16 +396,171 @@ def guarded(template: str, ch: dict, vdd: float) -> str:
     return re.sub(r"@OPGUARD@([^\n]*)\n", lambda m: opguard(ch, vdd, m.group(1)), template)
 
 
+def instance() -> str:
+    """The channel in a deck: Xch on nets named as its pins (compiler/channel.PINS)."""
+    from tedac.compiler import channel as CH
+    return f"Xch {' '.join(CH.PINS)} {CH.CELL}"
+
+
 def _codes(ch: dict, bdef: dict, vdd: float) -> str:
-    """Bench-only DC sources for the channel's digital code pins (delay, threshold, trim)."""
-    codes = dict(ch.get("codes", {}))
-    codes.update(bdef.get("codes", {}))
+    """Bench-only DC sources for a block bench's code pins (delay, threshold, trim): the threshold and
+    delay-code benches instance the comparator / thrdac / delay subcircuits of the channel netlist alone
+    (hundreds of DC points or 32 transients per case), not the channel."""
     lines = []
-    for key, (prefix, bits) in {"delay": ("D", 5), "thr": ("T", 6), "trim": ("R", 5)}.items():
-        val = int(codes.get(key, 0)) % (1 << bits)         # trim: two's complement
+    for key, (prefix, bits) in CODE_FIELDS.items():
+        val = _code_value(ch, bdef, key, bits)
         for b in range(bits):
             lines.append(f"V{prefix}{b} {prefix}{b} VSS {vdd if (val >> b) & 1 else 0}")
     return "\n".join(lines)
+
+
+# the configuration word's code fields (rtl/trim_sr.v): name -> (the channel's pin prefix, bits), in word
+# order from cfg_0; ch_en is cfg_16, tp_en cfg_17
+CODE_FIELDS = {"delay": ("D", 5), "thr": ("T", 6), "trim": ("R", 5)}
+WORD_BITS = 18
+
+
+def _code_value(ch: dict, bdef: dict, key: str, bits: int) -> int:
+    codes = {**ch.get("codes", {}), **bdef.get("codes", {})}
+    return int(codes.get(key, 0)) % (1 << bits)          # trim: two's complement
+
+
+def config_word(ch: dict, bdef: dict, ch_en: int = 1, tp_en: int = 0) -> list[int]:
+    """cfg_0 .. cfg_17 of rtl/trim_sr.v for the bench's codes."""
+    word = []
+    for key, (_, bits) in CODE_FIELDS.items():
+        val = _code_value(ch, bdef, key, bits)
+        word += [(val >> b) & 1 for b in range(bits)]
+    return word + [ch_en, tp_en]
+
+
+@dataclass(frozen=True)
+class ConfigTiming:
+    """When the shift sequence happens (s): RST_N rises at `reset`, SLD is high from `t_en` (ch_en rises:
+    the channel enables) to `t_loaded`."""
+    reset: float
+    t_en: float
+    t_loaded: float
+
+
+def config_timing(ch: dict, bdef: dict) -> ConfigTiming:
+    cfg = {**ch["shift"], **bdef.get("shift", {})}
+    reset, per = _si(cfg["reset"]), _si(cfg["sclk"])
+    t_en = reset + (WORD_BITS + 0.5) * per
+    return ConfigTiming(reset, t_en, t_en + per)
+
+
+def config_sources(ch: dict, bdef: dict, vdd: float) -> str:
+    """RST_N, SCLK, SDI and SLD of the channel as a tester drives them (ideal sources: the bench side).
+    RST_N is low from t = 0 (the transient's DC point is the reset state: every register bit 0, ch_en 0,
+    the channel disabled); SDI changes on the falling SCLK edge, the bits go MSB first (cfg_17 first: it
+    ends in sr[17]); SLD is high for one SCLK period after the 18th rising edge.  A DC analysis (op,
+    .noise) sees each source's DC value: RST_N low (reset) unless a deck alters it."""
+    cfg = {**ch["shift"], **bdef.get("shift", {})}
+    per, edge = _si(cfg["sclk"]), _si(cfg["edge"])
+    tm = config_timing(ch, bdef)
+    bits = config_word(ch, bdef)[::-1]             # MSB first
+
+    def pwl(points: list[tuple[float, float]]) -> str:
+        return "PWL(" + " ".join(f"{a:.6g} {b:.6g}" for a, b in points) + ")"
+    rst = [(0, 0), (tm.reset, 0), (tm.reset + edge, vdd)]
+    clk, sdi = [(0, 0)], [(0, 0)]
+    level = 0
+    for k, bit in enumerate(bits):
+        t = tm.reset + k * per                      # SDI set half a period before the rising SCLK edge
+        if bit != level:
+            sdi += [(t, level * vdd), (t + edge, bit * vdd)]
+            level = bit
+        clk += [(t + per / 2, 0), (t + per / 2 + edge, vdd), (t + per, vdd), (t + per + edge, 0)]
+    sld = [(0, 0), (tm.t_en, 0), (tm.t_en + edge, vdd), (tm.t_loaded, vdd), (tm.t_loaded + edge, 0)]
+    return "\n".join([f"Vrst RST_N VSS DC 0 {pwl(rst)}", f"Vsclk SCLK VSS DC 0 {pwl(clk)}",
+                      f"Vsdi SDI VSS DC 0 {pwl(sdi)}", f"Vsld SLD VSS DC 0 {pwl(sld)}"])
+
+
+def shadow_latches(netlist_text: str) -> dict[int, str]:
+    """cfg bit -> the instance name (inside trim_sr) of the shadow latch that holds it, read from the
+    channel netlist's trim_sr subcircuit (schematic or extracted: the latch's last pin is cfg_k)."""
+    text = re.sub(r"\n\+", " ", netlist_text)
+    m = re.search(r"^\.subckt\s+trim_sr\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise TedacError("the channel netlist has no trim_sr subcircuit")
+    out = {}
+    for line in m.group(0).splitlines():
+        f = line.split()
+        if len(f) > 2 and f[-1] in T.LATCH_STATE and re.fullmatch(r"cfg_\d+", f[-2]):
+            out[int(f[-2][4:])] = f[0]
+    if sorted(out) != list(range(WORD_BITS)):
+        raise TedacError(f"trim_sr: shadow latches found for cfg bits {sorted(out)}, expected 0..{WORD_BITS - 1}")
+    return out
+
+
+def config_text(mode: str, ch: dict, bdef: dict, vdd: float, netlist_text: str) -> str:
+    """The bench side of the configuration interface (RST_N, SCLK, SDI, SLD), by the bench's `config` mode:
+    shift  -- the chip's sequence at transistor level (config_sources): reset, 18 bits, load; the enable
+              benches, whose figure starts at the load.
+    reset  -- RST_N held low: every register bit 0, ch_en 0 (the standby bench's DC point).
+    preset -- the state long after the word was loaded: RST_N high, SCLK/SDI/SLD low, each shadow latch's
+              storage nodes held at the word's bit for the DC point (.ic for the transient's, .nodeset for a
+              .noise's; the kit's latch node names: tech LATCH_STATE), then free.  A documented bench-side
+              stimulus of the hit benches: shifting the word in at transistor level costs 90-110 s of
+              ngspice per case at tt before the first hit, and the enable settling 2.5 us more (355 s per
+              1 us peaking case instead of 50 s; docs/spec-analysis.md 13f).  The deck checks the word
+              in the channel's cfg nets (cfg_check)."""
+    if mode == "shift":
+        return config_sources(ch, bdef, vdd)
+    if mode not in ("reset", "preset"):
+        raise TedacError(f"specs/benches.yaml: config mode '{mode}' (known: shift, reset, preset)")
+    rst = 0 if mode == "reset" else vdd
+    lines = [f"Vrst RST_N VSS {rst:g}", "Vsclk SCLK VSS 0", "Vsdi SDI VSS 0", "Vsld SLD VSS 0"]
+    if mode == "preset":
+        word = config_word(ch, bdef)
+        held = []
+        for k, inst in sorted(shadow_latches(netlist_text).items()):
+            cell = next(c for c in T.LATCH_STATE if re.search(rf"^{re.escape(inst)}\s.*\s{c}\s*$",
+                                                                 netlist_text, re.M))
+            q, qn = T.LATCH_STATE[cell]
+            held += [f"v(xch.xsr.{inst}.{q})={word[k] * vdd:g}", f"v(xch.xsr.{inst}.{qn})={(1 - word[k]) * vdd:g}"]
+        # and the csp's high-impedance input loop near its live point (EN high), as the guards expect
+        lines += [".ic " + " ".join(held), ".nodeset " + " ".join(held),
+                  f".nodeset v(IN)={0.47 * vdd:g} v(xch.cspo)={0.47 * vdd:g}"]
+    return "\n".join(lines)
+
+
+def cfg_check(ch: dict, bdef: dict, vdd: float, mode: str) -> str:
+    """.control lines printing TEDAC cfg_ok: 1 when every cfg net of the channel holds the bench's word
+    (within 10 % of VDD) at the record's first point (preset) or last (shift: after the load); reset and
+    standby decks hold all zeros."""
+    from tedac.compiler import channel as CH
+    sr = CH.connections()["Xsr"]
+    word = config_word(ch, bdef) if mode != "reset" else [0] * WORD_BITS
+    at = "[length(time) - 1]" if mode == "shift" else "[0]"
+    out = ["let cfgok = 1"]
+    for k, b in enumerate(word):
+        out.append(f"let cfgok = cfgok and (abs(v(xch.{sr[f'cfg_{k}']}){at} - {b * vdd:g}) lt {0.1 * vdd:g})")
+    return "\n".join(out + ['echo "TEDAC cfg_ok $&cfgok"'])
+
+
+def _ls_figures(t: list[float], core: list[float], pad: list[float], vdd: float, vddio: float) -> dict:
+    """The level shifter in the channel: from the FSM output cell's edge (50 % of VDD) to the pad-side
+    output's (50 % of VDDIO), each edge of the record; delay = the worst edge, duty distortion = the worst
+    |tpLH - tpHL| of one pulse."""
+    if len(t) < 10 or not core or not pad:
+        return {}
+    a = measure._edges(t, core, vdd / 2)
+    y = measure._edges(t, pad, vddio / 2)
+    d = {1: [], -1: []}
+    pulses = []
+    for kind, ta in a:
+        ty = next((x for k, x in y if k == kind and x >= ta), None)
+        if ty is None:
+            continue
+        d[kind].append(ty - ta)
+        if kind < 0 and d[1]:
+            pulses.append(abs(d[1][-1] - d[-1][-1]))
+    if not d[1] or not d[-1]:
+        return {"ls_tpd": math.nan, "ls_dcd": math.nan}
+    return {"ls_tpd": max(d[1] + d[-1]) * 1e9, "ls_tpd_rise": max(d[1]) * 1e9, "ls_tpd_fall": max(d[-1]) * 1e9,
+            "ls_dcd": max(pulses) * 1e9 if pulses else math.nan}
 
 
 def run(name: str, args, fault: str | None = None) -> int:
@@ -437,30 +600,34 @@ def run(name: str, args, fault: str | None = None) -> int:
         template = (ngspice.BENCHES / bdef["deck"]).read_text()
         ch = spec["channel"]
         extra = {}
-        if bdef.get("fsm"):        # the secondary-pulse blocker after the comparator (transistor level)
-            from tedac.flow import digitalflow
-            from tedac.leaves.deadtime import SCHEMATIC as DEADTIME
-            (work / "syn").mkdir()
-            extra = {"kitspice": T.stdcell_spice(), "fsm": digitalflow.synth("tot_fsm", work / "syn"),
-                     "deadtime": DEADTIME}
         sets = [("", points)] + ([("info_", info_points)] if info_points else [])
         decks, meta = [], []
+        tm = config_timing(ch, bdef)
+        vddio = float(bdef.get("params", {}).get("vddio", ch["vddio"]))
+        # the bench's clock: a hit bench starts configured (preset: its times are the input's own), an enable
+        # bench's times count from the load (shift: ch_en rises with SLD at tm.t_en; recorded from 0)
+        mode = bdef.get("config", "preset")
+        start, rec = (tm.t_en, 0.0) if mode == "shift" else (0.0, 0.0)
+        net_text = netlist.read_text()
         for prefix, pts in sets:
+            pts = [(ta + start, i) for ta, i in pts]
             starts = track_starts(pts)
-            tstop = form.get("tstop", bdef["tstop"])
+            tstop = _si(form.get("tstop", bdef["tstop"]))
             if starts and len(starts) > 1:     # a train: run to the last track plus the single-track window
-                tstop = max(_si(tstop), starts[-1] + _si(bdef.get("track_window", 2e-6)))
+                tstop = max(tstop, starts[-1] - start + _si(bdef.get("track_window", 2e-6)))
             for c in todo:
                 scaled = pwl.scale_to_charge(pts, c.charge)
                 d = work / (prefix + c.tag)
                 params = {"pdklib": T.spice_lib(), "corner": c.corner, "netlist": netlist, "temp": c.temp,
-                          "vdd": c.vdd, "support": ch["support"], "cdet": ch["cdet"],
-                          "pwl": pwl.to_spice_pwl(scaled), "instance": ch["instance"], "seed": c.seed,
-                          "tstop": tstop, "wave": "wave.txt", "output": ch["output"], "tot": ch.get("tot", "TOT"),
+                          "vdd": c.vdd, "vddio": vddio, "support": f".param pvddio={vddio:g}\n" + ch["support"],
+                          "cdet": ch["cdet"], "pwl": pwl.to_spice_pwl(scaled), "instance": instance(), "seed": c.seed,
+                          "tstop": f"{start + tstop:.6g}", "trec": f"{rec:.6g}", "ten": f"{tm.t_en:.6g}", "ten_edge": f"{tm.t_en + 1e-9:.6g}",
+                          "wave": "wave.txt", "output": ch["output"], "tot": ch["tot"], "tot_core": ch["tot_core"],
+                          "tot_cmp": ch["tot_cmp"], "config": config_text(mode, ch, bdef, c.vdd, net_text),
+                          "cfgcheck": cfg_check(ch, bdef, c.vdd, mode),
                           "codes": _codes(ch, bdef, c.vdd), "charge": c.charge * 1e-15,
                           "nmc": form.get("nmc", 1) if c.corner == "mc" else 1}
                 params.update(bdef.get("params", {}))
-                params.update(extra)
                 decks.append((ngspice.fill(guarded(template, ch, c.vdd), params), d))
                 meta.append((prefix, c, starts))
         with Progress(TextColumn(f"bench {name}"), BarColumn(), MofNCompleteColumn(), TimeElapsedColumn(),
@@ -468,14 +635,22 @@ def run(name: str, args, fault: str | None = None) -> int:
             task = prog.add_task("", total=len(decks))
             printed = ngspice.run_many(decks, args.jobs, lambda: prog.advance(task))
         results, info, failed = [], [], set()       # failed: case folders kept for their logs
+        pol = ch.get("polarity", 1)
         for (prefix, c, starts), (_, d), got in zip(meta, decks, printed):
-            t, v, x, y = read_wave(d / "wave.txt") if (d / "wave.txt").exists() else ([], [], [], [])
-            m = measure_case(name, t, v, starts, c.charge, ch.get("polarity", 1), x, c.vdd) if starts else {}
-            if y and starts:           # the comparator's own ToT beside the FSM output (information)
-                mc = measure_case(name, t, v, starts, c.charge, ch.get("polarity", 1), y, c.vdd)
+            cols = read_wave(d / "wave.txt") if (d / "wave.txt").exists() else []
+            t, v = (cols[0], cols[1]) if len(cols) > 1 else ([], [])
+            pad = cols[2] if len(cols) > 2 else []        # ToT at the pad (VDDIO)
+            m = measure_case(name, t, v, starts, c.charge, pol, pad, vddio / 2) if starts else {}
+            if len(cols) > 3:          # the FSM output cell: the level shifter's delay and duty distortion
+                m.update(_ls_figures(t, cols[3], pad, c.vdd, vddio))
+            if len(cols) > 4 and starts:     # the comparator's own ToT beside the FSM's (information)
+                mc = measure_case(name, t, v, starts, c.charge, pol, cols[4], c.vdd / 2)
                 for k in ("secondaries", "tot_pulses", "track_pulses_min", "track_pulses_max"):
                     m[f"cmp_{k}"] = mc.get(k, math.nan)
+            m["t_en"] = tm.t_en
             early = stopped_early(got)
+            if got.get("opok", 1) == 1 and got.get("cfg_ok", 1) != 1 and not got.get("_error"):
+                early = "the configuration word is not in the channel's cfg nets (trim_sr did not load it)"
             err = got.get("_error") or (f"ngspice in {d}: {early}" if early else None)
             if err:
                 failed.add(d.name)
@@ -636,13 +811,13 @@ def _post_threshold(results) -> None:
 
 
 def _post_enable(results) -> None:
-    """Enable: EN rises at 1 us (channel_enable.spice); the time (us) after which the shaper output
-    stays within 1 mV of its value at the end of the record."""
+    """Enable: ch_en rises at t_en (SLD high: the loaded word; channel_enable.spice); the time (us) after
+    which the shaper output stays within 1 mV of its value at the end of the record."""
     for _, m, (t, v) in results:
         if len(t) < 10:
             m["enable"] = math.nan
             continue
-        m["enable"] = measure.settling_time(t, v, 1e-6, v[-1], 1e-3) * 1e6
+        m["enable"] = measure.settling_time(t, v, m["t_en"], v[-1], 1e-3) * 1e6
 
 
 def _post_enc(results) -> None:

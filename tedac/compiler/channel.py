@@ -36,6 +36,7 @@ the GDS and the netlister the hierarchical SPICE (instances of the leaves' subci
 """
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -142,6 +143,41 @@ def connections(delay_bits: int = DELAY_BITS, thr_bits: int = THR_BITS) -> dict[
 PINS = ["IN", "TP", "IBIAS", "IBSP", "SHP", "SHN", "TOT", "RST_N", "SCLK", "SDI", "SLD", "SDO", "TP_EN",
         "VDD", "VSS", "VDDIO"]
 LEFT = {"IN", "TP", "IBIAS", "IBSP", "VDD", "VSS"}
+
+
+# ------------------------------------------------------------------ the one channel netlist
+def cells() -> list[str]:
+    """The channel's leaf cells, once each, in floorplan order."""
+    return list(dict.fromkeys(c for _, c, _ in FLOORPLAN))
+
+
+def instances(rec: Records | None = None) -> list[Instance]:
+    """The channel's leaf instances in floorplan order: the placed ones of `rec` (a compiled channel), or,
+    with no layout, the floorplan's with connections() (the nets the placer gives them)."""
+    if rec is None:
+        conns = connections()
+        return [Instance(i, c, 0, 0, o, pins=conns[i]) for i, c, o in FLOORPLAN]
+    order = {i: k for k, (i, _, _) in enumerate(FLOORPLAN)}
+    return sorted(rec.instances, key=lambda x: order.get(x.name, len(order)))
+
+
+def netlist(refs: dict[str, str], cell_pins: dict[str, list[str]], rec: Records | None = None) -> str:
+    """THE channel netlist: the kit standard cells by reference, every leaf's subcircuit once (`refs`: cell
+    -> its SPICE: the schematic the leaf signed off with, or its RC extraction) and the channel top.  The
+    layout's LVS reference (tedac channel: `rec` = the placed records) and the benches' DUT (tedac bench:
+    no layout, the same connections) are this one text, so the channel that is benched is the one drawn."""
+    from tedac.compiler import netlister
+    missing = [c for c in cells() if c not in refs]
+    if missing:
+        raise TedacError(f"channel netlist: no subcircuit for {', '.join(missing)}")
+    parts = [f"* {CELL}: one TEDAC channel (tedac.compiler.channel.netlist): leaf subcircuits + channel top",
+             f".include {T.stdcell_spice()}"]
+    for c in cells():       # the kit cells are included once, above
+        parts.append(re.sub(r"^\.include .*$", "", refs[c], flags=re.M | re.I))
+    top = Records(CELL, list(PINS))
+    top.instances = instances(rec)
+    parts.append(netlister.hier_spice(top, cell_pins, title="one TEDAC channel, assembled"))
+    return "\n".join(parts) + "\n"
 
 
 # ------------------------------------------------------------------ leaf geometry

@@ -17,7 +17,6 @@ Everything is written into a temporary folder next to `-o` and moved into place 
 from __future__ import annotations
 
 import json
-import re
 import shutil
 import sys
 import time
@@ -27,7 +26,7 @@ from pathlib import Path
 
 from tedac import leaves
 from tedac.compiler import channel as CH
-from tedac.compiler import netlister, tiler
+from tedac.compiler import tiler
 from tedac.errors import TedacError
 from tedac.flow import digitalflow, leafflow, signoff
 from tedac.flow.signoff import lvs_tcl
@@ -113,10 +112,10 @@ def leaf_files(leaf_dir: Path) -> dict[str, LeafFiles]:
             if not p.exists():
                 missing.append(str(p))
         if cell in CH.DIGITAL and f.ref.exists():
-            m = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", f.ref.read_text(), re.M | re.I)
-            if not m:
-                raise TedacError(f"{f.ref}: no .subckt {cell}")
-            f.pins = m.group(1).split()
+            try:
+                f.pins = digitalflow.ref_pins(f.ref.read_text(), cell)
+            except TedacError as e:
+                raise TedacError(f"{f.ref}: {e}")
         res = d / "results.json"
         if res.exists() and not json.loads(res.read_text()).get("ok", False) and cell not in CH.DIGITAL:
             # benches may fail in a leaf build; the layout checks must not
@@ -199,17 +198,11 @@ def write_layout(d: CH.ChannelDesign, files: dict[str, LeafFiles], work: Path) -
 
 
 def reference(d: CH.ChannelDesign, files: dict[str, LeafFiles], dest: Path) -> Path:
-    """The LVS reference: the leaves' own schematic subcircuits (standard-cell blocks: synthesized
-    netlists, kit cells from the kit) followed by the channel top written from the records."""
-    parts = [f"* LVS reference of {CH.CELL}: the leaves' schematics + the channel top (tedac channel)",
-             f".include {T.stdcell_spice()}"]
-    for _, cell, _ in CH.FLOORPLAN:
-        text = files[cell].ref.read_text()
-        text = re.sub(r"^\.include .*$", "", text, flags=re.M | re.I)   # the kit cells are included once above
-        parts.append(text)
-    cell_pins = {c: f.pins for c, f in files.items()}
-    parts.append(netlister.hier_spice(d.rec, cell_pins, title="one TEDAC channel, assembled"))
-    dest.write_text("\n".join(parts) + "\n")
+    """The LVS reference: the channel netlist (compiler/channel.netlist, the benches' DUT too) of the
+    leaves' own schematic subcircuits (standard-cell blocks: synthesized netlists, kit cells from the kit)
+    and the channel top written from the placed records."""
+    refs = {c: f.ref.read_text() for c, f in files.items()}
+    dest.write_text(CH.netlist(refs, {c: f.pins for c, f in files.items()}, d.rec))
     return dest
 
 

@@ -194,6 +194,14 @@ def reference(nl_spice: Path, cell: str, dest: Path) -> Path:
     return dest
 
 
+def ref_pins(text: str, cell: str) -> list[str]:
+    """The ports of `cell` in its LVS reference (the alias ports dropped), in order."""
+    m = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", re.sub(r"\n\+", " ", text), re.M | re.I)
+    if not m:
+        raise TedacError(f"no .subckt {cell} in its reference netlist")
+    return m.group(1).split()
+
+
 def check(res: DigitalResult, work: Path, cell: str, merged: Path, ref: Path, pex: bool) -> None:
     """Magic DRC, KLayout kit deck, hierarchical LVS, flat RC extraction: separate processes, at most 3 at once."""
     t = time.time()
@@ -295,7 +303,7 @@ def _build(module: str, work: Path, nrows, fault, sim: bool, progress) -> Digita
     res.times["write"] = time.time() - t
     _step(progress, "DRC (Magic, KLayout), LVS, RC extraction")
     t = time.time()
-    check(res, work, module, merged, ref, pex=sim)
+    check(res, work, module, merged, ref, pex=True)     # the RC netlist: the channel's --netlist extracted
     res.times["checks"] = time.time() - t
     if sim:
         _step(progress, "extracted transistor-level bench (ngspice, tt)")

@@ -249,6 +249,11 @@ ARRAY = {
 # Appended for the standard-cell row flow (tedac/compiler/stdcells.py, rowcells.py, flow/digitalflow.py).
 # Kit cells are referenced from $PDK_ROOT at build time, never copied.
 STDLIB = "sky130_fd_sc_hd"
+# The storage nodes of the kit's latch cells, as named inside the kit's spice (sky130_fd_sc_hd.spice):
+# cell -> (the node at Q's level, the node at its complement).  dlrtp_1: a_560_425# drives the inverter
+# X0/X1 whose output a_711_21# drives Q through X6/X15.  A bench that starts from a loaded configuration
+# word holds these nodes (.ic / .nodeset) rather than Q, which the output inverter would pull back.
+LATCH_STATE = {f"{STDLIB}__dlrtp_1": ("a_560_425#", "a_711_21#")}
 
 
 def stdcell_dir() -> Path:

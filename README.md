@@ -34,7 +34,7 @@ Needs on PATH: magic, netgen, klayout, ngspice; `PDK_ROOT` (default `/opt/pdk`) 
 
 Leaves today: `capunit_mim_m3` (unit MIM of the delay array), `ls_1v8_3v3` (level shifter and
 pad driver), `csp` (charge-sensitive preamp with test-injection cap and enable; docs/csp-layout.md), `deadtime` (the RC dead-window one-shot of
-the ToT blocker, ~250 ns; docs/fsm-layout.md), `bias` (pnp_05v5 PTAT bias core with start-up, enable and standby: IB1/IB2 = 10 uA for the csp and the signal path; 5x5 kit pnp array by reference), `comparator`, `thrdac`, `shaper` and `buffer` (the channel's comparator, its threshold DAC with trim and hysteresis, the differential low-pass and the source-follower buffer; from tests/cases/*_schematic.spice through tedac/leaves/sigleaf.py; `biasgen`: the signal-path bias, IBSP mirrored to 2.5 uA for buffer/comparator/thrdac and a constant-gm IBS for the shaper, EN low = off; `delay`: Rd/Rz res_xhigh_po with C_fixed and the 5-bit switched MIM array drawn in the leaf, tau 21 ns at code 16 (25 ns extracted); `accouple`: the AC coupling of the csp output into the buffer, 5.5 pF MIM into ~2.5 MOhm res_xhigh_po, fc 11.6 kHz (10.6 kHz extracted), with an enable clamp one-shot). Each leaf builds into `build/leaf/NAME/`: `NAME.tcl` (Magic script using the kit's
+the ToT blocker, ~250 ns; docs/fsm-layout.md), `bias` (pnp_05v5 PTAT bias core with start-up, enable and standby: IB1/IB2 = 10 uA for the csp and the signal path; 5x5 kit pnp array by reference), `comparator`, `thrdac`, `shaper` and `buffer` (the channel's comparator, its threshold DAC with trim and hysteresis, the differential low-pass and the source-follower buffer; from design/*.spice through tedac/leaves/sigleaf.py; `biasgen`: the signal-path bias, IBSP mirrored to 2.5 uA for buffer/comparator/thrdac and a constant-gm IBS for the shaper, EN low = off; `delay`: Rd/Rz res_xhigh_po with C_fixed and the 5-bit switched MIM array drawn in the leaf, tau 21 ns at code 16 (25 ns extracted); `accouple`: the AC coupling of the csp output into the buffer, 5.5 pF MIM into ~2.5 MOhm res_xhigh_po, fc 11.6 kHz (10.6 kHz extracted), with an enable clamp one-shot). Each leaf builds into `build/leaf/NAME/`: `NAME.tcl` (Magic script using the kit's
 `sky130::*_draw` generators), `NAME.mag`, `NAME.gds`, `NAME.spice` (schematic, LVS reference),
 `NAME_lvs.spice`, `NAME_pex.spice`, `drc.log`, `klayout_drc.lyrdb`, `lvs.log`, `report.md`,
 `results.json`. Failed builds leave nothing behind (set `TEDAC_KEEP_FAILED=1` to keep logs in
@@ -62,4 +62,5 @@ folder, printed under the table and kept in `report.md` / `results.json` (`error
 | `specs/`, `docs/` | specification as data (`channel.yaml` rows, `benches.yaml` bench forms, `unmet.yaml` the ledger of unmet figures), hand analysis, datasheet |
 | `tedac/ledger.py` | the one judgment of a spec row: a failure must be listed in `specs/unmet.yaml`, a listed condition that passes is stale; used by `tedac spec/bench/leaf` and the tests |
 | `tedac/pool.py` | the one pool of tool processes of a command (`--jobs`, default `nproc`): every ngspice, Magic, netgen, KLayout, Yosys, iverilog run goes through it |
-| `tests/cases/` | inputs the project wrote; `tests/fixtures/` files taken from elsewhere |
+| `design/` | the designer's schematics, one file per block (`design/NAME.spice`: csp, bias, biasgen, accouple, buffer, delay, shaper, comparator, thrdac, deadtime, ls_1v8_3v3); each leaf's devices, LVS reference and bench model come from it; the channel's own netlist is written by `tedac/compiler/channel.py` (`netlist`: the leaves' subcircuits + the top from `connections()`), one text for the layout's LVS reference and every channel bench |
+| `tests/cases/` | test inputs the project wrote (PWL trains, deltas); `tests/fixtures/` files taken from elsewhere |

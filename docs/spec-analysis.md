@@ -504,9 +504,9 @@ bench limit, 50 µA, was written for one core's two outputs).
 
 ### 13a. The schematic channel benches as built (session 2, signal path)
 
-The channel netlist is `specs/benches.yaml` → `channel`: the csp leaf, then one schematic per block in
+The channel netlist was `specs/benches.yaml` → `channel`: the csp leaf, then one schematic per block in
 `tests/cases/` (biasgen, accouple, buffer, delay, shaper, comparator, thrdac) and the hierarchical top
-`design/channel.spice` (pins include SHP/SHN, the shaper differential output the shaping
+`tests/cases/channel_schematic.spice` (issue 15 replaced both by the one channel netlist, 13f; pins include SHP/SHN, the shaper differential output the shaping
 benches read, and the D/T/R code pins driven by bench-only DC sources from `codes`). Where the built bench
 differs from the table above, this is what runs:
 - peaking / sensitivity / blr: a 1 ns delta current (`delta_1ns.pwl`), t0 = start of the main pulse (5 %
@@ -715,6 +715,48 @@ itl4 = 10, its own defaults, written into every run folder's .spiceinit); a tran
 stops by itself and the guarded channel decks say where it ended (`TEDAC tran_done`), so a short record
 is one failure line naming the run folder, never figures. Every tool process reads /dev/null and runs in
 the command's one pool of `--jobs` slots (default nproc).
+
+### 13f. The channel that is benched is the channel that is drawn (issue 15)
+
+**One netlist.** Until issue 15 the channel benches simulated `tests/cases/channel_schematic.spice`: an EN
+pin, the D/T/R codes from ideal sources, no trim_sr, tot_fsm, deadtime or level shifter; the layout that LVS
+matched was another netlist, written from the placement records. Now `tedac/compiler/channel.py` writes the
+channel's one netlist (`netlist`: the kit cells by reference, every leaf's subcircuit once, the channel top
+from `connections()`): `tedac channel` writes it as the LVS reference (the top from the placed records,
+which carry the same connections) and every channel bench includes it (`engine.channel_netlist`; the leaves'
+schematic subcircuits as their sign-off used them, the standard-cell blocks synthesized as their LVS
+reference is). `tests/test_channel_layout.py::test_bench_dut_is_the_lvs_reference` compares the bench DUT
+with the LVS reference of the built channel: the same text, subcircuit for subcircuit. The designer's
+schematics moved from `tests/cases/` to `design/NAME.spice`.
+
+**Driven as the chip is.** The benches hook up the channel's own pins (IN, TP, IBIAS, IBSP, SHP/SHN, TOT,
+RST_N/SCLK/SDI/SLD/SDO, TP_EN, VDD/VSS/VDDIO); ToT and secondaries are read at the level shifter's pad-side
+output TOT into a 10 pF pad load on VDDIO (3.3 V; 3.6 V in the standby bench), and the level shifter rows
+are measured in the channel from the FSM output cell that drives it (sky130_fd_sc_hd and3_1), every edge
+of the tot bench (`ls_tpd`, `ls_dcd`). The configuration word reaches the channel by one of three modes
+(specs/benches.yaml `config`, `engine.config_text`), and every deck checks the word in the channel's cfg
+nets (`TEDAC cfg_ok`; a word that did not arrive is one failure line, no figure):
+- `shift` (enable, enable_bias): the chip's sequence at transistor level. RST_N low from t = 0 (the DC
+  point is the reset state: ch_en = 0, the channel in standby), the 18 bits MSB first on SCLK (20 ns),
+  SLD high for one period; ch_en rises with SLD and the enable time is counted from there.
+- `reset` (standby): RST_N held low, every bit 0 (the state a loaded word with ch_en = 0 leaves too).
+- `preset` (the hit benches: peaking, sensitivity, blr, enc, tot, secondaries, power): the state long after
+  the load. The 18 shadow latches' storage nodes (kit node names in `tedac/tech/sky130.py` LATCH_STATE) are
+  held at the word for the DC point (`.ic` for the transient's, `.nodeset` for the `.noise`'s), then free.
+  This is a bench-side stimulus, documented here because the shift sequence is too dear to run before
+  every hit: measured at tt/27 C/1.8 V on this machine, the 0.45 us shift phase alone took 90-110 s of
+  ngspice (8,800-12,000 Newton iterations on ~1,550-2,080 time points: the 36 flops and latches switching
+  on 1 ns edges, ~850 kit transistors), and with the 2.5 us the channel then needs to settle after the
+  enable, one 1 us peaking case took 355 s (against 27 s before issue 15): about 250 CPU-min for the CI
+  form alone. The shift path itself is exercised at transistor level by the enable benches (their cfg_ok
+  after the load) and the word order by `tests/test_channel.py::test_shift_sequence_loads_the_word_msb_first`.
+
+**What it costs.** The standard cells at transistor level make every iteration about twice as dear (the
+~900 kit transistors of trim_sr and tot_fsm are evaluated at every step even when static) and the OP
+guard's DC points slower; the sparse KLU solver (`.options klu` in the channel decks) takes back 1.6x
+(94 s against 150 s of CPU for the tt peaking case). The CI form runs each delta case once: the tot bench
+judges sensitivity, peaking, BLR, ToT, and the level shifter rows at tt/ss/ff x 5/10/20/50/100 fC, and the
+peaking, sensitivity and blr benches' own short forms are one tt case each.
 
 ## 14. Confirm / revise
 
