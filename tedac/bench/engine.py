@@ -505,14 +505,18 @@ def config_text(mode: str, ch: dict, bdef: dict, vdd: float, netlist_text: str) 
               stimulus of the hit benches: shifting the word in at transistor level costs 90-110 s of
               ngspice per case at tt before the first hit, and the enable settling 2.5 us more (355 s per
               1 us peaking case instead of 50 s; docs/spec-analysis.md 13f).  The deck checks the word
-              in the channel's cfg nets (cfg_check)."""
+              in the channel's cfg nets (cfg_check).
+    nodeset -- the same held by .nodeset alone, for a deck whose .noise solves its own DC point: ngspice's
+              .noise has no KLU and ignores .ic, and with the sparse solver .ic and .nodeset on the same
+              nodes left the latches at 0 (ch_en low) in the .noise's DC point at tt/27 C/1.8 V, where
+              .nodeset alone under direct Newton (no gmin stepping) holds the word."""
     if mode == "shift":
         return config_sources(ch, bdef, vdd)
-    if mode not in ("reset", "preset"):
-        raise TedacError(f"specs/benches.yaml: config mode '{mode}' (known: shift, reset, preset)")
+    if mode not in ("reset", "preset", "nodeset"):
+        raise TedacError(f"specs/benches.yaml: config mode '{mode}' (known: shift, reset, preset, nodeset)")
     rst = 0 if mode == "reset" else vdd
     lines = [f"Vrst RST_N VSS {rst:g}", "Vsclk SCLK VSS 0", "Vsdi SDI VSS 0", "Vsld SLD VSS 0"]
-    if mode == "preset":
+    if mode in ("preset", "nodeset"):
         word = config_word(ch, bdef)
         held = []
         for k, inst in sorted(shadow_latches(netlist_text).items()):
@@ -521,7 +525,7 @@ def config_text(mode: str, ch: dict, bdef: dict, vdd: float, netlist_text: str) 
             q, qn = T.LATCH_STATE[cell]
             held += [f"v(xch.xsr.{inst}.{q})={word[k] * vdd:g}", f"v(xch.xsr.{inst}.{qn})={(1 - word[k]) * vdd:g}"]
         # and the csp's high-impedance input loop near its live point (EN high), as the guards expect
-        lines += [".ic " + " ".join(held), ".nodeset " + " ".join(held),
+        lines += ([".ic " + " ".join(held)] if mode == "preset" else []) + [".nodeset " + " ".join(held),
                   f".nodeset v(IN)={0.47 * vdd:g} v(xch.cspo)={0.47 * vdd:g}"]
     return "\n".join(lines)
 
