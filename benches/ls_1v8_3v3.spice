@@ -1,6 +1,14 @@
 * TEDAC bench: ls_1v8_3v3 (1.8 V -> 3.3 V level shifter + pad driver)
-* Placeholders: @PDKLIB@ @CORNER@ @DUT@ @VDD@ @VDDIO@ @TEMP@ @CLOAD@
+* Placeholders: @PDKLIB@ @CORNER@ @KITSPICE@ (kit cell spice, included from $PDK_ROOT) @DUT@
+*   @VDD@ @VDDIO@ @TEMP@ @CLOAD@
+* A is driven by the cell that drives it in the channel, never by an ideal edge: the FSM's
+* output cell sky130_fd_sc_hd__and3_1 (tot_out = tot_in & pass & en, rtl/tot_fsm.v; yosys puts
+* tot_in on its pin A).  The ideal pulses drive that pin, B and C (pass, en) are tied high.
+* Delays are measured from A (the and3_1 output X, 50 % of VDD) to Y (50 % of VDDIO).
+* The and3_1 has its own 1.8 V source (VDDF, same value as VDD) so that idd_* / idle_* stay
+* the level shifter's own currents.
 .lib @PDKLIB@ @CORNER@
+.include @KITSPICE@
 .include @DUT@
 .param pvdd=@VDD@ pvddio=@VDDIO@
 .temp @TEMP@
@@ -9,8 +17,11 @@
 Vvss VSS 0 0
 Vvdd VDD 0 {pvdd}
 Vvddio VDDIO 0 {pvddio}
-* A: low, 10 ns high pulse (5-15 ns, edges 100 ps), low, 100 ns high pulse (40-140 ns), low to 200 ns
-VA A 0 DC 0 PWL(0 0 5n 0 5.1n {pvdd} 15.1n {pvdd} 15.2n 0 40n 0 40.1n {pvdd} 140.1n {pvdd} 140.2n 0 200n 0)
+Vvddf VDDF 0 {pvdd}
+* the and3_1 input: low, 10 ns high pulse (5-15 ns, edges 100 ps), low, 100 ns high pulse (40-140 ns), low to 200 ns
+VA AIN 0 DC 0 PWL(0 0 5n 0 5.1n {pvdd} 15.1n {pvdd} 15.2n 0 40n 0 40.1n {pvdd} 140.1n {pvdd} 140.2n 0 200n 0)
+* the driving cell of the channel (the FSM's tot_out): A B C VGND VNB VPB VPWR X
+Xdrv AIN VDDF VDDF VSS VSS VDDF VDDF A sky130_fd_sc_hd__and3_1
 Xdut A Y VDD VDDIO VSS ls_1v8_3v3
 Cload Y 0 @CLOAD@
 

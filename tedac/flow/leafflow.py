@@ -107,7 +107,7 @@ def run_benches(leaf: Leaf, dut: Path, work: Path, tag: str, short: bool, jobs: 
         conds = b.short if (short and b.short) else b.conditions
         template = (ngspice.BENCHES / b.deck).read_text()
         for i, c in enumerate(conds):
-            params = {"pdklib": T.spice_lib(), "dut": dut, **c}
+            params = {"pdklib": T.spice_lib(), "kitspice": T.stdcell_spice(), "dut": dut, **c}
             decks.append((ngspice.fill(template, params), work / f"{tag}_{b.name}_{i:03d}"))
             index.append((b.name, c))
     results = ngspice.run_many(decks, jobs, progress)
