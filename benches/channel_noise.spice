@@ -1,15 +1,15 @@
 * TEDAC channel ENC bench: the whole channel with Cdet at IN; a 1 ns delta charge (@CHARGE@ C) gives the
 * gain at the shaper differential output, then .noise at that output (1 kHz - 10 GHz).
 * ENC [e-] = sqrt(integrated output noise) / (peak output per electron).  Printed: TEDAC enc, vnoise, gain.
-* The channel is the layout's LVS reference, configured by the bench's config mode (nodeset: the shadow latches held at
-* the word by .nodeset for the transient's DC point and the .noise's).
+* The channel is the layout's LVS reference, configured by the bench's config mode (preset: the shadow latches held at
+* the word by .ic for the transient's DC point and by .nodeset for the .noise's, engine.DC_TRIES).
 .lib @PDKLIB@ @CORNER@
 .include @NETLIST@
 .temp @TEMP@
 .param pvdd=@VDD@
-* no klu (ngspice's .noise does not run with it) and no gmin stepping: direct Newton is the DC algorithm
-* that honours the .nodeset holding the configuration word (engine.config_text, mode nodeset)
-.options method=gear reltol=1e-4 gminsteps=0
+* klu: the sparse KLU solver for the transient, 1.6x less CPU on the channel with its standard cells; the
+* .noise runs on the sparse solver (ngspice's .noise does not run with KLU: engine.dcguard sets it)
+.options method=gear reltol=1e-4 noopiter klu
 Vvdd VDD 0 {pvdd}
 Vvss VSS 0 0
 @SUPPORT@

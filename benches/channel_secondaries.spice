@@ -19,7 +19,7 @@ Iin VSS IN @PWL@
 @INSTANCE@
 .control
 setseed @SEED@
-@OPGUARD@tran 0.1n @TSTOP@ @TREC@ 0.5n
+@OPGUARD@tran 0.1n @TSTOP@ 0 0.5n
 let out = @OUTPUT@
 wrdata @WAVE@ out v(@TOT@) v(@TOT_CORE@) v(@TOT_CMP@)
 @CFGCHECK@

@@ -302,11 +302,14 @@ def measure_case(name: str, t: list[float], v: list[float], starts: list[float],
 OP_TRIES = ["", "gmin=1e-11", "rshunt=1e13", "gminsteps=0 gmin=1e-11", "gminsteps=0 gmin=1e-10", "gminsteps=0",
             "gminsteps=0 rshunt=1e13"]
 # .noise solves a DCOP, which lands elsewhere than the transient's DC with the same options: more tries
-# (tt/-40 C/1.98 V: only the direct-Newton and the last two of these reach the true point).  The first try is direct Newton without gmin stepping: the one that honours .nodeset, which holds the
-# preset configuration word in the shadow latches (engine.config_text; with gmin stepping the latches fell
-# to 0, ch_en low, a standby point, at ff/27 C/1.8 V); a point any try finds is accepted only when it is
-# the transient's (the check below), so the order changes the time spent, never the point.
-DC_TRIES = ["noopiter=0 gminsteps=0"] + OP_TRIES + ["gmin=1e-12 gminsteps=0", "rshunt=1e12"]
+# (tt/-40 C/1.98 V: only the direct-Newton and the last two of these reach the true point).  The first try
+# is direct Newton with no gmin or source stepping and room to converge (2000 iterations, a count): the one
+# DC algorithm that honours the .nodeset holding the configuration word in the shadow latches
+# (engine.config_text preset): with gmin stepping, or direct Newton at 100 iterations falling back to
+# source stepping, the latches fell to 0 (ch_en low, a standby point) at tt/27 C/1.8 V.  A point any try
+# finds is accepted only when it is the transient's (dcguard's check), so the order changes the time
+# spent, never the point.  Every try runs on the sparse solver: ngspice's .noise does not run with KLU.
+DC_TRIES = ["noopiter=0 gminsteps=0 itl1=2000 srcsteps=0"] + OP_TRIES + ["gmin=1e-12 gminsteps=0", "rshunt=1e12"]
 OP_PROBE = "tran 0.1n 1n 0 0.5n"      # a 1 ns transient: its first point is the DC point the deck's tran gets
 # A fresh circuit that is the case's own Monte Carlo sample: in ngspice 45 `reset` re-draws the kit's
 # mismatch (and, at corner mc, process) parameters from the random generator's current state, so a bare
@@ -379,7 +382,7 @@ def dcguard(analysis: str) -> str:
     # checked once more (fs/85 C/1.98 V read 408 e- when .noise solved its DC on its own)
     out = ["let dcok = 0"]
     for k, opt in enumerate(DC_TRIES):
-        out += ["if dcok eq 0", *[f"  {s}" for s in FRESH_SAMPLE], *([f"  option {opt}"] if opt else []), "  op",
+        out += ["if dcok eq 0", *[f"  {s}" for s in FRESH_SAMPLE], "  option sparse", *([f"  option {opt}"] if opt else []), "  op",
                 *[f"  {c}" for c in check],
                 "  if dcok eq 1", "    option noopiter=0", f"    {analysis.strip()}", "    let vn = onoise_total",
                 '    set s_vn = "$&vn"', "    op", *[f"    {c}" for c in check], "  end", "end"]
@@ -505,18 +508,15 @@ def config_text(mode: str, ch: dict, bdef: dict, vdd: float, netlist_text: str) 
               stimulus of the hit benches: shifting the word in at transistor level costs 90-110 s of
               ngspice per case at tt before the first hit, and the enable settling 2.5 us more (355 s per
               1 us peaking case instead of 50 s; docs/spec-analysis.md 13f).  The deck checks the word
-              in the channel's cfg nets (cfg_check).
-    nodeset -- the same held by .nodeset alone, for a deck whose .noise solves its own DC point: ngspice's
-              .noise has no KLU and ignores .ic, and with the sparse solver .ic and .nodeset on the same
-              nodes left the latches at 0 (ch_en low) in the .noise's DC point at tt/27 C/1.8 V, where
-              .nodeset alone under direct Newton (no gmin stepping) holds the word."""
+              in the channel's cfg nets (cfg_check).  A .noise solves its own DC point, where only .nodeset
+              acts: engine.DC_TRIES starts with the algorithm that keeps it."""
     if mode == "shift":
         return config_sources(ch, bdef, vdd)
-    if mode not in ("reset", "preset", "nodeset"):
-        raise TedacError(f"specs/benches.yaml: config mode '{mode}' (known: shift, reset, preset, nodeset)")
+    if mode not in ("reset", "preset"):
+        raise TedacError(f"specs/benches.yaml: config mode '{mode}' (known: shift, reset, preset)")
     rst = 0 if mode == "reset" else vdd
     lines = [f"Vrst RST_N VSS {rst:g}", "Vsclk SCLK VSS 0", "Vsdi SDI VSS 0", "Vsld SLD VSS 0"]
-    if mode in ("preset", "nodeset"):
+    if mode == "preset":
         word = config_word(ch, bdef)
         held = []
         for k, inst in sorted(shadow_latches(netlist_text).items()):
@@ -525,7 +525,7 @@ def config_text(mode: str, ch: dict, bdef: dict, vdd: float, netlist_text: str) 
             q, qn = T.LATCH_STATE[cell]
             held += [f"v(xch.xsr.{inst}.{q})={word[k] * vdd:g}", f"v(xch.xsr.{inst}.{qn})={(1 - word[k]) * vdd:g}"]
         # and the csp's high-impedance input loop near its live point (EN high), as the guards expect
-        lines += ([".ic " + " ".join(held)] if mode == "preset" else []) + [".nodeset " + " ".join(held),
+        lines += [".ic " + " ".join(held), ".nodeset " + " ".join(held),
                   f".nodeset v(IN)={0.47 * vdd:g} v(xch.cspo)={0.47 * vdd:g}"]
     return "\n".join(lines)
 
@@ -611,7 +611,7 @@ def run(name: str, args, fault: str | None = None) -> int:
         # the bench's clock: a hit bench starts configured (preset: its times are the input's own), an enable
         # bench's times count from the load (shift: ch_en rises with SLD at tm.t_en; recorded from 0)
         mode = bdef.get("config", "preset")
-        start, rec = (tm.t_en, 0.0) if mode == "shift" else (0.0, 0.0)
+        start = tm.t_en if mode == "shift" else 0.0
         net_text = netlist.read_text()
         for prefix, pts in sets:
             pts = [(ta + start, i) for ta, i in pts]
@@ -625,7 +625,8 @@ def run(name: str, args, fault: str | None = None) -> int:
                 params = {"pdklib": T.spice_lib(), "corner": c.corner, "netlist": netlist, "temp": c.temp,
                           "vdd": c.vdd, "vddio": vddio, "support": f".param pvddio={vddio:g}\n" + ch["support"],
                           "cdet": ch["cdet"], "pwl": pwl.to_spice_pwl(scaled), "instance": instance(), "seed": c.seed,
-                          "tstop": f"{start + tstop:.6g}", "trec": f"{rec:.6g}", "ten": f"{tm.t_en:.6g}", "ten_edge": f"{tm.t_en + 1e-9:.6g}",
+                          "tstop": f"{start + tstop:.6g}", "ten": f"{tm.t_en:.6g}",
+                          "ten_edge": f"{tm.t_en + 1e-9:.6g}",
                           "wave": "wave.txt", "output": ch["output"], "tot": ch["tot"], "tot_core": ch["tot_core"],
                           "tot_cmp": ch["tot_cmp"], "config": config_text(mode, ch, bdef, c.vdd, net_text),
                           "cfgcheck": cfg_check(ch, bdef, c.vdd, mode),
