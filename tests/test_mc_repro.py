@@ -123,7 +123,7 @@ def test_guards_reseed_every_fresh_circuit():
     ch = engine.load_spec()["channel"]
     kinds = {"@OPGUARD@tran 0.1n 400n 0 0.5n\n": 2 * len(engine.OP_TRIES),
              "@STBYGUARD@op\n": 2 * len(engine.OP_TRIES),
-             "@DCGUARD@noise v(SHP,SHN) Iin dec 20 1k 10G\n": len(engine.DC_TRIES)}
+             "@DCGUARD@noise v(SHP,SHN) Iin dec 20 1k 10G\n": 2 * len(engine.DC_TRIES)}
     for line, resets in kinds.items():
         g = engine.guarded(line, ch, 1.8)
         assert "@OPGUARD@" not in g and "@STBYGUARD@" not in g and "@DCGUARD@" not in g

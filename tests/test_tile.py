@@ -132,7 +132,7 @@ def test_tile_area_measured(built):
 
 @needs_tools
 def test_tile_area_meets_spec_or_listed(built):
-    """Row tile_area judged like every row: today's 0.680 mm2 fails 0.6 and is listed in specs/unmet.yaml
+    """Row tile_area judged like every row: today's 0.685 mm2 fails 0.6 and is listed in specs/unmet.yaml
     (reason and plan there); the entry goes when the area passes."""
     _, out = built
     assert_meets_or_listed({"tile_area": S.collect(out.parent, S.load_rows())["tile_area"]})

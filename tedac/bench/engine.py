@@ -377,15 +377,18 @@ def dcguard(analysis: str) -> str:
              "let dcok = dcok and (abs(v(xch.a) - $s_a0) lt 2e-3) and (abs(v(SHP) - v(SHN) - $s_b0) lt 2e-3)",
              # the supply current sees a false point anywhere inside
              "let dcok = dcok and (abs(i(vvdd) - $s_i0) lt 0.01 * abs($s_i0) + 1e-6)"]
-    # per try: an `op` checked against the transient's point; then the analysis with direct Newton first,
-    # which starts from that op's solution and stays on it; then the point solved again the same way and
-    # checked once more (fs/85 C/1.98 V read 408 e- when .noise solved its DC on its own)
+    # per try: the analysis from a fresh circuit with the try's DC algorithm, then the same DC solved again
+    # by `op` from a fresh circuit with the same algorithm (the same computation: the point the analysis
+    # used) and checked.  Before issue 15 the analysis ran after a checked `op`, with direct Newton from its
+    # solution, and the point was solved again after it; with the configuration word held by .nodeset the
+    # .noise's own DC then left that solution at ss/27 C/1.8 V (24.6 uV of output noise, 25.6 e-) while both
+    # `op`s passed the check.  (fs/85 C/1.98 V read 408 e- when .noise solved its DC on its own, unchecked.)
+    setup = [*FRESH_SAMPLE, "option sparse"]
     out = ["let dcok = 0"]
     for k, opt in enumerate(DC_TRIES):
-        out += ["if dcok eq 0", *[f"  {s}" for s in FRESH_SAMPLE], "  option sparse", *([f"  option {opt}"] if opt else []), "  op",
-                *[f"  {c}" for c in check],
-                "  if dcok eq 1", "    option noopiter=0", f"    {analysis.strip()}", "    let vn = onoise_total",
-                '    set s_vn = "$&vn"', "    op", *[f"    {c}" for c in check], "  end", "end"]
+        this = [*setup, *([f"option {opt}"] if opt else [])]
+        out += ["if dcok eq 0", *[f"  {s}" for s in this], f"  {analysis.strip()}", "  let vn = onoise_total",
+                '  set s_vn = "$&vn"', *[f"  {s}" for s in this], "  op", *[f"  {c}" for c in check], "end"]
     out += ['echo "TEDAC noise_dc_ok $&dcok"']
     return "\n".join(out) + "\n"
 
@@ -827,12 +830,15 @@ def _post_enable(results) -> None:
 
 def _post_enc(results) -> None:
     """ENC = output noise / gain per electron: a gain that is not positive (a dead or inverted channel at
-    that corner), or a .noise on another DC point than the transient's, gives no ENC at all (nan, fails),
-    never a small or negative number that would pass."""
+    that corner), a .noise on another DC point than the transient's, or an ENC under the bench's physical
+    floor (`enc_floor`: seen 13.5 and 25.6 e- at ss/27 C/1.8 V, where the .noise's own DC point left the
+    channel while the checked `op` found the transient's) gives no ENC at all (nan, fails), never a small
+    or negative number that would pass."""
+    floor = float(load_spec()["benches"]["enc"]["params"]["enc_floor"])
     for _, m, _ in results:
         g = m.get("gain_per_e", math.nan)
         # noise_dc_ok 0: the .noise solved a DC point other than the transient's (the deck checks it)
-        if not (g > 0) or not (m.get("enc", math.nan) > 0) or m.get("noise_dc_ok", 1) != 1:
+        if not (g > 0) or not (m.get("enc", math.nan) >= floor) or m.get("noise_dc_ok", 1) != 1:
             m["enc"] = math.nan
 
 

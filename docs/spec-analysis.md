@@ -751,6 +751,25 @@ nets (`TEDAC cfg_ok`; a word that did not arrive is one failure line, no figure)
   form alone. The shift path itself is exercised at transistor level by the enable benches (their cfg_ok
   after the load) and the word order by `tests/test_channel.py::test_shift_sequence_loads_the_word_msb_first`.
 
+**ENC's .noise.** `.noise` solves its own DC point, where `.ic` does not act and only `.nodeset` can hold
+the word; ngspice's `.noise` does not run with KLU ("not (yet) supported"), and on the sparse solver gmin
+stepping, or direct Newton stopped at 100 iterations and falling back to source stepping, left the shadow
+latches at 0 (ch_en low: a standby point, 56 uV of output noise) at tt/27 C/1.8 V. Direct Newton with room
+to converge (2000 iterations, no gmin or source stepping) keeps the nodeset: v(IN) 0.8272896 V against the
+transient's 0.8272895 V, I(VDD) -854.645 uA against -854.668 uA, 1.0649 mV of output noise = 1133 e-, the
+pre-issue-15 figure. That is the first of the DC guard's tries (engine.DC_TRIES); every try runs on the
+sparse solver, and the point is accepted only when it is the transient's.
+
+**The level shifter from its driving cell.** The ls_1v8_3v3 leaf bench now drives A from a kit and3_1 (the
+FSM's output cell) instead of an ideal 100 ps edge: before the fix its extracted delay was 2.09-2.18 ns at
+all nine ss/1.62 V conditions (worst 2.179 ns at ss/1.62/3.6/-40 C; 1 ns input edge), over the 2 ns row.
+A 1.8 V input inverter and buffer now drive the shifter's pull-downs (A sees a 4/2 um inverter), the
+shifter and taper resized: worst 1.341 ns schematic, 1.806 ns extracted (ss/1.62/3.0/85 C), duty
+distortion 0.315 ns extracted (fs/1.62/3.6/-40 C), idle 0.087 uA; 98.95 x 36.86 um (was 95.99 x 36.06),
+DRC 0/0, LVS match; the halved pull-down still fails at ss/1.62 V. In the channel (tot bench, schematic,
+27 C/1.8 V/3.3 V) the delay from the and3_1 output to the pad is 1.09-1.33 ns, the duty distortion
+0.19-0.27 ns.
+
 **What it costs.** The standard cells at transistor level make every iteration about twice as dear (the
 ~900 kit transistors of trim_sr and tot_fsm are evaluated at every step even when static) and the OP
 guard's DC points slower; the sparse KLU solver (`.options klu` in the channel decks) takes back 1.6x
