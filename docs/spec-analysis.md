@@ -767,8 +767,8 @@ A 1.8 V input inverter and buffer now drive the shifter's pull-downs (A sees a 4
 shifter and taper resized: worst 1.341 ns schematic, 1.806 ns extracted (ss/1.62/3.0/85 C), duty
 distortion 0.315 ns extracted (fs/1.62/3.6/-40 C), idle 0.087 uA; 98.95 x 36.86 um (was 95.99 x 36.06),
 DRC 0/0, LVS match; the halved pull-down still fails at ss/1.62 V. In the channel (tot bench, schematic,
-27 C/1.8 V/3.3 V) the delay from the and3_1 output to the pad is 1.09-1.33 ns, the duty distortion
-0.19-0.27 ns.
+27 C/1.8 V/3.3 V, tt/ss/ff x 5-100 fC) the delay from the and3_1 output to the pad is 0.94-1.09 ns, the
+duty distortion 0.027-0.040 ns (1.09-1.33 ns and 0.19-0.27 ns with the level shifter before the fix).
 
 **What it costs.** The standard cells at transistor level make every iteration about twice as dear (the
 ~900 kit transistors of trim_sr and tot_fsm are evaluated at every step even when static) and the OP
