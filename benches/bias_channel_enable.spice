@@ -7,6 +7,7 @@
 * Reports: standby (uA, I(VDD) + I(VDDIO) in reset: bias core + channel, averaged 0.2..0.9 us),
 *   bias_ib1, bias_ib2 (A, the bias outputs at the end of the record).
 .lib @PDKLIB@ @CORNER@
+@CORNER_EXTRA@
 .include @NETLIST@
 .temp @TEMP@
 .param pvdd=@VDD@ pvddio=@VDDIO@

@@ -4,6 +4,7 @@
 * is written for the Python measurement (time after the load until it stays within 1 mV of its value at
 * the end of the record, 10 us after the load), and the word is checked in the cfg nets at the end.
 .lib @PDKLIB@ @CORNER@
+@CORNER_EXTRA@
 .include @NETLIST@
 .temp @TEMP@
 .param pvdd=@VDD@

@@ -4,6 +4,7 @@
 * The channel is the layout's LVS reference, configured by the bench's config mode (preset: the shadow latches held at
 * the word by .ic for the transient's DC point and by .nodeset for the .noise's, engine.DC_TRIES).
 .lib @PDKLIB@ @CORNER@
+@CORNER_EXTRA@
 .include @NETLIST@
 .temp @TEMP@
 .param pvdd=@VDD@

@@ -2,6 +2,7 @@
 * @TSTOP@ with a @CHARGE@ C, 1 ns injection every 1 us (1 MHz).  Printed: TEDAC power [mW]; the pad
 * driver's VDDIO power (level shifter into the 10 pF pad load) separately: TEDAC power_io [mW].
 .lib @PDKLIB@ @CORNER@
+@CORNER_EXTRA@
 .include @NETLIST@
 .temp @TEMP@
 .param pvdd=@VDD@

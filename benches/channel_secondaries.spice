@@ -5,6 +5,7 @@
 * the level shifter and the comparator's own ToT; the row counts pad-side rising edges after the first per
 * track.
 .lib @PDKLIB@ @CORNER@
+@CORNER_EXTRA@
 .include @NETLIST@
 .temp @TEMP@
 .param pvdd=@VDD@

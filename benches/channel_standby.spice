@@ -5,6 +5,7 @@
 * (IBIAS, IBSP) come from the tile's shared bias core; here they are fed from a separate bench supply (Vref)
 * so that only the channel's own current is counted (the bias core's standby is the bias leaf's figure).
 .lib @PDKLIB@ @CORNER@
+@CORNER_EXTRA@
 .include @NETLIST@
 .temp @TEMP@
 .param pvdd=@VDD@

@@ -5,6 +5,7 @@
 * the level shifter's pad-side output (TOT into the 10 pF pad load, VDDIO), the FSM output cell that drives
 * the level shifter and the comparator's own ToT.  Hook-up: specs/benches.yaml (channel section).
 .lib @PDKLIB@ @CORNER@
+@CORNER_EXTRA@
 .include @NETLIST@
 .temp @TEMP@
 .param pvdd=@VDD@

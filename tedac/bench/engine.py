@@ -625,7 +625,8 @@ def run(name: str, args, fault: str | None = None) -> int:
             for c in todo:
                 scaled = pwl.scale_to_charge(pts, c.charge)
                 d = work / (prefix + c.tag)
-                params = {"pdklib": T.spice_lib(), "corner": c.corner, "netlist": netlist, "temp": c.temp,
+                params = {"pdklib": T.spice_lib(), "corner": c.corner, "corner_extra": T.corner_extra(c.corner),
+                          "netlist": netlist, "temp": c.temp,
                           "vdd": c.vdd, "vddio": vddio, "support": f".param pvddio={vddio:g}\n" + ch["support"],
                           "cdet": ch["cdet"], "pwl": pwl.to_spice_pwl(scaled), "instance": instance(), "seed": c.seed,
                           "tstop": f"{start + tstop:.6g}", "ten": f"{tm.t_en:.6g}",

@@ -44,6 +44,19 @@ def spice_lib() -> Path:
     return _need(kit() / "libs.tech/combined/sky130.lib.spice")
 
 
+def corner_extra(corner: str) -> str:
+    """Model files a corner's section of the combined library lacks, as deck lines.  Its `mc` section (process
+    and mismatch Monte Carlo) leaves out corners/tt.spice's special_nfet_01v8 / special_pfet_01v8_hvt models
+    (libs.ref/sky130_fd_pr), the devices inside the kit's standard cells (a channel deck at `mc` stopped on
+    "unknown subckt ... sky130_fd_pr__special_nfet_01v8"): they are taken at tt there, so the standard
+    cells carry no Monte Carlo variation (they only hold the configuration and gate the ToT)."""
+    if corner != "mc":
+        return ""
+    pr = kit() / "libs.ref/sky130_fd_pr/spice"
+    return "\n".join(f".include {_need(pr / f'sky130_fd_pr__{dev}__{part}.spice')}"
+                     for dev in ("special_nfet_01v8", "special_pfet_01v8_hvt") for part in ("tt.pm3", "mismatch.corner"))
+
+
 def spinit() -> Path:
     return _need(kit() / "libs.tech/ngspice/spinit")
 
