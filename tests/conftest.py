@@ -93,3 +93,41 @@ def assert_meets_or_listed(measured: dict) -> None:
     from tedac import ledger, spec
     probs = ledger.problems(spec.load_rows(), measured)
     assert not probs, "\n".join(probs)
+
+
+# the channel benches' CI forms, by the test file that runs them: each file goes to one pytest-xdist worker
+# (--dist loadfile), and with trim_sr, tot_fsm, deadtime and the level shifter at transistor level one file
+# holding them all ran ~100 min on one worker; split so the workers share them
+CHANNEL_BENCHES = {
+    "test_channel.py": ["delaycode", "threshold", "standby"],
+    "test_channel_hits.py": ["tot", "sensitivity", "peaking", "blr"],
+    "test_channel_noise.py": ["enc"],
+    "test_channel_events.py": ["secondaries", "power", "enable"],
+}
+
+
+def channel_args(build, **kw):
+    """`tedac bench` arguments for a test: the CI form on the schematic channel, two tool processes."""
+    import types
+    a = dict(short=True, corners=None, charge=None, temps=None, vdd=None, mc=0, seed=1, jobs=2,
+             netlist="schematic", input=None, build=str(build))
+    a.update(kw)
+    return types.SimpleNamespace(**a)
+
+
+def channel_short(bench: str, build) -> None:
+    """The CI form of one channel bench (with its `extra` worst conditions): every row measured on the
+    schematic channel, each failure listed in specs/unmet.yaml and no listed condition passing; the
+    command's exit code says the same."""
+    from tedac import spec as S
+    from tedac.bench import engine
+    rc = engine.run(bench, channel_args(build))
+    rows = {r["id"]: r for r in S.load_rows()}
+    meas = S.collect(build, list(rows.values()))
+    wanted = engine.load_spec()["benches"][bench]["rows"].values()
+    for rid in wanted:
+        ms = meas.get(rid, [])
+        assert ms, f"{bench}: row {rid} not measured"
+        assert all(m.netlist == "schematic" for m in ms)
+    assert_meets_or_listed({rid: meas[rid] for rid in wanted})
+    assert rc == 0

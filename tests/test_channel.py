@@ -10,12 +10,13 @@ import types
 
 import pytest
 
-from conftest import assert_meets_or_listed, needs_tools, needs_yosys
+from conftest import CHANNEL_BENCHES, channel_short, needs_tools, needs_yosys
 from tedac import spec as S
 from tedac.bench import engine
 
-BENCHES = ["peaking", "sensitivity", "blr", "enc", "tot", "secondaries", "delaycode", "threshold", "power",
-           "enable", "standby"]
+# every channel bench's CI form, spread over files so that pytest-xdist (--dist loadfile) runs them on
+# several workers (one file: ~100 min on one worker once the standard cells were in the channel)
+BENCHES = [b for f in CHANNEL_BENCHES.values() for b in f]
 
 
 def args(build, **kw):
@@ -50,21 +51,10 @@ def test_msb_open_plants_once():
 
 
 @needs_tools
-@pytest.mark.parametrize("bench", BENCHES)
+@pytest.mark.parametrize("bench", CHANNEL_BENCHES["test_channel.py"])
 def test_channel_bench_short(bench, tmp_path):
-    """The CI form of each bench (with its `extra` worst conditions): every row measured on the schematic
-    channel, each failure listed in specs/unmet.yaml and no listed condition passing; the command's exit
-    code says the same."""
-    rc = engine.run(bench, args(tmp_path))
-    rows = {r["id"]: r for r in S.load_rows()}
-    meas = S.collect(tmp_path, list(rows.values()))
-    wanted = engine.load_spec()["benches"][bench]["rows"].values()
-    for rid in wanted:
-        ms = meas.get(rid, [])
-        assert ms, f"{bench}: row {rid} not measured"
-        assert all(m.netlist == "schematic" for m in ms)
-    assert_meets_or_listed({rid: meas[rid] for rid in wanted})
-    assert rc == 0
+    """The CI form of each bench (with its `extra` worst conditions); conftest.channel_short."""
+    channel_short(bench, tmp_path)
 
 
 @needs_tools
@@ -78,19 +68,6 @@ def test_fault_delay_msb_open_caught(tmp_path):
     assert any(not S.passes(row, m["value"]) for m in res["rows"]["delaycode_dnl"])
     # a fault run never counts as a measurement of the spec
     assert "delaycode_dnl" not in S.collect(tmp_path, S.load_rows())
-
-
-@needs_tools
-def test_fault_csp_input_halved_fails_channel_enc(tmp_path):
-    """The preamp input device halved (M1 114 -> 57 fingers with its current, tedac/faults.py) inside
-    the channel: the channel's ENC row (1500 e-) fails at its worst condition, ff/1.62 V/85 C, where
-    the nominal channel passes."""
-    a = args(tmp_path, corners="ff", temps="85", vdd="1.62")
-    assert engine.run("enc", a, fault="csp_input_halved") != 0
-    assert engine.run("enc", a) == 0
-    got = {k: json.loads((tmp_path / "bench" / k / "results.json").read_text())["rows"]["enc"][0]["value"]
-           for k in ("enc", "enc.csp_input_halved")}
-    assert got["enc.csp_input_halved"] > 1500 >= got["enc"], got
 
 
 @needs_tools
