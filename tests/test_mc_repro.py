@@ -188,8 +188,8 @@ def _probe_points(case_dir: Path, work: Path) -> tuple[dict, list[tuple[str, tup
 def test_mc_enc_case_is_reproducible_and_one_sample(tmp_path):
     """`tedac bench enc --mc` at seed 3 (one case: 5 fC, 27 C, 1.8 V, corner mc) run twice gives exactly
     the same figures (==, as read back from results.csv and results.json); seed 4 gives others; and
-    inside the seed-3 case the guard's probe, the guarded gain transient and the .noise's DC point (before
-    and after the .noise) are one and the same DC point, i.e. one mismatch sample (with a bare `reset` per
+    inside the seed-3 case the guard's probe, the guarded gain transient and the .noise's DC point (solved
+    again after the .noise) are one and the same DC point, i.e. one mismatch sample (with a bare `reset` per
     try they were three: IN at 0.8246, 0.8286 and 0.8272 V)."""
     a, b = tmp_path / "a", tmp_path / "b"
     rc_a = engine.run("enc", _args(a, 3, 2))              # seeds 3 and 4, two ngspice processes
@@ -219,6 +219,7 @@ def test_mc_enc_case_is_reproducible_and_one_sample(tmp_path):
     roles = [r for r, _ in points]
     assert roles.count("analysis") == 1, roles
     k = roles.index("analysis")
-    assert roles[k - 1] == "probe" and roles[-2:] == ["op", "op"], roles
-    probe, tran, (_, noise_op), (_, after_noise) = points[k - 1][1], points[k][1], points[-2], points[-1]
-    assert probe == tran == noise_op == after_noise, points
+    # the .noise's DC point, solved again by `op` from a fresh circuit (engine.dcguard), is the same point
+    assert roles[k - 1] == "probe" and roles[-1] == "op", roles
+    probe, tran, (_, noise_op) = points[k - 1][1], points[k][1], points[-1]
+    assert probe == tran == noise_op, points
