@@ -222,4 +222,10 @@ def test_mc_enc_case_is_reproducible_and_one_sample(tmp_path):
     # the .noise's DC point, solved again by `op` from a fresh circuit (engine.dcguard), is the same point
     assert roles[k - 1] == "probe" and roles[-1] == "op", roles
     probe, tran, (_, noise_op) = points[k - 1][1], points[k][1], points[-1]
-    assert probe == tran == noise_op, points
+    assert probe == tran, points
+    # the .noise's point is solved on the sparse solver with the word held by .nodeset, the transient's on
+    # KLU with .ic: the same sample to solver precision (seen: IN and the csp output equal to 1 uV, SHP-SHN
+    # 76.6 against 60.5 uV, I(VDD) 854.611 against 854.609 uA), where another sample moves IN by millivolts
+    (a1, a2, a3, a4), (b1, b2, b3, b4) = [tuple(float(x) for x in p) for p in (tran, noise_op)]
+    assert abs(a1 - b1) < 1e-5 and abs(a2 - b2) < 1e-5 and abs(a3 - b3) < 1e-4, points
+    assert abs(a4 - b4) < 1e-4 * abs(a4), points
