@@ -221,9 +221,9 @@ def test_preset_holds_every_shadow_latch(tmp_path):
     pre = engine.config_text("preset", ch, {}, 1.8, text)
     ic = next(l for l in pre.splitlines() if l.startswith(".ic "))
     assert ic.count("v(xch.xsr.") == 36
-    k = latches[16]                                       # ch_en = 1
+    k = latches[16][0]                                    # ch_en = 1
     assert f"v(xch.xsr.{k}.a_560_425#)=1.8" in ic and f"v(xch.xsr.{k}.a_711_21#)=0" in ic
-    k = latches[17]                                       # tp_en = 0
+    k = latches[17][0]                                    # tp_en = 0
     assert f"v(xch.xsr.{k}.a_560_425#)=0" in ic
     assert "Vrst RST_N VSS 1.8" in pre and "Vrst RST_N VSS 0" in engine.config_text("reset", ch, {}, 1.8, text)
     with pytest.raises(Exception, match="config mode"):

@@ -483,8 +483,8 @@ def config_sources(ch: dict, bdef: dict, vdd: float) -> str:
                       f"Vsdi SDI VSS DC 0 {pwl(sdi)}", f"Vsld SLD VSS DC 0 {pwl(sld)}"])
 
 
-def shadow_latches(netlist_text: str) -> dict[int, str]:
-    """cfg bit -> the instance name (inside trim_sr) of the shadow latch that holds it, read from the
+def shadow_latches(netlist_text: str) -> dict[int, tuple[str, str]]:
+    """cfg bit -> (instance name inside trim_sr, kit cell) of the shadow latch that holds it, read from the
     channel netlist's trim_sr subcircuit (schematic or extracted: the latch's last pin is cfg_k)."""
     text = re.sub(r"\n\+", " ", netlist_text)
     m = re.search(r"^\.subckt\s+trim_sr\s.*?^\.ends", text, re.M | re.S | re.I)
@@ -494,7 +494,7 @@ def shadow_latches(netlist_text: str) -> dict[int, str]:
     for line in m.group(0).splitlines():
         f = line.split()
         if len(f) > 2 and f[-1] in T.LATCH_STATE and re.fullmatch(r"cfg_\d+", f[-2]):
-            out[int(f[-2][4:])] = f[0]
+            out[int(f[-2][4:])] = (f[0], f[-1])
     if sorted(out) != list(range(WORD_BITS)):
         raise TedacError(f"trim_sr: shadow latches found for cfg bits {sorted(out)}, expected 0..{WORD_BITS - 1}")
     return out
@@ -522,9 +522,7 @@ def config_text(mode: str, ch: dict, bdef: dict, vdd: float, netlist_text: str) 
     if mode == "preset":
         word = config_word(ch, bdef)
         held = []
-        for k, inst in sorted(shadow_latches(netlist_text).items()):
-            cell = next(c for c in T.LATCH_STATE if re.search(rf"^{re.escape(inst)}\s.*\s{c}\s*$",
-                                                                 netlist_text, re.M))
+        for k, (inst, cell) in sorted(shadow_latches(netlist_text).items()):
             q, qn = T.LATCH_STATE[cell]
             held += [f"v(xch.xsr.{inst}.{q})={word[k] * vdd:g}", f"v(xch.xsr.{inst}.{qn})={(1 - word[k]) * vdd:g}"]
         # and the csp's high-impedance input loop near its live point (EN high), as the guards expect
