@@ -1,8 +1,10 @@
 * TEDAC channel ENC bench: the whole channel with Cdet at IN; a 1 ns delta charge (@CHARGE@ C) gives the
 * gain at the shaper differential output, then .noise at that output (1 kHz - 10 GHz).
 * ENC [e-] = sqrt(integrated output noise) / (peak output per electron).  Printed: TEDAC enc, vnoise, gain.
-* The channel is the layout's LVS reference, configured by the bench's config mode (preset: the shadow latches held at
-* the word by .ic for the transient's DC point and by .nodeset for the .noise's, engine.DC_TRIES).
+* The channel is the layout's LVS reference, configured by the bench's config mode (preset: the shadow latches'
+* .nodeset at the word).  Two stages (engine.split_stages): the guarded transient here; then the .noise on a
+* second circuit that starts from every node of the transient's solution, its DC point checked against the
+* transient's first point (engine.dcguard).
 .lib @PDKLIB@ @CORNER@
 @CORNER_EXTRA@
 .include @NETLIST@
@@ -38,13 +40,22 @@ set s_a0 = "$&a0"
 set s_b0 = "$&b0"
 let i0 = i(vvdd)[0]
 set s_i0 = "$&i0"
-* the current plot after .noise is its integrated-noise plot (onoise_total)
-@DCGUARD@noise v(SHP,SHN) Iin dec 20 1k 10G
+* the .noise in the second stage (below), which sets s_vn; none (no true DC point): 0, no ENC (_post_enc)
+set s_vn = "0"
+if opok eq 1
+@NEXTSTAGE@
+end
 let vn = $s_vn
 let gain = $sg
 let enc = vn / gain
 echo "TEDAC enc $&enc"
 echo "TEDAC vnoise $&vn"
 echo "TEDAC gain_per_e $&gain"
+.endc
+.end
+@STAGE@
+.control
+* the current plot after .noise is its integrated-noise plot (onoise_total)
+@DCGUARD@noise v(SHP,SHN) Iin dec 20 1k 10G
 .endc
 .end

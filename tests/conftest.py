@@ -97,13 +97,17 @@ def assert_meets_or_listed(measured: dict) -> None:
 
 # the channel benches' CI forms, by the test file that runs them: each file goes to one pytest-xdist worker
 # (--dist loadfile), and with trim_sr, tot_fsm, deadtime and the level shifter at transistor level one file
-# holding them all ran ~100 min on one worker; split so the workers share them
+# holding them all ran ~100 min on one worker; split so the workers share them.  sensitivity, peaking and
+# blr are not among them: the tot bench's CI form runs the same deck on the same delta charges and judges
+# their rows at every case of theirs (CI_COVERED; test_channel.test_ci_covers_every_channel_row)
 CHANNEL_BENCHES = {
     "test_channel.py": ["delaycode", "threshold", "standby"],
-    "test_channel_hits.py": ["tot", "sensitivity", "peaking", "blr"],
+    "test_channel_hits.py": ["tot"],
     "test_channel_noise.py": ["enc"],
     "test_channel_events.py": ["secondaries", "power", "enable"],
 }
+# bench -> the CI bench that judges its rows on its CI cases (the same deck and input)
+CI_COVERED = {"sensitivity": "tot", "peaking": "tot", "blr": "tot"}
 
 
 def channel_args(build, **kw):

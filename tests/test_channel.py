@@ -10,7 +10,7 @@ import types
 
 import pytest
 
-from conftest import CHANNEL_BENCHES, channel_short, needs_tools, needs_yosys
+from conftest import CHANNEL_BENCHES, CI_COVERED, channel_short, needs_tools, needs_yosys
 from tedac import spec as S
 from tedac.bench import engine
 
@@ -37,6 +37,23 @@ def test_every_channel_row_has_a_bench():
     for b in BENCHES:
         assert "short" in defs[b] and "full" in defs[b], b
     assert engine.load_spec()["channel"]["top"] == "channel"
+
+
+def _ci_cases(bdef: dict) -> set:
+    return {(c.corner, c.charge, c.temp, c.vdd) for c in engine.cases(bdef, args("x"))}
+
+
+def test_ci_covers_every_channel_row():
+    """A channel bench left out of CI (CI_COVERED) has its rows judged in CI by a bench that runs the same
+    deck on the same input at every one of its CI cases; every other channel bench runs its CI form."""
+    defs = engine.load_spec()["benches"]
+    # enable_bias (the enable bench fed by the bias leaf, issue 7) is run by hand, not in CI: as before
+    assert set(defs) - {"enable_bias"} == set(BENCHES) | set(CI_COVERED)
+    for b, by in CI_COVERED.items():
+        assert by in BENCHES and b not in BENCHES, b
+        assert defs[b]["deck"] == defs[by]["deck"] and defs[b]["input"] == defs[by]["input"], b
+        assert set(defs[b]["rows"].values()) <= set(defs[by]["rows"].values()), b
+        assert _ci_cases(defs[b]) <= _ci_cases(defs[by]), b
 
 
 def test_tot_monotonic_rule():
@@ -127,7 +144,8 @@ def test_standby_guard_rejects_a_supply_current_point():
     ch = engine.load_spec()["channel"]
     text = engine.guarded("@STBYGUARD@op\n", ch, 1.98)
     assert f"abs(i(vvdd)[0]) lt {ch['standby_ivdd_max']:g}" in text and "v(IN)[0]" not in text
-    assert text.count("\n    op\n") == len(engine.OP_TRIES)
+    # the first try runs the op at once, each later try after its probe
+    assert text.count("\n  op\n") == 1 and text.count("\n    op\n") == len(engine.OP_TRIES) - 1
     for deck in ("channel_standby.spice", "channel_enable.spice", "bias_channel_enable.spice"):
         assert "@STBYGUARD@" in (engine.ROOT / "benches" / deck).read_text(), deck
 
@@ -213,13 +231,15 @@ def test_cfg_check_reads_the_word_in_the_channel_nets():
 @needs_yosys
 def test_preset_holds_every_shadow_latch(tmp_path):
     """preset: the storage nodes of the 18 shadow latches of the synthesized trim_sr (tech LATCH_STATE)
-    held at the word for the DC point (.ic and .nodeset), RST_N high, the shift inputs low."""
+    guessed at the word for the DC point (.nodeset), RST_N high, the shift inputs low."""
     ch = engine.load_spec()["channel"]
     text = engine.channel_netlist(engine.load_spec(), "schematic", tmp_path, tmp_path / "ch.spice").read_text()
     latches = engine.shadow_latches(text)
     assert sorted(latches) == list(range(18))
     pre = engine.config_text("preset", ch, {}, 1.8, text)
-    ic = next(l for l in pre.splitlines() if l.startswith(".ic "))
+    # .nodeset only: an .ic on the latches sent gmin stepping to a dead csp (engine.FIRST_TRY)
+    assert not any(l.startswith(".ic ") for l in pre.splitlines())
+    ic = next(l for l in pre.splitlines() if l.startswith(".nodeset v(xch.xsr."))
     assert ic.count("v(xch.xsr.") == 36
     k = latches[16][0]                                    # ch_en = 1
     assert f"v(xch.xsr.{k}.a_560_425#)=1.8" in ic and f"v(xch.xsr.{k}.a_711_21#)=0" in ic

@@ -25,12 +25,11 @@ def m(v, at, net="schematic"):
 
 
 def test_ledger_holds_todays_rows():
-    """Three spec rows (tile area, trim range at -40 C, ENC at ss/27 C/1.8 V on the one channel netlist) and
-    three leaf figures that the full form of `make` fails (comparator offset and delay at sf/-40 C, shaper
+    """Two spec rows (tile area, trim range at -40 C) and three leaf figures that the full form of `make` fails (comparator offset and delay at sf/-40 C, shaper
     output common mode at 1.62 V)."""
     entries = ledger.load()
     assert [e.row for e in entries] == ["tile_area", "trim_range", "comparator/comparator.offset",
-                                        "comparator/comparator.tpd_rise", "shaper/shaper.vcm_out", "enc"]
+                                        "comparator/comparator.tpd_rise", "shaper/shaper.vcm_out"]
     trim = entries[1]
     assert [ledger.condition_text(c) for c in trim.conditions] == ["ff -40 C 1.62 V", "sf -40 C 1.62 V",
                                                                   "sf -40 C 1.98 V"]
@@ -141,7 +140,7 @@ def test_spec_unmet_prints_the_ledger():
     p = subprocess.run([sys.executable, "-m", "tedac.cli", "spec", "--unmet"], capture_output=True, text=True,
                        env=dict(os.environ, COLUMNS="200"))
     assert p.returncode == 0, p.stderr
-    for word in ("specs/unmet.yaml", "tile_area", "trim_range", "shaper/shaper.vcm_out", "enc", "6 figure(s) not met yet"):
+    for word in ("specs/unmet.yaml", "tile_area", "trim_range", "shaper/shaper.vcm_out", "5 figure(s) not met yet"):
         assert word in p.stdout, word
 
 

@@ -121,8 +121,9 @@ def test_guards_reseed_every_fresh_circuit():
     """Each guard kind: every reset is `setseed @SEED@` + `reset`, and every analysis inside (probe, guarded
     analysis, the .noise and its DC checks) runs on such a fresh circuit; the case's seed fills them all."""
     ch = engine.load_spec()["channel"]
-    kinds = {"@OPGUARD@tran 0.1n 400n 0 0.5n\n": 2 * len(engine.OP_TRIES),
-             "@STBYGUARD@op\n": 2 * len(engine.OP_TRIES),
+    # the first try runs the analysis at once (one fresh circuit), each later one probes first (two)
+    kinds = {"@OPGUARD@tran 0.1n 400n 0 0.5n\n": 2 * len(engine.OP_TRIES) - 1,
+             "@STBYGUARD@op\n": 2 * len(engine.OP_TRIES) - 1,
              "@DCGUARD@noise v(SHP,SHN) Iin dec 20 1k 10G\n": 2 * len(engine.DC_TRIES)}
     for line, resets in kinds.items():
         g = engine.guarded(line, ch, 1.8)

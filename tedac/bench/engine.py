@@ -299,17 +299,32 @@ def measure_case(name: str, t: list[float], v: list[float], starts: list[float],
 # DC algorithms tried in order, each from a fresh circuit (reset): which one lands on the true point
 # depends on corner, supply and temperature (seen: default fails at ff/27/1.8; gmin stepping at 1e-11 or a
 # 1e13 shunt succeed at ss/-40/1.8 where source stepping gives the false point above)
-OP_TRIES = ["", "gmin=1e-11", "rshunt=1e13", "gminsteps=0 gmin=1e-11", "gminsteps=0 gmin=1e-10", "gminsteps=0",
-            "gminsteps=0 rshunt=1e13"]
+# The first try: direct Newton from the deck's .nodeset (the configuration word in the shadow latches, the csp
+# loop near its live point) and, where Newton does not converge in itl1 iterations, ngspice's transient OP
+# (optran: a pseudo-transient from Newton's last iterate), with no gmin or source stepping.  It is the one
+# algorithm that honours the .nodeset: gmin stepping starts from 0 V everywhere (the latches fell to 0,
+# ch_en low), and an .ic on the latches instead sent gmin stepping to a dead csp (IN at 0 V, 141 mA from
+# VDD) four tries running at tt/27 C/1.8 V (262 s for one tot case).  The pseudo-transient runs 200 us in
+# 2 us steps: ngspice's default 10 us left the AC-coupled node (2.5 MOhm x 5.4 pF, 13.5 us) at 54 mV and
+# 15 mV of shaper baseline at ss/27 C/1.8 V, and 0.2 mV of baseline at tt; after 200 us it is at 45 nV and
+# the baseline at 0 (tot deck, ss, tt and ff at 27 C/1.8 V: 17-36 s with the load, the word held).  The later
+# tries are the older list; every try starts from a fresh circuit (setseed + reset: 1.2-1.6 s here).
+FIRST_TRY = "noopiter=0 gminsteps=0 srcsteps=0"
+OPTRAN = "optran 1 0 0 2u 200u 0"
+# The .noise's own DC point runs ngspice's default pseudo-transient (100 ns steps, 10 us): in a .noise, the
+# 2 us / 200 us one took 713 s at tt/27 C/1.8 V (the default: 36 s), and the .noise starts from the
+# transient's own solution (NOISE_STAGE), so that 10 us have nothing left to settle.
+OPTRAN_NOISE = "optran 1 0 0 100n 10u 0"
+# the stepping options every later try starts from (ngspice's defaults, with the decks' noopiter), so that the
+# first try's settings do not carry into them (its pseudo-transient length does: the last resort of each)
+STEPPING = "noopiter gminsteps=10 srcsteps=10"
+OP_TRIES = [FIRST_TRY, "", "gmin=1e-11", "rshunt=1e13", "gminsteps=0 gmin=1e-11", "gminsteps=0 gmin=1e-10",
+            "gminsteps=0", "gminsteps=0 rshunt=1e13"]
 # .noise solves a DCOP, which lands elsewhere than the transient's DC with the same options: more tries
-# (tt/-40 C/1.98 V: only the direct-Newton and the last two of these reach the true point).  The first try
-# is direct Newton with no gmin or source stepping and room to converge (2000 iterations, a count): the one
-# DC algorithm that honours the .nodeset holding the configuration word in the shadow latches
-# (engine.config_text preset): with gmin stepping, or direct Newton at 100 iterations falling back to
-# source stepping, the latches fell to 0 (ch_en low, a standby point) at tt/27 C/1.8 V.  A point any try
+# (tt/-40 C/1.98 V: only the direct-Newton and the last two of these reach the true point).  A point any try
 # finds is accepted only when it is the transient's (dcguard's check), so the order changes the time
 # spent, never the point.  Every try runs on the sparse solver: ngspice's .noise does not run with KLU.
-DC_TRIES = ["noopiter=0 gminsteps=0 itl1=2000 srcsteps=0"] + OP_TRIES + ["gmin=1e-12 gminsteps=0", "rshunt=1e12"]
+DC_TRIES = OP_TRIES + ["gmin=1e-12 gminsteps=0", "rshunt=1e12"]
 OP_PROBE = "tran 0.1n 1n 0 0.5n"      # a 1 ns transient: its first point is the DC point the deck's tran gets
 # A fresh circuit that is the case's own Monte Carlo sample: in ngspice 45 `reset` re-draws the kit's
 # mismatch (and, at corner mc, process) parameters from the random generator's current state, so a bare
@@ -328,8 +343,9 @@ def opguard(ch: dict, vdd: float, analysis: str = OP_PROBE, live: bool = True) -
     channel-level node in the rails); every node named in the channel's `op_nodes` inside the rails (a
     high-impedance node such as the threshold DAC output once converged to 74 V at ff/-40 C/1.98 V while
     the csp looked fine, and the power bench read -17 mW); and every `op_equal` pair equal.  Each DC
-    algorithm is probed with a 1 ns transient; the deck's own analysis then runs once, from a fresh circuit
-    with the algorithm that passed, and is checked again."""
+    algorithm after the first is probed with a 1 ns transient; the deck's own analysis then runs once, from
+    a fresh circuit with the algorithm that passed, and is checked again.  The first (FIRST_TRY) runs the
+    analysis at once and checks its first point."""
     if live:
         check = ["let vi = v(IN)[0]", "let vo = v(xch.cspo)[0]",
                  f"let opok = (vi gt 0.15) and (vi lt {vdd:g} - 0.3) and (vo gt vi - 0.05) and (vo lt vi + 0.6)"]
@@ -349,7 +365,12 @@ def opguard(ch: dict, vdd: float, analysis: str = OP_PROBE, live: bool = True) -
             if words and words[0] == "tran" and len(words) > 2 else [])
     out = ["let opok = 0", "let ntry = 0", *(["let trdone = 0", "let tend = 0"] if done else [])]
     for k, opt in enumerate(OP_TRIES):
-        setup = list(FRESH_SAMPLE) + ([f"option {opt}"] if opt else [])
+        if k == 0:     # the deck's own analysis at once, checked after it
+            setup = [*FRESH_SAMPLE, f"option {opt}", OPTRAN]
+            out += ["if opok eq 0", *[f"  {s}" for s in setup], "  let ntry = 1", f"  {analysis.strip()}",
+                    *[f"  {s}" for s in done], *[f"  {s}" for s in check], "end"]
+            continue
+        setup = [*FRESH_SAMPLE, f"option {STEPPING}", *([f"option {opt}"] if opt else [])]
         out += ["if opok eq 0", *[f"  {s}" for s in setup], f"  let ntry = {k + 1}", f"  {OP_PROBE}",
                 *[f"  {s}" for s in check], "  if opok eq 1", *[f"    {s}" for s in setup],
                 f"    {analysis.strip()}", *[f"    {s}" for s in done], *[f"    {s}" for s in check], "  end", "end"]
@@ -383,14 +404,38 @@ def dcguard(analysis: str) -> str:
     # solution, and the point was solved again after it; with the configuration word held by .nodeset the
     # .noise's own DC then left that solution at ss/27 C/1.8 V (24.6 uV of output noise, 25.6 e-) while both
     # `op`s passed the check.  (fs/85 C/1.98 V read 408 e- when .noise solved its DC on its own, unchecked.)
-    setup = [*FRESH_SAMPLE, "option sparse"]
+    setup = [*FRESH_SAMPLE, "option sparse", OPTRAN_NOISE]
     out = ["let dcok = 0"]
     for k, opt in enumerate(DC_TRIES):
-        this = [*setup, *([f"option {opt}"] if opt else [])]
+        this = [*setup, *([f"option {STEPPING}"] if k else []), *([f"option {opt}"] if opt else [])]
         out += ["if dcok eq 0", *[f"  {s}" for s in this], f"  {analysis.strip()}", "  let vn = onoise_total",
                 '  set s_vn = "$&vn"', *[f"  {s}" for s in this], "  op", *[f"  {c}" for c in check], "end"]
     out += ['echo "TEDAC noise_dc_ok $&dcok"']
     return "\n".join(out) + "\n"
+
+
+# A deck's second stage (after a line `@STAGE@` in its template): a second circuit, the same netlist and
+# sources (the deck's text before .control) plus every node of the first stage's solution as .nodeset, with
+# its own .control.  The first stage reaches it by `@NEXTSTAGE@` (NEXT_STAGE): ngspice writes its present
+# node voltages (wrnodev: .ic lines, made .nodeset lines by sed, which every Debian system has) and sources
+# stage.spice, whose .control runs there and then; `set` variables carry over.  Why: the channel's .noise
+# must solve its own DC point on the sparse solver (ngspice's .noise does not run with KLU), where Newton
+# from the configuration word alone does not converge and the pseudo-transient that follows took 12 min
+# (tt/27 C/1.8 V); from the transient's solution it is the same point in 36 s, .noise included.
+STAGE_FILE = "stage.spice"
+STAGE_NODES = "stage_nodes.txt"
+NEXT_STAGE = (f"wrnodev {STAGE_NODES}", f"shell sed -i s/^.ic/.nodeset/ {STAGE_NODES}", f"source {STAGE_FILE}")
+
+
+def split_stages(deck: str) -> tuple[str, dict[str, str]]:
+    """(first-stage deck, {file name: text}) of a deck template: no second stage gives ({}); `@NEXTSTAGE@` in
+    the first stage becomes NEXT_STAGE."""
+    if "\n@STAGE@\n" not in deck:
+        return deck, {}
+    first, second = deck.split("\n@STAGE@\n", 1)
+    head = first[:first.index("\n.control")]
+    first = first.replace("@NEXTSTAGE@\n", "\n".join(NEXT_STAGE) + "\n")
+    return first, {STAGE_FILE: f"{head}\n.include {STAGE_NODES}\n{second}"}
 
 
 def guarded(template: str, ch: dict, vdd: float) -> str:
@@ -506,13 +551,13 @@ def config_text(mode: str, ch: dict, bdef: dict, vdd: float, netlist_text: str) 
               benches, whose figure starts at the load.
     reset  -- RST_N held low: every register bit 0, ch_en 0 (the standby bench's DC point).
     preset -- the state long after the word was loaded: RST_N high, SCLK/SDI/SLD low, each shadow latch's
-              storage nodes held at the word's bit for the DC point (.ic for the transient's, .nodeset for a
-              .noise's; the kit's latch node names: tech LATCH_STATE), then free.  A documented bench-side
+              storage nodes guessed at the word's bit for the DC point by .nodeset (the kit's latch node
+              names: tech LATCH_STATE), which the first DC algorithm (FIRST_TRY) keeps; no .ic: with the
+              latches clamped, gmin stepping reached a dead csp at tt/27 C/1.8 V.  A documented bench-side
               stimulus of the hit benches: shifting the word in at transistor level costs 90-110 s of
               ngspice per case at tt before the first hit, and the enable settling 2.5 us more (355 s per
               1 us peaking case instead of 50 s; docs/spec-analysis.md 13f).  The deck checks the word
-              in the channel's cfg nets (cfg_check).  A .noise solves its own DC point, where only .nodeset
-              acts: engine.DC_TRIES starts with the algorithm that keeps it."""
+              in the channel's cfg nets (cfg_check), so a try that lost the word gives no figure."""
     if mode == "shift":
         return config_sources(ch, bdef, vdd)
     if mode not in ("reset", "preset"):
@@ -526,7 +571,7 @@ def config_text(mode: str, ch: dict, bdef: dict, vdd: float, netlist_text: str) 
             q, qn = T.LATCH_STATE[cell]
             held += [f"v(xch.xsr.{inst}.{q})={word[k] * vdd:g}", f"v(xch.xsr.{inst}.{qn})={(1 - word[k]) * vdd:g}"]
         # and the csp's high-impedance input loop near its live point (EN high), as the guards expect
-        lines += [".ic " + " ".join(held), ".nodeset " + " ".join(held),
+        lines += [".nodeset " + " ".join(held),
                   f".nodeset v(IN)={0.47 * vdd:g} v(xch.cspo)={0.47 * vdd:g}"]
     return "\n".join(lines)
 
@@ -635,7 +680,9 @@ def run(name: str, args, fault: str | None = None) -> int:
                           "codes": _codes(ch, bdef, c.vdd), "charge": c.charge * 1e-15,
                           "nmc": form.get("nmc", 1) if c.corner == "mc" else 1}
                 params.update(bdef.get("params", {}))
-                decks.append((ngspice.fill(guarded(template, ch, c.vdd), params), d))
+                first, files = split_stages(guarded(template, ch, c.vdd))
+                decks.append((ngspice.fill(first, params), d,
+                              {k: ngspice.fill(v, params) for k, v in files.items()}))
                 meta.append((prefix, c, starts))
         with Progress(TextColumn(f"bench {name}"), BarColumn(), MofNCompleteColumn(), TimeElapsedColumn(),
                       console=Console(stderr=True)) as prog:
@@ -643,7 +690,7 @@ def run(name: str, args, fault: str | None = None) -> int:
             printed = ngspice.run_many(decks, args.jobs, lambda: prog.advance(task))
         results, info, failed = [], [], set()       # failed: case folders kept for their logs
         pol = ch.get("polarity", 1)
-        for (prefix, c, starts), (_, d), got in zip(meta, decks, printed):
+        for (prefix, c, starts), (_, d, _), got in zip(meta, decks, printed):
             cols = read_wave(d / "wave.txt") if (d / "wave.txt").exists() else []
             t, v = (cols[0], cols[1]) if len(cols) > 1 else ([], [])
             pad = cols[2] if len(cols) > 2 else []        # ToT at the pad (VDDIO)

@@ -72,11 +72,14 @@ def failure(rc: int, out: str, printed: bool) -> str | None:
     return f"{how}: {why[:200]}"
 
 
-def run_one(deck: str, workdir: Path) -> dict:
+def run_one(deck: str, workdir: Path, files: dict[str, str] | None = None) -> dict:
     """Run one deck in its own folder: {name: value} of the TEDAC lines it printed, plus "_error" (one line
-    naming the folder and what went wrong) when ngspice failed; a failed run's figures are nan."""
+    naming the folder and what went wrong) when ngspice failed; a failed run's figures are nan.  `files`:
+    further decks the run sources by name (a second stage: engine.split_stages), written beside it."""
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(spiceinit())
+    for name, text in (files or {}).items():
+        (workdir / name).write_text(text)
     (workdir / "deck.spice").write_text(deck)
     p = pool.run(["ngspice", "-b", "deck.spice"], cwd=workdir)
     out = p.stdout + p.stderr
@@ -94,14 +97,15 @@ def error(r: dict) -> str | None:
     return r.get("_error")
 
 
-def run_many(decks: list[tuple[str, Path]], jobs: int | None = None, progress=None) -> list[dict]:
+def run_many(decks: list[tuple], jobs: int | None = None, progress=None) -> list[dict]:
     """Run decks side by side (at most `jobs` of them at once, default the pool's size; all of the
-    command's tool processes together never exceed the pool); `progress()` is called as each finishes."""
+    command's tool processes together never exceed the pool); `progress()` is called as each finishes.
+    Each item is (deck, folder) or (deck, folder, files) as run_one takes them."""
     if not decks:
         return []
     width = max(1, min(len(decks), jobs or pool.size()))
     with ThreadPoolExecutor(max_workers=width) as ex:
-        futs = [ex.submit(run_one, d, w) for d, w in decks]
+        futs = [ex.submit(run_one, *d) for d in decks]
         out = []
         for f in futs:
             out.append(f.result())
