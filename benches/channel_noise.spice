@@ -43,6 +43,12 @@ set s_i0 = "$&i0"
 * the .noise in the second stage (below), which sets s_vn; none (no true DC point): 0, no ENC (_post_enc)
 set s_vn = "0"
 if opok eq 1
+* the state the .noise starts from is the DC point: a fresh 20 ns transient, before the charge at 100 ns (the
+* end of the 400 ns record had the dead-window one-shot running, and Newton from there left its resistor
+* chain at 1e221 V in a Monte Carlo sample)
+  setseed @SEED@
+  reset
+  tran 0.1n 20n 0 0.5n
 @NEXTSTAGE@
 end
 let vn = $s_vn

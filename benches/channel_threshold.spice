@@ -39,6 +39,10 @@ while s le @NMC@
 * every sample, the first too: a seed alone does not fix the mismatch sample, the reset after it does
   setseed $&sd
   reset
+* straight to gmin stepping: direct Newton never converges on this circuit (the shaper replica and the DAC,
+* with their xhigh_po resistors), so its 100 iterations were spent on every op (27 % of the deck's time;
+* the same thresholds to 0.1 uV, tt seeds 1-2)
+  option noopiter
 * ph 0: trim 0 (then predict); ph 1: predicted code; ph 2: walking; ph 3/4: trim -16/+15 (first sample)
   let ph = 0
   let c = 0

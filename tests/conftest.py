@@ -123,9 +123,14 @@ def channel_short(bench: str, build) -> None:
     """The CI form of one channel bench (with its `extra` worst conditions): every row measured on the
     schematic channel, each failure listed in specs/unmet.yaml and no listed condition passing; the
     command's exit code says the same."""
+    from tedac.bench import engine
+    judge_short(bench, build, engine.run(bench, channel_args(build)))
+
+
+def judge_short(bench: str, build, rc: int) -> None:
+    """channel_short's judgment of a CI-form run already made into `build` (exit code `rc`)."""
     from tedac import spec as S
     from tedac.bench import engine
-    rc = engine.run(bench, channel_args(build))
     rows = {r["id"]: r for r in S.load_rows()}
     meas = S.collect(build, list(rows.values()))
     wanted = engine.load_spec()["benches"][bench]["rows"].values()

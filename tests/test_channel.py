@@ -281,12 +281,15 @@ def test_ls_figures_from_the_driving_cell():
 def test_enc_under_the_physical_floor_is_no_figure():
     """A .noise on another DC point than the channel's reads a tiny output noise (13.5 e- at ss/27 C/1.8 V)
     that would pass the 1500 e- row: an ENC under the bench's floor (400 e-) is nan. Just inside the floor
-    stays, just under it goes; a dead channel's gain and an unchecked DC point stay nan too."""
+    stays, just under it goes; a dead channel's gain and an unchecked or failed DC point check stay nan too."""
     floor = engine.load_spec()["benches"]["enc"]["params"]["enc_floor"]
     rows = {r["id"]: r for r in S.load_rows()}
-    ms = [{"enc": floor + 1, "gain_per_e": 9e-7}, {"enc": floor - 1, "gain_per_e": 9e-7},
-          {"enc": 13.47, "gain_per_e": 9.6e-7}, {"enc": 1129.0, "gain_per_e": -1e-9},
-          {"enc": 1129.0, "gain_per_e": 9e-7, "noise_dc_ok": 0}]
+    ok = {"noise_dc_ok": 1}
+    ms = [{"enc": floor + 1, "gain_per_e": 9e-7, **ok}, {"enc": floor - 1, "gain_per_e": 9e-7, **ok},
+          {"enc": 13.47, "gain_per_e": 9.6e-7, **ok}, {"enc": 1129.0, "gain_per_e": -1e-9, **ok},
+          {"enc": 1129.0, "gain_per_e": 9e-7, "noise_dc_ok": 0},
+          # no noise_dc_ok printed (an overflow in the check left it empty: seen in a Monte Carlo sample)
+          {"enc": 1165.4, "gain_per_e": 9.6e-7}]
     engine._post_enc([(None, m, None) for m in ms])
     assert ms[0]["enc"] == floor + 1 and S.passes(rows["enc"], ms[0]["enc"])
     assert all(math.isnan(m["enc"]) and not S.passes(rows["enc"], m["enc"]) for m in ms[1:])

@@ -6,7 +6,7 @@ corner solves its first analysis after such a pair: the guard's probe, the analy
 transient and the .noise of one case are one sample, and a case run again is the same sample.
 
 The static checks read the decks (fast); the run checks one Monte Carlo case of the channel's ENC bench
-(OP guard probe + guarded gain transient + DC-guarded .noise) twice and at a second seed."""
+(guarded gain transient, the DC snapshot, and the DC-guarded .noise of the second stage), run twice."""
 from __future__ import annotations
 
 import csv
@@ -14,8 +14,9 @@ import json
 import math
 import re
 import types
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import pytest
 
 from tedac import leaves
 from tedac.bench import engine, ngspice
@@ -161,72 +162,92 @@ def _json_enc(build: Path) -> dict[str, float]:
 FIGURES = ("enc", "gain_per_e", "vnoise")
 
 
-def _probe_points(case_dir: Path, work: Path) -> tuple[dict, list[tuple[str, tuple[str, ...]]]]:
-    """Run a kept ENC deck again with its DC point printed after every probe, guarded analysis and
-    .noise DC check (IN, csp output, SHP-SHN, I(VDD) at t = 0 / at the op): the figures it prints and the
-    points in the order they were solved."""
-    deck = (case_dir / "deck.spice").read_text()
-    # the deck ran in a temporary folder that became the bench's output folder
-    deck = re.sub(r"\S*/\.enc\.[^/\s]+/channel\.spice", str(case_dir.parent / "channel.spice"), deck)
-    probe, analysis = engine.OP_PROBE, "tran 0.1n 400n 0 0.5n"
+def _instrument(text: str, roles: dict[str, str]) -> str:
+    """A deck with its DC point printed after each analysis line named in `roles` (IN, csp output, SHP-SHN,
+    I(VDD): at t = 0 after a transient, at the point after an op)."""
     out = []
-    for line in deck.splitlines():
+    for line in text.splitlines():
         out.append(line)
-        s = line.strip()
-        role = {probe: "probe", analysis: "analysis", "op": "op"}.get(s)
+        role = roles.get(line.strip())
         if role:
             ind = line[:len(line) - len(line.lstrip())]
             k = "[0]" if role != "op" else ""
             out += [f"{ind}let dg1 = v(IN){k}", f"{ind}let dg2 = v(xch.cspo){k}",
                     f"{ind}let dg3 = v(SHP){k} - v(SHN){k}", f"{ind}let dg4 = i(vvdd){k}",
                     f'{ind}echo "DIAG {role} $&dg1 $&dg2 $&dg3 $&dg4"']
-    got = ngspice.run_one("\n".join(out) + "\n", work)
+    return "\n".join(out) + "\n"
+
+
+def _probe_points(case_dir: Path, work: Path) -> tuple[dict, list[tuple[str, tuple[str, ...]]]]:
+    """Run a kept ENC case again, both stages, with its DC point printed after every probe, guarded
+    analysis, the DC snapshot the .noise starts from and the .noise's DC check: the figures it prints and
+    the points in the order they were solved."""
+    deck = (case_dir / "deck.spice").read_text()
+    # the deck ran in a temporary folder that became the bench's output folder
+    deck = re.sub(r"\S*/\.enc\.[^/\s]+/channel\.spice", str(case_dir.parent / "channel.spice"), deck)
+    stage = re.sub(r"\S*/\.enc\.[^/\s]+/channel\.spice", str(case_dir.parent / "channel.spice"),
+                   (case_dir / engine.STAGE_FILE).read_text())
+    first = _instrument(deck, {engine.OP_PROBE: "probe", "tran 0.1n 400n 0 0.5n": "analysis",
+                               "tran 0.1n 20n 0 0.5n": "snapshot"})
+    got = ngspice.run_one(first, work, {engine.STAGE_FILE: _instrument(stage, {"op": "op"})})
     log = (work / "ngspice.log").read_text()
     points = [(m.group(1), tuple(m.group(2).split())) for m in re.finditer(r"^DIAG (\w+) (.*)$", log, re.M)]
     return got, points
 
 
+def _standby_args(build: Path) -> types.SimpleNamespace:
+    """As `tedac bench standby --short --mc 2 --seed 3 --temps 27 --vdd 1.98 --jobs 2` (corner mc)."""
+    return types.SimpleNamespace(short=True, corners=None, charge=None, temps="27", vdd="1.98", mc=2, seed=3,
+                                 jobs=2, netlist="schematic", input=None, build=str(build))
+
+
+def test_mc_standby_cases_are_reproducible_samples(tmp_path):
+    """The CI form of the run check: `tedac bench standby --mc 2 --seed 3` twice (the channel with ch_en
+    low at its guarded DC point, corner mc: ~20 s a case) gives the same figures to the last digit, and
+    seed 4 another sample.  The ENC case below (gain transient and a .noise in a second circuit) is the
+    sign-off form: ~15 CPU-min a Monte Carlo case."""
+    runs = []
+    for k in ("a", "b"):
+        assert engine.run("standby", _standby_args(tmp_path / k)) == 0
+        with open(tmp_path / k / "bench" / "standby" / "results.csv", newline="") as f:
+            runs.append({int(r["seed"]): r for r in csv.DictReader(f)})
+    a, b = runs
+    assert sorted(a) == sorted(b) == [3, 4]
+    assert a == b
+    for r in a.values():
+        assert r["corner"] == "mc" and float(r["opok"]) == 1 and float(r["standby"]) > 0, r
+    assert a[3]["standby"] != a[4]["standby"] and a[3]["standby_io"] != a[4]["standby_io"], a
+
+
+@pytest.mark.slow
 def test_mc_enc_case_is_reproducible_and_one_sample(tmp_path):
-    """`tedac bench enc --mc` at seed 3 (one case: 5 fC, 27 C, 1.8 V, corner mc) run twice gives exactly
-    the same figures (==, as read back from results.csv and results.json); seed 4 gives others; and
-    inside the seed-3 case the guard's probe, the guarded gain transient and the .noise's DC point (solved
-    again after the .noise) are one and the same DC point, i.e. one mismatch sample (with a bare `reset` per
-    try they were three: IN at 0.8246, 0.8286 and 0.8272 V)."""
-    a, b = tmp_path / "a", tmp_path / "b"
-    rc_a = engine.run("enc", _args(a, 3, 2))              # seeds 3 and 4, two ngspice processes
+    """`tedac bench enc --mc 1 --seed 3` (one case: 5 fC, 27 C, 1.8 V, corner mc), then the same case's
+    decks run again with its DC points printed: the same figures (==), and inside the case the guarded gain
+    transient, the 20 ns transient whose state the .noise starts from and the .noise's DC point (solved again
+    after the .noise, on the sparse solver of the second stage) are one and the same DC point, i.e. one
+    mismatch sample (with a bare `reset` per try they were three: IN at 0.8246, 0.8286 and 0.8272 V).  Two
+    ngspice processes (a second seed and a second CLI run cost 10 CPU-min more and checked nothing else)."""
+    a = tmp_path / "a"
+    rc = engine.run("enc", _args(a, 3, 1))
     case3 = a / "bench" / "enc" / "mc_q5_t27_v1.8_s3"
-    with ThreadPoolExecutor(max_workers=2) as ex:          # seed 3 again, and the seed-3 deck with its points
-        fb = ex.submit(engine.run, "enc", _args(b, 3, 1))
-        fp = ex.submit(_probe_points, case3, tmp_path / "points")
-        rc_b = fb.result()
-        diag, points = fp.result()
-    ra, rb = _csv_rows(a), _csv_rows(b)
-    assert sorted(ra) == [3, 4] and sorted(rb) == [3]
-    first, again, other = ra[3], rb[3], ra[4]
-    for r in (first, other):
-        assert r["corner"] == "mc" and float(r["opok"]) == 1 and float(r["noise_dc_ok"]) == 1, r
-        assert all(math.isfinite(float(r[k])) and float(r[k]) > 0 for k in FIGURES), r
-    # bit-identical: the same text in the csv and the same float values
-    assert again == first
-    assert all(float(again[k]) == float(first[k]) for k in first if k not in ("corner",))
-    ja, jb = _json_enc(a), _json_enc(b)
-    at3 = "mc 5 fC 27 C 1.8 V seed 3"
-    assert jb == {at3: ja[at3]} and ja[at3] == float(first["enc"])
-    assert rc_a == rc_b
-    # another seed is another sample
-    assert all(float(other[k]) != float(first[k]) for k in FIGURES), (first, other)
-    # one sample inside the case; the printing changes no figure
+    diag, points = _probe_points(case3, tmp_path / "points")
+    ra = _csv_rows(a)
+    assert sorted(ra) == [3] and rc == 0
+    first = ra[3]
+    assert first["corner"] == "mc" and float(first["opok"]) == 1 and float(first["noise_dc_ok"]) == 1, first
+    assert all(math.isfinite(float(first[k])) and float(first[k]) > 0 for k in FIGURES), first
+    assert _json_enc(a) == {"mc 5 fC 27 C 1.8 V seed 3": float(first["enc"])}
+    # the same sample run again: the same figures to the last digit (the printing changes none)
     assert all(diag[k] == float(first[k]) for k in FIGURES), (diag, first)
     roles = [r for r, _ in points]
-    assert roles.count("analysis") == 1, roles
+    assert roles.count("analysis") == 1 and roles[-1] == "op" and "snapshot" in roles, roles
     k = roles.index("analysis")
-    # the .noise's DC point, solved again by `op` from a fresh circuit (engine.dcguard), is the same point
-    assert roles[k - 1] == "probe" and roles[-1] == "op", roles
-    probe, tran, (_, noise_op) = points[k - 1][1], points[k][1], points[-1]
-    assert probe == tran, points
-    # the .noise's point is solved on the sparse solver with the word held by .nodeset, the transient's on
-    # KLU with .ic: the same sample to solver precision (seen: IN and the csp output equal to 1 uV, SHP-SHN
-    # 76.6 against 60.5 uV, I(VDD) 854.611 against 854.609 uA), where another sample moves IN by millivolts
+    assert "probe" not in roles[:k] or roles[k - 1] == "probe", roles     # a later try's probe comes first
+    tran, snap, noise_op = (dict(points)[r] for r in ("analysis", "snapshot", "op"))
+    # the snapshot is the transient's DC point solved again on a fresh circuit: the same point
+    assert snap == tran, points
+    # the .noise's point is solved on the sparse solver from the snapshot's every node: the same sample to
+    # solver precision, where another sample moves IN by millivolts
     (a1, a2, a3, a4), (b1, b2, b3, b4) = [tuple(float(x) for x in p) for p in (tran, noise_op)]
     assert abs(a1 - b1) < 1e-5 and abs(a2 - b2) < 1e-5 and abs(a3 - b3) < 1e-4, points
     assert abs(a4 - b4) < 1e-4 * abs(a4), points

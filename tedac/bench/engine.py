@@ -884,7 +884,8 @@ def _post_enc(results) -> None:
     for _, m, _ in results:
         g = m.get("gain_per_e", math.nan)
         # noise_dc_ok 0: the .noise solved a DC point other than the transient's (the deck checks it)
-        if not (g > 0) or not (m.get("enc", math.nan) >= floor) or m.get("noise_dc_ok", 1) != 1:
+        # (a deck that printed no noise_dc_ok, or an empty one after an overflow, has no checked .noise)
+        if not (g > 0) or not (m.get("enc", math.nan) >= floor) or m.get("noise_dc_ok") != 1:
             m["enc"] = math.nan
 
 

@@ -742,7 +742,7 @@ nets (`TEDAC cfg_ok`; a word that did not arrive is one failure line, no figure)
 - `reset` (standby): RST_N held low, every bit 0 (the state a loaded word with ch_en = 0 leaves too).
 - `preset` (the hit benches: peaking, sensitivity, blr, enc, tot, secondaries, power): the state long after
   the load. The 18 shadow latches' storage nodes (kit node names in `tedac/tech/sky130.py` LATCH_STATE) are
-  held at the word for the DC point (`.ic` for the transient's, `.nodeset` for the `.noise`'s), then free.
+  guessed at the word by `.nodeset` for the DC point, which the first DC algorithm keeps (below); no `.ic`.
   This is a bench-side stimulus, documented here because the shift sequence is too dear to run before
   every hit: measured at tt/27 C/1.8 V on this machine, the 0.45 us shift phase alone took 90-110 s of
   ngspice (8,800-12,000 Newton iterations on ~1,550-2,080 time points: the 36 flops and latches switching
@@ -751,14 +751,29 @@ nets (`TEDAC cfg_ok`; a word that did not arrive is one failure line, no figure)
   form alone. The shift path itself is exercised at transistor level by the enable benches (their cfg_ok
   after the load) and the word order by `tests/test_channel.py::test_shift_sequence_loads_the_word_msb_first`.
 
-**ENC's .noise.** `.noise` solves its own DC point, where `.ic` does not act and only `.nodeset` can hold
-the word; ngspice's `.noise` does not run with KLU ("not (yet) supported"), and on the sparse solver gmin
-stepping, or direct Newton stopped at 100 iterations and falling back to source stepping, left the shadow
-latches at 0 (ch_en low: a standby point, 56 uV of output noise) at tt/27 C/1.8 V. Direct Newton with room
-to converge (2000 iterations, no gmin or source stepping) keeps the nodeset: v(IN) 0.8272896 V against the
-transient's 0.8272895 V, I(VDD) -854.645 uA against -854.668 uA, 1.0649 mV of output noise = 1133 e-, the
-pre-issue-15 figure. That is the first of the DC guard's tries (engine.DC_TRIES); every try runs on the
-sparse solver, and the point is accepted only when it is the transient's.
+**The DC point (issue 15 follow-up, session 8).** With the latches clamped by `.ic`, ngspice's gmin
+stepping (the decks' `noopiter`) landed on a dead csp at tt/27 C/1.8 V (IN at 3 uV, 141 mA from VDD) and the
+OP guard walked four more tries, each a probe, a reset and a DC point: 262 s for one tot case, and the ss
+cases of the CI form lost the word on the try that finally passed (cfg_ok 0). Direct Newton does not
+converge on this channel from any guess tried (100 to 5000 iterations, KLU or sparse, with or without the
+flops' states as .nodeset): the xhigh_po resistors' voltage-dependent bodies in the shaper and the DAC
+keep it from converging even on the leaf decks (the threshold deck: 300 iterations per op, all gmin
+stepping). So the first try (`engine.FIRST_TRY`) is direct Newton from the .nodeset (word and csp loop) and
+then ngspice's transient OP (`optran`), run for 200 us in 2 us steps: the default 10 us left the AC-coupled
+node (2.5 MOhm x 5.4 pF, 13.5 us) at 54 mV and 15 mV of shaper baseline at ss, 0.2 mV at tt; after 200 us
+it is at 45 nV and the baseline at 0. It runs the deck's analysis at once and the guard checks its first
+point (the later tries, each probed first, are the older list). Measured on the CI form: every tot, enc,
+power, secondaries case on the first try; the tot case at tt 46 s of CPU instead of 262 s; figures as
+before (sensitivity 5.71-6.12 mV/fC, peaking <= 14.55 ns, BLR <= 152.3 ns, level shifter 0.90-1.09 ns).
+
+**ENC's .noise.** `.noise` solves its own DC point on the sparse solver (ngspice's `.noise` does not run
+with KLU), where the 200 us pseudo-transient took 713 s (tt) and the default one does not settle. The bench
+has two stages (`engine.split_stages`): the guarded transient gives the gain; ngspice then writes every
+node of its solution (`wrnodev`, made `.nodeset` lines), and sources a second circuit, the same netlist and
+sources with that .nodeset, where the .noise runs with the default 10 us pseudo-transient and its point is
+checked against the transient's first point (`engine.dcguard`). 158 s of CPU per case instead of 14 min;
+tt 1133 e- (1.06502 mV of output noise, the same as a run with the DC point solved on its own), ss/27 C/
+1.8 V 1130 e- (the ledger row of session 7 removed).
 
 **The level shifter from its driving cell.** The ls_1v8_3v3 leaf bench now drives A from a kit and3_1 (the
 FSM's output cell) instead of an ideal 100 ps edge: before the fix its extracted delay was 2.09-2.18 ns at
