@@ -46,8 +46,10 @@ if opok eq 1
 * the state the .noise starts from is the DC point: a fresh 20 ns transient, before the charge at 100 ns (the
 * end of the 400 ns record had the dead-window one-shot running, and Newton from there left its resistor
 * chain at 1e221 V in a Monte Carlo sample)
+* (a reset restores the deck's .options: the first DC try's algorithm is set again, or the word is lost)
   setseed @SEED@
   reset
+@FIRSTTRY@
   tran 0.1n 20n 0 0.5n
 @NEXTSTAGE@
 end

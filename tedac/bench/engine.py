@@ -440,8 +440,10 @@ def split_stages(deck: str) -> tuple[str, dict[str, str]]:
 
 def guarded(template: str, ch: dict, vdd: float) -> str:
     """Put the guards around the analyses of a deck template: `@OPGUARD@<tran>` lines (opguard),
-    `@STBYGUARD@<analysis>` lines (opguard for a deck that starts with EN low) and `@DCGUARD@<noise>`
-    lines (dcguard)."""
+    `@STBYGUARD@<analysis>` lines (opguard for a deck that starts with EN low), `@DCGUARD@<noise>`
+    lines (dcguard) and `@FIRSTTRY@` (the first try's DC algorithm, set again after a reset: a reset
+    restores the deck's .options)."""
+    template = template.replace("@FIRSTTRY@\n", f"option {FIRST_TRY}\n{OPTRAN}\n")
     template = re.sub(r"@DCGUARD@([^\n]*)\n", lambda m: dcguard(m.group(1)), template)
     template = re.sub(r"@STBYGUARD@([^\n]*)\n", lambda m: opguard(ch, vdd, m.group(1), live=False), template)
     return re.sub(r"@OPGUARD@([^\n]*)\n", lambda m: opguard(ch, vdd, m.group(1)), template)

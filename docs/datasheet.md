@@ -40,3 +40,12 @@ takes the worst over every run under build/:
 - tile area: `tedac tile --no-pex` (Magic DRC 0, KLayout 0, LVS match).
 The extreme corner/temperature/supply conditions of the earlier datasheet (session 5, the pre-issue-15
 channel) were not re-run on the one netlist this session.
+
+Session 8 (issue 15, CI cost): the table above was not regenerated (the leaf and tile results it also reads
+were not rebuilt). Measured since, schematic, on the one channel netlist with the new DC point
+(docs/spec-analysis.md 13f): ENC tt/27/1.8 1133 e-, ss/27/1.8 1130 e- (its ledger row is removed, so its
+line above is stale until the next `tedac spec` over a full run); tot bench tt/ss/ff x 5/20/100 fC:
+sensitivity 5.71-6.12 mV/fC, peaking <= 14.55 ns, BLR <= 152.3 ns, ToT step >= 52.07 ns (three charges),
+level shifter in the channel 0.90-1.09 ns, duty distortion <= 0.040 ns; power 1.795 mW (tt/27/1.98),
+1.886 mW (ss/85/1.98); enable 1.71 us (tt), 1.756 us (fs/85/1.98); standby 0.037/0.010/0.221 uA
+(tt/ss/ff, 85 C, 1.98 V); secondaries 0 at 20 and 100 fC (tt).

@@ -786,11 +786,20 @@ DRC 0/0, LVS match; the halved pull-down still fails at ss/1.62 V. In the channe
 duty distortion 0.027-0.040 ns (1.09-1.33 ns and 0.19-0.27 ns with the level shifter before the fix).
 
 **What it costs.** The standard cells at transistor level make every iteration about twice as dear (the
-~900 kit transistors of trim_sr and tot_fsm are evaluated at every step even when static) and the OP
-guard's DC points slower; the sparse KLU solver (`.options klu` in the channel decks) takes back 1.6x
-(94 s against 150 s of CPU for the tt peaking case). The CI form runs each delta case once: the tot bench
-judges sensitivity, peaking, BLR, ToT, and the level shifter rows at tt/ss/ff x 5/10/20/50/100 fC, and the
-peaking, sensitivity and blr benches' own short forms are one tt case each.
+~900 kit transistors of trim_sr and tot_fsm are evaluated at every step even when static); the sparse KLU
+solver (`.options klu` in the channel decks) takes back 1.6x. Loading the channel costs ~9 s (7.7 s of it
+the kit library; with the kit's spinit, `ng_nomodcheck` and `ngbehavior=hsa`, the subcircuit expansion is
+2.6 s, against 34 s without it: an ngspice run without the kit's .spiceinit is quadratic in the number of
+kit transistors), a reset 1.2-1.6 s. The CI form runs each delta case once: the tot bench judges
+sensitivity, peaking, BLR, ToT and the level shifter rows at tt/ss/ff x 5/20/100 fC, and the sensitivity,
+peaking and blr benches are not run on their own in CI (`tests/conftest.py` CI_COVERED; a test holds their
+CI cases and rows inside the tot bench's). Measured per case after the DC fix (CPU): tot 46-72 s, enc
+158 s, power ~200 s (3 us), secondaries ~600 s (the sMDT train's 2,207 PWL corners set the steps: a 1 ns
+maximum step saved nothing; CI runs 100 fC only), enable ~235 s, standby ~20 s. A clean-clone `make test`
+on 8 cores before the last cuts (secondaries one case, threshold without direct Newton, the Monte Carlo
+ENC run in the sign-off form) took 49.5 min, 15,392 CPU-s: a 2-core runner is still far over its 60 min
+(leaf sign-offs ~5,000 CPU-s of it: csp 700 s, bias 680 s, thrdac 410 s, capunit 330 s, tile and channel
+DRC/LVS 420 s). Not met; the next step is the leaves' CI forms.
 
 ## 14. Confirm / revise
 
