@@ -239,12 +239,12 @@ def test_preset_holds_every_shadow_latch(tmp_path):
     pre = engine.config_text("preset", ch, {}, 1.8, text)
     # .nodeset only: an .ic on the latches sent gmin stepping to a dead csp (engine.FIRST_TRY)
     assert not any(l.startswith(".ic ") for l in pre.splitlines())
-    ic = next(l for l in pre.splitlines() if l.startswith(".nodeset v(xch.xsr."))
-    assert ic.count("v(xch.xsr.") == 36
+    ns = next(l for l in pre.splitlines() if l.startswith(".nodeset v(xch.xsr."))
+    assert ns.count("v(xch.xsr.") == 36
     k = latches[16][0]                                    # ch_en = 1
-    assert f"v(xch.xsr.{k}.a_560_425#)=1.8" in ic and f"v(xch.xsr.{k}.a_711_21#)=0" in ic
+    assert f"v(xch.xsr.{k}.a_560_425#)=1.8" in ns and f"v(xch.xsr.{k}.a_711_21#)=0" in ns
     k = latches[17][0]                                    # tp_en = 0
-    assert f"v(xch.xsr.{k}.a_560_425#)=0" in ic
+    assert f"v(xch.xsr.{k}.a_560_425#)=0" in ns
     assert "Vrst RST_N VSS 1.8" in pre and "Vrst RST_N VSS 0" in engine.config_text("reset", ch, {}, 1.8, text)
     with pytest.raises(Exception, match="config mode"):
         engine.config_text("fast", ch, {}, 1.8, text)

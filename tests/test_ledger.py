@@ -25,8 +25,8 @@ def m(v, at, net="schematic"):
 
 
 def test_ledger_holds_todays_rows():
-    """Two spec rows (tile area, trim range at -40 C) and three leaf figures that the full form of `make` fails (comparator offset and delay at sf/-40 C, shaper
-    output common mode at 1.62 V)."""
+    """Two spec rows (tile area, trim range at -40 C) and three leaf figures that the full form of `make`
+    fails (comparator offset and delay at sf/-40 C, shaper output common mode at 1.62 V)."""
     entries = ledger.load()
     assert [e.row for e in entries] == ["tile_area", "trim_range", "comparator/comparator.offset",
                                         "comparator/comparator.tpd_rise", "shaper/shaper.vcm_out"]

@@ -182,11 +182,10 @@ def _probe_points(case_dir: Path, work: Path) -> tuple[dict, list[tuple[str, tup
     """Run a kept ENC case again, both stages, with its DC point printed after every probe, guarded
     analysis, the DC snapshot the .noise starts from and the .noise's DC check: the figures it prints and
     the points in the order they were solved."""
-    deck = (case_dir / "deck.spice").read_text()
-    # the deck ran in a temporary folder that became the bench's output folder
-    deck = re.sub(r"\S*/\.enc\.[^/\s]+/channel\.spice", str(case_dir.parent / "channel.spice"), deck)
-    stage = re.sub(r"\S*/\.enc\.[^/\s]+/channel\.spice", str(case_dir.parent / "channel.spice"),
-                   (case_dir / engine.STAGE_FILE).read_text())
+    def moved(name: str) -> str:      # the decks ran in a temporary folder that became the bench's output folder
+        return re.sub(r"\S*/\.enc\.[^/\s]+/channel\.spice", str(case_dir.parent / "channel.spice"),
+                      (case_dir / name).read_text())
+    deck, stage = moved("deck.spice"), moved(engine.STAGE_FILE)
     first = _instrument(deck, {engine.OP_PROBE: "probe", "tran 0.1n 400n 0 0.5n": "analysis",
                                "tran 0.1n 20n 0 0.5n": "snapshot"})
     got = ngspice.run_one(first, work, {engine.STAGE_FILE: _instrument(stage, {"op": "op"})})

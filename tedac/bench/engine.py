@@ -311,9 +311,11 @@ def measure_case(name: str, t: list[float], v: list[float], starts: list[float],
 # tries are the older list; every try starts from a fresh circuit (setseed + reset: 1.2-1.6 s here).
 FIRST_TRY = "noopiter=0 gminsteps=0 srcsteps=0"
 OPTRAN = "optran 1 0 0 2u 200u 0"
+# the first try's control lines, after its fresh circuit (opguard) or after any later reset (@FIRSTTRY@)
+FIRST_TRY_SETUP = (f"option {FIRST_TRY}", OPTRAN)
 # The .noise's own DC point runs ngspice's default pseudo-transient (100 ns steps, 10 us): in a .noise, the
 # 2 us / 200 us one took 713 s at tt/27 C/1.8 V (the default: 36 s), and the .noise starts from the
-# transient's own solution (NOISE_STAGE), so that 10 us have nothing left to settle.
+# transient's own solution (NEXT_STAGE), so that 10 us have nothing left to settle.
 OPTRAN_NOISE = "optran 1 0 0 100n 10u 0"
 # the stepping options every later try starts from (ngspice's defaults, with the decks' noopiter), so that the
 # first try's settings do not carry into them (its pseudo-transient length does: the last resort of each)
@@ -366,7 +368,7 @@ def opguard(ch: dict, vdd: float, analysis: str = OP_PROBE, live: bool = True) -
     out = ["let opok = 0", "let ntry = 0", *(["let trdone = 0", "let tend = 0"] if done else [])]
     for k, opt in enumerate(OP_TRIES):
         if k == 0:     # the deck's own analysis at once, checked after it
-            setup = [*FRESH_SAMPLE, f"option {opt}", OPTRAN]
+            setup = [*FRESH_SAMPLE, *FIRST_TRY_SETUP]
             out += ["if opok eq 0", *[f"  {s}" for s in setup], "  let ntry = 1", f"  {analysis.strip()}",
                     *[f"  {s}" for s in done], *[f"  {s}" for s in check], "end"]
             continue
@@ -443,7 +445,7 @@ def guarded(template: str, ch: dict, vdd: float) -> str:
     `@STBYGUARD@<analysis>` lines (opguard for a deck that starts with EN low), `@DCGUARD@<noise>`
     lines (dcguard) and `@FIRSTTRY@` (the first try's DC algorithm, set again after a reset: a reset
     restores the deck's .options)."""
-    template = template.replace("@FIRSTTRY@\n", f"option {FIRST_TRY}\n{OPTRAN}\n")
+    template = template.replace("@FIRSTTRY@\n", "".join(f"{line}\n" for line in FIRST_TRY_SETUP))
     template = re.sub(r"@DCGUARD@([^\n]*)\n", lambda m: dcguard(m.group(1)), template)
     template = re.sub(r"@STBYGUARD@([^\n]*)\n", lambda m: opguard(ch, vdd, m.group(1), live=False), template)
     return re.sub(r"@OPGUARD@([^\n]*)\n", lambda m: opguard(ch, vdd, m.group(1)), template)
