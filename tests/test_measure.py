@@ -53,29 +53,78 @@ def test_baseline_and_integrate():
     assert M.integrate([0, 1, 3], [0, 2, 2]) == pytest.approx(5.0)
 
 
-def bipolar():
-    # +1 V triangle peak at 10 ns, undershoot -0.2 V at 30 ns, linear recovery to 0 at 130 ns
-    tp = [0, 5e-9, 10e-9, 30e-9, 130e-9, 400e-9]
-    vp = [0, 0, 1.0, -0.2, 0.0, 0.0]
-    t = grid(400e-9, 4001)
+def bipolar(t_end=130e-9, shift=0.0, t=None, top=0.0):
+    # hit (injection start) at 5 ns: +1 V triangle from 0 at 5 ns to the peak at 10 ns (held for `top`),
+    # undershoot -0.2 V at 30 ns, linear recovery to 0 at t_end (130 ns), all shifted by `shift`
+    tp = [x + shift for x in (0, 5e-9, 10e-9, 10e-9 + top, 30e-9, t_end, 400e-9)]
+    vp = [0, 0, 1.0, 1.0, -0.2, 0.0, 0.0]
+    t = grid(400e-9, 4001) if t is None else t
     return t, [M.value_at(tp, vp, x) for x in t]
+
+
+T_HIT, T_PEAK = 5e-9, 10e-9
 
 
 def test_blr_bipolar_known_answer():
     t, v = bipolar()
-    # 1 % of 1 V = 10 mV: the undershoot ramp (-0.2 V -> 0 over 100 ns) reaches -10 mV at 125 ns
-    assert M.blr(t, v, 0.0, 10e-9) == pytest.approx(115e-9, rel=1e-6)
-    # abs_tol dominating: 50 mV -> reached at 105 ns
-    assert M.blr(t, v, 0.0, 10e-9, abs_tol=0.05) == pytest.approx(95e-9, rel=1e-6)
+    # 1 % of 1 V = 10 mV: the undershoot ramp (-0.2 V -> 0 over 100 ns, 2 mV/ns) reaches -10 mV at
+    # 125 ns; BLR is timed from the hit (5 ns): 120 ns (from the peak it would be 115 ns, t_peak - t_hit less)
+    assert M.blr(t, v, 0.0, T_HIT, T_PEAK) == pytest.approx(120e-9, rel=1e-6)
+    # an earlier hit with the same peak adds exactly the difference
+    assert M.blr(t, v, 0.0, 2e-9, T_PEAK) == pytest.approx(123e-9, rel=1e-6)
+    # abs_tol dominating: 50 mV -> reached at 105 ns, 100 ns from the hit
+    assert M.blr(t, v, 0.0, T_HIT, T_PEAK, abs_tol=0.05) == pytest.approx(100e-9, rel=1e-6)
     # a baseline offset is honoured
     v2 = [x + 0.9 for x in v]
-    assert M.blr(t, v2, 0.9, 10e-9) == pytest.approx(115e-9, rel=1e-6)
+    assert M.blr(t, v2, 0.9, T_HIT, T_PEAK) == pytest.approx(120e-9, rel=1e-6)
+
+
+def test_blr_amplitude_at_peak_and_order():
+    t, v = bipolar()
+    # the band comes from the amplitude at t_peak (1 V -> 10 mV), not at t_hit (0 V -> the 1 mV floor,
+    # -1 mV at 129.5 ns, which would give 124.5 ns)
+    assert M.blr(t, v, 0.0, T_HIT, T_PEAK, abs_tol=1e-3) == pytest.approx(120e-9, rel=1e-6)
+    # the hit cannot follow the peak: swapped arguments are an error, not a number
+    with pytest.raises(ValueError, match="swapped"):
+        M.blr(t, v, 0.0, T_PEAK, T_HIT)
+
+
+def test_blr_floor_for_small_pulses():
+    # a 0.1 V peak: 1 % is 1 mV, the floor (about one sigma of the output noise); the ramp (-20 mV -> 0 over
+    # 100 ns, 0.2 mV/ns) reaches -1 mV at 125 ns: 120 ns from the hit
+    assert M.BLR_FLOOR == 1e-3
+    t, v = bipolar()
+    small = [0.1 * x for x in v]
+    assert M.blr(t, small, 0.0, T_HIT, T_PEAK) == pytest.approx(120e-9, rel=1e-6)
+    # a wider floor sets the band: -3.2 mV at 114 ns, 109 ns from the hit
+    assert M.blr(t, small, 0.0, T_HIT, T_PEAK, abs_tol=3.2e-3) == pytest.approx(109e-9, rel=1e-6)
 
 
 def test_blr_nan_when_not_recovered():
     t, v = bipolar()
     cut = [k for k, x in enumerate(t) if x <= 100e-9]
-    assert math.isnan(M.blr([t[k] for k in cut], [v[k] for k in cut], 0.0, 10e-9))
+    assert math.isnan(M.blr([t[k] for k in cut], [v[k] for k in cut], 0.0, T_HIT, T_PEAK))
+
+
+def test_measure_case_blr_from_track_start():
+    """engine.measure_case times each track's BLR from its start (the injection's), amplitude at the
+    track's own peak, and reports the worst track."""
+    from tedac.bench.engine import measure_case
+    t = grid(2e-6, 20001)                                   # 0.1 ns samples
+    # a 1 ns flat top, so that the peak's parabola refinement finds exactly 1 V (on a sharp asymmetric
+    # triangle it would move the peak off the vertex)
+    _, v1 = bipolar(t=t, top=1e-9)
+    _, v2 = bipolar(t_end=150e-9, shift=1e-6, t=t, top=1e-9)   # second track: slower recovery
+    v = [a + b for a, b in zip(v1, v2)]
+    one = measure_case("blr", t, v1, [T_HIT], 100.0, +1)
+    assert one["blr"] == pytest.approx(120.0, rel=1e-6)     # ns, from the hit at 5 ns (peak: 115)
+    # track 2: -10 mV on the ramp -0.2 V -> 0 over 120 ns at 1144 ns, its hit at 1005 ns: 139 ns (peak: 134)
+    two = measure_case("blr", t, v, [T_HIT, 1e-6 + T_HIT], 100.0, +1)
+    assert two["blr"] == pytest.approx(139.0, rel=1e-6)
+    # a track that has not recovered by the end of the record makes the case nan
+    cut = [k for k, x in enumerate(t) if x <= 1.1e-6]
+    assert math.isnan(measure_case("blr", [t[k] for k in cut], [v[k] for k in cut], [T_HIT, 1e-6 + T_HIT],
+                                   100.0, +1)["blr"])
 
 
 def test_crossings_and_tot():

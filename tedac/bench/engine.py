@@ -236,7 +236,8 @@ NO_PULSE = 1.0
 def measure_case(name: str, t: list[float], v: list[float], starts: list[float], q_fc: float, pol: int,
                  tot: list[float] | None = None, level: float = 0.9) -> dict:
     """The figures of one case; every bench gets all of them, its rows pick what they need.
-    Per track (window from its start to the next track's start): peak, BLR, ToT pulses.  The
+    Per track (window from its start to the next track's start): peak, BLR (timed from the track's
+    start, the injection's, with the amplitude at that track's peak), ToT pulses.  The
     amplitude figures come from the first (main) track; BLR and secondaries are the worst track."""
     if len(t) < 10:
         return {}
@@ -255,7 +256,7 @@ def measure_case(name: str, t: list[float], v: list[float], starts: list[float],
         t_pk, v_pk = measure.peak(tw, vw, +1, t_from=ta)
         if first is None:
             first = (t_pk, v_pk)
-        blrs.append(measure.blr(tw, vw, base, t_pk) * 1e9)
+        blrs.append(measure.blr(tw, vw, base, ta, t_pk) * 1e9)     # from the hit (track start), row blr
         if tot:
             xw = [tot[k] for k in idx]
             ev = [(kind, x) for kind, x in measure._edges(tw, xw, level)]

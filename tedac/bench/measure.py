@@ -147,16 +147,27 @@ def settling_time(t: Sequence[Num], v: Sequence[Num], t_from: Num, final: Num, t
     return max(0.0, ts - t_from)
 
 
-def blr(t: Sequence[Num], v: Sequence[Num], baseline: Num, t_peak: Num,
-        frac: float = 0.01, abs_tol: float = 1e-3) -> float:
-    """Baseline recovery (this project's definition): the time from the peak
-    t_peak until the output stays within max(frac * |A|, abs_tol) of the
-    baseline till the end of the record, with A = v(t_peak) - baseline the peak
-    amplitude.  Undershoots (bipolar shaping) count as not recovered.  nan if
+# BLR's absolute floor: about one sigma of the channel's rms output noise at the shaper differential output
+# (1.065 mV at tt/27 C/1.8 V, 10 pF: ENC 1133 e- x 9.40e-7 V/e-; `tedac bench enc`, TEDAC vnoise).  A residual
+# below the rms noise cannot be told from the baseline in one trace on silicon, so the noiseless simulation
+# need not follow it further; a wider floor (3 sigma) would loosen the figure at 5 and 20 fC (11 % of the
+# 5 fC peak), which the row does not ask for.  Where 1 % of the peak is below it (Q <~ 17 fC) the floor sets
+# the band (docs/spec-analysis.md section 13).
+BLR_FLOOR = 1e-3
+
+
+def blr(t: Sequence[Num], v: Sequence[Num], baseline: Num, t_hit: Num, t_peak: Num,
+        frac: float = 0.01, abs_tol: float = BLR_FLOOR) -> float:
+    """Baseline recovery (this project's definition, specs/channel.yaml row blr): the time from the hit
+    t_hit (the start of the injection) until the output stays within max(frac * |A|, abs_tol) of the
+    baseline till the end of the record, with A = v(t_peak) - baseline the peak amplitude (taken at
+    t_peak, the output peak of that hit).  Undershoots (bipolar shaping) count as not recovered.  nan if
     the output has not recovered by the end of the record."""
+    if t_peak < t_hit:
+        raise ValueError(f"blr: t_peak {t_peak:g} s before t_hit {t_hit:g} s (arguments swapped?)")
     amp = value_at(t, v, t_peak) - baseline
     tol = max(frac * abs(amp), abs_tol)
-    return settling_time(t, v, t_peak, baseline, tol)
+    return settling_time(t, v, t_hit, baseline, tol)
 
 
 def pulse_widths(t: Sequence[Num], v: Sequence[Num], level: Num) -> list[tuple[float, float, float]]:

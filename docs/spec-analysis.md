@@ -488,7 +488,7 @@ bench limit, 50 µA, was written for one core's two outputs).
 |---|---|---|
 | peaking | `peaking` | t(peak of differential shaper output) − t0, for Q = 5, 20, 100 fC; worst case reported |
 | sensitivity | `sensitivity` | V_peak/Q at Q = 5, 20, 100 fC; every value within [4.8, 7.2] mV/fC; typ 6 |
-| blr | `blr` | from the shaper peak to the last time \|v − v_baseline\| > max(1 % of peak, 1 mV), v_baseline = pre-pulse value; Q = 5, 20, 100 fC δ-like injection (as the seed measures BLR). The `smdt_train.pwl` runs in this bench are reported for information (the ion tail is signal, not baseline) |
+| blr | `blr` | from the hit (the injection's start, t0 of the track) to the last time \|v − v_baseline\| > max(1 % of the peak amplitude, 1 mV), v_baseline = pre-pulse value, peak amplitude = v(t_peak) − v_baseline; Q = 5, 20, 100 fC δ-like injection (as the seed measures BLR). The 1 mV floor is about 1 σ of the output noise (below). The `smdt_train.pwl` runs in this bench are reported for information (the ion tail is signal, not baseline) |
 | enc | `noise` | `.noise` at the shaper differential output, ENC = √(∫₁ₖHz^10GHz S_out df) / (gain in V/e-), gain from a 5 fC transient at the same corner and code |
 | tot_monotonic | `tot` | ToT at the LS output for Q ∈ {5, 7, 10, 14, 20, 28, 40, 56, 80, 100} fC, δ and `smdt_train.pwl` scaled; every step must increase by ≥ 0.1 ns |
 | secondaries | `secondaries` | `tests/cases/smdt_train.pwl` (main + secondaries ≤ 180 ns), 5–100 fC; count LS-output rising edges after the first inside t0..t0 + 250 ns; must be 0 |
@@ -501,6 +501,36 @@ bench limit, 50 µA, was written for one core's two outputs).
 | power | `power` | mean I(VDD)·VDD over 10 µs, with 1 MHz × 100 fC injections, VDD = 1.98 V worst; VDDIO power printed separately |
 | standby | `standby` | I(VDD) + I(VDDIO) with EN low, after 10 µs, 1.98 V / 3.6 V, up to 85 °C |
 | tile_area | `area` | core bounding box of the compiled 4-channel tile GDS, excluding the pad ring |
+
+**BLR: timed from the hit, and its noise floor (issue 16).** BLR is timed from the hit, t_hit = the
+injection's start (the track start of the input PWL: where |i| first exceeds 5 % of its maximum, 100.0 ns in
+`delta_1ns.pwl`; per track in a train), not from the output peak, so it includes the peaking time
+(13.7-14.6 ns on the schematic). The band still comes from the peak: A = v(t_peak) − v_baseline of that
+track, band = max(1 % of |A|, floor); the row takes the worst track, and a track not recovered by the end
+of the record makes the case nan (`measure.blr(t, v, baseline, t_hit, t_peak)`, called by
+`engine.measure_case` with each track's start).
+
+The floor is set from the channel's measured output noise. `tedac bench enc` (schematic, tt/27 °C/1.8 V,
+10 pF; TEDAC vnoise) gives σ_out = 1.065 mV rms at the shaper differential output, 1 kHz-10 GHz: ENC 1133 e-
+× gain 9.40·10⁻⁷ V/e- (5.87 mV/fC). By hand, 1130 e- × 1.602·10⁻¹⁹ C × 6 mV/fC = 1.09 mV. The floor is the level below which a residual cannot be told from the baseline in one trace on
+silicon: about 1 σ. The 1 mV floor is 0.94 σ and is kept (`measure.BLR_FLOOR`). A wider floor was
+considered: 3 σ = 3.2 mV is the band a noisy recovered trace stays inside 99.7 % of the time, but the row
+asks how fast the pulse returns, not whether a noisy trace stays in a band, and 3.2 mV would loosen the
+figure at 5 fC (band 11 % of the 29 mV peak instead of 3.4 %) and 20 fC for no engineering gain. At the ENC
+row's limit (1500 e-, 1.41 mV at the same gain) the floor is 0.7 σ. The floor sets the band where 1 % of A is
+under 1 mV (A < 100 mV, Q ≲ 17 fC), so at 5 fC. The limit (≤ 180 ns) is unchanged.
+
+Measured on the CI form (`tedac bench tot --short`, schematic, 27 °C/1.8 V, code 16), in ns:
+
+| Case | before: from the peak | **from the hit (judged)** | from the hit, 3.2 mV floor (not adopted) |
+|---|---|---|---|
+| tt 5 / 20 / 100 fC | 114.5 / 147.8 / 150.8 | **128.8 / 162.0 / 164.5** | 93.7 / 136.3 / 164.5 |
+| ss 5 / 20 / 100 fC | 114.3 / 146.9 / 149.9 | **128.6 / 161.0 / 163.5** | 93.7 / 136.1 / 163.5 |
+| ff 5 / 20 / 100 fC | 114.5 / 148.8 / 152.3 | **129.0 / 163.1 / 166.1** | 93.7 / 136.5 / 166.1 |
+
+The worst case is now 166.1 ns (ff, 100 fC; it was 152.3 ns from the peak), with 13.9 ns of margin. Timing
+from the hit adds t_peak − t_hit (13.7-14.6 ns) to every case. BLR figures quoted elsewhere in this document
+before issue 16 (13f, §14) were timed from the peak.
 
 ### 13a. The schematic channel benches as built (session 2, signal path)
 
