@@ -26,7 +26,10 @@ setseed @SEED@
 @CFGCHECK@
 let out = @OUTPUT@
 meas tran vb avg out from=20n to=95n
-meas tran vpk max out from=95n to=400n
+* the pulse's peak within twice the peaking row's limit after the hit (@PEAK_TO@ s): a later maximum is no
+* pulse peak (the extracted channel's kickback spike at the ToT edge, 43 ns after a 5 fC hit, read 1.8x the
+* gain and half the ENC); a smaller gain can only raise the ENC
+meas tran vpk max out from=95n to=@PEAK_TO@
 let gain = (vpk - vb) / (@CHARGE@ / 1.602176634e-19)
 set sg = "$&gain"
 * the transient's first point: the DC point the .noise must use (engine.dcguard checks it)

@@ -126,6 +126,8 @@ def cmd_spec(args) -> int:
         from tedac.ledger import print_unmet
         return print_unmet()
     from tedac.spec import print_spec
+    if not Path(args.build).is_dir():      # no results to show: never a datasheet of empty rows
+        raise TedacError(f"--build {args.build}: no such build folder (run 'make' or a tedac command first)")
     return print_spec(Path(args.build))
 
 

@@ -21,7 +21,8 @@ from tedac.errors import TedacError
 ROOT = Path(__file__).resolve().parents[1]
 UNMET = ROOT / "specs" / "unmet.yaml"
 
-KEYS = ("corner", "temp", "vdd")        # what a ledger condition may name
+KEYS = ("corner", "temp", "vdd", "netlist")   # what a ledger condition may name (netlist: schematic or
+                                              # extracted; absent = either)
 
 
 def figure_key(cell: str, bench: str, name: str) -> str:
@@ -67,6 +68,7 @@ def condition_text(c: dict) -> str:
     parts = [str(c["corner"])] if "corner" in c else []
     parts += [f"{c['temp']:g} C"] if "temp" in c else []
     parts += [f"{c['vdd']:g} V"] if "vdd" in c else []
+    parts += [f"({c['netlist']})"] if "netlist" in c else []
     return " ".join(parts)
 
 
@@ -103,7 +105,9 @@ def load(path: Path = UNMET, rows: list[dict] | None = None) -> list[Entry]:
         for c in it["conditions"]:
             if not isinstance(c, dict) or set(c) - set(KEYS):
                 raise TedacError(f"{path}: row {rid}: condition {c!r} may only name {', '.join(KEYS)}")
-            conds.append({k: (str(v) if k == "corner" else float(v)) for k, v in c.items()})
+            if c.get("netlist", "schematic") not in ("schematic", "extracted"):
+                raise TedacError(f"{path}: row {rid}: condition {c!r}: netlist is schematic or extracted")
+            conds.append({k: (str(v) if k in ("corner", "netlist") else float(v)) for k, v in c.items()})
         try:
             measured = float(it["measured"])
         except (TypeError, ValueError):
@@ -135,15 +139,18 @@ def condition_of(at: str) -> dict:
     return out
 
 
-def matches(cond: dict, at: str) -> bool:
-    """A ledger condition covers a measurement when every key it names is the measurement's."""
+def matches(cond: dict, at: str, netlist: str | None = None) -> bool:
+    """A ledger condition covers a measurement when every key it names is the measurement's (a condition
+    that names a netlist covers only measurements on that netlist)."""
     got = condition_of(at)
-    return all(k in got and got[k] == v for k, v in cond.items())
+    if "netlist" in cond and netlist != cond["netlist"]:
+        return False
+    return all(k in got and got[k] == v for k, v in cond.items() if k != "netlist")
 
 
-def covering(entries: list[Entry], rid: str, at: str) -> Entry | None:
+def covering(entries: list[Entry], rid: str, at: str, netlist: str | None = None) -> Entry | None:
     for e in entries:
-        if e.row == rid and any(matches(c, at) for c in e.conditions):
+        if e.row == rid and any(matches(c, at, netlist) for c in e.conditions):
             return e
     return None
 
@@ -155,7 +162,7 @@ def verdict(row: dict, ms: list, entries: list[Entry]) -> str:
     bad = [m for m in ms if not spec.passes(row, m.value)]
     if not bad:
         return "PASS"
-    return "FAIL (unmet.yaml)" if all(covering(entries, row["id"], m.at) for m in bad) else "FAIL"
+    return "FAIL (unmet.yaml)" if all(covering(entries, row["id"], m.at, m.netlist) for m in bad) else "FAIL"
 
 
 def problems(rows: list[dict], measured: dict, entries: list[Entry] | None = None) -> list[str]:
@@ -168,12 +175,12 @@ def problems(rows: list[dict], measured: dict, entries: list[Entry] | None = Non
     for rid, ms in measured.items():
         row = by_id[rid]
         for m in ms:
-            if not spec.passes(row, m.value) and covering(entries, rid, m.at) is None:
+            if not spec.passes(row, m.value) and covering(entries, rid, m.at, m.netlist) is None:
                 out.append(f"{rid} fails at {m.at} ({m.netlist}): {_num(m.value)} {row['unit']} against "
                            f"{spec._limit(row)}, and specs/unmet.yaml does not list it")
     for e in entries:
         for c in e.conditions:
-            ms = [m for m in measured.get(e.row, []) if matches(c, m.at)]
+            ms = [m for m in measured.get(e.row, []) if matches(c, m.at, m.netlist)]
             if ms and all(spec.passes(by_id[e.row], m.value) for m in ms):
                 vals = ", ".join(f"{_num(m.value)} at {m.at}" for m in ms[:3])
                 out.append(f"specs/unmet.yaml: {e.row} at {condition_text(c)} now passes ({vals}): "

@@ -164,14 +164,27 @@ def judge(build: Path) -> tuple[list[list[str]], list[str]]:
             ours += f" (revised: {r.get('reason', '')})"
         ms = meas.get(r["id"], [])
         if not ms:
-            lines.append([r["figure"], str(r["brief"]), ours, "not measured", "", "", "", "NOT MEASURED"])
+            lines.append([r["figure"], str(r["brief"]), ours, "not measured", "", "not measured", "", "",
+                          "NOT MEASURED"])
             continue
-        worst = min(ms, key=lambda m: -math.inf if math.isnan(m.value) else margin(r, m.value))
-        nets = sorted({m.netlist for m in ms})
-        at = f"{worst.at} ({worst.netlist})" if len(nets) > 1 else worst.at   # which netlist the worst is on
-        lines.append([r["figure"], str(r["brief"]), ours, f"{worst.value:.4g} {r['unit']}", at,
-                      f"{margin(r, worst.value):.3g}", "+".join(nets), ledger.verdict(r, ms, entries)])
+        # schematic and drawn (extracted netlist, or the layout itself) side by side, each its worst
+        cols = []
+        for side in (lambda m: m.netlist == "schematic", lambda m: m.netlist != "schematic"):
+            part = [m for m in ms if side(m)]
+            if not part:
+                cols += ["not measured", ""]
+                continue
+            w = _worst(r, part)
+            tag = f" ({w.netlist})" if w.netlist not in ("schematic", "extracted") else ""
+            cols += [f"{w.value:.4g} {r['unit']}", w.at + tag]
+        worst = _worst(r, ms)
+        lines.append([r["figure"], str(r["brief"]), ours, *cols, f"{margin(r, worst.value):.3g}",
+                      ledger.verdict(r, ms, entries)])
     return lines, ledger.problems(rows, meas, entries)
+
+
+def _worst(r: dict, ms: list) -> "Measured":
+    return min(ms, key=lambda m: -math.inf if math.isnan(m.value) else margin(r, m.value))
 
 
 def _limit(r: dict) -> str:
@@ -187,7 +200,7 @@ def _limit(r: dict) -> str:
     return str(r.get("kind", ""))
 
 
-HEAD = ["figure", "brief", "ours", "measured worst", "at", "margin", "netlist", "result"]
+HEAD = ["figure", "brief", "ours", "schematic (worst)", "at", "extracted / drawn (worst)", "at", "margin", "result"]
 
 
 def print_spec(build: Path, datasheet: Path | None = ROOT / "docs" / "datasheet.md") -> int:

@@ -103,7 +103,7 @@ def assert_meets_or_listed(measured: dict) -> None:
 CHANNEL_BENCHES = {
     "test_channel.py": ["delaycode", "threshold", "standby"],
     "test_channel_hits.py": ["tot"],
-    "test_channel_noise.py": ["enc"],
+    "test_channel_noise.py": ["enc", "enc_bias"],
     "test_channel_events.py": ["secondaries", "power", "enable"],
 }
 # bench -> the CI bench that judges its rows on its CI cases (the same deck and input)

@@ -239,7 +239,8 @@ def test_preset_holds_every_shadow_latch(tmp_path):
     pre = engine.config_text("preset", ch, {}, 1.8, text)
     # .nodeset only: an .ic on the latches sent gmin stepping to a dead csp (engine.FIRST_TRY)
     assert not any(l.startswith(".ic ") for l in pre.splitlines())
-    ns = next(l for l in pre.splitlines() if l.startswith(".nodeset v(xch.xsr."))
+    joined = pre.replace("\n+ ", " ")                    # the guesses are written 8 to a line
+    ns = next(l for l in joined.splitlines() if l.startswith(".nodeset v(xch.xsr."))
     assert ns.count("v(xch.xsr.") == 36
     k = latches[16][0]                                    # ch_en = 1
     assert f"v(xch.xsr.{k}.a_560_425#)=1.8" in ns and f"v(xch.xsr.{k}.a_711_21#)=0" in ns

@@ -6,7 +6,8 @@ writes an extraction: another subcircuit name and its ports in another order) --
 which is the order the channel top's instance lines use; the schematic netlist is compiler/channel.netlist
 (the layout's LVS reference); a missing pex is a one-line error naming `tedac leaf --cell NAME` (exit 2); and one operating-point bench (standby) on the stub 'extracted' channel
 lands in bench-extracted/, where `tedac spec` reads it as extracted, beside the schematic run.
-Slow: the real leaves built (short form) and the channel benches run on their extracted netlists."""
+Slow: the real channel built (`tedac channel`: layout, LVS, flat RC extraction) and every channel bench run
+on its extracted netlist (CI runs the tot and ENC benches at tt on it: tests/test_channel_layout.py)."""
 from __future__ import annotations
 
 import json
@@ -76,6 +77,16 @@ def stub_pex(build: Path, refs: dict[str, str], leave_out=()) -> None:
         d = build / "leaf" / name / ("pex" if name in CHC.DIGITAL else "")
         d.mkdir(parents=True)
         (d / f"{name}_pex.spice").write_text(f"* stub pex {name}\n" + text)
+    # the channel's own extraction (tedac channel: <build>/ch/channel_pex.spice): a stub with the channel top's
+    # instances of the leaves (the real one is flat), renamed and its ports reversed as Magic may write them
+    pins = {c: (leaves.get(c).pins if c in ANALOG else digitalflow.ref_pins(refs[c], c)) for c in CELLS}
+    top = CHC.netlist(refs, pins)
+    top = top[top.index(f".subckt {CHC.CELL} "):]
+    top = re.sub(r"\n\+", " ", top[:top.index(".ends") + len(".ends")])
+    head, body = top.split("\n", 1)
+    (build / "ch").mkdir(exist_ok=True)
+    (build / "ch" / f"{CHC.CELL}_pex.spice").write_text(
+        f"* stub pex channel\n.subckt {CHC.CELL}_rc {' '.join(CHC.PINS[::-1])}\n" + body + "\n")
 
 
 @pytest.fixture(scope="module")
@@ -107,6 +118,9 @@ def test_extracted_assembly_pin_order(tmp_path, refs):
     assert "a_0_99#" not in cmp and "a_1_99#" not in cmp
     # the channel top instances every cell with as many nets as the cell has pins
     top = text[text.index(f".subckt {CHC.CELL} "):]
+    top = top[:top.index(".ends")]
+    assert top.splitlines()[0].split()[2:] == CHC.PINS          # the channel's pins in order
+    assert "* stub pex channel" in text                          # the channel's own extraction
     used = {line.split()[-1]: len(line.split()) - 2 for line in top.splitlines() if line.startswith("X")}
     assert set(used) == set(CELLS)
     for name, n in used.items():
@@ -127,6 +141,13 @@ def test_schematic_netlist_is_the_channel_netlist(tmp_path, refs):
     assert top.splitlines()[0].split()[2:] == CHC.PINS
     for inst in ("Xsr", "Xfsm", "Xdt", "Xls"):       # the drawn channel's digital and pad-side cells are in it
         assert re.search(rf"^{inst} ", top, re.M), inst
+
+
+def test_missing_channel_extraction_is_an_error(tmp_path):
+    stub_pex(tmp_path, schematic_refs(tmp_path))
+    (tmp_path / "ch" / f"{CHC.CELL}_pex.spice").unlink()
+    with pytest.raises(TedacError, match=r"tedac channel -o"):
+        engine.channel_netlist(SPEC, "extracted", tmp_path, tmp_path / "ch.spice")
 
 
 def test_missing_pex_is_one_line_exit_2(tmp_path):
@@ -157,7 +178,8 @@ def test_stub_extracted_standby_read_as_extracted(tmp_path):
     ms = S.collect(tmp_path, S.load_rows())["standby"]
     assert sorted(m.netlist for m in ms) == ["extracted", "schematic"]
     line = [l for l in S.table(tmp_path)[0] if l[0] == [r for r in S.load_rows() if r["id"] == "standby"][0]["figure"]][0]
-    assert line[6] == "extracted+schematic" and ("(extracted)" in line[4] or "(schematic)" in line[4])
+    # schematic and extracted side by side: both columns measured, at the same condition
+    assert line[3] != "not measured" and line[5] != "not measured" and line[4] == line[6]
 
 
 # ---- slow: the real leaves and the whole channel on their extracted netlists ------------------------
@@ -165,8 +187,8 @@ def test_stub_extracted_standby_read_as_extracted(tmp_path):
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("chx")
-    p = subprocess.run([sys.executable, "-m", "tedac.cli", "leaf", *[x for c in CELLS for x in ("--cell", c)],
-                        "--short", "--jobs", "2", "-o", str(out / "leaf")], capture_output=True, text=True)
+    p = subprocess.run([sys.executable, "-m", "tedac.cli", "channel", "-o", str(out / "ch")],
+                       capture_output=True, text=True)
     assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
     return out
 

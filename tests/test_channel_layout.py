@@ -1,10 +1,16 @@
 """The assembled channel (`tedac channel`): layout from records, DRC, LVS, extraction.
 
-CI: the whole flow once (leaves built with benches off, no RC extraction of the channel):
+CI: the whole flow once (leaves built with benches off, and the flat RC extraction of the channel):
 Magic DRC 0 and the KLayout kit deck 0 on the whole channel, hierarchical LVS match with every leaf
-subcircuit compared (no black box of our cells).  Slow: the same with the flat RC extraction, and a
-planted open (one met4 drop deleted) that LVS must catch.
+subcircuit compared (no black box of our cells); R on every signal net of the extraction, and the
+channel benches' short form at tt on that extracted netlist (`--netlist extracted`: peaking, sensitivity
+and BLR at 5, 20 and 100 fC, ENC), beside the schematic's.  Slow: a planted open (one met4 drop deleted)
+that LVS must catch.
 """
+import json
+import re
+import types
+
 import subprocess
 import sys
 
@@ -17,7 +23,7 @@ from conftest import assert_layout_clean, needs_tools
 def built(tmp_path_factory):
     from tedac.flow import channelflow
     root = tmp_path_factory.mktemp("channel")
-    res = channelflow.run(root / "ch", pex=False)
+    res = channelflow.run(root / "ch", pex=True)
     return res, root
 
 
@@ -134,15 +140,68 @@ def test_bench_dut_is_the_lvs_reference(built, tmp_path):
 
 
 @needs_tools
+def test_rc_extraction_has_r_on_every_signal_net(built):
+    """The channel's flat RC extraction: resistance on every net with a device but the three supplies (lumped),
+    the channel's own nets named as the decks read them, the reduction keeping every device."""
+    res, root = built
+    p = res.pex
+    assert p["nets_without_r"] == ["VDD", "VDDIO", "VSS"], p["nets_without_r"][:10]
+    assert p["nets_with_r"] == p["nets"] - 3 and p["nets"] > 600
+    assert p["devices"] == p["unreduced"]["devices"] and p["res"] < p["unreduced"]["res"]
+    text = (root / "ch" / "channel_pex.spice").read_text()
+    for net in ("cspo", "a", "v", "d", "thp", "thn", "vbl", "tot_out", "cmp_tot", "ch_en", "D0", "T5", "R4"):
+        assert re.search(rf"\s{net}(\s|$)", text), net
+    assert re.search(r"^\.subckt channel_rc ", text, re.M)
+
+
+def _bench_args(build, **kw):
+    a = dict(short=True, corners="tt", charge=None, temps="27", vdd="1.8", mc=0, seed=1, jobs=3,
+             netlist="extracted", input=None, build=str(build))
+    a.update(kw)
+    return types.SimpleNamespace(**a)
+
+
+@needs_tools
+def test_extracted_channel_short_form(built):
+    """The drawn channel, extracted, on the channel benches: peaking, sensitivity and BLR at tt, 5, 20 and
+    100 fC (the tot bench judges them from one run per charge), in bench-extracted/.  A failing figure is in
+    specs/unmet.yaml with `netlist: extracted` (the bench's exit code is the ledger's judgment)."""
+    from tedac import spec as S
+    from tedac.bench import engine
+    _, root = built
+    rc = engine.run("tot", _bench_args(root, charge="5,20,100"))
+    res = json.loads((root / "bench-extracted" / "tot" / "results.json").read_text())
+    assert res["netlist"] == "extracted"
+    for rid in ("sensitivity", "peaking", "blr"):
+        ms = res["rows"][rid]
+        assert [m["at"] for m in ms] == [f"tt {q} fC 27 C 1.8 V" for q in (5, 20, 100)], rid
+        assert all(m["netlist"] == "extracted" and m["value"] is not None for m in ms), rid
+    # the sensitivity is a real pulse (a dead or disconnected channel reads far outside 4.8-7.2 mV/fC)
+    assert all(4.0 < m["value"] < 8.0 for m in res["rows"]["sensitivity"])
+    got = S.collect(root, S.load_rows())["peaking"]
+    assert {m.netlist for m in got} == {"extracted"}
+    assert rc == 0
+
+
+@needs_tools
+def test_extracted_channel_enc(built):
+    """ENC at tt/27 C/1.8 V on the extracted channel (.noise on the flat RC netlist, ~11 min of ngspice): a
+    number (the DC point found, the gain a pulse's, not the kickback spike's), judged with the ledger."""
+    from tedac.bench import engine
+    _, root = built
+    rc = engine.run("enc", _bench_args(root, charge="5", jobs=1))
+    res = json.loads((root / "bench-extracted" / "enc" / "results.json").read_text())
+    (m,) = res["rows"]["enc"]
+    assert m["netlist"] == "extracted" and m["at"] == "tt 5 fC 27 C 1.8 V"
+    assert m["value"] is not None and 400 < m["value"] < 5000, m
+    assert rc == 0
+
+
+@needs_tools
 @pytest.mark.slow
-def test_channel_pex_and_open_fault(built, tmp_path):
+def test_channel_open_fault(built, tmp_path):
     from tedac.flow import channelflow
     _, root = built
     leaf_dir = root / "ch" / "leaf"
-    r = channelflow.run(tmp_path / "pex", leaf_dir=leaf_dir, pex=True)
-    assert r.ok, r.checks()
-    head = (tmp_path / "pex" / "channel_pex.spice").read_text()[:2000].replace("\n+", " ")
-    for p in ("IN", "TOT", "VDDIO", "SHP"):
-        assert f" {p} " in head or head.rstrip().endswith(p), p
     f = channelflow.run(tmp_path / "fault", leaf_dir=leaf_dir, pex=False, fault="open-drop")
     assert not (f.lvs and f.lvs.ok), "LVS did not catch the deleted drop"

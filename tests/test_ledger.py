@@ -26,10 +26,17 @@ def m(v, at, net="schematic"):
 
 def test_ledger_holds_todays_rows():
     """Two spec rows (tile area, trim range at -40 C) and three leaf figures that the full form of `make`
-    fails (comparator offset and delay at sf/-40 C, shaper output common mode at 1.62 V)."""
+    fails (comparator offset and delay at sf/-40 C, shaper output common mode at 1.62 V); three channel rows
+    that the extracted channel fails at tt (peaking, sensitivity, BLR: issue 16), on that netlist only."""
     entries = ledger.load()
     assert [e.row for e in entries] == ["tile_area", "trim_range", "comparator/comparator.offset",
-                                        "comparator/comparator.tpd_rise", "shaper/shaper.vcm_out"]
+                                        "comparator/comparator.tpd_rise", "shaper/shaper.vcm_out",
+                                        "peaking", "sensitivity", "blr"]
+    for e in entries[5:]:
+        assert [ledger.condition_text(c) for c in e.conditions] == ["tt 27 C 1.8 V (extracted)"]
+        # the schematic at the same condition is not covered: it passes there and is judged
+        assert ledger.covering(entries, e.row, "tt 20 fC 27 C 1.8 V", "schematic") is None
+        assert ledger.covering(entries, e.row, "tt 20 fC 27 C 1.8 V", "extracted") is e
     trim = entries[1]
     assert [ledger.condition_text(c) for c in trim.conditions] == ["ff -40 C 1.62 V", "sf -40 C 1.62 V",
                                                                   "sf -40 C 1.98 V"]
@@ -101,6 +108,7 @@ GOOD = {"row": "tile_area", "conditions": [{}], "measured": 0.68, "found": "x", 
     (dict(GOOD, plan=None), "lacks 'plan'"),
     (dict(GOOD, conditions=[{"charge": 5}]), "may only name"),
     (dict(GOOD, measured="big"), "not a number"),
+    (dict(GOOD, conditions=[{"corner": "tt", "netlist": "layout"}]), "netlist is schematic or extracted"),
 ])
 def test_malformed_ledger_is_one_clear_error(tmp_path, bad, why):
     with pytest.raises(TedacError, match=why):
@@ -127,6 +135,13 @@ def test_every_entry_is_measured_by_ci():
             assert "def test_tile_area_meets_spec_or_listed" in src and "slow" not in src
             continue
         for c in e.conditions:
+            if c.get("netlist") == "extracted":
+                # the extracted channel's CI form: the tot bench at tt/27 C/1.8 V (tests/test_channel_layout.py)
+                src = (engine.ROOT / "tests" / "test_channel_layout.py").read_text()
+                assert "def test_extracted_channel_short_form" in src and e.row in ("sensitivity", "peaking",
+                                                                                    "blr", "enc"), (e.row, c)
+                assert ledger.matches(c, "tt 5 fC 27 C 1.8 V", "extracted"), (e.row, c)
+                continue
             found = False
             for name, b in benches.items():
                 if e.row not in b["rows"].values():
@@ -140,7 +155,8 @@ def test_spec_unmet_prints_the_ledger():
     p = subprocess.run([sys.executable, "-m", "tedac.cli", "spec", "--unmet"], capture_output=True, text=True,
                        env=dict(os.environ, COLUMNS="200"))
     assert p.returncode == 0, p.stderr
-    for word in ("specs/unmet.yaml", "tile_area", "trim_range", "shaper/shaper.vcm_out", "5 figure(s) not met yet"):
+    for word in ("specs/unmet.yaml", "tile_area", "trim_range", "shaper/shaper.vcm_out",
+                 f"{len(ledger.load())} figure(s) not met yet"):
         assert word in p.stdout, word
 
 

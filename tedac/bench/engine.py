@@ -99,9 +99,12 @@ def channel_netlist(spec: dict, which: str, build: Path, dest: Path, fault: str 
     channel top from the same connections), then a bench's own extra leaves (the bias core).
     --netlist schematic: each leaf's schematic subcircuit (the one its sign-off used: leaf.spice() from
     design/NAME.spice), the standard-cell blocks synthesized from rtl/ as their LVS reference is.
-    --netlist extracted: every leaf's RC-extracted netlist from a previous `tedac leaf -o <build>/leaf`
-    (<build>/leaf/NAME/NAME_pex.spice), renamed to NAME with the schematic's pin order
-    (ngspice.canonical_dut).  `fault` plants one of tedac/faults.py's netlist faults (e.g. the
+    --netlist extracted: the channel is the RC extraction of the laid-out channel that LVS matched, from a
+    previous `tedac channel -o <build>/ch` (<build>/ch/channel_pex.spice: flat, R and C on every signal net,
+    reduced; flow/channelflow.py), renamed to `channel` with the pins in order; the leaves' subcircuits (the
+    benches that instance a leaf alone: threshold, delaycode, the bias leaf) are each leaf's own RC
+    extraction, from the leaves that channel was built from (<build>/ch/leaf, else <build>/leaf:
+    NAME/NAME_pex.spice), renamed to NAME with the schematic's pin order (ngspice.canonical_dut).  `fault` plants one of tedac/faults.py's netlist faults (e.g. the
     delay-array MSB unit left unconnected)."""
     from tedac import leaves
     from tedac.compiler import channel as CH
@@ -113,12 +116,14 @@ def channel_netlist(spec: dict, which: str, build: Path, dest: Path, fault: str 
         raise TedacError(f"fault {fault}: its cell {FAULTS[fault].cell} is not a leaf of the channel netlist")
 
     def extracted(name: str, pins: list[str]) -> str:
-        pex = build / "leaf" / name / f"{name}_pex.spice"
-        if not pex.exists() and name in CH.DIGITAL:
-            pex = build / "leaf" / name / "pex" / f"{name}_pex.spice"
-        if not pex.exists():
-            raise TedacError(f"--netlist extracted: {pex} is missing; run 'tedac leaf --cell {name} "
-                             f"-o {build / 'leaf'}' first")
+        for d in (build / "ch" / "leaf" / name, build / "leaf" / name):
+            pex = d / (f"pex/{name}_pex.spice" if name in CH.DIGITAL else f"{name}_pex.spice")
+            if pex.exists():
+                break
+        else:
+            raise TedacError(f"--netlist extracted: no RC extraction of leaf {name} in {build / 'ch' / 'leaf'} or "
+                             f"{build / 'leaf'}; run 'tedac channel -o {build / 'ch'}' (or 'tedac leaf --cell "
+                             f"{name} -o {build / 'leaf'}') first")
         text = ngspice.canonical_dut(pex, name, pins, dest.with_suffix(f".{name}.spice")).read_text()
         for node, (pin, other) in ch.get("probes", {}).get(name, {}).items():
             text = name_probe(text, name, node, pin, other)
@@ -137,7 +142,16 @@ def channel_netlist(spec: dict, which: str, build: Path, dest: Path, fault: str 
                 leaf = FAULTS[fault].make()
             ref, pins[name] = leaf.spice(), list(leaf.pins)
         refs[name] = ref if which == "schematic" else extracted(name, pins[name])
-    text = CH.netlist({c: refs[c] for c in CH.cells()}, pins)
+    if which == "schematic":
+        text = CH.netlist({c: refs[c] for c in CH.cells()}, pins)
+    else:
+        flat = build / "ch" / f"{CH.CELL}_pex.spice"
+        if not flat.exists():
+            raise TedacError(f"--netlist extracted: {flat} is missing; run 'tedac channel -o {build / 'ch'}' first")
+        text = (f"* {CH.CELL}: the RC extraction of the laid-out channel ({flat}), then each leaf's own\n"
+                f".include {T.stdcell_spice()}\n"
+                + ngspice.canonical_dut(flat, CH.CELL, list(CH.PINS), dest.with_suffix(".flat.spice")).read_text()
+                + "\n" + "\n".join(re.sub(r"^\.include .*$", "", refs[c], flags=re.M | re.I) for c in CH.cells()))
     text += "\n".join(refs[c] for c in cells if c not in CH.cells())
     if fault and fault not in FAULTS:
         text = plant_netlist(text, fault)
@@ -458,6 +472,20 @@ def instance() -> str:
     return f"Xch {' '.join(CH.PINS)} {CH.CELL}"
 
 
+def support_text(ch: dict, bdef: dict, vddio: float, flat: bool = False) -> str:
+    """A deck's @SUPPORT@: the pad supply's parameter, the channel's reference currents (IBIAS, IBSP) and the
+    bench-only sources and loads around it.  The references are the channel's `refs` (ideal 10 uA sources)
+    unless the bench gives its own (enc_bias: the bias leaf, which its `leaves` add to the netlist)."""
+    return (f".param pvddio={vddio:g}\n" + bdef.get("refs", ch["refs"]) + ch["support"]
+            + ("" if flat else ch.get("support_hier", "")))
+
+
+def case_at(bdef: dict, c: Case) -> str:
+    """A result's `at` text: the case, then the bench's `label` when it has one (enc_bias: its ENC is judged
+    on row enc beside the enc bench's at the same conditions; the label keeps the ledger's condition)."""
+    return f"{c.at}, {bdef['label']}" if bdef.get("label") else c.at
+
+
 def _codes(ch: dict, bdef: dict, vdd: float) -> str:
     """Bench-only DC sources for a block bench's code pins (delay, threshold, trim): the threshold and
     delay-code benches instance the comparator / thrdac / delay subcircuits of the channel netlist alone
@@ -550,6 +578,63 @@ def shadow_latches(netlist_text: str) -> dict[int, tuple[str, str]]:
     return out
 
 
+def _flat_channel(netlist_text: str) -> str | None:
+    """The `channel` subcircuit's text when it is flat (devices, R and C: the RC extraction), else None."""
+    from tedac.compiler import channel as CH
+    text = re.sub(r"\n\+", " ", netlist_text)
+    m = re.search(rf"^\.subckt\s+{CH.CELL}\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not m or re.search(r"^X\S+\s.*\strim_sr\s*$", m.group(0), re.M | re.I):
+        return None
+    return m.group(0)
+
+
+def flat_latches(netlist_text: str) -> dict[int, tuple[str, str, str]] | None:
+    """cfg bit -> (Q, storage node, its complement) of the shadow latch that holds it, in a flat `channel`
+    subcircuit (the RC extraction: the kit cells are flattened and their inner nodes have Magic's names), found
+    by the kit latch's topology (sky130_fd_sc_hd dlrtp: Q is an inverter of the complement node, which is a
+    NAND of the storage node and RESET_B).  None when the channel instances trim_sr (a hierarchical netlist:
+    shadow_latches applies)."""
+    from tedac.compiler import channel as CH
+    from tedac.verify import rcreduce as RC
+    block = _flat_channel(netlist_text)
+    if block is None:
+        return None
+    fets = [[RC.net_of(x) for x in terms[:3]] for _, terms, rest in RC.parse(block).devices
+            if "fet" in rest.split()[0]]
+    sr = CH.connections()["Xsr"]
+    rails = {"VDD", "VSS", sr["rst_n"]}
+
+    def one(q_out: str) -> tuple[str, str]:
+        qn = {g for d, g, s in fets if q_out in (d, s)} - rails
+        q = {g for d, g, s in fets if qn and next(iter(qn)) in (d, s)} - rails - qn
+        if len(qn) != 1 or len(q) != 1:
+            raise TedacError(f"extracted channel: cannot find the shadow latch behind {q_out} (found {qn}, {q})")
+        return q.pop(), qn.pop()
+    return {k: (sr[f"cfg_{k}"], *one(sr[f"cfg_{k}"])) for k in range(WORD_BITS)}
+
+
+def held_state(netlist_text: str, word: list[int], vdd: float) -> list[str]:
+    """.nodeset terms that guess each shadow latch at its bit: the kit's latch node names in the hierarchical
+    netlist (tech LATCH_STATE); in the flat RC netlist every node of the latch's three nets (Q, storage,
+    complement: a net is its RC subnodes there, NET.tK / NET.nK)."""
+    flat = flat_latches(netlist_text)
+    if flat is None:
+        held = []
+        for k, (inst, cell) in sorted(shadow_latches(netlist_text).items()):
+            q, qn = T.LATCH_STATE[cell]
+            held += [f"v(xch.xsr.{inst}.{q})={word[k] * vdd:g}", f"v(xch.xsr.{inst}.{qn})={(1 - word[k]) * vdd:g}"]
+        return held
+    from tedac.verify import rcreduce as RC
+    nodes: dict[str, set[str]] = {}
+    for x in RC.parse(_flat_channel(netlist_text)).nodes:
+        nodes.setdefault(RC.net_of(x), set()).add(x)
+    held = []
+    for k, (q_out, q, qn) in sorted(flat.items()):
+        for net, b in ((q_out, word[k]), (q, word[k]), (qn, 1 - word[k])):
+            held += [f"v(xch.{x})={b * vdd:g}" for x in sorted(nodes[net])]
+    return held
+
+
 def config_text(mode: str, ch: dict, bdef: dict, vdd: float, netlist_text: str) -> str:
     """The bench side of the configuration interface (RST_N, SCLK, SDI, SLD), by the bench's `config` mode:
     shift  -- the chip's sequence at transistor level (config_sources): reset, 18 bits, load; the enable
@@ -570,13 +655,9 @@ def config_text(mode: str, ch: dict, bdef: dict, vdd: float, netlist_text: str) 
     rst = 0 if mode == "reset" else vdd
     lines = [f"Vrst RST_N VSS {rst:g}", "Vsclk SCLK VSS 0", "Vsdi SDI VSS 0", "Vsld SLD VSS 0"]
     if mode == "preset":
-        word = config_word(ch, bdef)
-        held = []
-        for k, (inst, cell) in sorted(shadow_latches(netlist_text).items()):
-            q, qn = T.LATCH_STATE[cell]
-            held += [f"v(xch.xsr.{inst}.{q})={word[k] * vdd:g}", f"v(xch.xsr.{inst}.{qn})={(1 - word[k]) * vdd:g}"]
+        held = held_state(netlist_text, config_word(ch, bdef), vdd)
         # and the csp's high-impedance input loop near its live point (EN high), as the guards expect
-        lines += [".nodeset " + " ".join(held),
+        lines += [".nodeset " + "\n+ ".join(" ".join(held[i:i + 8]) for i in range(0, len(held), 8)),
                   f".nodeset v(IN)={0.47 * vdd:g} v(xch.cspo)={0.47 * vdd:g}"]
     return "\n".join(lines)
 
@@ -664,6 +745,7 @@ def run(name: str, args, fault: str | None = None) -> int:
         mode = bdef.get("config", "preset")
         start = tm.t_en if mode == "shift" else 0.0
         net_text = netlist.read_text()
+        flat = _flat_channel(net_text) is not None      # the RC-extracted channel: no leaf-internal names
         for prefix, pts in sets:
             pts = [(ta + start, i) for ta, i in pts]
             starts = track_starts(pts)
@@ -675,7 +757,7 @@ def run(name: str, args, fault: str | None = None) -> int:
                 d = work / (prefix + c.tag)
                 params = {"pdklib": T.spice_lib(), "corner": c.corner, "corner_extra": T.corner_extra(c.corner),
                           "netlist": netlist, "temp": c.temp,
-                          "vdd": c.vdd, "vddio": vddio, "support": f".param pvddio={vddio:g}\n" + ch["support"],
+                          "vdd": c.vdd, "vddio": vddio, "support": support_text(ch, bdef, vddio, flat),
                           "cdet": ch["cdet"], "pwl": pwl.to_spice_pwl(scaled), "instance": instance(), "seed": c.seed,
                           "tstop": f"{start + tstop:.6g}", "ten": f"{tm.t_en:.6g}",
                           "ten_edge": f"{tm.t_en + 1e-9:.6g}",
@@ -683,6 +765,7 @@ def run(name: str, args, fault: str | None = None) -> int:
                           "tot_cmp": ch["tot_cmp"], "config": config_text(mode, ch, bdef, c.vdd, net_text),
                           "cfgcheck": cfg_check(ch, bdef, c.vdd, mode),
                           "codes": _codes(ch, bdef, c.vdd), "charge": c.charge * 1e-15,
+                          "peak_to": f"{(starts[0] if starts else 0.0) + 2 * _row_max('peaking') * 1e-9:.6g}",
                           "nmc": form.get("nmc", 1) if c.corner == "mc" else 1}
                 params.update(bdef.get("params", {}))
                 first, files = split_stages(guarded(template, ch, c.vdd))
@@ -749,6 +832,12 @@ def run(name: str, args, fault: str | None = None) -> int:
     verdict = "PASS" if ok else ("FAIL, every failure listed in specs/unmet.yaml" if not probs else "FAIL")
     print(f"{name}: {verdict} ({out / 'results.csv'})")
     return 0 if not probs else 1
+
+
+def _row_max(rid: str) -> float:
+    """A spec row's upper limit (specs/channel.yaml), for a deck that needs it (the ENC's peak window)."""
+    from tedac.spec import load_rows
+    return float(next(r for r in load_rows() if r["id"] == rid)["max"])
 
 
 def _ledger_problems(rows: dict) -> list[str]:
@@ -913,7 +1002,7 @@ def _passes(rid: str, v: float) -> bool:
 def _judge(bdef: dict, results, netlist: str) -> dict:
     rows = {}
     for fig, rid in bdef["rows"].items():
-        rows[rid] = [{"value": m.get(fig, math.nan), "at": c.at, "netlist": netlist,
+        rows[rid] = [{"value": m.get(fig, math.nan), "at": case_at(bdef, c), "netlist": netlist,
                       **({"error": m["_error"]} if m.get("_error") else {})} for c, m, _ in results
                      if m.get(fig, math.nan) is not None]
     return rows

@@ -10,7 +10,11 @@ leaves (`tedac leaf` builds: reused from --leaf-dir, or built here with benches 
   -> hierarchical extraction and netgen LVS against the reference: the leaves' schematic subcircuits
      (the LVS references their own sign-off used; the standard-cell blocks' synthesized netlists with the
      kit cells' subcircuits) + the channel top
-  -> flat RC extraction of the whole channel (channel_pex.spice, ports = the channel's pins)
+  -> flat RC extraction of the whole channel: R and C on every signal net (the channel's own nets named by
+     labels on their trunks), the supplies lumped (C only); the nets named back from Magic's .ext, then
+     reduced (verify/rcreduce.py: resistors below R_SHORT shorted, inner series and stub nodes eliminated)
+     -> channel_pex.spice, the benches' `--netlist extracted` (ports = the channel's pins); the unreduced
+     netlist beside it as channel_rc.spice
   -> report.md, results.json, layout.png.
 Everything is written into a temporary folder next to `-o` and moved into place at the end.
 """
@@ -33,6 +37,7 @@ from tedac.flow.signoff import lvs_tcl
 from tedac.flow.signoff import step as _step
 from tedac.tech import sky130 as T
 from tedac.verify import klayout_drc, magic, netgen
+from tedac.verify import rcreduce as RC
 
 MARKER = ".tedac-channel"
 ANALOG = [c for _, c, _ in CH.FLOORPLAN if c not in CH.DIGITAL]
@@ -54,13 +59,25 @@ class ChannelResult:
     pex_ok: bool = False
     pex_devices: int = 0
     pex_caps: int = 0
+    pex: dict = field(default_factory=dict)          # sizes before / after the reduction, nets with R
     notes: list[str] = field(default_factory=list)
     times: dict = field(default_factory=dict)
     runtime_s: float = 0.0
 
     def checks(self) -> list[tuple[str, str, str, bool]]:
         return signoff.layout_checks(self, "DRC Magic (drc(full), whole channel)") + [
-            signoff.black_box_check(self), signoff.pex_check(self)]
+            signoff.black_box_check(self), self.pex_check()]
+
+    def pex_check(self) -> tuple[str, str, str, bool]:
+        """The RC netlist is written, and every signal net with a device on it carries resistance."""
+        p = self.pex
+        if not p:
+            return signoff.pex_check(self)
+        bare = [n for n in p["nets_without_r"] if n not in CH.SUPPLIES]
+        return ("RC extraction (flat, R on every signal net)",
+                f"{p['devices']} devices, {p['res']} R, {p['caps']} C; R on {p['nets_with_r']} of "
+                f"{p['nets']} nets" + (f" (none on {', '.join(bare[:4])})" if bare else ""),
+                "R on every net but the supplies", self.pex_ok and not bare)
 
     @property
     def ok(self) -> bool:
@@ -72,7 +89,7 @@ class ChannelResult:
                 "magic_drc": self.magic_drc, "magic_why": self.magic_why, "klayout_drc": self.klayout_drc,
                 "klayout_why": self.klayout_why, "lvs": str(self.lvs) if self.lvs else None,
                 "lvs_ok": bool(self.lvs and self.lvs.ok), "black_boxes": self.black_boxes,
-                "pex_devices": self.pex_devices, "pex_caps": self.pex_caps, "notes": self.notes,
+                "pex_devices": self.pex_devices, "pex_caps": self.pex_caps, "pex": self.pex, "notes": self.notes,
                 "times_s": self.times, "runtime_s": self.runtime_s,
                 "checks": [{"check": c[0], "value": c[1], "limit": c[2], "ok": c[3]} for c in self.checks()]}
 
@@ -148,6 +165,49 @@ def build_leaves(work: Path, progress) -> Path:
     with ThreadPoolExecutor(max_workers=2) as ex:
         list(ex.map(one, [c for _, c, _ in CH.FLOORPLAN]))
     return d
+
+
+# ------------------------------------------------------------------ RC extraction
+# Resistors below R_SHORT (ohm) are shorted in the benches' extracted netlist (rcreduce.reduce).  The largest
+# signal-net capacitance of the channel is ~2 pF (cspo with the 34-unit delay array behind the buffer): 5 ohm
+# is 10 ps against the 14 ns peaking time; the largest DC current in a signal wire (the csp's 10-50 uA legs)
+# drops <= 0.25 mV across it.  24k resistors in, ~14k out; docs/spec-analysis.md 13g measures the netlist.
+R_SHORT = 5.0
+
+
+def pex_labels(d: CH.ChannelDesign) -> list[tuple[str, str, tuple[int, int, int, int]]]:
+    """A label naming each of the channel's own nets (not its pins, which are labelled already) on its met3
+    trunk, for the flat RC extraction: after the flatten only the pins and the kit cells' pins carry names,
+    and the benches read cspo, a, v, d, thp, ... by name."""
+    out = []
+    for net, y in sorted(d.tracks.items()):
+        if net in CH.PINS:
+            continue
+        trunk = max((r for r in d.rec.rects if r.net == net and r.layer == "met3" and r.y1 <= y <= r.y2),
+                    key=lambda r: r.w, default=None)
+        if trunk is None:
+            raise TedacError(f"channel net {net}: no met3 trunk to label for the RC extraction")
+        cx = (trunk.x1 + trunk.x2) // 2
+        out.append((net, T.LAYERS["met3"].magic, (cx - 100, y - 100, cx + 100, y + 100)))
+    return out
+
+
+def finish_pex(res: ChannelResult, work: Path, labels) -> None:
+    """pex/channel_pex.spice (Magic) -> channel_rc.spice (the nets named back to their labels) and
+    channel_pex.spice (that netlist reduced: the benches' DUT); sizes into res.pex."""
+    raw = work / "pex" / f"{CH.CELL}_pex.spice"
+    ext = work / "pex" / f"{CH.CELL}_rc.ext"
+    if not raw.exists() or not ext.exists():
+        res.notes.append("RC extraction wrote no netlist (see pex/extract_pex.log)")
+        return
+    full = RC.rename(RC.parse(raw.read_text()), magic.label_names(ext.read_text(), [n for n, _, _ in labels]))
+    (work / f"{CH.CELL}_rc.spice").write_text(RC.write(full))
+    red = RC.reduce(full, R_SHORT)
+    (work / f"{CH.CELL}_pex.spice").write_text(RC.write(red))
+    s, s0 = RC.stats(red), RC.stats(full)
+    res.pex = {**s, "r_short": R_SHORT, "unreduced": {k: s0[k] for k in ("devices", "res", "caps", "nodes")}}
+    res.pex_ok = any(h.split()[:2] == [".subckt", f"{CH.CELL}_rc"] for h in red.header)
+    res.pex_devices, res.pex_caps = s["devices"], s["caps"]
 
 
 # ------------------------------------------------------------------ the flow
@@ -266,7 +326,9 @@ def _run(work: Path, delay_bits: int, thr_bits: int, leaf_dir: Path | None, pex:
         res.times["lvs"] = time.time() - t
         res.black_boxes = black_boxes(work / "lvs.log")
         _step(progress, f"LVS {res.lvs}; waiting for DRC")
-        f_pex = ex.submit(magic.run, magic.pex_tcl(CH.CELL), work / "pex", "extract_pex") if pex else None
+        labels = pex_labels(d)
+        f_pex = ex.submit(magic.run, magic.pex_tcl(CH.CELL, every_net="VSS", labels=labels, lumped=CH.SUPPLIES),
+                          work / "pex", "extract_pex") if pex else None
         res.magic_drc, res.magic_why = magic.parse_drc(f_drc.result())
         res.times["magic_drc"] = time.time() - t
         res.klayout_drc, res.klayout_why = f_kl.result()
@@ -276,7 +338,7 @@ def _run(work: Path, delay_bits: int, thr_bits: int, leaf_dir: Path | None, pex:
             f_pex.result()
             res.times["pex"] = time.time() - t
     if pex:
-        signoff.read_pex(res, work, CH.CELL)
+        finish_pex(res, work, labels)
     else:
         res.pex_ok = True
         res.notes.append("RC extraction skipped (--no-pex)")

@@ -87,11 +87,48 @@ def lvs_extract_tcl(cell: str) -> str:
         "ext2spice lvs", f"ext2spice -o {cell}_lvs.spice", "quit -noprompt", ""])
 
 
-def pex_tcl(cell: str) -> str:
-    return "\n".join([
-        f"load {cell}", f"flatten {cell}_rc", f"load {cell}_rc",
-        "extract do local", "extract do resistance", "extract all",
-        "ext2sim labels on", "ext2sim",
-        "extresist tolerance 10", "extresist all",
-        "ext2spice lvs", "ext2spice cthresh 0", "ext2spice extresist on",
-        f"ext2spice -o {cell}_pex.spice", "quit -noprompt", ""])
+def pex_tcl(cell: str, every_net: str | None = None, labels=(), lumped=()) -> str:
+    """Flat RC extraction (CELL_pex.spice).
+    every_net: a port's name: resistance on every net, not the ports only.  Magic 8.3's extresist takes a net only where it
+    knows a drive point: a port label, or a FET of its own (our kit devices are subcircuits, which it does not
+    count), so it gave R on the channel's 16 pins and C only on its 660 other nets.  One `res:drive` node
+    attribute (a label ending in '@') in the cell makes it read drive points for every net from the .ext
+    file; it is put on that port's own label, whose net is a port anyway.
+    labels: (net, magic layer, (x1, y1, x2, y2) nm) plain labels that name nets of the flattened cell (the
+    assembly's own nets: after a flatten only the ports and the kit cells' pins have names).
+    lumped: nets left without resistance (the supplies: a grid of ~110,000 resistors on a channel)."""
+    out = [f"load {cell}", f"flatten {cell}_rc", f"load {cell}_rc", "select top cell"]
+    for net, layer, (x1, y1, x2, y2) in labels:
+        out.append(f"{_box(x1, y1, x2, y2)}; label {net} FreeSans 0.1um 0 0 0 c {layer}")
+    if every_net:
+        out += ["select top cell", f"findlabel {every_net}", "label {res:drive@}"]
+    out += ["extract do local", "extract do resistance", "extract all",
+            "ext2sim labels on", "ext2sim", "extresist tolerance 10"]
+    out += [f"extresist ignore {n}" for n in lumped]
+    out += ["extresist all", "ext2spice lvs", "ext2spice cthresh 0", "ext2spice extresist on",
+            f"ext2spice -o {cell}_pex.spice", "quit -noprompt", ""]
+    return "\n".join(out)
+
+
+def label_names(ext: str, names) -> dict[str, str]:
+    """Magic's name of each labelled net -> the label (from the flat .ext file).  A net also named by a kit
+    cell's pin after a flatten (e.g. trim_sr_0/sky130_fd_sc_hd__dlrtp_1_3.Q) keeps that name in the
+    netlist, with the label as an `equiv`; the netlist is renamed back to the label."""
+    parent: dict[str, str] = {}
+
+    def find(x):
+        while parent.get(x, x) != x:
+            x = parent[x]
+        return x
+    for a, b in re.findall(r'^equiv "([^"]+)" "([^"]+)"', ext, re.M):
+        parent[find(a)] = find(b)
+    used = {find(n): n for n in re.findall(r'^node "([^"]+)"', ext, re.M)}
+    out = {}
+    for name in names:
+        n = used.get(find(name))
+        if n is None:
+            raise TedacError(f"the RC extraction has no net labelled {name}")
+        if n != name:
+            out[n.rstrip("#")] = name
+    return out
+

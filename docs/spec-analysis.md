@@ -552,6 +552,19 @@ differs from the table above, this is what runs:
   references are fed from a separate bench supply (the tile's shared bias core is the bias leaf's figure);
   I(VDDIO) of the level shifter is not included (no LS in the schematic channel).
 - enc: `benches/channel_noise.spice`, `.noise` at v(SHP,SHN) 1 kHz–10 GHz over the 5 fC delta gain.
+- enc_bias (issue 16): the enc bench (same deck, gain, `.noise`, post and guards: a YAML merge of its
+  definition) with the channel's IBIAS and IBSP from the bias leaf instead of the ideal 10 µA sources, so the
+  bias core's noise is in the figure. The references are a bench key: the channel's `refs` (the ideal
+  sources) or a bench's own (`engine.support_text`); enc_bias's `Xbias VDD IBIAS IBSP VDD VSS bias` has EN at
+  VDD (the running channel; on the chip EN is the tile's shared enable, not ch_en) and a `.nodeset` of the
+  core's running point: without it the first DC try failed, the guard's 8th try found a point that had lost
+  the configuration word (cfg_ok 0) and the .noise stage started from a diverged snapshot (IN at 613 V).
+  Judged on row enc beside the ideal-reference figure; its results' `at` ends in "bias leaf feeds
+  IBIAS/IBSP". Schematic, ideal → bias-fed (the bias core's share in quadrature): tt/27/1.8 1133.0 → 1148.0 e-
+  (185 e-), ss/27/1.8 1129.7 → 1146.4 (195), ff/85/1.62 1339.3 → 1346.0 (134), sf/−40/1.62 927.9 → 961.9
+  (254), fs/85/1.98 1259.3 → 1259.6 e- (27; the core's larger current raises the gain 0.2 %), every case on
+  the first DC try, ~85 s of CPU each. CI: tt/27/1.8, checked against enc's case there (not lower by more
+  than 1 %, within 2x).
 - tot: ToT of the main pulse at the comparator output (no LS in the schematic channel yet), threshold code 8
   (~16 mV); the row's value is the smallest ToT step between neighbouring charges (pass: ≥ 0.1 ns).
 - secondaries: `benches/channel_secondaries.spice`: the channel, then the transistor-level blocker as on the
@@ -830,6 +843,95 @@ on 8 cores before the last cuts (secondaries one case, threshold without direct 
 ENC run in the sign-off form) took 49.5 min, 15,392 CPU-s: a 2-core runner is still far over its 60 min
 (leaf sign-offs ~5,000 CPU-s of it: csp 700 s, bias 680 s, thrdac 410 s, capunit 330 s, tile and channel
 DRC/LVS 420 s). Not met; the next step is the leaves' CI forms.
+
+### 13g. The drawn channel extracted and benched (issue 16)
+
+**What was wrong.** `tedac channel` extracted the flat channel with Magic's `extresist`, but Magic 8.3 takes
+a net for resistance only where it knows a drive point: a port label, or a FET of its own. Our kit devices
+are subcircuits, which it does not count, so R landed on the 16 pins only (VSS alone 87,919 R, VDD 15,265)
+and the 660 other nets carried C only. That netlist was never simulated; by hand it took 66 min and 6.6 GB
+for one transient. `--netlist extracted` stitched the leaves' own extractions with ideal wires instead (no
+channel routing).
+
+**The extraction now** (`flow/channelflow.py`, `verify/magic.pex_tcl`, `verify/rcreduce.py`):
+- One `res:drive` node attribute (a label `res:drive@` on the VSS pin) makes extresist read a drive point for
+  every net from the .ext file: R on 622 of the 625 nets that have a device, all but the three supplies.
+- The supplies are lumped (`extresist ignore VSS / VDD / VDDIO`): their grids were 109,000 of the 133,000
+  resistors. Their IR drop is not reported yet (left, below).
+- The channel's own nets are labelled on their met3 trunks in the extraction's copy of the layout (32 labels:
+  cspo, a, v, d, thp, thn, vbl, tot_out, cmp_tot, the configuration nets, ...). After a flatten a net that a
+  kit cell's pin also names (e.g. D0, the Q of a trim_sr latch) keeps Magic's hierarchical name; the netlist
+  is renamed back to the label from the .ext file's `equiv` lines (`magic.label_names`).
+- The reduction (`rcreduce.reduce`, R_SHORT = 5 ohm in channelflow) shorts resistors below 5 ohm and
+  eliminates inner tile corners of one or two resistors (series: R1 + R2 with the node's capacitance split
+  R2/(R1+R2) and R1/(R1+R2) to the neighbours, which keeps the Elmore delay; stubs: capacitance to the
+  neighbour). Every device terminal and every named net stays; DC resistance between terminals is exact;
+  total capacitance is kept (Magic's 204 negative capacitors are summed into their parallel ones).
+  5 ohm against the largest signal-net capacitance (~2 pF) is 10 ps; 50 uA through it is 0.25 mV.
+
+| netlist | devices | R | C | nodes | extraction |
+|---|---:|---:|---:|---:|---|
+| before (R on the 16 pins) | 1,901 | ~110,000 | 23,159 | | Magic flat, 78 s |
+| now, as extracted | 1,932 | 23,823 | 19,290 | 18,204 | Magic flat, 118 s (channel flow 198 s with leaves) |
+| now, reduced (the benches' DUT) | 1,932 | 14,003 | 11,416 | 10,525 | + 0.3 s (Python) |
+
+**Its DC point.** The schematic's preset guesses (.nodeset) name the kit latch's inner nodes
+(xch.xsr.xK.a_560_425#); in the flat netlist those nodes have Magic's names. `engine.flat_latches` finds each
+shadow latch behind its cfg net by the kit latch's topology (Q is an inverter of the complement node, which
+is a NAND of the storage node and RESET_B) and `held_state` guesses every RC subnode of the three nets. With
+that, the first DC try (direct Newton then the 200 us optran) converges at tt (cfg_ok 1, IN 0.8277 V against
+0.8273 V on the schematic, I(VDD) 850 against 855 uA). Without it (the guesses on nodes that did not exist)
+every try lost the word or diverged. The one-shot's chain guess (xch.xdt.r1..) is schematic-only
+(`support_hier`): the extracted channel's first try converged without it.
+
+**Cost, side by side** (tt/27 C/1.8 V, tot deck at 20 fC, one ngspice process each, one thread, run together):
+
+| DUT | wall | peak memory |
+|---|---:|---:|
+| schematic channel netlist | 46.7 s | 0.76 GB |
+| extracted, reduced (5 ohm) | 188.5 s (4.0x) | 1.20 GB |
+| extracted, reduced at 20 ohm (5,196 nodes; not adopted) | 201.2 s (4.3x) | 1.19 GB |
+
+The reduction's threshold barely moves the figures, and fewer nodes do not make the case faster (the
+1,932 devices' evaluation dominates): at 20 fC, R_SHORT 5 ohm against 20 ohm gives peaking 21.03 / 20.64 ns,
+sensitivity 5.767 / 5.816 mV/fC, BLR 512.3 / 510.2 ns, ToT 118.7 / 121.9 ns, LS delay 1.417 / 1.408 ns.
+5 ohm is kept (the smaller change to the extracted network).
+
+`tedac bench peaking --netlist extracted --corners tt --charge 5,20,100 --jobs 3`: 224 s wall against 84 s for
+the schematic (netlist preparation included). The unreduced extraction was not run through a bench: its
+pseudo-transient DC try failed in 20 s (NaN), the reduced one converges.
+
+**Figures, tt/27 C/1.8 V, schematic against extracted** (`tedac bench tot`, 5 / 20 / 100 fC):
+
+| row | schematic | extracted |
+|---|---|---|
+| peaking (ns) | 14.36 / 14.19 / 13.74 | **43.3 / 21.09 / 22.58** |
+| sensitivity (mV/fC) | 6.0-6.1 | **7.833** / 5.771 / 4.925 |
+| BLR from the hit (ns) | 128.8 / 162.0 / 164.5 | **308.5 / 512.2 / nan** |
+| ToT step (ns), LS delay (ns), duty distortion (ns) | 52.07, 1.01, 0.036 | 58.22, 1.417, 0.033 |
+
+ENC, tt/27 C/1.8 V: **1011 e-** extracted against 1133 e- on the schematic (gain 7.65e-7 against 9.40e-7 V/e-,
+output noise 0.774 against 1.065 mV rms: the slower extracted shaper integrates less series noise). The
+.noise on the flat netlist runs on the sparse solver (KLU cannot run a .noise): 13.4 min for the case
+against 85 s. Before the peak window below, the same case read 617 e-: its gain was the kickback spike's.
+The ENC deck now takes the gain's peak within twice the peaking row's limit after the hit
+(`@PEAK_TO@` = hit + 40 ns, from specs/channel.yaml): a later maximum is no pulse peak, and a smaller gain
+can only raise the ENC (the schematic's 1133 e- is unchanged).
+
+The extracted shaper output carries a spike at each ToT edge: about +40 mV at 5 fC (taken as the peak:
+43.3 ns, 7.8 mV/fC) and -15 to -20 mV at the falling edge, after which a 100 fC pulse leaves the baseline
+~5 mV low for the rest of the record (BLR nan). The extraction shows the path: SHP couples 4.3 fF to the pad
+output TOT (3.3 V swing: ~14 fC) and 2.2 fF to RST_N, SHN 3.7 fF to VDDIO, in the channel's routing. At 20
+and 100 fC the pulse itself peaks 7-9 ns later than on the schematic (d carries 188 fF, v 177 fF). These
+are in the ledger with `netlist: extracted` (the ledger's conditions may now name a netlist); issue 18
+(kickback) and issue 17 (peaking, BLR on the extracted channel) fix them.
+
+**ENC with the bias core** (bench `enc_bias`, section 13a): 1148 e- against 1133 e- with ideal references at
+tt/27 C/1.8 V (+1.3 %, the bias core's ~185 e- in quadrature); ss/27/1.8 1146 / 1130, ff/85/1.62 1346 / 1339.
+
+**Left.** The supply grids' IR drop (extracted with R in a separate pass, an operating point); every corner
+and the Monte Carlo on the extracted channel (one tt case costs 4x the schematic's); `enc_bias` on the
+extracted netlist (its bias-core guesses name the schematic's nodes).
 
 ## 14. Confirm / revise
 
