@@ -141,6 +141,9 @@ def test_flat_latches_by_topology_and_held_state():
     assert f"v(xch.{nets[0]}.t0)=1.8" in held and "v(xch.a_0_1.t1)=1.8" in held
     assert "v(xch.a_0_2.n0)=0" in held and "v(xch.a_0_2.t4)=0" in held
     assert "v(xch.a_1_2.t0)=1.8" in held           # bit 1 is 0: its complement node high
+    # a latch whose Q is a channel pin (tp_en drives TP_EN): the pin is the deck's own net, not xch.TP_EN
+    pin = nets[engine.WORD_BITS - 1]
+    assert pin in CH.PINS and f"v({pin})=0" in held and f"v(xch.{pin})=0" not in held
     # a hierarchical channel (trim_sr instanced) is not flat: the kit's latch node names apply there
     assert engine.flat_latches(f".subckt {CH.CELL} A\nXsr a b trim_sr\n.ends\n") is None
 

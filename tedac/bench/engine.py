@@ -625,13 +625,15 @@ def held_state(netlist_text: str, word: list[int], vdd: float) -> list[str]:
             held += [f"v(xch.xsr.{inst}.{q})={word[k] * vdd:g}", f"v(xch.xsr.{inst}.{qn})={(1 - word[k]) * vdd:g}"]
         return held
     from tedac.verify import rcreduce as RC
+    flat_net = RC.parse(_flat_channel(netlist_text))
     nodes: dict[str, set[str]] = {}
-    for x in RC.parse(_flat_channel(netlist_text)).nodes:
+    for x in flat_net.nodes:
         nodes.setdefault(RC.net_of(x), set()).add(x)
+    pins = set(flat_net.ports)      # a pin (TP_EN) is the deck's own net of that name (instance(): Xch on PINS)
     held = []
     for k, (q_out, q, qn) in sorted(flat.items()):
         for net, b in ((q_out, word[k]), (q, word[k]), (qn, 1 - word[k])):
-            held += [f"v(xch.{x})={b * vdd:g}" for x in sorted(nodes[net])]
+            held += [f"v({x})={b * vdd:g}" if x in pins else f"v(xch.{x})={b * vdd:g}" for x in sorted(nodes[net])]
     return held
 
 

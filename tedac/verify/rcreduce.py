@@ -76,8 +76,8 @@ def parse(text: str) -> RcNetlist:
         elif head == ".ends":
             footer.append(line)
             inside = False
-        elif not inside or head[0] in "*$":      # comments, Magic's "$ **nodeattr" lines
-            (header if not devices else footer).append(line)
+        elif not inside or head[0] in "*$":      # comments, Magic's "$ **nodeattr" lines (a '*' for ngspice)
+            (header if not devices else footer).append("*" + line.lstrip()[1:] if head[0] == "$" else line)
         elif head[0] == "x":
             k = next((i for i, x in enumerate(f) if x.lower().startswith("sky130_")), None)
             if k is None:
@@ -106,8 +106,11 @@ def _rank(node: str, ports: set[str]) -> tuple:
     return (0 if node in ports else 1 if not m else 2 if m.group(2) == "t" else 3, node)
 
 
-def reduce(n: RcNetlist, r_short: float) -> RcNetlist:
+def reduce(n: RcNetlist, r_short: float, exact=()) -> RcNetlist:
+    """`exact`: nets whose resistors are never shorted (a supply grid whose IR drop is the question); their
+    series and stub nodes still go (exact at DC)."""
     ports = set(n.ports)
+    exact = set(exact)
     keep = set(ports)
     for _, terms, _ in n.devices:
         keep.update(terms)
@@ -125,7 +128,7 @@ def reduce(n: RcNetlist, r_short: float) -> RcNetlist:
         return root
 
     for a, b, r in n.res:
-        if r < r_short:
+        if r < r_short and net_of(a) not in exact:
             ra, rb = find(a), find(b)
             if ra != rb:
                 lo, hi = sorted((ra, rb), key=lambda x: _rank(x, ports))
@@ -134,7 +137,7 @@ def reduce(n: RcNetlist, r_short: float) -> RcNetlist:
     g: dict[str, dict[str, float]] = defaultdict(dict)          # node -> neighbour -> conductance
     for a, b, r in n.res:
         a, b = find(a), find(b)
-        if a == b or r < r_short:
+        if a == b:
             continue
         g[a][b] = g[a].get(b, 0.0) + 1.0 / r
         g[b][a] = g[b].get(a, 0.0) + 1.0 / r

@@ -23,13 +23,13 @@ Needs on PATH: magic, netgen, klayout, ngspice; `PDK_ROOT` (default `/opt/pdk`) 
 | `make test` | built: the CI form (`.ci/run`), then the ledger table. Issue 15 (the one channel netlist, standard cells at transistor level in every channel bench) made it much dearer (CI timed out at 7200 s). Session 8 fixed the channel DC point (no .ic, direct Newton + a 200 us optran, the analysis run at once) and ran ENC's .noise in a second stage from the transient's own point, then trimmed duplicated runs: a clean-clone run on 8 cores passes 267 tests in 38.5 min, 12,102 CPU-s (before: 49.5 min, 15,392 CPU-s). A 2-core runner would still need ~100 min against its 60: NOT MET; next come the leaves' CI forms (docs/spec-analysis.md 13f). The channel benches are spread over four test files (tests/conftest.py CHANNEL_BENCHES) so that xdist workers share them; the log ends with the ledger (5 rows) |
 | `tedac leaf --cell NAME [--cell NAME ...] [-o build/leaf] [--short] [--jobs N]` | built: draw, DRC (Magic + KLayout kit deck), LVS (netgen), RC extraction, benches before and after extraction |
 | `tedac array delaycap --bits 5 --unit capunit_mim_m3 --placement common-centroid --dummies ring -o build/dly5` | built: compiled binary-weighted MIM array (records -> SPICE and klayout.db GDS), DRC, LVS, guard-ring and shield checks, extracted bit capacitances, DNL/INL, gradient analysis (docs/delaycap-array.md) |
-| `tedac bench NAME --corners tt,ss,ff --charge 5,20,100 [--input F] [--mc N --seed S] [--temps ..] [--vdd ..] [--netlist schematic/extracted] [--short]` | built: channel benches from specs/benches.yaml, parallel ngspice, CSV/JSON/PNG in build/bench/NAME. The DUT is the channel's one netlist (`tedac/compiler/channel.py` `netlist`, the very text of the layout's LVS reference: csp, biasgen, accouple, buffer, delay, shaper, thrdac, comparator, trim_sr, tot_fsm, deadtime, ls_1v8_3v3), hooked up by its own pins: ToT read at the pad (TOT into 10 pF on VDDIO), the level shifter's delay/duty distortion from the FSM output cell in the tot bench, the configuration word through RST_N/SCLK/SDI/SLD by the bench's `config` mode (`shift` at transistor level in the enable benches, `preset`/`nodeset` holding the shadow latches at the word for the hit and ENC benches, `reset` for standby; docs/spec-analysis.md 13f), each deck checking the word in the cfg nets; `--netlist extracted` assembles the channel from every block's `<build>/leaf/NAME/NAME_pex.spice` (`tedac leaf -o <build>/leaf`) and writes build/bench-extracted/NAME; `--mc N --seed S`: case k is one mismatch sample (`setseed S+k` then `reset` before every fresh circuit, so the OP guard's probe, the guarded analysis and `.noise` see the same sample and a case run again gives the same figures); a short form's `extra` conditions (the full form's worst, the ledger's) run beside its grid |
-| `tedac spec` | built: the brief's table beside our limits and the measured worst cases; writes `docs/datasheet.md`; a failure listed in the ledger reads `FAIL (unmet.yaml)`, and the exit code is 1 only for a failure the ledger does not list or a listed condition that now passes |
-| `tedac spec --unmet` | built: the ledger `specs/unmet.yaml`, the one list of figures not met yet (row, where, measured, our limit, brief, reason, plan); `make test` prints it at its end. Today 5 rows: tile_area 0.685 mm2, trim_range nan at ff/-40/1.62, sf/-40/1.62, sf/-40/1.98, comparator offset and tpd_rise at sf/-40 C, shaper vcm_out at 1.62 V (ENC at ss/27/1.8 now reads 1130 e-: row removed, session 8) |
+| `tedac bench NAME --corners tt,ss,ff --charge 5,20,100 [--input F] [--mc N --seed S] [--temps ..] [--vdd ..] [--netlist schematic/extracted] [--short]` | built: channel benches from specs/benches.yaml, parallel ngspice, CSV/JSON/PNG in build/bench/NAME. The DUT is the channel's one netlist (`tedac/compiler/channel.py` `netlist`, the very text of the layout's LVS reference: csp, biasgen, accouple, buffer, delay, shaper, thrdac, comparator, trim_sr, tot_fsm, deadtime, ls_1v8_3v3), hooked up by its own pins: ToT read at the pad (TOT into 10 pF on VDDIO), the level shifter's delay/duty distortion from the FSM output cell in the tot bench, the configuration word through RST_N/SCLK/SDI/SLD by the bench's `config` mode (`shift` at transistor level in the enable benches, `preset`/`nodeset` holding the shadow latches at the word for the hit and ENC benches, `reset` for standby; docs/spec-analysis.md 13f), each deck checking the word in the cfg nets; `--netlist extracted`: the DUT is the RC extraction of the laid-out channel, `<build>/ch/channel_pex.spice` (`tedac channel -o <build>/ch`; a tt case costs ~4x the schematic's), the leaf-level decks take each leaf's own extraction, results in build/bench-extracted/NAME; `--mc N --seed S`: case k is one mismatch sample (`setseed S+k` then `reset` before every fresh circuit, so the OP guard's probe, the guarded analysis and `.noise` see the same sample and a case run again gives the same figures); a short form's `extra` conditions (the full form's worst, the ledger's) run beside its grid |
+| `tedac spec` | built: the brief's table beside our limits and the measured worst cases, schematic and extracted (or drawn) side by side; writes `docs/datasheet.md`; a failure listed in the ledger reads `FAIL (unmet.yaml)`, and the exit code is 1 only for a failure the ledger does not list or a listed condition that now passes |
+| `tedac spec --unmet` | built: the ledger `specs/unmet.yaml`, the one list of figures not met yet (row, where, measured, our limit, brief, reason, plan); `make test` prints it at its end. Today 8 rows: tile_area 0.685 mm2, trim_range nan at ff/-40/1.62, sf/-40/1.62, sf/-40/1.98, comparator offset and tpd_rise at sf/-40 C, shaper vcm_out at 1.62 V; and on the extracted channel at tt (a condition may name its netlist): peaking 43.3 ns, sensitivity 7.83 mV/fC, BLR nan (kickback at the ToT edges, issue 18) |
 | `tedac faults [-o build/faults]` | built: plants every fault of the brief whose block exists (LS pull-down halved, mis-sized device, moved track, csp input halved -> ENC, bias start-up removed -> supply ramps, delay-array MSB open in the channel -> delay code, MSB open, MIM spacing cut, ring deleted, shield cut, FSM never blocks in RTL and in the transistor-level tot_fsm + deadtime bench) and fails unless each is caught; lists the ones not yet plantable |
 | `tedac leaf --cell tot_fsm --cell trim_sr` | built: Yosys to sky130_fd_sc_hd, our row placer and router (kit cells by reference), DRC, hierarchical LVS, extracted transistor-level blocker bench (docs/fsm-layout.md) |
 | `tedac plan [-o build/plan]` | built: per spec row the pads, monitor-mux code, configuration word (daisy-chain bits), sweeps and TP steps (Q = Cinj x dV, Cinj read from the csp schematic); writes plan.md (data: specs/plan.yaml) |
-| `tedac channel [-o build/ch] [--leaf-dir D] [--no-pex]` | built: one channel assembled from its leaves (placement records -> GDS by reference + hierarchical SPICE), Magic DRC, KLayout kit deck, hierarchical netgen LVS, flat RC extraction |
+| `tedac channel [-o build/ch] [--leaf-dir D] [--no-pex]` | built: one channel assembled from its leaves (placement records -> GDS by reference + hierarchical SPICE), Magic DRC, KLayout kit deck, hierarchical netgen LVS, flat RC extraction with R and C on every signal net (supplies lumped), the channel's own nets named, reduced for simulation (`channel_pex.spice`: R < 5 ohm shorted, series tile corners eliminated; `channel_rc.spice` as extracted; docs/spec-analysis.md 13g) |
 | `tedac tile [-o build/tile] [--leaf-dir D] [--no-pex]` | built: the four-channel tile core (4 two-row channels stacked, one `bias` core per channel, two cores in a row under channel 0 and two over channel 3, shared nets on met4 spines, VDD/VSS/VDDIO under met5 straps over the columns, config chain SDI -> ch0..ch3 -> SDO), DRC 0/0, hierarchical LVS match, `area_mm2` of the core bounding box from tile.gds (row tile_area in `tedac spec`: 0.685 mm2 measured, 449.7 x 1522.3 um (0.680 before the level shifter grew 3 um for its and3_1 driver), FAIL against 0.6; docs/spec-analysis.md section 12) and the pad-cell estimate beside it; `make tile` |
 
 Leaves today: `capunit_mim_m3` (unit MIM of the delay array), `ls_1v8_3v3` (level shifter and

@@ -929,7 +929,13 @@ are in the ledger with `netlist: extracted` (the ledger's conditions may now nam
 **ENC with the bias core** (bench `enc_bias`, section 13a): 1148 e- against 1133 e- with ideal references at
 tt/27 C/1.8 V (+1.3 %, the bias core's ~185 e- in quadrature); ss/27/1.8 1146 / 1130, ff/85/1.62 1346 / 1339.
 
-**Left.** The supply grids' IR drop (extracted with R in a separate pass, an operating point); every corner
+**The supply grids.** Extracted with R as well (the same run without `extresist ignore`) and reduced with their
+resistors kept (`rcreduce.reduce(..., exact=SUPPLIES)`: series and stub corners only), the grids are 123,000
+resistors on 76,000 nodes (a mesh: elimination of series nodes barely reduces it). One operating point of
+that netlist (tt, the same guesses) did not converge on the first DC try in 7 min (a single try, no
+fallback), so the worst IR drop is not reported yet; the benches' extraction lumps the supplies.
+
+**Left.** The supply grids' IR drop (a grid model: the mesh reduced to its taps, then an operating point); every corner
 and the Monte Carlo on the extracted channel (one tt case costs 4x the schematic's); `enc_bias` on the
 extracted netlist (its bias-core guesses name the schematic's nodes).
 
