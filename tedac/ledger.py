@@ -68,7 +68,8 @@ def condition_text(c: dict) -> str:
     parts = [str(c["corner"])] if "corner" in c else []
     parts += [f"{c['temp']:g} C"] if "temp" in c else []
     parts += [f"{c['vdd']:g} V"] if "vdd" in c else []
-    parts += [f"({c['netlist']})"] if "netlist" in c else []
+    if "netlist" in c:
+        parts += [f"({c['netlist']})"] if parts else [f"every condition ({c['netlist']})"]
     return " ".join(parts)
 
 

@@ -223,7 +223,9 @@ def test_cfg_check_reads_the_word_in_the_channel_nets():
     ch = engine.load_spec()["channel"]
     text = engine.cfg_check(ch, {}, 1.8, "shift")
     assert "v(xch.D4)[length(time) - 1] - 1.8" in text and "v(xch.ch_en)[length(time) - 1] - 1.8" in text
-    assert "v(xch.T3)[length(time) - 1] - 1.8" in text and "v(xch.TP_EN)[length(time) - 1] - 0)" in text
+    assert "v(xch.T3)[length(time) - 1] - 1.8" in text
+    # TP_EN is a channel pin: the deck's own net (xch.TP_EN is no vector: ngspice skipped that check)
+    assert "v(TP_EN)[length(time) - 1] - 0)" in text and "xch.TP_EN" not in text
     assert text.count("let cfgok = cfgok and") == 18 and 'echo "TEDAC cfg_ok $&cfgok"' in text
     assert "v(xch.ch_en)[0] - 0)" in engine.cfg_check(ch, {}, 1.8, "reset")
 

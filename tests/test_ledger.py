@@ -27,13 +27,14 @@ def m(v, at, net="schematic"):
 def test_ledger_holds_todays_rows():
     """Two spec rows (tile area, trim range at -40 C) and three leaf figures that the full form of `make`
     fails (comparator offset and delay at sf/-40 C, shaper output common mode at 1.62 V); three channel rows
-    that the extracted channel fails at tt (peaking, sensitivity, BLR: issue 16), on that netlist only."""
+    that the extracted channel fails wherever it is measured (peaking, sensitivity, BLR: issue 16), on that
+    netlist only."""
     entries = ledger.load()
     assert [e.row for e in entries] == ["tile_area", "trim_range", "comparator/comparator.offset",
                                         "comparator/comparator.tpd_rise", "shaper/shaper.vcm_out",
                                         "peaking", "sensitivity", "blr"]
     for e in entries[5:]:
-        assert [ledger.condition_text(c) for c in e.conditions] == ["tt 27 C 1.8 V (extracted)"]
+        assert [ledger.condition_text(c) for c in e.conditions] == ["every condition (extracted)"]
         # the schematic at the same condition is not covered: it passes there and is judged
         assert ledger.covering(entries, e.row, "tt 20 fC 27 C 1.8 V", "schematic") is None
         assert ledger.covering(entries, e.row, "tt 20 fC 27 C 1.8 V", "extracted") is e

@@ -674,7 +674,10 @@ def cfg_check(ch: dict, bdef: dict, vdd: float, mode: str) -> str:
     at = "[length(time) - 1]" if mode == "shift" else "[0]"
     out = ["let cfgok = 1"]
     for k, b in enumerate(word):
-        out.append(f"let cfgok = cfgok and (abs(v(xch.{sr[f'cfg_{k}']}){at} - {b * vdd:g}) lt {0.1 * vdd:g})")
+        # a cfg net that is a channel pin (tp_en drives TP_EN) is the deck's own net: xch.TP_EN is no vector,
+        # and ngspice skipped that line with an error, leaving the bit unchecked
+        net = sr[f"cfg_{k}"] if sr[f"cfg_{k}"] in CH.PINS else f"xch.{sr[f'cfg_{k}']}"
+        out.append(f"let cfgok = cfgok and (abs(v({net}){at} - {b * vdd:g}) lt {0.1 * vdd:g})")
     return "\n".join(out + ['echo "TEDAC cfg_ok $&cfgok"'])
 
 
