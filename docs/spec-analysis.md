@@ -926,6 +926,13 @@ and 100 fC the pulse itself peaks 7-9 ns later than on the schematic (d carries 
 are in the ledger with `netlist: extracted` (the ledger's conditions may now name a netlist); issue 18
 (kickback) and issue 17 (peaking, BLR on the extracted channel) fix them.
 
+**Other corners, extracted.** ff/27/1.8 as tt: peaking 44.06 / 20.74 / 22.70 ns, sensitivity 7.830 / 5.666 /
+4.835 mV/fC, BLR 302.7 / 512.1 ns / nan, ToT step 58.71 ns, LS delay 1.308 ns. At ss/27/1.8 the first DC
+try converges (the analog guards pass) but one shadow latch holds the wrong bit: D3 at 1.8 V, the word's 0
+(cfg_ok 0), in every case; guessing the latch's hold clocks as well did not change it. No ss figure yet
+(issue 17). On the way, the word check was found blind to one bit: TP_EN is a channel pin, `v(xch.TP_EN)`
+is no vector and ngspice skipped that line with an error; the check now reads the pin's own net.
+
 **ENC with the bias core** (bench `enc_bias`, section 13a): 1148 e- against 1133 e- with ideal references at
 tt/27 C/1.8 V (+1.3 %, the bias core's ~185 e- in quadrature); ss/27/1.8 1146 / 1130, ff/85/1.62 1346 / 1339.
 
