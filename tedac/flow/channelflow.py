@@ -169,9 +169,10 @@ def build_leaves(work: Path, progress) -> Path:
 
 # ------------------------------------------------------------------ RC extraction
 # Resistors below R_SHORT (ohm) are shorted in the benches' extracted netlist (rcreduce.reduce).  The largest
-# signal-net capacitance of the channel is ~2 pF (cspo with the 34-unit delay array behind the buffer): 5 ohm
-# is 10 ps against the 14 ns peaking time; the largest DC current in a signal wire (the csp's 10-50 uA legs)
-# drops <= 0.25 mV across it.  24k resistors in, ~14k out; docs/spec-analysis.md 13g measures the netlist.
+# parasitic capacitance of a signal net is 0.78 pF (cspo) and the largest capacitor a signal wire feeds the
+# 5.5 pF AC coupling: 5 ohm is < 30 ps against the 14 ns peaking time.  The whole channel draws 0.85 mA, so
+# no wire drops more than 4.3 mV across 5 ohm.  24k resistors in, 14k out; at 20 ohm the figures moved by
+# < 0.4 ns (docs/spec-analysis.md 13g).
 R_SHORT = 5.0
 
 

@@ -867,7 +867,9 @@ channel routing).
   R2/(R1+R2) and R1/(R1+R2) to the neighbours, which keeps the Elmore delay; stubs: capacitance to the
   neighbour). Every device terminal and every named net stays; DC resistance between terminals is exact;
   total capacitance is kept (Magic's 204 negative capacitors are summed into their parallel ones).
-  5 ohm against the largest signal-net capacitance (~2 pF) is 10 ps; 50 uA through it is 0.25 mV.
+  5 ohm against the largest parasitic capacitance of a signal net (0.78 pF, cspo) or the largest capacitor a
+  signal wire feeds (the 5.5 pF AC coupling) is < 30 ps; the whole channel draws 0.85 mA, so no wire drops
+  more than 4.3 mV across it.
 
 | netlist | devices | R | C | nodes | extraction |
 |---|---:|---:|---:|---:|---|
