@@ -328,7 +328,7 @@ def _run(work: Path, delay_bits: int, thr_bits: int, leaf_dir: Path | None, pex:
         res.black_boxes = black_boxes(work / "lvs.log")
         _step(progress, f"LVS {res.lvs}; waiting for DRC")
         labels = pex_labels(d)
-        f_pex = ex.submit(magic.run, magic.pex_tcl(CH.CELL, every_net="VSS", labels=labels, lumped=CH.SUPPLIES),
+        f_pex = ex.submit(magic.run, magic.pex_tcl(CH.CELL, every_net=True, labels=labels, lumped=CH.SUPPLIES),
                           work / "pex", "extract_pex") if pex else None
         res.magic_drc, res.magic_why = magic.parse_drc(f_drc.result())
         res.times["magic_drc"] = time.time() - t

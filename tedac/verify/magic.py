@@ -87,21 +87,23 @@ def lvs_extract_tcl(cell: str) -> str:
         "ext2spice lvs", f"ext2spice -o {cell}_lvs.spice", "quit -noprompt", ""])
 
 
-def pex_tcl(cell: str, every_net: str | None = None, labels=(), lumped=()) -> str:
+def pex_tcl(cell: str, every_net: bool = False, labels=(), lumped=()) -> str:
     """Flat RC extraction (CELL_pex.spice).
-    every_net: a port's name: resistance on every net, not the ports only.  Magic 8.3's extresist takes a net only where it
-    knows a drive point: a port label, or a FET of its own (our kit devices are subcircuits, which it does not
-    count), so it gave R on the channel's 16 pins and C only on its 660 other nets.  One `res:drive` node
-    attribute (a label ending in '@') in the cell makes it read drive points for every net from the .ext
-    file; it is put on that port's own label, whose net is a port anyway.
+    every_net: resistance on every net, not on the ports only.  `extresist` works on the cell under the box;
+    with the box elsewhere it stops at once ("Couldn't find def corresponding to box") and the netlist keeps
+    only what `extract do resistance` gave, R on the port nets: the channel had R on its 16 pins and C only on
+    its 660 other nets.  `select top cell` puts the box on the cell first.  The leaves' sign-off extractions
+    keep the ports-only form for now: with every net, the delay leaf's own bench read DNL 0.83 LSB (limit
+    0.5), the shaper's vcm_out 1.0999 V at ss/85 C/1.62 V and the bias core did not start at ss/-40 C/1.62 V
+    (docs/spec-analysis.md 13g).
     labels: (net, magic layer, (x1, y1, x2, y2) nm) plain labels that name nets of the flattened cell (the
     assembly's own nets: after a flatten only the ports and the kit cells' pins have names).
     lumped: nets left without resistance (the supplies: a grid of ~110,000 resistors on a channel)."""
-    out = [f"load {cell}", f"flatten {cell}_rc", f"load {cell}_rc", "select top cell"]
+    out = [f"load {cell}", f"flatten {cell}_rc", f"load {cell}_rc"]
     for net, layer, (x1, y1, x2, y2) in labels:
         out.append(f"{_box(x1, y1, x2, y2)}; label {net} FreeSans 0.1um 0 0 0 c {layer}")
     if every_net:
-        out += ["select top cell", f"findlabel {every_net}", "label {res:drive@}"]
+        out.append("select top cell")
     out += ["extract do local", "extract do resistance", "extract all",
             "ext2sim labels on", "ext2sim", "extresist tolerance 10"]
     out += [f"extresist ignore {n}" for n in lumped]

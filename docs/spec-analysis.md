@@ -846,16 +846,24 @@ DRC/LVS 420 s). Not met; the next step is the leaves' CI forms.
 
 ### 13g. The drawn channel extracted and benched (issue 16)
 
-**What was wrong.** `tedac channel` extracted the flat channel with Magic's `extresist`, but Magic 8.3 takes
-a net for resistance only where it knows a drive point: a port label, or a FET of its own. Our kit devices
-are subcircuits, which it does not count, so R landed on the 16 pins only (VSS alone 87,919 R, VDD 15,265)
-and the 660 other nets carried C only. That netlist was never simulated; by hand it took 66 min and 6.6 GB
-for one transient. `--netlist extracted` stitched the leaves' own extractions with ideal wires instead (no
-channel routing).
+**What was wrong.** `tedac channel` extracted the flat channel with Magic's `extresist`, but `extresist`
+works on the cell under the box, and the script never put the box there: it stopped at once ("Couldn't
+find def corresponding to box", in every extraction log) and the netlist kept only what `extract do
+resistance` gives, R on the port nets (VSS alone 87,919 R, VDD 15,265); the 660 other nets carried C only.
+That netlist was never simulated; by hand it took 66 min and 6.6 GB for one transient. `--netlist
+extracted` stitched the leaves' own extractions with ideal wires instead (no channel routing).
 
-**The extraction now** (`flow/channelflow.py`, `verify/magic.pex_tcl`, `verify/rcreduce.py`):
-- One `res:drive` node attribute (a label `res:drive@` on the VSS pin) makes extresist read a drive point for
-  every net from the .ext file: R on 622 of the 625 nets that have a device, all but the three supplies.
+**The extraction now** (`flow/channelflow.py`, `verify/magic.pex_tcl(every_net=True)`, `verify/rcreduce.py`):
+- `select top cell` before the extraction puts the box on the cell: extresist then takes every net with a
+  device, R on 622 of 625 (all but the three supplies). (This session first credited a `res:drive@` node
+  attribute with it; a side-by-side run on the delay leaf showed the box alone does it.)
+- The leaves' own sign-off extractions keep the ports-only form for now: with every net, the CI leaf benches
+  read the delay leaf's DNL at 0.83 LSB extracted (limit 0.5, tt and ff/-40/1.98), the shaper's vcm_out
+  1.0999 V at ss/85 C/1.62 V (floor 1.1 V), and the bias core not starting at ss/-40 C/1.62 V (0 uA
+  after a 1 us ramp), not waking at ff/85/1.98 and sf/-40/1.62 (no figure) and 2 Monte Carlo runs failing.
+  Those are findings on the leaves' extracted netlists, left for their own issue (the channel's flat
+  extraction has their R in already: its delay and shaper nets carry it; the bias leaf is not in the
+  channel).
 - The supplies are lumped (`extresist ignore VSS / VDD / VDDIO`): their grids were 109,000 of the 133,000
   resistors. Their IR drop is not reported yet (left, below).
 - The channel's own nets are labelled on their met3 trunks in the extraction's copy of the layout (32 labels:
@@ -942,7 +950,9 @@ tt/27 C/1.8 V (+1.3 %, the bias core's ~185 e- in quadrature); ss/27/1.8 1146 / 
 resistors kept (`rcreduce.reduce(..., exact=SUPPLIES)`: series and stub corners only), the grids are 123,000
 resistors on 76,000 nodes (a mesh: elimination of series nodes barely reduces it). One operating point of
 that netlist (tt, the same guesses) did not converge on the first DC try in 7 min (a single try, no
-fallback), so the worst IR drop is not reported yet; the benches' extraction lumps the supplies.
+fallback); a second one, started from the signal netlist's own solution (guesses on 76,029 of its 76,248
+nodes, the supplies at their rails), had not finished after 35 min and was stopped. The worst IR drop is
+therefore not reported yet; the benches' extraction lumps the supplies.
 
 **Left.** The supply grids' IR drop (a grid model: the mesh reduced to its taps, then an operating point); every corner
 and the Monte Carlo on the extracted channel (one tt case costs 4x the schematic's); `enc_bias` on the
