@@ -20,7 +20,7 @@ Needs on PATH: magic, netgen, klayout, ngspice; `PDK_ROOT` (default `/opt/pdk`) 
 | command | state |
 |---|---|
 | `make` | built: every leaf's full sign-off (`tedac leaf` with all 14 cells, one pool of `nproc` tool processes). Wall time on this 8-core machine, from a clean clone: **before** (961ff3a, each cell its own pool of 8): stopped at 49.7 min with 10 of 14 cells done (csp 295 of 542 runs, ls_1v8_3v3 215 of 270, bias 79 of 102), 90 ngspice processes at once, load average 89, 21,500 CPU-s used; **after** (one pool, ef2d294): 65.1 min for all 14 cells, at most 8 ngspice and 8 tool processes at once (sampled every 2 s), load ~8, 30,700 CPU-s (786 % CPU). It exited 2 on comparator offset/tpd_rise at sf/-40 C and shaper vcm_out at 1.62 V, full-form failures that are now listed in `specs/unmet.yaml` |
-| `make test` | built: the CI form (`.ci/run`), then the ledger table. Issue 15 (the one channel netlist, standard cells at transistor level in every channel bench) made it much dearer (CI timed out at 7200 s). Session 8 fixed the channel DC point (no .ic, direct Newton + a 200 us optran, the analysis run at once) and ran ENC's .noise in a second stage from the transient's own point, then trimmed duplicated runs: a clean-clone run on 8 cores passes 267 tests in 38.5 min, 12,102 CPU-s (before: 49.5 min, 15,392 CPU-s). A 2-core runner would still need ~100 min against its 60: NOT MET; next come the leaves' CI forms (docs/spec-analysis.md 13f). The channel benches are spread over four test files (tests/conftest.py CHANNEL_BENCHES) so that xdist workers share them; the log ends with the ledger (5 rows) |
+| `make test` | built: the CI form (`.ci/run`), then the ledger table. Issue 15 (the one channel netlist, standard cells at transistor level in every channel bench) made it much dearer (CI timed out at 7200 s); session 8 fixed the channel DC point and ENC's .noise stage (38.5 min on 8 cores). Issue 16 added the channel's flat RC extraction and its benches at tt (tot at 5/20/100 fC and ENC on the extracted netlist, ~18 min on one worker, ENC alone 11 min): a clean-clone run on 8 cores (9be4678) passes 288 tests in 29.0 min, 8,127 CPU-s (user+sys of the whole .ci/run). A 2-core runner would need ~70 min against its 60: NOT MET (docs/spec-analysis.md 13f, 13g). The channel benches are spread over test files (tests/conftest.py CHANNEL_BENCHES) so that xdist workers share them; the log ends with the ledger (8 rows) |
 | `tedac leaf --cell NAME [--cell NAME ...] [-o build/leaf] [--short] [--jobs N]` | built: draw, DRC (Magic + KLayout kit deck), LVS (netgen), RC extraction, benches before and after extraction |
 | `tedac array delaycap --bits 5 --unit capunit_mim_m3 --placement common-centroid --dummies ring -o build/dly5` | built: compiled binary-weighted MIM array (records -> SPICE and klayout.db GDS), DRC, LVS, guard-ring and shield checks, extracted bit capacitances, DNL/INL, gradient analysis (docs/delaycap-array.md) |
 | `tedac bench NAME --corners tt,ss,ff --charge 5,20,100 [--input F] [--mc N --seed S] [--temps ..] [--vdd ..] [--netlist schematic/extracted] [--short]` | built: channel benches from specs/benches.yaml, parallel ngspice, CSV/JSON/PNG in build/bench/NAME. The DUT is the channel's one netlist (`tedac/compiler/channel.py` `netlist`, the very text of the layout's LVS reference: csp, biasgen, accouple, buffer, delay, shaper, thrdac, comparator, trim_sr, tot_fsm, deadtime, ls_1v8_3v3), hooked up by its own pins: ToT read at the pad (TOT into 10 pF on VDDIO), the level shifter's delay/duty distortion from the FSM output cell in the tot bench, the configuration word through RST_N/SCLK/SDI/SLD by the bench's `config` mode (`shift` at transistor level in the enable benches, `preset`/`nodeset` holding the shadow latches at the word for the hit and ENC benches, `reset` for standby; docs/spec-analysis.md 13f), each deck checking the word in the cfg nets; `--netlist extracted`: the DUT is the RC extraction of the laid-out channel, `<build>/ch/channel_pex.spice` (`tedac channel -o <build>/ch`; a tt case costs ~4x the schematic's), the leaf-level decks take each leaf's own extraction, results in build/bench-extracted/NAME; `--mc N --seed S`: case k is one mismatch sample (`setseed S+k` then `reset` before every fresh circuit, so the OP guard's probe, the guarded analysis and `.noise` see the same sample and a case run again gives the same figures); a short form's `extra` conditions (the full form's worst, the ledger's) run beside its grid |
