@@ -7,6 +7,7 @@ Bench definitions are data (specs/benches.yaml); the channel netlist is a parame
 from __future__ import annotations
 
 import csv
+import functools
 import itertools
 import json
 import math
@@ -142,16 +143,13 @@ def channel_netlist(spec: dict, which: str, build: Path, dest: Path, fault: str 
                 leaf = FAULTS[fault].make()
             ref, pins[name] = leaf.spice(), list(leaf.pins)
         refs[name] = ref if which == "schematic" else extracted(name, pins[name])
-    if which == "schematic":
-        text = CH.netlist({c: refs[c] for c in CH.cells()}, pins)
-    else:
+    top = None
+    if which == "extracted":
         flat = build / "ch" / f"{CH.CELL}_pex.spice"
         if not flat.exists():
             raise TedacError(f"--netlist extracted: {flat} is missing; run 'tedac channel -o {build / 'ch'}' first")
-        text = (f"* {CH.CELL}: the RC extraction of the laid-out channel ({flat}), then each leaf's own\n"
-                f".include {T.stdcell_spice()}\n"
-                + ngspice.canonical_dut(flat, CH.CELL, list(CH.PINS), dest.with_suffix(".flat.spice")).read_text()
-                + "\n" + "\n".join(re.sub(r"^\.include .*$", "", refs[c], flags=re.M | re.I) for c in CH.cells()))
+        top = ngspice.canonical_dut(flat, CH.CELL, list(CH.PINS), dest.with_suffix(".flat.spice")).read_text()
+    text = CH.netlist({c: refs[c] for c in CH.cells()}, pins, top=top)
     text += "\n".join(refs[c] for c in cells if c not in CH.cells())
     if fault and fault not in FAULTS:
         text = plant_netlist(text, fault)
@@ -578,14 +576,18 @@ def shadow_latches(netlist_text: str) -> dict[int, tuple[str, str]]:
     return out
 
 
-def _flat_channel(netlist_text: str) -> str | None:
-    """The `channel` subcircuit's text when it is flat (devices, R and C: the RC extraction), else None."""
+@functools.lru_cache(maxsize=2)
+def flat_channel(netlist_text: str):
+    """The `channel` subcircuit parsed (verify/rcreduce.RcNetlist) when it is flat (devices, R and C: the RC
+    extraction), else None (it instances trim_sr: the hierarchical netlist).  Cached: every case of a bench
+    asks it of the same text (the flat channel is 27,000 lines)."""
     from tedac.compiler import channel as CH
+    from tedac.verify import rcreduce as RC
     text = re.sub(r"\n\+", " ", netlist_text)
     m = re.search(rf"^\.subckt\s+{CH.CELL}\s.*?^\.ends", text, re.M | re.S | re.I)
     if not m or re.search(r"^X\S+\s.*\strim_sr\s*$", m.group(0), re.M | re.I):
         return None
-    return m.group(0)
+    return RC.parse(m.group(0))
 
 
 def flat_latches(netlist_text: str) -> dict[int, tuple[str, str, str]] | None:
@@ -596,11 +598,10 @@ def flat_latches(netlist_text: str) -> dict[int, tuple[str, str, str]] | None:
     shadow_latches applies)."""
     from tedac.compiler import channel as CH
     from tedac.verify import rcreduce as RC
-    block = _flat_channel(netlist_text)
-    if block is None:
+    flat = flat_channel(netlist_text)
+    if flat is None:
         return None
-    fets = [[RC.net_of(x) for x in terms[:3]] for _, terms, rest in RC.parse(block).devices
-            if "fet" in rest.split()[0]]
+    fets = [[RC.net_of(x) for x in terms[:3]] for _, terms, rest in flat.devices if "fet" in rest.split()[0]]
     sr = CH.connections()["Xsr"]
     rails = {"VDD", "VSS", sr["rst_n"]}
 
@@ -617,21 +618,21 @@ def held_state(netlist_text: str, word: list[int], vdd: float) -> list[str]:
     """.nodeset terms that guess each shadow latch at its bit: the kit's latch node names in the hierarchical
     netlist (tech LATCH_STATE); in the flat RC netlist every node of the latch's three nets (Q, storage,
     complement: a net is its RC subnodes there, NET.tK / NET.nK)."""
-    flat = flat_latches(netlist_text)
-    if flat is None:
+    latches = flat_latches(netlist_text)
+    if latches is None:
         held = []
         for k, (inst, cell) in sorted(shadow_latches(netlist_text).items()):
             q, qn = T.LATCH_STATE[cell]
             held += [f"v(xch.xsr.{inst}.{q})={word[k] * vdd:g}", f"v(xch.xsr.{inst}.{qn})={(1 - word[k]) * vdd:g}"]
         return held
     from tedac.verify import rcreduce as RC
-    flat_net = RC.parse(_flat_channel(netlist_text))
+    flat = flat_channel(netlist_text)
     nodes: dict[str, set[str]] = {}
-    for x in flat_net.nodes:
+    for x in flat.nodes:
         nodes.setdefault(RC.net_of(x), set()).add(x)
-    pins = set(flat_net.ports)      # a pin (TP_EN) is the deck's own net of that name (instance(): Xch on PINS)
+    pins = set(flat.ports)      # a pin (TP_EN) is the deck's own net of that name (instance(): Xch on PINS)
     held = []
-    for k, (q_out, q, qn) in sorted(flat.items()):
+    for k, (q_out, q, qn) in sorted(latches.items()):
         for net, b in ((q_out, word[k]), (q, word[k]), (qn, 1 - word[k])):
             held += [f"v({x})={b * vdd:g}" if x in pins else f"v(xch.{x})={b * vdd:g}" for x in sorted(nodes[net])]
     return held
@@ -750,7 +751,8 @@ def run(name: str, args, fault: str | None = None) -> int:
         mode = bdef.get("config", "preset")
         start = tm.t_en if mode == "shift" else 0.0
         net_text = netlist.read_text()
-        flat = _flat_channel(net_text) is not None      # the RC-extracted channel: no leaf-internal names
+        flat = flat_channel(net_text) is not None       # the RC-extracted channel: no leaf-internal names
+        peak_after = 2 * _row_max("peaking") * 1e-9     # the ENC gain's peak window after the hit (s)
         for prefix, pts in sets:
             pts = [(ta + start, i) for ta, i in pts]
             starts = track_starts(pts)
@@ -770,7 +772,7 @@ def run(name: str, args, fault: str | None = None) -> int:
                           "tot_cmp": ch["tot_cmp"], "config": config_text(mode, ch, bdef, c.vdd, net_text),
                           "cfgcheck": cfg_check(ch, bdef, c.vdd, mode),
                           "codes": _codes(ch, bdef, c.vdd), "charge": c.charge * 1e-15,
-                          "peak_to": f"{(starts[0] if starts else 0.0) + 2 * _row_max('peaking') * 1e-9:.6g}",
+                          "peak_to": f"{(starts[0] if starts else 0.0) + peak_after:.6g}",
                           "nmc": form.get("nmc", 1) if c.corner == "mc" else 1}
                 params.update(bdef.get("params", {}))
                 first, files = split_stages(guarded(template, ch, c.vdd))

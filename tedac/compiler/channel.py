@@ -161,11 +161,14 @@ def instances(rec: Records | None = None) -> list[Instance]:
     return sorted(rec.instances, key=lambda x: order.get(x.name, len(order)))
 
 
-def netlist(refs: dict[str, str], cell_pins: dict[str, list[str]], rec: Records | None = None) -> str:
+def netlist(refs: dict[str, str], cell_pins: dict[str, list[str]], rec: Records | None = None,
+            top: str | None = None) -> str:
     """THE channel netlist: the kit standard cells by reference, every leaf's subcircuit once (`refs`: cell
     -> its SPICE: the schematic the leaf signed off with, or its RC extraction) and the channel top.  The
     layout's LVS reference (tedac channel: `rec` = the placed records) and the benches' DUT (tedac bench:
-    no layout, the same connections) are this one text, so the channel that is benched is the one drawn."""
+    no layout, the same connections) are this one text, so the channel that is benched is the one drawn.
+    `top`: the channel subcircuit as given (the laid-out channel's flat RC extraction, --netlist extracted)
+    instead of the leaf instances written from the connections."""
     from tedac.compiler import netlister
     missing = [c for c in cells() if c not in refs]
     if missing:
@@ -174,9 +177,11 @@ def netlist(refs: dict[str, str], cell_pins: dict[str, list[str]], rec: Records 
              f".include {T.stdcell_spice()}"]
     for c in cells():       # the kit cells are included once, above
         parts.append(re.sub(r"^\.include .*$", "", refs[c], flags=re.M | re.I))
-    top = Records(CELL, list(PINS))
-    top.instances = instances(rec)
-    parts.append(netlister.hier_spice(top, cell_pins, title="one TEDAC channel, assembled"))
+    if top is None:
+        hier = Records(CELL, list(PINS))
+        hier.instances = instances(rec)
+        top = netlister.hier_spice(hier, cell_pins, title="one TEDAC channel, assembled")
+    parts.append(top)
     return "\n".join(parts) + "\n"
 
 

@@ -1,13 +1,13 @@
 """Reduction of a Magic RC netlist (ext2spice with extresist) to a size a transient can afford.
 
 Magic's resistance extraction splits every net into tiles: the flat channel came out with ~24,000
-resistors on its signal nets, most of them milliohms to a few ohms between two taps of one wire, and
-its first DC point did not converge in 10 minutes (the schematic case takes 47 s).  The reduction keeps
-every device terminal and every named net, and changes the network only where a transient cannot see it:
+resistors on its signal nets, most of them milliohms to a few ohms between two taps of one wire (18,000
+nodes); reduced (10,500 nodes), a tt case runs in 4x the schematic's time (docs/spec-analysis.md 13g).  The
+reduction keeps every device terminal and every named net, and changes the network only where a transient
+cannot see it:
 
-1. short: a resistor below `r_short` joins its two nodes (their capacitances add).  With the largest
-   net capacitance of the channel (a few pF) such a resistor is a time constant of picoseconds, and the
-   largest DC current through a signal wire (tens of uA) drops microvolts across it.
+1. short: a resistor below `r_short` joins its two nodes (their capacitances add); the channel's choice
+   and its reason (time constants and DC drops) are flow/channelflow.R_SHORT's.
 2. eliminate: an inner node of a net (a tile corner: no device terminal, no name of its own) with one
    resistor is a dangling stub: the resistor goes, its capacitances move to the neighbour; with two
    resistors it is a series node: one resistor R1 + R2 replaces them and its capacitances are split

@@ -908,8 +908,9 @@ sensitivity 5.767 / 5.816 mV/fC, BLR 512.3 / 510.2 ns, ToT 118.7 / 121.9 ns, LS 
 5 ohm is kept (the smaller change to the extracted network).
 
 `tedac bench peaking --netlist extracted --corners tt --charge 5,20,100 --jobs 3`: 224 s wall against 84 s for
-the schematic (netlist preparation included). The unreduced extraction was not run through a bench: its
-pseudo-transient DC try failed in 20 s (NaN), the reduced one converges.
+the schematic (netlist preparation included). The unreduced extraction was not run through a bench: its one
+pseudo-transient DC try failed in 20 s (NaN), but with the latch guesses then on nodes that did not exist
+(the reduced netlist's first tries failed the same way until the guesses were fixed); not repeated.
 
 **Figures, tt/27 C/1.8 V, schematic against extracted** (`tedac bench tot`, 5 / 20 / 100 fC):
 
