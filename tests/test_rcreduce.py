@@ -153,3 +153,17 @@ def test_flat_latch_not_found_is_an_error():
     text = flat_channel({k: sr[f"cfg_{k}"] for k in range(engine.WORD_BITS)}, broken=3)
     with pytest.raises(TedacError, match="shadow latch behind"):
         engine.flat_latches(text)
+
+
+def test_channel_pex_check_needs_r_on_every_signal_net():
+    """tedac channel's extraction check: resistance on every net with a device but the supplies passes; one
+    signal net with C only fails and is named."""
+    from tedac.flow.channelflow import ChannelResult
+    ok = dict(devices=2, res=3, caps=4, nodes=5, nets=4, nets_with_r=1, nets_without_r=["VDD", "VDDIO", "VSS"])
+    r = ChannelResult(5, 6, pex_ok=True, pex=ok)
+    assert r.pex_check()[3]
+    r.pex = dict(ok, nets_with_r=0, nets_without_r=["VDD", "VDDIO", "VSS", "cspo"])
+    check = r.pex_check()
+    assert not check[3] and "cspo" in check[1]
+    r.pex, r.pex_ok = ok, False                  # no netlist written: fails whatever the counts
+    assert not r.pex_check()[3]
